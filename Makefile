@@ -1,0 +1,48 @@
+# nssar build and checks
+PYTHON ?= python3
+CONFIG := signoff/nssar.toml
+TYPICAL := typ_1p20V_27C
+
+.PHONY: all tables rtl rtl-test smoke pytest test signoff typical clean
+
+all: tables rtl
+
+# device tables
+tables:
+	$(PYTHON) tools/tables.py --out build/tables
+
+# controller for d_cosim
+rtl: build/nssar_ctrl_cosim.vvp
+
+build/nssar_ctrl_cosim.vvp: rtl/nssar_ctrl_cosim.sv rtl/nssar_ctrl.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ rtl/nssar_ctrl_cosim.sv rtl/nssar_ctrl.sv
+
+# controller testbench and co-simulation smoke run
+rtl-test:
+	mkdir -p build
+	iverilog -g2012 -o build/nssar_ctrl_tb.vvp tests/rtl/nssar_ctrl_tb.sv rtl/nssar_ctrl.sv
+	vvp -n build/nssar_ctrl_tb.vvp
+
+smoke: rtl
+	{ head -n 1 benches/cosim_smoke.sp; echo '.param vdd=1.2 dvdd=1.2'; tail -n +2 benches/cosim_smoke.sp | sed 's#\$$ROOT#$(CURDIR)#'; } > build/cosim_smoke_run.sp
+	cd build && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 timeout 300 ngspice -b cosim_smoke_run.sp > cosim_smoke.log 2>&1
+	grep '^sample_period_ok = 1' build/cosim_smoke.log
+	grep '^controller_ran = 1' build/cosim_smoke.log
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# the project's test command
+test: all pytest rtl-test smoke signoff
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+# one typical conversion: the sine bench at typical, its words and figures
+typical: rtl
+	signoff sim $(CONFIG) sine --corner $(TYPICAL) --samples 0
+	cat build/signoff/nssar.sim.sine/spec/sine/$(TYPICAL)/post.log
+
+clean:
+	rm -rf build

@@ -1,0 +1,102 @@
+* nssar first integrator buffer BF1
+.subckt bf1 avdd avss p_top n_top p_cmp n_cmp ibias en fast pp chop clr
+
+* local complements
+XI0 ppb pp avdd avss bf1_inv
+XI1 chopb chop avdd avss bf1_inv
+XI2 fastb fast avdd avss bf1_inv
+XI3 clrb clr avdd avss bf1_inv
+
+* write enables, active low
+XG0 wr_e_ab en pp chop avdd avss bf1_nand3
+XG1 wr_e_ba en pp chopb avdd avss bf1_nand3
+XG2 wr_o_ab en ppb chop avdd avss bf1_nand3
+XG3 wr_o_ba en ppb chopb avdd avss bf1_nand3
+
+* input choppers
+* W/L 1/1: long channel for overdrive at VCM, loads only a follower gate
+XN0 ga chop p_cmp avss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN1 gb chop n_top avss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN2 ga chopb n_cmp avss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN3 gb chopb p_top avss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* followers with their series resistors
+XHA avdd avss ga oa xa xa ibias en fastb bf1_half
+XHB avdd avss gb ob xb xb ibias en fastb bf1_half
+
+* integration capacitors
+* cmim 25.8 x 25.8: 1 pF, the top plate on the comparator side
+XCO o_b o_a cap_cmim w=25.8u l=25.8u
+XCE e_a e_b cap_cmim w=25.8u l=25.8u
+
+* write switches
+* W/L 8/0.13: about 0.3 kohm at avdd - 0.2 V
+XW0 e_b wr_e_ab oa avdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.36p ps=10.28u pd=8.76u
+XW1 e_a wr_e_ab ob avdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.36p ps=10.28u pd=8.76u
+XW2 e_b wr_e_ba ob avdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.36p ps=10.28u pd=8.76u
+XW3 e_a wr_e_ba oa avdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.36p ps=10.28u pd=8.76u
+XW4 o_b wr_o_ab oa avdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.36p ps=10.28u pd=8.76u
+XW5 o_a wr_o_ab ob avdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.36p ps=10.28u pd=8.76u
+XW6 o_b wr_o_ba ob avdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.36p ps=10.28u pd=8.76u
+XW7 o_a wr_o_ba oa avdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.36p ps=10.28u pd=8.76u
+
+* stack switches, C_o on the P side and C_e on the N side
+* W/L 4/1: long channel, about 2 kohm at 0.3 V overdrive, two in series with 0.1 pF stay under 0.8 ns
+XS0 o_a pp p_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS1 o_b pp p_cmp avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS2 e_b ppb n_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS3 e_a ppb n_cmp avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* clear switches
+* minimum length, so they leak little at 85 C when off
+XK0 o_a clr o_b avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XK1 o_a clrb o_b avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XK2 e_a clr e_b avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XK3 e_a clrb e_b avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* estimated wire load
+Cw0 oa avss 10f
+Cw1 ob avss 10f
+Cw2 o_a avss 5f
+Cw3 o_b avss 5f
+Cw4 e_a avss 5f
+Cw5 e_b avss 5f
+.ends bf1
+
+.subckt bf1_half avdd avss in out xd xg ibias en fastb
+* W/L 8/0.5: 40 uA at about 5 uA/um, gain 0.975 with the small feedback device
+XM1 xd in raw raw sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=1.36p ps=10.28u pd=8.76u
+* W/L 4/0.13: VSG near 0.65 V at 40 uA leaves the input device 0.45 V of VSD and keeps 0.2 V of VSD in saturation at ss
+XM2 raw xg avdd avdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.68p ps=5.14u pd=4.38u
+* W/L 8/2: four times the reference diode, 40 uA
+XM3 sink ibias avss avss sg13_lv_nmos w=16u l=2u ng=4 as=2.72p ad=2.72p ps=19.36u pd=19.36u
+* W/L 2/0.13: enable, turns the tail off outside the integration phase
+XM4 xd en sink avss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* W/L 4/2 gate capacitor, about 0.1 pF in inversion: sets the loop's dominant pole, because the common mode has no
+* other load. A cap_cmim here made ngspice stop with a timestep too small at every enable edge.
+XC0 avdd xd avdd avdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* series resistor, bypassed in the fast phase
+* rppd 1/19: 5 kohm, with 2 pF a side gives 10 ns and limits the noise bandwidth
+XR0 raw out avss rppd w=1u l=19u
+* W/L 4/0.13: about 0.6 kohm, part of the fast-phase series resistance that keeps the loop stable
+XP0 raw fastb out avdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* estimated wire load
+Cw0 raw avss 5f
+Cw1 xd avss 3f
+.ends bf1_half
+
+.subckt bf1_inv y a avdd avss
+XP y a avdd avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN y a avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends bf1_inv
+
+.subckt bf1_nand3 y a b c avdd avss
+XP0 y a avdd avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP1 y b avdd avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP2 y c avdd avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN0 y a n1 avss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XN1 n1 b n2 avss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XN2 n2 c avss avss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+.ends bf1_nand3

@@ -1,0 +1,151 @@
+"""Word decoding and figures of the whole-circuit benches."""
+import numpy as np
+
+WORD_BITS = 14
+WORD_SCALE = 64
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file, one (time, value) column pair a vector, into a dict."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {2 * len(names)} for {len(names)} vectors")
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    columns = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 2 * index + 1]
+    return columns
+
+
+def edges(time, signal, threshold, rising=True):
+    """Times at which a signal crosses the threshold, linearly interpolated."""
+    above = signal > threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def decode_words(time, bits, dvalid, threshold):
+    """Two's complement words read at the middle of each dvalid pulse; bits are most significant first."""
+    if len(bits) != WORD_BITS:
+        raise MeasureError(f"{len(bits)} bit vectors, expected {WORD_BITS}")
+    starts = edges(time, dvalid, threshold, rising=True)
+    stops = edges(time, dvalid, threshold, rising=False)
+    stops = stops[stops > starts[0]] if len(starts) else stops
+    count = min(len(starts), len(stops))
+    if count == 0:
+        raise MeasureError("dvalid never pulsed: the controller did not run")
+    middles = 0.5 * (starts[:count] + stops[:count])
+    words = np.zeros(count, dtype=int)
+    for bit in bits:
+        level = np.interp(middles, time, bit)
+        if np.any(np.abs(level - threshold) < 0.25 * threshold):
+            raise MeasureError("a word bit sits between the logic levels at dvalid")
+        words = 2 * words + (level > threshold)
+    words = np.where(words >= 2 ** (WORD_BITS - 1), words - 2 ** WORD_BITS, words)
+    return middles, words
+
+
+def word_errors(word_times, words, sample_times, vin_time, vin, vdd):
+    """Error of each word against the input sampled before it, in 8-bit LSB (2 vdd / 256)."""
+    errors = []
+    for word_time, word in zip(word_times, words):
+        earlier = sample_times[sample_times < word_time]
+        if len(earlier) == 0:
+            raise MeasureError(f"no sampling edge before the word at {word_time:.3e} s")
+        sampled = np.interp(earlier[-1], vin_time, vin)
+        errors.append(word / WORD_SCALE - sampled * 128.0 / vdd)
+    return np.array(errors)
+
+
+def worst(values):
+    """Largest magnitude, for figures bounded by a max."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values")
+    return float(np.max(np.abs(values)))
+
+
+def dc_figures(points):
+    """Gain error (%) and worst code error (LSB) from (mean word, applied input) pairs in LSB.
+
+    The points must hold 'positive' and 'negative' (+0.5 and -0.5 of full scale); every point counts
+    toward the code error.
+    """
+    for label in ("positive", "negative"):
+        if label not in points:
+            raise MeasureError(f"missing the {label} point")
+    measured = points["positive"][0] - points["negative"][0]
+    applied = points["positive"][1] - points["negative"][1]
+    if applied == 0:
+        raise MeasureError("the applied difference is zero")
+    gain_error = 100.0 * abs(measured / applied - 1.0)
+    code_error = worst([mean - ideal for mean, ideal in points.values()])
+    return gain_error, code_error
+
+
+def average_power(charges, voltages, duration):
+    """Average power in W from the charge each supply delivered (C) over the duration (s)."""
+    if duration <= 0:
+        raise MeasureError("the averaging window is empty")
+    if len(charges) != len(voltages):
+        raise MeasureError("one voltage is needed for each charge")
+    return sum(charge * voltage for charge, voltage in zip(charges, voltages)) / duration
+
+
+def read_values(path, names):
+    """Read 'name value' lines and return the named values; each must be present and finite."""
+    values = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                fields = line.split()
+                if len(fields) != 2:
+                    raise MeasureError(f"{path}: cannot parse '{line.strip()}'")
+                values[fields[0]] = float(fields[1])
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    for name in names:
+        if name not in values or not np.isfinite(values[name]):
+            raise MeasureError(f"{path}: no value for {name}")
+    return values
+
+
+def ntf_fit(errors, residues):
+    """Fit word errors to the second-order loop driven by the comparator-input residues.
+
+    Each word error is modelled as s (E[k] - (a1 + a2) E[k-1] + a1 a2 E[k-2]) + c0 + c1 (-1)^k, with E zero
+    before the first word (the integrators start cleared). The constant and the fs/2 terms take the offsets.
+    Returns the two zeros (largest first, as magnitudes when complex), the scale and the largest residual.
+    """
+    errors = np.asarray(errors, dtype=float)
+    residues = np.asarray(residues, dtype=float)
+    if errors.shape != residues.shape or errors.size < 8:
+        raise MeasureError("the fit needs at least 8 words, each with its residue")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(residues))):
+        raise MeasureError("the fit needs finite values")
+    delayed1 = np.concatenate([[0.0], residues[:-1]])
+    delayed2 = np.concatenate([[0.0, 0.0], residues[:-2]])
+    alternating = (-1.0) ** np.arange(errors.size)
+    basis = np.column_stack([residues, delayed1, delayed2, np.ones(errors.size), alternating])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, errors, rcond=None)
+    if rank < basis.shape[1] or coefficients[0] == 0:
+        raise MeasureError("the residues do not determine the loop")
+    scale = coefficients[0]
+    zeros = np.roots([1.0, coefficients[1] / scale, coefficients[2] / scale])
+    zeros = np.sort(np.where(np.abs(zeros.imag) > 1e-12, np.abs(zeros), zeros.real))[::-1]
+    residual = float(np.max(np.abs(errors - basis @ coefficients)))
+    return float(zeros[0]), float(zeros[1]), float(scale), residual

@@ -1,0 +1,201 @@
+"""Tests of the whole-circuit measurements."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from nssar import measure
+
+VDD = 1.2
+
+
+def word_waveform(words, period=500e-9, step=1e-9):
+    """Bits of a word stream, most significant first, with one dvalid pulse a word."""
+    time = np.arange(0, period * (len(words) + 1), step)
+    bits = [np.zeros_like(time) for _ in range(measure.WORD_BITS)]
+    dvalid = np.zeros_like(time)
+    for index, word in enumerate(words):
+        start, stop = (index + 0.5) * period, (index + 0.5) * period + 31e-9
+        inside = (time >= start) & (time < stop)
+        code = word & (2 ** measure.WORD_BITS - 1)
+        for bit in range(measure.WORD_BITS):
+            level = VDD if (code >> (measure.WORD_BITS - 1 - bit)) & 1 else 0.0
+            bits[bit][time >= start] = level
+        dvalid[inside] = VDD
+    return time, bits, dvalid
+
+
+def test_edges_of_a_known_sine():
+    time = np.linspace(0, 1e-6, 100001)
+    signal = -np.cos(2 * np.pi * 2e6 * time)
+    assert np.allclose(measure.edges(time, signal, 0.0, rising=True), [125e-9, 625e-9], atol=1e-11)
+    assert np.allclose(measure.edges(time, signal, 0.0, rising=False), [375e-9, 875e-9], atol=1e-11)
+    assert np.allclose(measure.edges(time, signal, 0.5, rising=True), [500e-9 / 3, 500e-9 / 3 + 500e-9], atol=1e-11)
+
+
+def test_decode_words_positive_and_negative():
+    words = [-8160, 8160, 0, 1, -1, 64 * 100 - 8160]
+    time, bits, dvalid = word_waveform(words)
+    times, decoded = measure.decode_words(time, bits, dvalid, VDD / 2)
+    assert list(decoded) == words
+    assert np.allclose(times, [(index + 0.5) * 500e-9 + 15.5e-9 for index in range(len(words))], atol=2e-9)
+
+
+def test_decode_words_catches_reversed_bit_order():
+    words = [1, 2, 4]
+    time, bits, dvalid = word_waveform(words)
+    _, decoded = measure.decode_words(time, bits[::-1], dvalid, VDD / 2)
+    assert list(decoded) != words
+
+
+def test_decode_words_needs_dvalid():
+    time, bits, dvalid = word_waveform([5])
+    with pytest.raises(measure.MeasureError):
+        measure.decode_words(time, bits, np.zeros_like(dvalid), VDD / 2)
+
+
+def test_decode_words_refuses_a_bit_between_levels():
+    time, bits, dvalid = word_waveform([5])
+    bits[3] = np.full_like(time, VDD / 2)
+    with pytest.raises(measure.MeasureError):
+        measure.decode_words(time, bits, dvalid, VDD / 2)
+
+
+def test_decode_words_needs_fourteen_bits():
+    time, bits, dvalid = word_waveform([5])
+    with pytest.raises(measure.MeasureError):
+        measure.decode_words(time, bits[1:], dvalid, VDD / 2)
+
+
+def test_word_errors_scale_and_sign():
+    # a word of 64 * 10 is 10 LSB; the input 10 LSB is 10 * 2 * VDD / 256
+    samples = np.array([100e-9, 600e-9])
+    vin_time = np.array([0.0, 1e-6])
+    vin = np.full(2, 10 * 2 * VDD / 256)
+    errors = measure.word_errors(np.array([300e-9, 800e-9]), np.array([640, 704]), samples, vin_time, vin, VDD)
+    assert np.allclose(errors, [0.0, 1.0])
+    errors = measure.word_errors(np.array([300e-9]), np.array([-640]), samples, vin_time, vin, VDD)
+    assert np.allclose(errors, [-20.0])
+
+
+def test_word_errors_use_the_latest_sample_before_the_word():
+    samples = np.array([100e-9, 600e-9])
+    vin_time = np.array([0.0, 1e-6])
+    vin = np.array([0.0, 2 * VDD / 256 * 10])
+    errors = measure.word_errors(np.array([700e-9]), np.array([0]), samples, vin_time, vin, VDD)
+    assert np.allclose(errors, [-6.0])
+
+
+def test_word_errors_need_a_sample():
+    with pytest.raises(measure.MeasureError):
+        measure.word_errors(np.array([50e-9]), np.array([0]), np.array([100e-9]), np.array([0.0, 1.0]),
+                            np.zeros(2), VDD)
+
+
+def test_worst_picks_the_largest_magnitude_in_either_order():
+    assert measure.worst([0.5, -2.5, 1.0]) == 2.5
+    assert measure.worst([-2.5, 0.5, 3.0]) == 3.0
+    assert measure.worst([3.0, -0.5, -2.5]) == 3.0
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, np.nan])
+
+
+def test_dc_figures_known_gain_and_codes():
+    points = {"positive": (53.6, 53.333), "negative": (-53.2, -53.333), "zero": (0.4, 0.0)}
+    gain_error, code_error = measure.dc_figures(points)
+    assert gain_error == pytest.approx(100 * abs(106.8 / 106.666 - 1))
+    assert code_error == pytest.approx(0.4)
+    swapped = {"positive": (-53.2, -53.333), "negative": (53.6, 53.333), "zero": (0.4, 0.0)}
+    assert measure.dc_figures(swapped)[0] == pytest.approx(gain_error)
+    half = {"positive": (26.8, 53.333), "negative": (-26.8, -53.333)}
+    assert measure.dc_figures(half)[0] == pytest.approx(49.75, abs=0.01)
+
+
+def test_dc_figures_need_both_points():
+    with pytest.raises(measure.MeasureError):
+        measure.dc_figures({"positive": (1.0, 1.0), "zero": (0.0, 0.0)})
+
+
+def test_average_power_of_known_charges():
+    # 10 uA from 1.2 V for 1 us is 12 uW
+    assert measure.average_power([10e-12], [1.2], 1e-6) == pytest.approx(12e-6)
+    assert measure.average_power([10e-12, 5e-12], [1.2, 0.4], 1e-6) == pytest.approx(14e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power([1e-12], [1.2], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power([1e-12, 1e-12], [1.2], 1e-6)
+
+
+def test_read_wrdata_and_values(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("0 1 0 2\n1e-9 3 1e-9 4\n")
+    columns = measure.read_wrdata(good, ["a", "b"])
+    assert list(columns["b"]) == [2.0, 4.0]
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(good, ["a"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 x 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(garbled, ["a", "b"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "missing.txt", ["a"])
+    values = tmp_path / "values.txt"
+    values.write_text("qavdd -1e-11\nviref 0.4\n")
+    assert measure.read_values(values, ["qavdd", "viref"])["viref"] == 0.4
+    with pytest.raises(measure.MeasureError):
+        measure.read_values(values, ["qdvdd"])
+    values.write_text("qavdd\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_values(values, ["qavdd"])
+
+
+def loop_run(a1, a2, count=32, seed=3):
+    """Word errors and comparator residues of an ideal noise-shaping loop with zeros a1 and a2."""
+    generator = np.random.default_rng(seed)
+    signal = 40 * np.sin(2 * np.pi * np.arange(count) / count) + generator.uniform(-0.3, 0.3, count)
+    first = second = 0.0
+    errors, residues = [], []
+    for value in signal:
+        code = np.round(value - first - second)
+        residue = code - value + first + second
+        errors.append(code - value)
+        residues.append(residue)
+        first, second = a1 * (residue - second), a2 * residue
+    return np.array(errors), np.array(residues)
+
+
+def test_ntf_fit_finds_both_zeros():
+    errors, residues = loop_run(0.92, 0.85)
+    first, second, scale, residual = measure.ntf_fit(errors + 0.4, residues)
+    assert first == pytest.approx(0.92, abs=1e-6)
+    assert second == pytest.approx(0.85, abs=1e-6)
+    assert scale == pytest.approx(1.0, abs=1e-6)
+    assert residual < 1e-9
+
+
+def test_ntf_fit_sees_a_first_order_loop():
+    errors, residues = loop_run(0.92, 0.0)
+    first, second, _, _ = measure.ntf_fit(errors, residues)
+    assert first == pytest.approx(0.92, abs=1e-6)
+    assert abs(second) < 1e-6
+
+
+def test_ntf_fit_residual_shows_a_wrong_word():
+    errors, residues = loop_run(0.9, 0.9)
+    errors[20] += 1.0
+    assert measure.ntf_fit(errors, residues)[3] > 0.3
+
+
+def test_ntf_fit_refuses_short_or_garbled_input():
+    errors, residues = loop_run(0.9, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.ntf_fit(errors[:5], residues[:5])
+    with pytest.raises(measure.MeasureError):
+        measure.ntf_fit(errors, residues[:-1])
+    residues[4] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.ntf_fit(errors, residues)
