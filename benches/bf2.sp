@@ -8,7 +8,7 @@ Rref avdd iref 10meg
 XB avdd 0 iref vcm ibias1 ibias2 avdd bias
 
 * the cell itself, enabled and idle, as the load that the bias tree sees
-XDUT avdd 0 vcm vcm vcm vcm ibias2 avdd avdd avdd 0 bf2
+XDUT avdd 0 vcm vcm vcm vcm ibias2 avdd avdd avdd 0 avdd bf2
 
 * loop break: differential (1 pF a side) and common-mode loads
 Vac acin 0 dc 0 ac 1

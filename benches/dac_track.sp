@@ -50,7 +50,7 @@ foreach level 0.04 0.14 0.24 0.34 0.44 0.49 0.54 0.59 0.64 0.69 0.74 0.84 0.94 1
     let rmax = ron_now
   end
 end
-echo dac_track.ron_max_ohm = $&rmax
+echo ron_max_ohm = $&rmax
 
 * Track a full-range step, then open the top plate and switch to the MSB trial
 alter vlevel dc = 1.04
@@ -68,7 +68,7 @@ if error_15ns < 0
   set failed = 1
 else
   let error_lsb = error_15ns/lsb
-  echo dac_track.sample_error_lsb = $&error_lsb
+  echo sample_error_lsb = $&error_lsb
 end
 
 * Time the MSB step at the top plate to 0.1 LSB
@@ -85,7 +85,7 @@ else
   let settle_ns = (settled - 18.05n)*1e9
   let top_step = top_final - v(vcm)[0]
   echo dac_track: top plate step $&top_step V
-  echo dac_track.msb_settle_ns = $&settle_ns
+  echo msb_settle_ns = $&settle_ns
 end
 
 if $failed > 0

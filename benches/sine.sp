@@ -31,7 +31,7 @@ Vcal cal_skip 0 {dvdd}
 
 * the macro
 .include cells/nssar.spice
-XDUT avdd 0 vinp vinn iref clk clk_ctrl cmp sample_i conv_i biasen_i bfen_i fast_i pp_i chop_i clr_i dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 tp tn nssar
+XDUT avdd 0 vinp vinn iref clk clk_ctrl cmp sample_i conv_i bfen_i fast_i pp_i chop_i clr_i biasen_i dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 tp tn nssar
 
 * controller through d_cosim; the bridges give 100 ps edges into the drivers
 .model tologic adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p)

@@ -1,5 +1,5 @@
 * nssar first integrator buffer BF1
-.subckt bf1 avdd avss p_top n_top p_cmp n_cmp ibias en fast pp chop clr
+.subckt bf1 avdd avss p_top n_top p_cmp n_cmp ibias en fast pp chop clr stk cres
 
 * local complements
 XI0 ppb pp avdd avss bf1_inv
@@ -12,6 +12,12 @@ XG0 wr_e_ab en pp chop avdd avss bf1_nand3
 XG1 wr_e_ba en pp chopb avdd avss bf1_nand3
 XG2 wr_o_ab en ppb chop avdd avss bf1_nand3
 XG3 wr_o_ba en ppb chopb avdd avss bf1_nand3
+
+* stack enables, off in the swap window
+XG4 stk_ob pp stk avdd avss bf1_nand2
+XG5 stk_eb ppb stk avdd avss bf1_nand2
+XI5 stk_o stk_ob avdd avss bf1_inv
+XI6 stk_e stk_eb avdd avss bf1_inv
 
 * input choppers
 * W/L 1/1: long channel for overdrive at VCM, loads only a follower gate
@@ -42,10 +48,15 @@ XW7 o_a wr_o_ba oa avdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.36p ps=10.2
 
 * stack switches, C_o on the P side and C_e on the N side
 * W/L 4/1: long channel, about 2 kohm at 0.3 V overdrive, two in series with 0.1 pF stay under 0.8 ns
-XS0 o_a pp p_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS1 o_b pp p_cmp avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS2 e_b ppb n_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS3 e_a ppb n_cmp avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS0 o_a stk_o p_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS1 o_b stk_o p_cmp avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS2 e_b stk_e n_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS3 e_a stk_e n_cmp avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* comparator-node reset in the swap window, to the top plates held at VCM
+* W/L 2/1: long channel at VCM, 0.1 pF settles in well under the 1.5 ns window
+XR1 p_cmp cres p_top avss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XR2 n_cmp cres n_top avss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * clear switches
 * minimum length, so they leak little at 85 C when off
@@ -100,3 +111,10 @@ XN0 y a n1 avss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XN1 n1 b n2 avss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XN2 n2 c avss avss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 .ends bf1_nand3
+
+.subckt bf1_nand2 y a b avdd avss
+XP0 y a avdd avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP1 y b avdd avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN0 y a n1 avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN1 n1 b avss avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends bf1_nand2

@@ -1,5 +1,5 @@
 * nssar second integrator buffer BF2
-.subckt bf2 avdd avss p_top n_top p_cmp n_cmp ibias en pp chop clr
+.subckt bf2 avdd avss p_top n_top p_cmp n_cmp ibias en pp chop clr stk
 
 * local complements
 XI0 ppb pp avdd avss bf2_inv
@@ -11,6 +11,12 @@ XG0 wr_e_ab en pp chop avdd avss bf2_nand3
 XG1 wr_e_ba en pp chopb avdd avss bf2_nand3
 XG2 wr_o_ab en ppb chop avdd avss bf2_nand3
 XG3 wr_o_ba en ppb chopb avdd avss bf2_nand3
+
+* stack enables, off in the swap window
+XG4 stk_ob pp stk avdd avss bf2_nand2
+XG5 stk_eb ppb stk avdd avss bf2_nand2
+XI5 stk_o stk_ob avdd avss bf2_inv
+XI6 stk_e stk_eb avdd avss bf2_inv
 
 * input choppers, both gates on the comparator nodes
 * W/L 1/1: long channel for overdrive at VCM, loads only a follower gate
@@ -41,10 +47,10 @@ XW7 o_a wr_o_ba oa avdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=
 
 * stack switches, C_o on the N side and C_e on the P side
 * W/L 4/1: long channel, about 2 kohm at 0.3 V overdrive
-XS0 o_b pp n_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS1 o_a pp n_cmp avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS2 e_a ppb p_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS3 e_b ppb p_cmp avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS0 o_b stk_o n_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS1 o_a stk_o n_cmp avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS2 e_a stk_e p_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS3 e_b stk_e p_cmp avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * clear switches
 * minimum length, so they leak little at 85 C when off
@@ -92,3 +98,10 @@ XN0 y a n1 avss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XN1 n1 b n2 avss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XN2 n2 c avss avss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 .ends bf2_nand3
+
+.subckt bf2_nand2 y a b avdd avss
+XP0 y a avdd avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP1 y b avdd avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN0 y a n1 avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN1 n1 b avss avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends bf2_nand2

@@ -14,6 +14,14 @@ xna out a avss avss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} 
 xnb out b avss avss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
 .ends phases_nor2
 
+* Two-input NAND
+.subckt phases_nand2 avdd avss a b out wn=0.3u wp=0.3u
+xpa out a avdd avdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
+xpb out b avdd avdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
+xna out a mid avss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
+xnb mid b avss avss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
+.ends phases_nand2
+
 * Delay line
 * Two slow stages, each a long-channel inverter loaded by a unit cap_cmim, are followed by two
 * minimum inverters that restore the edges.
@@ -27,7 +35,7 @@ xsharp2 avdd avss sharp out phases_inv wn=0.15u wp=0.3u
 .ends phases_delay
 
 .subckt phases avdd avss clk clk_ctrl clk_cmp sample_i conv_i bfen_i fast_i pp_i chop_i clr_i biasen_i
-+ tp_reset track cmp_en bf_en fast pp chop clr bias_en
++ tp_reset track cmp_en bf_en fast pp chop clr bias_en stk cres
 
 * Clock receiver
 * output stages 2/4 for about 50 fF of controller or comparator clock load, 0.17 ns from clk at tt
@@ -70,4 +78,21 @@ xpp2 avdd avss pp_b pp phases_inv wn=1u wp=2u
 xchop_delay avdd avss chop_i chop_late phases_delay l=1.05u
 xchop1 avdd avss chop_late chop_b phases_inv wn=0.3u wp=0.6u
 xchop2 avdd avss chop_b chop phases_inv wn=1u wp=2u
+
+* Swap window
+* At every pp edge the stacked capacitors are released at once (stk low), the comparator nodes are
+* shorted to their top plates in the middle of the window (cres), and the new capacitors are stacked
+* only after that. Without it the comparator nodes keep about 0.1 pF charged to the last frame's value,
+* which leaks 10 to 17% of one integrator and of the residue into the other.
+xpp_later avdd avss pp_late pp_later phases_delay l=1.05u
+xpp_latest avdd avss pp_later pp_latest phases_delay l=1.05u
+xstk_nor avdd avss pp_i pp_latest stk_both_low phases_nor2 wn=0.3u wp=1.2u
+xstk_nand avdd avss pp_i pp_latest stk_not_both_high phases_nand2
+xstk_and avdd avss stk_not_both_high stk_both_high phases_inv wn=0.3u wp=0.6u
+xstk_nor2 avdd avss stk_both_low stk_both_high stk_b phases_nor2 wn=0.3u wp=1.2u
+xstk avdd avss stk_b stk phases_inv wn=1u wp=2u
+xcres_nor avdd avss pp_late pp_later cres_both_low phases_nor2 wn=0.3u wp=1.2u
+xcres_nand avdd avss pp_late pp_later cres_not_both_high phases_nand2
+xcres_and avdd avss cres_not_both_high cres_both_high phases_inv wn=0.3u wp=0.6u
+xcres_nor2 avdd avss cres_both_low cres_both_high cres phases_nor2 wn=0.3u wp=1.2u
 .ends phases

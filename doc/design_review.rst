@@ -95,4 +95,6 @@ names that part, and the part stands in ``signoff/pending``.
      - High
      - The sine bench reads the comparator-input residue of every word and fits the word errors to the
        second-order loop, with a constant and an fs/2 term.
-     - Goals on ``sine.ntf_zero_min`` (at least 0.8) and ``sine.ns_residual_lsb`` (at most 0.3 LSB).
+     - Goals on ``sine.ntf_zero_min`` (at least 0.8) and ``sine.ns_residual_lsb`` (at most 0.3 LSB). The
+       check found a real fault in its first run: the bench wired the controls in the wrong order and
+       cleared the integrators every other frame, while sine_typical still passed.

@@ -40,6 +40,18 @@ def junction(width):
     return f"as={area:.4g}p ad={area:.4g}p ps={perimeter:.4g}u pd={perimeter:.4g}u"
 
 
+def control_start(vectors):
+    """Open a control block that writes the named vectors with full precision."""
+    return [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        "save " + " ".join(vectors),
+    ]
+
+
 def header(corner):
     mos, res, cap, vdd, temp = CORNERS[corner]
     return (
@@ -81,13 +93,7 @@ def transistor_deck(corner, device):
             probes.append(f"i(vx_{name})")
     stop = sign * vdd
     count = int(round(vdd / GATE_STEP))
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        "save " + " ".join(vectors + probes),
+    lines += control_start(vectors + probes) + [
         f"dc vg 0 {stop:.4f} {sign * GATE_STEP}",
         f"wrdata {device}.dat " + " ".join(vectors),
         "unset wr_vecnames",
@@ -123,13 +129,7 @@ def switch_deck(corner):
             if kind in ("pmos", "tg"):
                 lines.append(f"xp_{name} a 0 b_{name} high {pmos}")
             vectors.append(f"i(vp_{name})")
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        "save " + " ".join(vectors),
+    lines += control_start(vectors) + [
         f"dc va 0 {vdd:.4f} {GATE_STEP}",
         "wrdata switch.dat " + " ".join(vectors),
         ".endc",

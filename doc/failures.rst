@@ -1,0 +1,93 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut, with its cause and the fix.
+
+BF1 and BF2
+-----------
+
+Common-mode phase margin of 25 degrees
+   BF1 had no capacitor at the follower's high-impedance node, and in common mode its outputs carry
+   no load, so the second pole sat near the crossover. Fixed with a 0.1 pF PMOS gate capacitor at that
+   node (66 degrees at typical, bf1 bench).
+
+Timestep too small at every enable edge
+   The first compensation capacitor was a cap_cmim. Its internal 55 mohm series resistor on a node
+   that swings at every enable made ngspice stop with "timestep too small". Fixed by using a PMOS gate
+   capacitor.
+
+Gain 0.909 and a 6.3% supply shift in the bf1 bench
+   The loop-break instances of the same deck (1 F and 1e12 H) were live during the transients and
+   pulled the shared bias off by 0.13 V for 100 ns. Fixed by closing the break in the netlist and
+   opening it with ``alter`` just before the ac analysis.
+
+Settling of 86 ns at ss, 1.08 V, -40 C
+   The tail current had been raised to 40 uA without widening the feedback PMOS (W = 2 um), which
+   then needed 0.84 V of VSG and went triode. Fixed with W = 4 um (47 ns, bf1_settle bench).
+
+Slow start after clamping the follower outputs
+   To stop the held capacitor from leaking through its write switches, the follower outputs were
+   clamped to avss while disabled. The input device then started off at every enable, the feedback
+   node undershot to 0.1 V and settling grew to 70 ns at ss. The clamp also opened a static path
+   through the input device. The change was taken back, and the droop stays open (see below).
+
+C1 droop of 0.64 LSB at ff, 1.32 V, 85 C (open)
+   While the followers are off their outputs float near avdd, so the 8 um write PMOS switches of a
+   held capacitor see a VSG near zero and leak at 85 C (bf1_hold bench). The design rule is 0.01 LSB.
+   The fix must keep the switches reverse-biased without starting the follower from a cold output.
+   It is listed in ``signoff/pending``.
+
+Whole circuit
+-------------
+
+Wrong MSB in the first frame after reset
+   The operating point of the sine bench was solved with the controller's outputs undefined, so the
+   top plates started near 1.1 V. The minimum-length top-plate reset cannot pull them down against a
+   VCM at 0.78 V, and the comparator saw both inputs near 1.17 V, where it does not decide. The first
+   word was 12 LSB low. Fixed in the benches by ramping the supplies from zero in 100 ns and releasing
+   the reset after 1 us, as the bias tree starts in 0.7 us.
+
+Controls of the macro wired in the wrong order
+   The first whole-circuit sine run met its word-error row (2.2 LSB), but the loop check of the same
+   run fitted the word errors with zeros at 0.78 and -0.47 instead of two near 0.9. The waveforms
+   showed why: the bench connected the controller's outputs to the macro in the controller's order
+   (sample, conv, bias_en, bf_en, ...), while the macro lists bf_en before bias_en. Every control from
+   bf_en on was shifted by one, so the integrators were cleared every other frame, the ping-pong
+   switched in the middle of the integration and the resistor phase never came. Fixed by listing the
+   nodes in the macro's order.
+
+Comparator nodes carry charge from one frame into the next
+   While the wiring fault above was traced, the comparator nodes were found to keep about 0.1 pF
+   charged to the last frame's top-plate level plus the other integrator's state, and to share it into
+   the capacitor stacked at the swap: about 10% of C1 and 17% of C2. A swap window from the phases leaf
+   now opens every stack switch at the pp edge, shorts the comparator nodes to their top plates (held
+   at VCM) for 1.5 ns, and only then stacks the new capacitors (4.8 to 6.4 ns over the corners). The
+   window's effect on the words was not measured apart from the wiring fix.
+
+Dead controller outputs
+   The wrapper first carried one 64-bit output vector. The Icarus link of d_cosim hangs or drops the
+   upper bits on a port wider than 32 bits, and the deck only printed a count mismatch. Fixed by
+   splitting the outputs into a 26-bit and a 16-bit vector.
+
+Controller clocked twice an edge
+   An adc_bridge whose in_low is below in_high passes the unknown state on every edge, and Icarus
+   counts two rising edges. Fixed by setting both thresholds to dvdd/2.
+
+Tools
+-----
+
+Meas results and shell redirection
+   Inside ``.control``, ``>`` in a ``let`` or ``if`` is read as output redirection. The comparisons use
+   ``gt`` and ``lt``.
+
+Device tables with four times the transit frequency
+   The model's own cgg output leaves out overlap and fringe capacitance. The tables take cgg from the
+   gate current of an ac run at each bias.
+
+More headroom for the feedback device made ff worse (open)
+   At ff, 1.32 V, 85 C the bf1 bench gives a gain of 0.927 and a supply shift of 0.62%, with the
+   feedback device at 0.16 V of VSD. Raising the replica's drop from 0.2 to 0.28 V (56 kohm) gave that
+   device 0.23 V, but left the input device too little VSD, because VSG of the feedback device is only
+   about 0.45 V there: the gain fell to 0.896 and the supply shift rose to 1.28% (and to 0.21% at
+   typical). The change was taken back. The split of VSG between the two devices must track the
+   corner, which is work for closing the corners.
