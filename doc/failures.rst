@@ -64,6 +64,17 @@ Comparator nodes carry charge from one frame into the next
    at VCM) for 1.5 ns, and only then stacks the new capacitors (4.8 to 6.4 ns over the corners). The
    window's effect on the words was not measured apart from the wiring fix.
 
+Words swing at fs/2 once the controls are right (open)
+   With the controls in the right order the loop integrates every frame, and a 10-word sine run
+   gave word errors of -1.2, +3.1, -10.4, +10.9, ... +12.7 LSB. The comparator residue left after the
+   last bit is -12 to -19 mV in one flip state and +1 to +4 mV in the other, so the comparator's
+   threshold moves by about 17 mV from frame to frame. Its inputs carry the stacked capacitors, 1 pF
+   on one side and 0.5 pF on the other, swapped by the flip, and they take the StrongARM's kickback
+   differently. The loop multiplies an error at fs/2 by (1 + a1)(1 + a2), about 3.6, so the offset that
+   the flip was meant to move out of band makes the words swing. Equal stacked capacitors on both
+   inputs (C2 = C1), or a comparator with less kickback, are the candidate fixes. sine_typical stands
+   in ``signoff/pending`` until then.
+
 Dead controller outputs
    The wrapper first carried one 64-bit output vector. The Icarus link of d_cosim hangs or drops the
    upper bits on a port wider than 32 bits, and the deck only printed a count mismatch. Fixed by

@@ -37,6 +37,10 @@ on the schematic. The whole-circuit rows (sine_typical, power, dc_gain, dc_codes
 row bf1_gain_matching are measured by `signoff run` in CI, whose report is
 `build/signoff/nssar/report.json`.
 
+The whole circuit converts on transistors at every corner (dc bench: gain error 0.175% at typical
+and 0.017% at ff, code error under 0.5 LSB), but a sine at typical makes the words swing at fs/2 by
+up to 12.7 LSB, so sine_typical is not met yet (see [doc/failures.rst](doc/failures.rst)).
+
 The rows that are not met or not built yet stand in [signoff/pending](signoff/pending) with their
 reasons. The numpy model, the calibration sequence, the logic bench, the OpenROAD flow and the drawn
 BF1 core are later parts.
