@@ -178,9 +178,12 @@ with other simulations sharing the machine):
    * - sine, typ_1p20V_27C, before the swap window
      - 17.25 us (reset and 32 frames)
      - 3228 s
-   * - sine, typ_1p20V_27C, with the swap window
+   * - sine, typ_1p20V_27C, with the swap window, controls shifted by one (see failures)
      - 6.25 us (reset and 10 frames)
      - 1273 s
+   * - sine, typ_1p20V_27C, final wiring, 17 other simulations on 8 cores
+     - 6.25 us (reset and 10 frames)
+     - 1947 s
    * - dc, one point of three (run side by side), typ_1p20V_27C
      - 5.35 us
      - 795 to 812 s

@@ -68,12 +68,13 @@ Words swing at fs/2 once the controls are right (open)
    With the controls in the right order the loop integrates every frame, and a 10-word sine run
    gave word errors of -1.2, +3.1, -10.4, +10.9, ... +12.7 LSB. The comparator residue left after the
    last bit is -12 to -19 mV in one flip state and +1 to +4 mV in the other, so the comparator's
-   threshold moves by about 17 mV from frame to frame. Its inputs carry the stacked capacitors, 1 pF
-   on one side and 0.5 pF on the other, swapped by the flip, and they take the StrongARM's kickback
-   differently. The loop multiplies an error at fs/2 by (1 + a1)(1 + a2), about 3.6, so the offset that
-   the flip was meant to move out of band makes the words swing. Equal stacked capacitors on both
-   inputs (C2 = C1), or a comparator with less kickback, are the candidate fixes. sine_typical stands
-   in ``signoff/pending`` until then.
+   threshold moves by about 17 mV from frame to frame. The suspected cause, not yet shown by a run of
+   its own, is the comparator's kickback into inputs whose capacitance swaps with the flip: the
+   stacked capacitors are 1 pF on one side and 0.5 pF on the other, and BF1's input gate hangs on one
+   side only. The loop multiplies an error at fs/2 by (1 + a1)(1 + a2), about 3.6, so an offset that
+   the flip moves out of band still makes the words swing. Equal stacked capacitors on both inputs
+   (C2 = C1), or a comparator with less kickback, are the candidate fixes. sine_typical stands in
+   ``signoff/pending`` until then.
 
 Dead controller outputs
    The wrapper first carried one 64-bit output vector. The Icarus link of d_cosim hangs or drops the
