@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nssar.toml
 TYPICAL := typ_1p20V_27C
 
-.PHONY: all tables rtl rtl-test smoke pytest test signoff typical clean
+.PHONY: all tables rtl rtl-test smoke pytest test signoff typical design-benches clean
 
 all: tables rtl
 
@@ -43,6 +43,14 @@ signoff: rtl
 typical: rtl
 	signoff sim $(CONFIG) sine --corner $(TYPICAL) --samples 0
 	cat build/signoff/nssar.sim.sine/spec/sine/$(TYPICAL)/post.log
+
+# benches that gate no row, at the three corners
+DESIGN_BENCHES := comparator dac_track stack_step bf1_hold
+CORNERS := typ_1p20V_27C ss_1p08V_m40C ff_1p32V_85C
+design-benches:
+	@for bench in $(DESIGN_BENCHES); do for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --out build/design/$$bench/$$corner | grep "^$$bench " || exit 1; \
+	done; done
 
 clean:
 	rm -rf build

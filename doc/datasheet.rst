@@ -115,8 +115,8 @@ Blocks
 Design benches
 --------------
 
-These benches gate no row. Their figures are printed by every ``signoff run`` and were read from
-``signoff sim`` runs of the schematic.
+These benches gate no row, so ``signoff run`` leaves them out. ``make design-benches`` runs them at the
+three corners, and the figures below were read from those ``signoff sim`` runs of the schematic.
 
 .. list-table::
    :header-rows: 1

@@ -73,4 +73,5 @@ bash .ci/run
 | `make smoke` | the controller in ngspice through d_cosim |
 | `make pytest` | unit tests of the measurement code |
 | `make signoff` | `signoff run signoff/nssar.toml` |
-| `make test` | all of the above, the test command of CI |
+| `make design-benches` | the benches that gate no row, at the three corners |
+| `make test` | all of the above but the design benches, the test command of CI |
