@@ -73,8 +73,10 @@ Words swing at fs/2 once the controls are right (open)
    stacked capacitors are 1 pF on one side and 0.5 pF on the other, and BF1's input gate hangs on one
    side only. The loop multiplies an error at fs/2 by (1 + a1)(1 + a2), about 3.6, so an offset that
    the flip moves out of band still makes the words swing. Equal stacked capacitors on both inputs
-   (C2 = C1), or a comparator with less kickback, are the candidate fixes. sine_typical stands in
-   ``signoff/pending`` until then.
+   (C2 = C1), or a comparator with less kickback, are the candidate fixes. A first attempt with
+   C2 = 1 pF, in a scratch copy and not committed, brought the swing down from 12.7 to 4.9 LSB over the
+   same 10 words (schematic, sine bench at typ_1p20V_27C), which supports the cause but does not meet
+   the row. sine_typical stands in ``signoff/pending`` until then.
 
 Dead controller outputs
    The wrapper first carried one 64-bit output vector. The Icarus link of d_cosim hangs or drops the
