@@ -194,6 +194,10 @@ with other simulations sharing the machine):
      - 5.35 us
      - 975 to 1005 s
 
+In the CI run of this session the sine bench had not finished after its 60-minute time-out, with
+the nine dc simulations sharing the machine for its first 25 minutes. A 10-word run alone took about
+23 minutes, so the full 32 words need about 70, and the bench's time-out is now 100 minutes.
+
 The first microsecond of every whole-circuit run ramps the supplies and holds the reset while the bias
 tree starts (0.6 to 0.7 us), because an operating point solved with the controller's outputs undefined
 left the top plates near 1.1 V.

@@ -51,7 +51,7 @@ The project needs the tools of this machine kind: ngspice with the IHP SG13G2 PD
 `$PDK_ROOT`, Icarus Verilog and `signoff`, the sign-off command. Only a `signoff run` whose last
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
-Run a typical conversion (the sine bench at typical: 32 words and the supply power, about 35 minutes
+Run a typical conversion (the sine bench at typical: 32 words and the supply power, about 70 minutes
 of one core):
 
 ```
