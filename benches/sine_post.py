@@ -29,11 +29,6 @@ def main():
     if len(words) < 32:
         raise measure.MeasureError(f"only {len(words)} words, expected 32")
 
-    # loop check: word errors against the comparator-input residues read during integration
-    residues = np.interp(word_times, time, columns["p_cmp"] - columns["n_cmp"])
-    first, second, scale, residual = measure.ntf_fit(errors[:32], residues[:32])
-    print(f"ntf zeros {first:.3f} and {second:.3f}, scale {scale:.1f} LSB/V, largest residual {residual:.3f} LSB")
-
     # average supply power
     values = measure.read_values(os.path.join(folder, "sine_power.txt"), ["qavdd", "qdvdd", "viref"])
     duration = time[-1] - POWER_FROM
@@ -42,6 +37,16 @@ def main():
     print(f"words = {len(words)}")
     print(f"max_error_lsb = {measure.worst(errors[:32]):.4f}")
     print(f"power_uw = {power * 1e6:.3f}")
+
+    # loop check: word errors against the comparator-input residues read during integration
+    # A failed fit prints no loop figures, so their goals fail, and the rows above keep their figures.
+    residues = np.interp(word_times, time, columns["p_cmp"] - columns["n_cmp"])
+    try:
+        first, second, scale, residual = measure.ntf_fit(errors[:32], residues[:32])
+    except measure.MeasureError as error:
+        print(f"sine_post: no loop fit: {error}")
+        return
+    print(f"ntf zeros {first:.3f} and {second:.3f}, scale {scale:.1f} LSB/V, largest residual {residual:.3f} LSB")
     print(f"ntf_zero_min = {second:.4f}")
     print(f"ns_residual_lsb = {residual:.4f}")
 
