@@ -22,6 +22,14 @@ xna out a mid avss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} p
 xnb mid b avss avss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
 .ends phases_nand2
 
+* Exclusive OR from a NOR of the inputs and of their AND
+.subckt phases_xor2 avdd avss a b out
+xnor avdd avss a b both_low phases_nor2 wn=0.3u wp=1.2u
+xnand avdd avss a b not_both_high phases_nand2
+xand avdd avss not_both_high both_high phases_inv wn=0.3u wp=0.6u
+xout avdd avss both_low both_high out phases_nor2 wn=0.3u wp=1.2u
+.ends phases_xor2
+
 * Delay line
 * Two slow stages, each a long-channel inverter loaded by a unit cap_cmim, are followed by two
 * minimum inverters that restore the edges.
@@ -86,13 +94,7 @@ xchop2 avdd avss chop_b chop phases_inv wn=1u wp=2u
 * which leaks 10 to 17% of one integrator and of the residue into the other.
 xpp_later avdd avss pp_late pp_later phases_delay l=1.05u
 xpp_latest avdd avss pp_later pp_latest phases_delay l=1.05u
-xstk_nor avdd avss pp_i pp_latest stk_both_low phases_nor2 wn=0.3u wp=1.2u
-xstk_nand avdd avss pp_i pp_latest stk_not_both_high phases_nand2
-xstk_and avdd avss stk_not_both_high stk_both_high phases_inv wn=0.3u wp=0.6u
-xstk_nor2 avdd avss stk_both_low stk_both_high stk_b phases_nor2 wn=0.3u wp=1.2u
+xstk_xor avdd avss pp_i pp_latest stk_b phases_xor2
 xstk avdd avss stk_b stk phases_inv wn=1u wp=2u
-xcres_nor avdd avss pp_late pp_later cres_both_low phases_nor2 wn=0.3u wp=1.2u
-xcres_nand avdd avss pp_late pp_later cres_not_both_high phases_nand2
-xcres_and avdd avss cres_not_both_high cres_both_high phases_inv wn=0.3u wp=0.6u
-xcres_nor2 avdd avss cres_both_low cres_both_high cres phases_nor2 wn=0.3u wp=1.2u
+xcres_xor avdd avss pp_late pp_later cres phases_xor2
 .ends phases
