@@ -5,7 +5,7 @@ BF1 hold: droop of a written capacitor over 0.5 us
 Vdd avdd 0 {vdd}
 Iref avdd iref 10u
 Rref avdd iref 10meg
-XB avdd 0 iref vcm ibias1 ibias2 avdd bias
+XB avdd 0 iref vcm vhold ibias1 ibias2 avdd bias
 
 * DAC top plates, reset to VCM, then stepped by 100 mV from their bottom plates
 XTP p_top tp_reset vcm 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -33,7 +33,7 @@ Vpp pp_s 0 pwl(0 {vdd} 145.5n {vdd} 145.6n 0)
 Vch ch_s 0 pwl(0 {vdd} 145.5n {vdd} 145.6n 0)
 Rpp pp_s pp 200
 Rch ch_s chop 200
-XDUT avdd 0 p_top n_top p_cmp n_cmp ibias1 en fast pp chop clr avdd 0 bf1
+XDUT avdd 0 p_top n_top p_cmp n_cmp ibias1 vhold en fast pp chop clr avdd 0 bf1
 
 .control
 set num_threads=1

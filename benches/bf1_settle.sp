@@ -7,7 +7,7 @@ BF1 two-phase settling of a 100 mV step
 Vdd avdd 0 {vs}
 Iref avdd iref 10u
 Rref avdd iref 10meg
-XB avdd 0 iref vcm ibias1 ibias2 avdd bias
+XB avdd 0 iref vcm vhold ibias1 ibias2 avdd bias
 
 * DAC top plates: 1.62 pF each, reset to VCM, then stepped from their bottom plates
 XTP p_top tp_reset vcm 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -34,7 +34,7 @@ Rfa fa_s fast 200
 Vpp pp 0 {vs}
 Vch chop 0 {vs}
 
-XDUT avdd 0 p_top n_top p_cmp n_cmp ibias1 en fast pp chop clr avdd 0 bf1
+XDUT avdd 0 p_top n_top p_cmp n_cmp ibias1 vhold en fast pp chop clr avdd 0 bf1
 
 .control
 set num_threads=1

@@ -5,10 +5,10 @@ BF2 loop phase margin
 Vdd avdd 0 {vdd}
 Iref avdd iref 10u
 Rref avdd iref 10meg
-XB avdd 0 iref vcm ibias1 ibias2 avdd bias
+XB avdd 0 iref vcm vhold ibias1 ibias2 avdd bias
 
 * the cell itself, enabled and idle, as the load that the bias tree sees
-XDUT avdd 0 vcm vcm vcm vcm ibias2 avdd avdd avdd 0 avdd bf2
+XDUT avdd 0 vcm vcm vcm vcm ibias2 vhold avdd avdd avdd 0 avdd bf2
 
 * loop break: differential (1 pF a side) and common-mode loads
 Vac acin 0 dc 0 ac 1

@@ -7,7 +7,7 @@ Vref vref 0 {vdd}
 Iref vref iref 10u
 Rref vref iref 10meg
 
-XDUT avdd 0 iref vcm ibias1 ibias2 avdd bias
+XDUT avdd 0 iref vcm vhold ibias1 ibias2 avdd bias
 * tails of BF1 and BF2 as the gate-line load
 XT1 t1 ibias1 0 0 sg13_lv_nmos w=32u l=2u ng=8 as=5.44p ad=5.44p ps=38.72u pd=38.72u
 XT2 t2 ibias2 0 0 sg13_lv_nmos w=12u l=2u ng=4 as=2.04p ad=2.04p ps=14.72u pd=14.72u

@@ -37,10 +37,10 @@ def write_deck(folder, label, fraction):
 .control
 set num_threads=1
 set noinit
-save vinp vinn xdut.tp_reset dvalid {words}
+save vinp vinn xdut.xcore.tp_reset dvalid {words}
 tran 1n {TSTOP}
-linearize vinp vinn xdut.tp_reset dvalid {words}
-wrdata dc_{label}.txt vinp vinn xdut.tp_reset dvalid {words}
+linearize vinp vinn xdut.xcore.tp_reset dvalid {words}
+wrdata dc_{label}.txt vinp vinn xdut.xcore.tp_reset dvalid {words}
 rusage
 .endc
 .end

@@ -45,7 +45,7 @@ Aword [d_dout13 d_dout12 d_dout11 d_dout10 d_dout9 d_dout8 d_dout7 d_dout6 d_dou
 .control
 set num_threads=1
 set noinit
-save vinp vinn xdut.tp_reset xdut.p_cmp xdut.n_cmp dvalid ready dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vavdd#branch vdvdd#branch iref
+save vinp vinn xdut.xcore.tp_reset xdut.xcore.p_cmp xdut.xcore.n_cmp dvalid ready dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vavdd#branch vdvdd#branch iref
 tran 1n $&tstop
 
 rusage
@@ -59,7 +59,7 @@ echo "qdvdd $&qdvdd" >> sine_power.txt
 echo "viref $&viref" >> sine_power.txt
 
 * words and sampling edges for the post script
-linearize vinp vinn xdut.tp_reset xdut.p_cmp xdut.n_cmp dvalid dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-wrdata sine_words.txt vinp vinn xdut.tp_reset xdut.p_cmp xdut.n_cmp dvalid dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+linearize vinp vinn xdut.xcore.tp_reset xdut.xcore.p_cmp xdut.xcore.n_cmp dvalid dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+wrdata sine_words.txt vinp vinn xdut.xcore.tp_reset xdut.xcore.p_cmp xdut.xcore.n_cmp dvalid dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 .endc
 .end

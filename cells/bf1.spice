@@ -1,5 +1,5 @@
 * nssar first integrator buffer BF1
-.subckt bf1 avdd avss p_top n_top p_cmp n_cmp ibias en fast pp chop clr stk cres
+.subckt bf1 avdd avss p_top n_top p_cmp n_cmp ibias vhold en fast pp chop clr stk cres
 
 * local complements
 XI0 ppb pp avdd avss bf1_inv

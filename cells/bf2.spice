@@ -1,5 +1,5 @@
 * nssar second integrator buffer BF2
-.subckt bf2 avdd avss p_top n_top p_cmp n_cmp ibias en pp chop clr stk
+.subckt bf2 avdd avss p_top n_top p_cmp n_cmp ibias vhold en pp chop clr stk
 
 * local complements
 XI0 ppb pp avdd avss bf2_inv

@@ -1,5 +1,5 @@
 * nssar bias tree
-.subckt bias avdd avss iref vcm ibias1 ibias2 en
+.subckt bias avdd avss iref vcm vhold ibias1 ibias2 en
 
 * reference diode
 * W/L 4/2 x2: 10 uA at about 0.45 V, gate line for every tail
@@ -7,9 +7,9 @@ XN0 iref iref avss avss sg13_lv_nmos w=4u l=2u ng=2 as=0.68p ad=0.68p ps=4.68u p
 
 * replica follower for VCM
 * rppd 0.5/76: 40 kohm, 0.2 V at 5 uA, the feedback-device headroom
-XR0 avdd rsrc avss rppd w=0.5u l=76u
+XR0 avdd vhold avss rppd w=0.5u l=76u
 * W/L 1/0.5: the BF input device at the same 5 uA/um
-XP0 vcm vcm rsrc rsrc sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP0 vcm vcm vhold vhold sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * W/L 2/2: half of the reference, 5 uA
 XN1 vcm iref avss avss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * cmim 36.5 x 36.5: 2 pF holds VCM against top-plate resets
