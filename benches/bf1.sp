@@ -41,10 +41,10 @@ XDUT avdd 0 p_top n_top p_cmp n_cmp ibias1 vhold en fast pp chop clr avdd 0 bf1
 * loop break: fast and resistor phases, differential (2 pF a side) and common-mode loads
 * The break is closed for the transients and opened by alter before the ac run.
 Vac acin 0 dc 0 ac 1
-XL1 avdd 0 vcm o1 xd1 xg1 ibias1 avdd 0 bf1_half
-XL2 avdd 0 vcm o2 xd2 xg2 ibias1 avdd avdd bf1_half
-XL3 avdd 0 vcm o3 xd3 xg3 ibias1 avdd 0 bf1_half
-XL4 avdd 0 vcm o4 xd4 xg4 ibias1 avdd avdd bf1_half
+XL1 avdd 0 vcm o1 xd1 xg1 ibias1 vhold avdd 0 bf1_half
+XL2 avdd 0 vcm o2 xd2 xg2 ibias1 vhold avdd avdd bf1_half
+XL3 avdd 0 vcm o3 xd3 xg3 ibias1 vhold avdd 0 bf1_half
+XL4 avdd 0 vcm o4 xd4 xg4 ibias1 vhold avdd avdd bf1_half
 Lb1 xd1 xg1 1e-12
 Lb2 xd2 xg2 1e-12
 Lb3 xd3 xg3 1e-12
@@ -65,7 +65,7 @@ CL4 w4 0 10f
 
 .control
 set num_threads=1
-save xdut.e_a xdut.e_b p_cmp n_top avdd vcm xdut.xha.raw
+save xdut.e_a xdut.e_b p_cmp n_top avdd vcm xdut.xha.raw xl1.raw xd1 xl1.sink
 let gains = vector(2)
 let ks = 1
 if vdd < 1.1
@@ -118,15 +118,21 @@ echo "gain = $&g0"
 echo "gain_stepped = $&g1"
 echo "supply_shift_pct = $&shift"
 
-* headroom of the feedback device at the corner supply
+* headroom of both follower devices and the tail at the corner supply
+* The tail margin is the mirror device's VDS - VDSsat less 50 mV, below the enable switch.
 alterparam ks = 1
 alterparam vd = 0.02
 reset
 op
-let vdsat = abs(@n.xl1.xm2.nsg13_lv_pmos[vdss])
-let vsdl = v(avdd)-v(xl1.raw)
-let margin = vsdl - vdsat
-echo "feedback_margin_v = $&margin"
+let dsat2 = abs(@n.xl1.xm2.nsg13_lv_pmos[vdss])
+let dsat1 = abs(@n.xl1.xm1.nsg13_lv_pmos[vdss])
+let dsat3 = abs(@n.xl1.xm3.nsg13_lv_nmos[vdss])
+let margin2 = v(avdd) - v(xl1.raw) - dsat2
+let margin1 = v(xl1.raw) - v(xd1) - dsat1
+let margin3 = v(xl1.sink) - dsat3 - 0.05
+echo "feedback_margin_v = $&margin2"
+echo "input_margin_v = $&margin1"
+echo "tail_margin_v = $&margin3"
 
 * loop phase margin
 alter lb1 = 1e12

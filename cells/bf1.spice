@@ -27,8 +27,8 @@ XN2 ga chopb n_cmp avss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XN3 gb chopb p_top avss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * followers with their series resistors
-XHA avdd avss ga oa xa xa ibias en fastb bf1_half
-XHB avdd avss gb ob xb xb ibias en fastb bf1_half
+XHA avdd avss ga oa xa xa ibias vhold en fastb bf1_half
+XHB avdd avss gb ob xb xb ibias vhold en fastb bf1_half
 
 * integration capacitors
 * cmim 25.8 x 25.8: 1 pF, the top plate on the comparator side
@@ -74,12 +74,14 @@ Cw4 e_a avss 5f
 Cw5 e_b avss 5f
 .ends bf1
 
-.subckt bf1_half avdd avss in out xd xg ibias en fastb
-* W/L 8/0.5: 40 uA at about 5 uA/um, gain 0.975 with the small feedback device
-XM1 xd in raw raw sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=1.36p ps=10.28u pd=8.76u
-* W/L 4/0.13: VSG near 0.65 V at 40 uA leaves the input device 0.45 V of VSD and keeps 0.2 V of VSD in saturation at ss
-XM2 raw xg avdd avdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.68p ps=5.14u pd=4.38u
-* W/L 8/2: four times the reference diode, 40 uA
+.subckt bf1_half avdd avss in out xd xg ibias vhold en fastb
+* W/L 24/0.5 x8: 40 uA at 1.7 uA/um, eight fingers of the replica's input device; weak inversion
+* keeps its VDSsat near 0.19 V at ff, where it has only VSG(feedback) - VSD(feedback)
+XM1 xd in raw raw sg13_lv_pmos w=24u l=0.5u ng=8 as=5.1p ad=4.08p ps=33.4u pd=26.7u
+* W/L 2/0.13 x8: 20 uA/um, eight fingers of the replica's feedback device; short, so its VSG comes
+* from threshold and leaves the input device its VDSsat at ff, while the tail keeps 0.27 V at ss
+XM2 raw xg avdd avdd sg13_lv_pmos w=2u l=0.13u ng=8 as=0.425p ad=0.34p ps=5.9u pd=4.72u
+* W/L 16/2: four times the reference diode, 40 uA
 XM3 sink ibias avss avss sg13_lv_nmos w=16u l=2u ng=4 as=2.72p ad=2.72p ps=19.36u pd=19.36u
 * W/L 2/0.13: enable, turns the tail off outside the integration phase
 XM4 xd en sink avss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -92,6 +94,12 @@ XC0 avdd xd avdd avdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XR0 raw out avss rppd w=1u l=19u
 * W/L 4/0.13: about 0.6 kohm, part of the fast-phase series resistance that keeps the loop stable
 XP0 raw fastb out avdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* hold at the operating level while disabled
+* W/L 0.5/0.13: on only with the follower off. The off write switches then see a reverse VSG of
+* VSD(feedback), and the source does not move at enable.
+XH0 raw en vhold avdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XH1 out en vhold avdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * estimated wire load
 Cw0 raw avss 5f
