@@ -36,7 +36,7 @@ Rfa fa_s fast 200
 Vpp pp 0 {vs}
 Vch chop 0 {vs}
 
-XDUT avdd 0 p_top n_top p_cmp n_cmp ibias1 vhold en fast pp chop clr avdd 0 bf1
+XDUT avdd 0 p_top n_top p_cmp n_cmp ibias1 vhold en fast pp chop clr avdd avdd 0 bf1
 
 * loop break: fast and resistor phases, differential (2 pF a side) and common-mode loads
 * The break is closed for the transients and opened by alter before the ac run.

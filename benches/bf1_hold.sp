@@ -33,7 +33,7 @@ Vpp pp_s 0 pwl(0 {vdd} 145.5n {vdd} 145.6n 0)
 Vch ch_s 0 pwl(0 {vdd} 145.5n {vdd} 145.6n 0)
 Rpp pp_s pp 200
 Rch ch_s chop 200
-XDUT avdd 0 p_top n_top p_cmp n_cmp ibias1 vhold en fast pp chop clr avdd 0 bf1
+XDUT avdd 0 p_top n_top p_cmp n_cmp ibias1 vhold en fast pp chop clr avdd avdd 0 bf1
 
 .control
 set num_threads=1

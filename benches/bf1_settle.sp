@@ -34,7 +34,7 @@ Rfa fa_s fast 200
 Vpp pp 0 {vs}
 Vch chop 0 {vs}
 
-XDUT avdd 0 p_top n_top p_cmp n_cmp ibias1 vhold en fast pp chop clr avdd 0 bf1
+XDUT avdd 0 p_top n_top p_cmp n_cmp ibias1 vhold en fast pp chop clr avdd avdd 0 bf1
 
 .control
 set num_threads=1

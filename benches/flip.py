@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from nssar import measure
+from nssar import flip, measure
 
 PERIOD = 31.25e-9
 DELAY = 0.3e-9
@@ -111,6 +111,8 @@ def netlist(frames):
     """The analog top level driven by sources in place of the controller."""
     return f""".param vd=0
 .csparam vdd={{vdd}}
+* The operating point of the cascoded bias tree fails at ss without a hint at the reference node.
+.nodeset v(iref)=0.45
 .include {ROOT}/cells/nssar.spice
 Vavdd avdd 0 {{vdd}}
 Vref vref 0 {{vdd}}
@@ -245,66 +247,22 @@ def simulate(folder, path):
     return os.path.join(folder, f"{label}.log")
 
 
-def printed(log, names):
-    """Values that a deck printed as 'name = value'; each must be there and finite."""
-    values = {}
-    with open(log) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) == 3 and fields[1] == "=" and fields[0] in names:
-                values[fields[0]] = float(fields[2])
-    missing = [name for name in names if name not in values or not np.isfinite(values[name])]
-    if missing:
-        raise measure.MeasureError(f"{log}: no value for {', '.join(missing)}")
-    return values
-
-
-def threshold(log, vdd):
-    """Comparator input midway between the highest input decided low (output high) and the lowest decided high."""
-    below, above = [], []
-    with open(log) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) == 6 and fields[0] == "decision":
-                seen, output = float(fields[3]), float(fields[5])
-                (below if output > vdd / 2 else above).append(seen)
-    if len(below) + len(above) != 8:
-        raise measure.MeasureError(f"{log}: {len(below) + len(above)} decisions, expected 8")
-    if not below or not above or max(below) >= min(above):
-        raise measure.MeasureError(f"{log}: the decisions do not bracket one threshold")
-    return 0.5 * (max(below) + min(above))
-
-
 def integrator_reads(folder, label, frames):
-    """BF1 and BF2 reads in each P frame and what each capacitor adds in the following Q frame."""
-    names = ["p_top", "n_top", "p_cmp", "n_cmp"]
-    columns = measure.read_wrdata(os.path.join(folder, f"flip_{label}.txt"), names)
+    """Node voltages at the end of each P frame's integration and before the last decision of its Q frame."""
+    columns = measure.read_wrdata(os.path.join(folder, f"flip_{label}.txt"), list(flip.NODES))
     time = columns["time"]
 
-    def at(name, moment):
-        return float(np.interp(moment, time, columns[name]))
+    def at(moment):
+        return {name: float(np.interp(moment, time, columns[name])) for name in flip.NODES}
 
     reads = {}
     starts = frame_starts(frames)
     for index, frame in enumerate(frames):
         if frame.clear_until != 12:
             continue
-        written = starts[index] + 16 * PERIOD - 0.5e-9
-        stacked = starts[index + 1] + 12 * PERIOD + 0.45 * PERIOD
-        p_top, n_top, p_cmp, n_cmp = (at(name, written) for name in names)
-        if frame.state:
-            read1 = p_cmp - n_top
-        else:
-            read1 = p_top - n_cmp
-        read2 = p_cmp - n_cmp
-        p_top, n_top, p_cmp, n_cmp = (at(name, stacked) for name in names)
-        if frame.state:
-            added1 = -(n_cmp - n_top)
-            added2 = p_cmp - p_top
-        else:
-            added1 = p_cmp - p_top
-            added2 = -(n_cmp - n_top)
-        reads[frame.state] = (read1, added1, read2, added2)
+        written = at(starts[index] + 16 * PERIOD - 0.5e-9)
+        stacked = at(starts[index + 1] + 12 * PERIOD + 0.45 * PERIOD)
+        reads[frame.state] = flip.stack_reads(frame.state, written, stacked)
     if set(reads) != {True, False}:
         raise measure.MeasureError(f"{label}: a flip state has no written frame")
     return reads
@@ -329,30 +287,18 @@ def main():
         logs = dict(zip(jobs, pool.map(lambda path: simulate(folder, path), jobs.values())))
 
     # comparator threshold in each state
-    threshold_a = threshold(logs["state_a"], vdd)
-    threshold_b = threshold(logs["state_b"], vdd)
+    threshold_a = flip.bracket_threshold(flip.read_decisions(logs["state_a"], vdd))
+    threshold_b = flip.bracket_threshold(flip.read_decisions(logs["state_b"], vdd))
     print(f"threshold: state A {threshold_a * 1e3:+.3f} mV, state B {threshold_b * 1e3:+.3f} mV")
 
     # integrator gains and errors
     reads = {label: integrator_reads(folder, label, frames[label]) for label in ("plus", "minus")}
-    errors = {}
+    gains, errors = flip.integrator_errors(reads["plus"], reads["minus"])
     for integrator in (1, 2):
-        slot = 2 * (integrator - 1)
-        gains = []
         for state in (True, False):
-            read_plus, added_plus = reads["plus"][state][slot:slot + 2]
-            read_minus, added_minus = reads["minus"][state][slot:slot + 2]
-            gains.append((added_plus - added_minus) / (read_plus - read_minus))
-        gain = sum(gains) / 2
-        for state in (True, False):
-            read = sum(reads[label][state][slot] for label in reads) / 2
-            added = sum(reads[label][state][slot + 1] for label in reads) / 2
-            errors[integrator, state] = added - gain * read
-            name = "A" if state else "B"
-            print(f"integrator {integrator} state {name}: read {read * 1e3:+.3f} mV, adds {added * 1e3:+.3f} mV, "
-                  f"error {errors[integrator, state] / lsb:+.3f} LSB")
-        print(f"integrator {integrator}: gain {gains[0]:.4f} (A) {gains[1]:.4f} (B)")
-        print(f"a{integrator} = {gain:.5f}")
+            print(f"integrator {integrator} state {'A' if state else 'B'}: error {errors[integrator, state] / lsb:+.3f} LSB")
+        print(f"integrator {integrator}: gain to the comparator {gains[integrator][0]:.4f} (A) {gains[integrator][1]:.4f} (B)")
+        print(f"a{integrator} = {sum(gains[integrator]) / 2:.5f}")
 
     print(f"threshold_a_lsb = {threshold_a / lsb:.4f}")
     print(f"threshold_b_lsb = {threshold_b / lsb:.4f}")

@@ -1,11 +1,20 @@
 * nssar first integrator buffer BF1
-.subckt bf1 avdd avss p_top n_top p_cmp n_cmp ibias vhold en fast pp chop clr stk cres
+.subckt bf1 avdd avss p_top n_top p_cmp n_cmp ibias vhold en fast pp chop clr stk stkn cres
 
 * local complements
 XI0 ppb pp avdd avss bf1_inv
 XI1 chopb chop avdd avss bf1_inv
 XI2 fastb fast avdd avss bf1_inv
 XI3 clrb clr avdd avss bf1_inv
+XI4 cresb cres avdd avss bf1_inv
+
+* follower enable, late
+* The followers turn off and go to their hold level only after the write switches have opened,
+* because a follower output that moves first is copied onto both plates of the written capacitor.
+XI10 en_b1 en avdd avss bf1_inv
+XI11 en_d1 en_b1 avdd avss bf1_inv
+XI12 en_b2 en_d1 avdd avss bf1_inv
+XI13 en_late en_b2 avdd avss bf1_inv
 
 * write enables, active low
 XG0 wr_e_ab en pp chop avdd avss bf1_nand3
@@ -13,27 +22,45 @@ XG1 wr_e_ba en pp chopb avdd avss bf1_nand3
 XG2 wr_o_ab en ppb chop avdd avss bf1_nand3
 XG3 wr_o_ba en ppb chopb avdd avss bf1_nand3
 
-* stack enables, off in the swap window
+* stack enables
+* Each capacitor joins its comparator node on the early edge (stkn), while that node is still tied
+* to its top plate and held, and its DAC plate follows on the late edge (stk). The channel charge of
+* the comparator-side switch and the common-mode step then go to held nodes, and only the DAC plate's
+* own parasitic keeps a share of the step.
 XG4 stk_ob pp stk avdd avss bf1_nand2
 XG5 stk_eb ppb stk avdd avss bf1_nand2
+XG6 stkn_eb ppb stkn avdd avss bf1_nand2
+XG7 stkn_ob pp stkn avdd avss bf1_nand2
 XI5 stk_o stk_ob avdd avss bf1_inv
 XI6 stk_e stk_eb avdd avss bf1_inv
+XI7 stkn_e stkn_eb avdd avss bf1_inv
+XI8 stkn_o stkn_ob avdd avss bf1_inv
 
 * input choppers
-* W/L 1/1: long channel for overdrive at VCM, loads only a follower gate
-XN0 ga chop p_cmp avss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN1 gb chop n_top avss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN2 ga chopb n_cmp avss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN3 gb chopb p_top avss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* W/L 1/0.13: 3 to 9 kohm at VCM at ss into one follower gate, little channel charge
+XN0 ga chop p_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN1 gb chop n_top avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN2 ga chopb n_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN3 gb chopb p_top avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* dummy follower gates on the nodes that the followers do not read
+* same device as XM1 of bf1_half, held at vhold as a disabled follower holds its input device. Tied
+* to avdd instead, the gate sits deeper in inversion and the threshold difference grew to 0.6 LSB.
+XN4 gc chopb p_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN5 gd chopb n_top avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN6 gc chop n_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN7 gd chop p_top avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM0 vhold gc vhold vhold sg13_lv_pmos w=24u l=0.5u ng=8 as=5.1p ad=4.08p ps=33.4u pd=26.7u
+XM1 vhold gd vhold vhold sg13_lv_pmos w=24u l=0.5u ng=8 as=5.1p ad=4.08p ps=33.4u pd=26.7u
 
 * followers with their series resistors
-XHA avdd avss ga oa xa xa ibias vhold en fastb bf1_half
-XHB avdd avss gb ob xb xb ibias vhold en fastb bf1_half
+XHA avdd avss ga oa xa xa ibias vhold en_late fastb bf1_half
+XHB avdd avss gb ob xb xb ibias vhold en_late fastb bf1_half
 
 * integration capacitors
-* cmim 25.8 x 25.8: 1 pF, the top plate on the comparator side
-XCO o_b o_a cap_cmim w=25.8u l=25.8u
-XCE e_a e_b cap_cmim w=25.8u l=25.8u
+* cmim 25.8 x 25.8: 1 pF, the top plate on the DAC side, because that plate floats during the step
+XCO o_a o_b cap_cmim w=25.8u l=25.8u
+XCE e_b e_a cap_cmim w=25.8u l=25.8u
 
 * write switches
 * W/L 8/0.13: about 0.3 kohm at avdd - 0.2 V
@@ -47,16 +74,21 @@ XW6 o_b wr_o_ba ob avdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.36p ps=10.2
 XW7 o_a wr_o_ba oa avdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.36p ps=10.28u pd=8.76u
 
 * stack switches, C_o on the P side and C_e on the N side
-* W/L 4/1: long channel, about 2 kohm at 0.3 V overdrive, two in series with 0.1 pF stay under 0.8 ns
+* DAC side W/L 4/1: long channel, the top plates swing to VCM + 0.45 V and still conduct at ss
 XS0 o_a stk_o p_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS1 o_b stk_o p_cmp avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XS2 e_b stk_e n_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS3 e_a stk_e n_cmp avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* comparator side W/L 2/0.13: 1.6 to 4 kohm near VCM at ss, a seventh of the 4/1 channel on the
+* comparator node, whose capacitance sets the stacking loss
+XS1 o_b stkn_o p_cmp avss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS3 e_a stkn_e n_cmp avss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * comparator-node reset in the swap window, to the top plates held at VCM
-* W/L 2/1: long channel at VCM, 0.1 pF settles in well under the 1.5 ns window
-XR1 p_cmp cres p_top avss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XR2 n_cmp cres n_top avss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* W/L 1/0.13: 0.1 pF settles well inside the 3 ns pulse
+XR1 p_cmp cres p_top avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XR2 n_cmp cres n_top avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* half-size dummies for the half of the reset charge that stays on the comparator node
+XD5 p_cmp cresb p_cmp avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD6 n_cmp cresb n_cmp avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * clear switches
 * minimum length, so they leak little at 85 C when off
@@ -75,8 +107,8 @@ Cw5 e_b avss 5f
 .ends bf1
 
 .subckt bf1_half avdd avss in out xd xg ibias vhold en fastb
-* W/L 24/0.5 x8: 40 uA at 1.7 uA/um, eight fingers of the replica's input device; weak inversion
-* keeps its VDSsat near 0.19 V at ff, where it has only VSG(feedback) - VSD(feedback)
+* W/L 24/0.5 x8: 40 uA at 1.7 uA/um, eight times the replica's input device. Weak inversion keeps its
+* VDSsat near 0.19 V at ff, and its gm settles the step within 60 ns at ss (half the width took 77 ns).
 XM1 xd in raw raw sg13_lv_pmos w=24u l=0.5u ng=8 as=5.1p ad=4.08p ps=33.4u pd=26.7u
 * W/L 2/0.13 x8: 20 uA/um, eight fingers of the replica's feedback device; short, so its VSG comes
 * from threshold and leaves the input device its VDSsat at ff, while the tail keeps 0.27 V at ss

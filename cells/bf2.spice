@@ -1,10 +1,16 @@
 * nssar second integrator buffer BF2
-.subckt bf2 avdd avss p_top n_top p_cmp n_cmp ibias vhold en pp chop clr stk
+.subckt bf2 avdd avss p_top n_top p_cmp n_cmp ibias vhold en pp chop clr stk stkn
 
 * local complements
 XI0 ppb pp avdd avss bf2_inv
 XI1 chopb chop avdd avss bf2_inv
 XI3 clrb clr avdd avss bf2_inv
+
+* follower enable, late, so that the write switches open first
+XI10 en_b1 en avdd avss bf2_inv
+XI11 en_d1 en_b1 avdd avss bf2_inv
+XI12 en_b2 en_d1 avdd avss bf2_inv
+XI13 en_late en_b2 avdd avss bf2_inv
 
 * write enables, active low
 XG0 wr_e_ab en pp chop avdd avss bf2_nand3
@@ -12,45 +18,51 @@ XG1 wr_e_ba en pp chopb avdd avss bf2_nand3
 XG2 wr_o_ab en ppb chop avdd avss bf2_nand3
 XG3 wr_o_ba en ppb chopb avdd avss bf2_nand3
 
-* stack enables, off in the swap window
+* stack enables, early on the comparator side and late on the DAC side, as in BF1
 XG4 stk_ob pp stk avdd avss bf2_nand2
 XG5 stk_eb ppb stk avdd avss bf2_nand2
+XG6 stkn_ob pp stkn avdd avss bf2_nand2
+XG7 stkn_eb ppb stkn avdd avss bf2_nand2
 XI5 stk_o stk_ob avdd avss bf2_inv
 XI6 stk_e stk_eb avdd avss bf2_inv
+XI7 stkn_o stkn_ob avdd avss bf2_inv
+XI8 stkn_e stkn_eb avdd avss bf2_inv
 
 * input choppers, both gates on the comparator nodes
-* W/L 1/1: long channel for overdrive at VCM, loads only a follower gate
-XN0 ga chop p_cmp avss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN1 gb chop n_cmp avss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN2 ga chopb n_cmp avss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN3 gb chopb p_cmp avss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* W/L 1/0.13: 3 to 9 kohm at VCM at ss into one follower gate, little channel charge
+XN0 ga chop p_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN1 gb chop n_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN2 ga chopb n_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN3 gb chopb p_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * followers
-XHA avdd avss ga oa xa xa ibias en bf2_half
-XHB avdd avss gb ob xb xb ibias en bf2_half
+XHA avdd avss ga oa xa xa ibias vhold en_late bf2_half
+XHB avdd avss gb ob xb xb ibias vhold en_late bf2_half
 
 * integration capacitors
-* cmim 18.2 x 18.2: 0.5 pF, the top plate on the comparator side
-XCO o_a o_b cap_cmim w=18.2u l=18.2u
-XCE e_b e_a cap_cmim w=18.2u l=18.2u
+* cmim 25.8 x 25.8: 1 pF, equal to C1, so that both comparator inputs see the same stack in either
+* flip state. The top plate is on the DAC side, which floats during the common-mode step.
+XCO o_b o_a cap_cmim w=25.8u l=25.8u
+XCE e_a e_b cap_cmim w=25.8u l=25.8u
 
 * write switches
-* W/L 3/0.13: about 0.8 kohm, the series resistance that keeps the follower loop stable with 1 pF a side
-XW0 e_b wr_e_ab oa avdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XW1 e_a wr_e_ab ob avdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XW2 e_b wr_e_ba ob avdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XW3 e_a wr_e_ba oa avdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XW4 o_b wr_o_ab oa avdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XW5 o_a wr_o_ab ob avdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XW6 o_b wr_o_ba ob avdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XW7 o_a wr_o_ba oa avdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* W/L 6/0.13: about 0.4 kohm, part of the series resistance that keeps the follower loop stable with 1 pF a side
+XW0 e_b wr_e_ab oa avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
+XW1 e_a wr_e_ab ob avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
+XW2 e_b wr_e_ba ob avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
+XW3 e_a wr_e_ba oa avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
+XW4 o_b wr_o_ab oa avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
+XW5 o_a wr_o_ab ob avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
+XW6 o_b wr_o_ba ob avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
+XW7 o_a wr_o_ba oa avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
 
 * stack switches, C_o on the N side and C_e on the P side
-* W/L 4/1: long channel, about 2 kohm at 0.3 V overdrive
+* DAC side W/L 4/1: long channel, the top plates swing to VCM + 0.45 V and still conduct at ss
 XS0 o_b stk_o n_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS1 o_a stk_o n_cmp avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XS2 e_a stk_e p_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS3 e_b stk_e p_cmp avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* comparator side W/L 2/0.13: little channel on the comparator node, whose capacitance sets the stacking loss
+XS1 o_a stkn_o n_cmp avss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS3 e_b stkn_e p_cmp avss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * clear switches
 * minimum length, so they leak little at 85 C when off
@@ -68,17 +80,22 @@ Cw4 e_a avss 5f
 Cw5 e_b avss 5f
 .ends bf2
 
-.subckt bf2_half avdd avss in out xd xg ibias en
-* W/L 3/0.5: 15 uA at 5 uA/um, the BF1 density
-XM1 xd in out out sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* W/L 0.75/0.13: the BF1 feedback device scaled to 15 uA
-XM2 out xg avdd avdd sg13_lv_pmos w=0.75u l=0.13u as=0.26p ad=0.26p ps=2.18u pd=2.18u
-* W/L 6/2: 1.5 times the reference diode, 15 uA
-XM3 sink ibias avss avss sg13_lv_nmos w=6u l=2u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
-* W/L 1/0.13: enable, turns the tail off outside the integration phase
-XM4 xd en sink avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* W/L 2/2 gate capacitor, about 50 fF in inversion: the dominant pole of the loop
-XC0 avdd xd avdd avdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.subckt bf2_half avdd avss in out xd xg ibias vhold en
+* W/L 12/0.5 x4: 20 uA at 1.7 uA/um, the BF1 input density, so that vhold is BF2's operating level too.
+* Its gates load both comparator nodes, so BF2 runs at half the BF1 current.
+XM1 xd in out out sg13_lv_pmos w=12u l=0.5u ng=4 as=2.55p ad=2.04p ps=16.7u pd=13.36u
+* W/L 1/0.13 x4: 20 uA/um, the BF1 feedback density
+XM2 out xg avdd avdd sg13_lv_pmos w=1u l=0.13u ng=4 as=0.21p ad=0.17p ps=2.95u pd=2.36u
+* W/L 8/2: twice the reference diode, 20 uA
+XM3 sink ibias avss avss sg13_lv_nmos w=8u l=2u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+* W/L 2/0.13: enable, turns the tail off outside the integration phase
+XM4 xd en sink avss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* W/L 4/2 gate capacitor, about 0.1 pF in inversion: the dominant pole of the loop
+XC0 avdd xd avdd avdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* hold at the operating level while disabled
+* W/L 0.5/0.13: on only with the follower off, as in BF1
+XH1 out en vhold avdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * estimated wire load
 Cw0 out avss 5f

@@ -43,7 +43,7 @@ xsharp2 avdd avss sharp out phases_inv wn=0.15u wp=0.3u
 .ends phases_delay
 
 .subckt phases avdd avss clk clk_ctrl clk_cmp sample_i conv_i bfen_i fast_i pp_i chop_i clr_i biasen_i
-+ tp_reset track cmp_en bf_en fast pp chop clr bias_en stk cres
++ tp_reset track cmp_en bf_en fast pp chop clr bias_en stk stkn cres
 
 * Clock receiver
 * output stages 2/4 for about 50 fF of controller or comparator clock load, 0.17 ns from clk at tt
@@ -88,13 +88,17 @@ xchop1 avdd avss chop_late chop_b phases_inv wn=0.3u wp=0.6u
 xchop2 avdd avss chop_b chop phases_inv wn=1u wp=2u
 
 * Swap window
-* At every pp edge the stacked capacitors are released at once (stk low), the comparator nodes are
-* shorted to their top plates in the middle of the window (cres), and the new capacitors are stacked
-* only after that. Without it the comparator nodes keep about 0.1 pF charged to the last frame's value,
-* which leaks 10 to 17% of one integrator and of the residue into the other.
+* At every pp edge each stack switch opens at once. The comparator nodes are then tied to their top
+* plates, held at VCM (cres), the new capacitors join their comparator node (stkn) while it is still
+* tied, the tie opens, and only then are their DAC plates stacked (stk). Without the tie the
+* comparator nodes keep about 0.1 pF charged to the last frame's value, which leaks 10 to 17% of one
+* integrator and of the residue into the other.
 xpp_later avdd avss pp_late pp_later phases_delay l=1.05u
 xpp_latest avdd avss pp_later pp_latest phases_delay l=1.05u
-xstk_xor avdd avss pp_i pp_latest stk_b phases_xor2
+xpp_last avdd avss pp_latest pp_last phases_delay l=1.05u
+xstk_xor avdd avss pp_i pp_last stk_b phases_xor2
 xstk avdd avss stk_b stk phases_inv wn=1u wp=2u
-xcres_xor avdd avss pp_late pp_later cres phases_xor2
+xstkn_xor avdd avss pp_i pp_later stkn_b phases_xor2
+xstkn avdd avss stkn_b stkn phases_inv wn=1u wp=2u
+xcres_xor avdd avss pp_late pp_latest cres phases_xor2
 .ends phases

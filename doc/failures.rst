@@ -64,19 +64,55 @@ Comparator nodes carry charge from one frame into the next
    at VCM) for 1.5 ns, and only then stacks the new capacitors (4.8 to 6.4 ns over the corners). The
    window's effect on the words was not measured apart from the wiring fix.
 
-Words swing at fs/2 once the controls are right (open)
+Words swing at fs/2 once the controls are right
    With the controls in the right order the loop integrates every frame, and a 10-word sine run
-   gave word errors of -1.2, +3.1, -10.4, +10.9, ... +12.7 LSB. The comparator residue left after the
-   last bit is -12 to -19 mV in one flip state and +1 to +4 mV in the other, so the comparator's
-   threshold moves by about 17 mV from frame to frame. The suspected cause, not yet shown by a run of
-   its own, is the comparator's kickback into inputs whose capacitance swaps with the flip: the
-   stacked capacitors are 1 pF on one side and 0.5 pF on the other, and BF1's input gate hangs on one
-   side only. The loop multiplies an error at fs/2 by (1 + a1)(1 + a2), about 3.6, so an offset that
-   the flip moves out of band still makes the words swing. Equal stacked capacitors on both inputs
-   (C2 = C1), or a comparator with less kickback, are the candidate fixes. A first attempt with
-   C2 = 1 pF, in a scratch copy and not committed, brought the swing down from 12.7 to 4.9 LSB over the
-   same 10 words (schematic, sine bench at typ_1p20V_27C), which supports the cause but does not meet
-   the row. sine_typical stands in ``signoff/pending`` until then.
+   gave word errors of -1.2, +3.1, -10.4, +10.9, ... +12.7 LSB. A trial with C2 = C1 = 1 pF, in a
+   scratch copy, gave 4.9 LSB over the same words. The flip bench splits the difference between the two
+   flip states into its three parts (schematic, typ_1p20V_27C, first-cut cells, with and without the
+   trial):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Difference between the flip states
+        - first cut (C2 = 0.5 pF)
+        - trial, C2 = C1
+      * - comparator threshold
+        - 1.27 LSB (11.9 mV)
+        - 1.19 LSB (11.2 mV)
+      * - integrator 1 error
+        - 7.51 LSB
+        - 7.55 LSB
+      * - integrator 2 error
+        - 11.19 LSB
+        - 6.11 LSB
+
+   The integrators dominate. Each stacked capacitor came out about 3.8 LSB (C1) and 5.6 LSB (C2)
+   high on its comparator plate, in its own orientation, so the error follows the flip. Three causes
+   were found with the same bench, one change at a time:
+
+   * The comparator-side stack switch (4/1 um NMOS) draws its channel charge, about 30 fC, from the
+     floating comparator node when it turns on. A dummy of the same size on the comparator node,
+     driven by the complement, halved both errors (to 3.5 and 2.4 LSB with C2 = 0.5 pF), but its
+     channel loads the comparator node.
+   * The common-mode step: the written plates sit near 1.0 V and jump 0.23 V higher when the buffers
+     turn off, and the stack pulls them about 0.8 V down to VCM. The plate that floats during that
+     step keeps its parasitic charge, about 25 fF times 0.8 V, in its own orientation. Each capacitor
+     now joins its comparator node first, while that node is still tied to its held top plate, and
+     its DAC plate follows about 3 ns later. The comparator-side switch charge and the step then go
+     to held nodes, the stack dummies are no longer needed, and only the DAC plate's own parasitic
+     keeps a share of the step. A trial with this order on the N side only, and both plates at once
+     on the P side, left 1.0 to 1.5 LSB more on the P side, so both sides use it.
+   * The follower gates: BF1 reads one comparator node and one top plate, so its 40 to 150 fF input
+     gate loads a different comparator node in each state. Dummy gates of the same device on the
+     other node of each pair, switched by the opposite chopper phase, cut the threshold difference
+     from 1.2 LSB to 0.09 LSB.
+
+   The long-channel switches on the comparator nodes also cost stacking gain. With 4/1 um stack
+   switches and dummies the integrator gain (buffer gain times stacking loss) fell to 0.69 and 0.59.
+   The comparator-side stack switches, dummies, resets and input choppers are now minimum length, which
+   raised it to 0.81 and 0.87. The DAC-side stack switches stay 4/1 um, because the top plates swing to
+   VCM + 0.45 V and the short switch stops conducting there at ss.
 
 Dead controller outputs
    The wrapper first carried one 64-bit output vector. The Icarus link of d_cosim hangs or drops the
