@@ -39,10 +39,15 @@ test: all pytest rtl-test smoke signoff
 signoff: rtl
 	signoff run $(CONFIG)
 
-# one typical conversion: the sine bench at typical, its words and figures
+# one typical conversion: the sine bench at typical, its progress, words and figures
+TYPICAL_RUN := build/typical/spec/sine/$(TYPICAL)
+PROGRESS := /^progress/ {t = $$2} /^Accepted/ {a = $$4} /^Rejected/ {r = $$4} /^Transient iterations/ {i = $$4} \
+	/^Transient analysis time/ && t != "" {printf "typical: %.2f us of 17.05 us, %d accepted and %d rejected timepoints, %d iterations, %.0f s\n", t * 1e6, a, r, i, $$5; t = ""; fflush()}
 typical: rtl
-	signoff sim $(CONFIG) sine --corner $(TYPICAL) --samples 0
-	cat build/signoff/nssar.sim.sine/spec/sine/$(TYPICAL)/post.log
+	@echo "typical: sine bench at $(TYPICAL), reset and 32 words, in build/typical"
+	@signoff sim $(CONFIG) sine --corner $(TYPICAL) --samples 0 --out build/typical > build/typical.log 2>&1 & pid=$$!; \
+	tail -F -n +1 --pid=$$pid $(TYPICAL_RUN)/run.log 2>/dev/null | awk '$(PROGRESS)'; \
+	wait $$pid; status=$$?; cat build/typical.log $(TYPICAL_RUN)/post.log; exit $$status
 
 # benches that gate no row, at the three corners
 DESIGN_BENCHES := comparator dac_track stack_step bf1_hold

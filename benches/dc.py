@@ -1,5 +1,6 @@
 """Whole-circuit dc bench: 8 words after reset at +0.5, -0.5 and 0 of full scale."""
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -12,36 +13,50 @@ from nssar import measure
 POINTS = {"positive": 0.5, "negative": -0.5, "zero": 0.0}
 FULL_SCALE = 1.0
 WORDS = 8
-TSTOP = "5.35u"
+RELEASE = "984.375n"
+TSTOP = "5.05u"
+WORD_NAMES = ["vinp", "vinn", "tp_reset", "dvalid"] + [f"dout{bit}" for bit in range(13, -1, -1)]
 INIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+COST = {"accepted": r"Accepted timepoints\s*=\s*(\d+)", "rejected": r"Rejected timepoints\s*=\s*(\d+)",
+        "iterations": r"Transient iterations\s*=\s*(\d+)", "seconds": r"Total analysis time \(seconds\)\s*=\s*([\d.]+)"}
 
 
 def write_deck(folder, label, fraction):
-    """Build a deck from the sine bench's wiring, with a dc input and its own control block."""
-    with open(os.path.join(ROOT, "benches/sine.sp")) as handle:
-        wiring = handle.read()
-    wiring = wiring[wiring.index("\n") + 1:wiring.index(".control")]
-    half = fraction * FULL_SCALE / 2
-    wiring = wiring.replace("sin({vdd/2} {amp} {fin})", f"{{vdd/2+{half}}}")
-    wiring = wiring.replace("sin({vdd/2} {-amp} {fin})", f"{{vdd/2-{half}}}")
-    wiring = wiring.replace(".param tstop=17.25u", f".param tstop={TSTOP}")
-    wiring = wiring.replace("$ROOT", ROOT)
-    wiring = wiring.replace(".include cells/", f".include {ROOT}/cells/")
-    if f"{{vdd/2+{half}}}" not in wiring or f".param tstop={TSTOP}" not in wiring:
-        raise measure.MeasureError("the sine bench no longer has the lines that the dc bench replaces")
-    words = " ".join(f"dout{bit}" for bit in range(13, -1, -1))
+    """A deck of the shared whole-circuit wiring with a dc input of the given fraction of full scale."""
+    # Fill in the project root, as signoff does in its own decks, because this deck is not one of them.
+    with open(os.path.join(ROOT, "benches/nssar_tb.inc")) as handle:
+        wiring = handle.read().replace("$ROOT", ROOT)
     deck = f"""dc point {label}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
+.param release_time={RELEASE}
+.param vin_offset={fraction * FULL_SCALE} vin_amplitude=0 vin_frequency=62.5k vin_phase=0
+.param cmp_forced=0
+.param tstop={TSTOP}
+.csparam tstop={{tstop}}
+.include {ROOT}/cells/nssar.spice
 {wiring}
+.csparam frame_start={{frame_start}}
 .control
 set num_threads=1
 set noinit
-save vinp vinn xdut.xcore.tp_reset dvalid {words}
-tran 1n {TSTOP}
-linearize vinp vinn xdut.xcore.tp_reset dvalid {words}
-wrdata dc_{label}.txt vinp vinn xdut.xcore.tp_reset dvalid {words}
-rusage
+save {' '.join('xdut.tp_reset' if name == 'tp_reset' else name for name in WORD_NAMES)}
+let mark = frame_start
+stop when time > $&mark
+tran 1n $&tstop
+while mark lt tstop
+  echo progress $&mark
+  rusage accept rejected traniter trantime
+  delete all
+  let mark = mark + 1u
+  if mark lt tstop
+    stop when time > $&mark
+  end
+  resume
+end
+rusage all
+linearize
+wrdata dc_{label}.txt {' '.join('xdut.tp_reset' if name == 'tp_reset' else name for name in WORD_NAMES)}
 .endc
 .end
 """
@@ -55,17 +70,35 @@ def run(folder, label, fraction):
     deck = write_deck(folder, label, fraction)
     print(f"running {label} ({fraction:+.2f} FS)", flush=True)
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    with open(os.path.join(folder, f"dc_{label}.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env=environment, timeout=3600)
+    log_path = os.path.join(folder, f"dc_{label}.log")
+    # Keep the simulator's messages out of the log, because they would split its rusage lines.
+    with open(log_path, "w") as log, open(os.path.join(folder, f"dc_{label}.err"), "w") as messages:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=messages,
+                                env=environment, timeout=1800)
     if result.returncode != 0:
-        raise measure.MeasureError(f"ngspice failed on the {label} point")
-    return label
+        raise measure.MeasureError(f"ngspice failed on the {label} point, see {log_path} and dc_{label}.err")
+    try:
+        return label, cost(log_path)
+    except measure.MeasureError as error:
+        print(f"dc: no cost for the {label} point: {error}")
+        return label, None
+
+
+def cost(log_path):
+    """Timepoints, iterations and analysis seconds of the whole run and of one frame, from a log."""
+    with open(log_path) as handle:
+        text = handle.read()
+    figures = {}
+    for name, pattern in COST.items():
+        match = re.search(pattern, text)
+        if not match:
+            raise measure.MeasureError(f"{log_path} has no rusage figure for {name}")
+        figures[name] = float(match.group(1))
+    return figures, measure.frame_cost(measure.read_progress(log_path))
 
 
 def evaluate(folder, label, vdd, dvdd):
-    names = ["vinp", "vinn", "tp_reset", "dvalid"] + [f"dout{bit}" for bit in range(13, -1, -1)]
-    columns = measure.read_wrdata(os.path.join(folder, f"dc_{label}.txt"), names)
+    columns = measure.read_wrdata(os.path.join(folder, f"dc_{label}.txt"), WORD_NAMES)
     time = columns["time"]
     bits = [columns[f"dout{bit}"] for bit in range(13, -1, -1)]
     word_times, words = measure.decode_words(time, bits, columns["dvalid"], dvdd / 2)
@@ -87,11 +120,14 @@ def main():
     dvdd = float(os.environ["SIGNOFF_DVDD"])
     shutil.copy(INIT, os.path.join(folder, ".spiceinit"))
 
-    # run the three points side by side
+    # Run the three points side by side
     with ThreadPoolExecutor(max_workers=len(POINTS)) as pool:
-        done = list(pool.map(lambda item: run(folder, *item), POINTS.items()))
-    print(f"finished {', '.join(done)}")
+        for label, costs in pool.map(lambda item: run(folder, *item), POINTS.items()):
+            for name, figures in zip(["run", "per frame"], costs or []):
+                print(f"{label}, {name}: {figures['accepted']:.0f} accepted and {figures['rejected']:.0f} rejected "
+                      f"timepoints, {figures['iterations']:.0f} iterations, {figures['seconds']:.1f} s of analysis")
 
+    # Judge the 8-word means
     points = {label: evaluate(folder, label, vdd, dvdd) for label in POINTS}
     gain_error, code_error = measure.dc_figures(points)
     print(f"gain_error_pct = {gain_error:.4f}")

@@ -1,4 +1,6 @@
 """Word decoding and figures of the whole-circuit benches."""
+import re
+
 import numpy as np
 
 WORD_BITS = 14
@@ -95,13 +97,50 @@ def dc_figures(points):
     return gain_error, code_error
 
 
-def average_power(charges, voltages, duration):
-    """Average power in W from the charge each supply delivered (C) over the duration (s)."""
-    if duration <= 0:
-        raise MeasureError("the averaging window is empty")
-    if len(charges) != len(voltages):
-        raise MeasureError("one voltage is needed for each charge")
-    return sum(charge * voltage for charge, voltage in zip(charges, voltages)) / duration
+def window_average(time, signal, start, stop):
+    """Time average of a signal over [start, stop], trapezoidal on the signal's own timepoints."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasureError("the signal needs one value a timepoint and at least two timepoints")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("the signal holds values that are not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("the timepoints are not in order")
+    if not stop > start:
+        raise MeasureError(f"the window from {start:.4e} s to {stop:.4e} s is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the window from {start:.4e} s to {stop:.4e} s leaves the simulated time")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]])
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)) / (stop - start))
+
+
+def average_power(time, voltage, current, start, stop):
+    """Average power in W delivered into a pin, from its voltage and the current that it draws."""
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if voltage.shape != current.shape:
+        raise MeasureError("the voltage and the current of a pin need the same timepoints")
+    return window_average(time, voltage * current, start, stop)
+
+
+def gated_average(time, signal, gate, threshold, start):
+    """Average of a signal over every whole window after start in which the gate is above threshold."""
+    time = np.asarray(time, dtype=float)
+    rises = edges(time, np.asarray(gate, dtype=float), threshold, rising=True)
+    falls = edges(time, np.asarray(gate, dtype=float), threshold, rising=False)
+    rises = rises[rises >= start]
+    windows = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            windows.append((rise, later[0]))
+    if not windows:
+        raise MeasureError("the gate has no whole window after the start")
+    total = sum(window_average(time, signal, rise, fall) * (fall - rise) for rise, fall in windows)
+    return total / sum(fall - rise for rise, fall in windows), len(windows)
 
 
 def read_values(path, names):
@@ -149,3 +188,52 @@ def ntf_fit(errors, residues):
     zeros = np.sort(np.where(np.abs(zeros.imag) > 1e-12, np.abs(zeros), zeros.real))[::-1]
     residual = float(np.max(np.abs(errors - basis @ coefficients)))
     return float(zeros[0]), float(zeros[1]), float(scale), residual
+
+
+PROGRESS_FIELDS = [r"Accepted timepoints = (\S+)", r"Rejected timepoints = (\S+)", r"Transient iterations = (\S+)",
+                   r"Transient analysis time = (\S+)"]
+
+
+def read_progress(path):
+    """Marks of a deck's progress report: (time, accepted, rejected, iterations, analysis seconds) each.
+
+    Each mark is a line 'progress TIME' followed by ngspice's rusage lines, among which the simulator's
+    own messages may fall.
+    """
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    marks = []
+    for chunk in re.split(r"^progress ", text, flags=re.MULTILINE)[1:]:
+        fields = [chunk.split()[0] if chunk.split() else ""]
+        for pattern in PROGRESS_FIELDS:
+            match = re.search(pattern, chunk)
+            if not match:
+                raise MeasureError(f"{path}: a progress mark lacks '{pattern.split(' =')[0]}'")
+            fields.append(match.group(1))
+        try:
+            marks.append([float(value) for value in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}: {error}") from error
+    if len(marks) < 2:
+        raise MeasureError(f"{path}: {len(marks)} progress marks, at least 2 needed")
+    return np.array(marks)
+
+
+def frame_cost(marks, frame=500e-9):
+    """Accepted and rejected timepoints, iterations and analysis seconds a frame.
+
+    The cost is taken between the second mark and the last, so the frames right after the reset stay out.
+    """
+    marks = np.asarray(marks, dtype=float)
+    if marks.ndim != 2 or marks.shape[1] != 5 or marks.shape[0] < 3:
+        raise MeasureError("at least three progress marks are needed")
+    if np.any(np.diff(marks, axis=0) < 0):
+        raise MeasureError("the progress marks do not grow")
+    span = marks[-1] - marks[1]
+    frames = span[0] / frame
+    if frames < 1:
+        raise MeasureError("the progress marks span less than a frame")
+    return {name: value / frames for name, value in zip(["accepted", "rejected", "iterations", "seconds"], span[1:])}

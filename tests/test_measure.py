@@ -120,14 +120,76 @@ def test_dc_figures_need_both_points():
         measure.dc_figures({"positive": (1.0, 1.0), "zero": (0.0, 0.0)})
 
 
-def test_average_power_of_known_charges():
-    # 10 uA from 1.2 V for 1 us is 12 uW
-    assert measure.average_power([10e-12], [1.2], 1e-6) == pytest.approx(12e-6)
-    assert measure.average_power([10e-12, 5e-12], [1.2, 0.4], 1e-6) == pytest.approx(14e-6)
+def test_window_average_of_a_known_ramp():
+    time = np.array([0.0, 1e-9, 1.5e-9, 4e-9])
+    ramp = 2e9 * time
+    assert measure.window_average(time, ramp, 0.0, 4e-9) == pytest.approx(4.0)
+    assert measure.window_average(time, ramp, 1e-9, 3e-9) == pytest.approx(4.0)
+    assert measure.window_average(time, ramp, 0.5e-9, 1e-9) == pytest.approx(1.5)
+    assert measure.window_average(time, -ramp, 0.0, 2e-9) == pytest.approx(-2.0)
+
+
+def test_window_average_keeps_a_short_spike():
+    # a 1 nC spike of 100 ps on the simulator's own timepoints, averaged over 1 us, is 1 mA
+    time = np.array([0.0, 500e-9, 500e-9 + 50e-12, 500e-9 + 100e-12, 1e-6])
+    current = np.array([0.0, 0.0, 20.0, 0.0, 0.0])
+    assert measure.window_average(time, current, 0.0, 1e-6) == pytest.approx(1e-3)
+
+
+def test_window_average_refuses_bad_windows_and_data():
+    time = np.array([0.0, 1e-9, 2e-9])
+    signal = np.ones(3)
+    for start, stop in [(1e-9, 1e-9), (2e-9, 1e-9), (-1e-9, 1e-9), (0.0, 3e-9)]:
+        with pytest.raises(measure.MeasureError):
+            measure.window_average(time, signal, start, stop)
     with pytest.raises(measure.MeasureError):
-        measure.average_power([1e-12], [1.2], 0.0)
+        measure.window_average(time, np.array([1.0, np.nan, 1.0]), 0.0, 2e-9)
     with pytest.raises(measure.MeasureError):
-        measure.average_power([1e-12, 1e-12], [1.2], 1e-6)
+        measure.window_average(time, signal[:2], 0.0, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_average(time[::-1], signal, 0.0, 1e-9)
+
+
+def test_average_power_of_a_resistor():
+    # 1.2 V across 12 kohm is 120 uW; a pin fed at 0.6 V by 10 uA takes 6 uW
+    time = np.linspace(0, 1e-6, 11)
+    voltage = np.full_like(time, 1.2)
+    assert measure.average_power(time, voltage, voltage / 12e3, 0.0, 1e-6) == pytest.approx(120e-6)
+    assert measure.average_power(time, voltage / 2, np.full_like(time, 10e-6), 0.0, 1e-6) == pytest.approx(6e-6)
+    assert measure.average_power(time, voltage, -voltage / 12e3, 0.0, 1e-6) == pytest.approx(-120e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, voltage, voltage[:-1], 0.0, 1e-6)
+
+
+def gate_waveform(period=500e-9, high=(375e-9, 468.75e-9), count=4, step=1e-9):
+    """A gate that is high from high[0] to high[1] of every period, and a current of 40 uA while it is."""
+    time = np.arange(0, period * count + step / 2, step)
+    position = time % period
+    gate = np.where((position >= high[0]) & (position < high[1]), 1.2, 0.0)
+    current = np.where(gate > 0, 40e-6, 2e-6)
+    return time, gate, current
+
+
+def test_gated_average_takes_only_the_gate_windows():
+    time, gate, current = gate_waveform()
+    value, windows = measure.gated_average(time, current, gate, 0.6, 0.0)
+    assert windows == 4
+    assert value == pytest.approx(40e-6, rel=0.02)
+    value, windows = measure.gated_average(time, current, 1.2 - gate, 0.6, 0.0)
+    assert value == pytest.approx(2e-6, rel=0.05)
+
+
+def test_gated_average_skips_windows_before_the_start_and_unclosed_ones():
+    time, gate, _ = gate_waveform()
+    rising = np.where(time < 1e-6, 10e-6, 30e-6)
+    value, windows = measure.gated_average(time, rising, gate, 0.6, 1e-6)
+    assert windows == 2
+    assert value == pytest.approx(30e-6)
+    open_gate = np.where(time > 1.9e-6, 1.2, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.gated_average(time, rising, open_gate, 0.6, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.gated_average(time, rising, np.zeros_like(time), 0.6, 0.0)
 
 
 def test_read_wrdata_and_values(tmp_path):
@@ -199,3 +261,49 @@ def test_ntf_fit_refuses_short_or_garbled_input():
     residues[4] = np.nan
     with pytest.raises(measure.MeasureError):
         measure.ntf_fit(errors, residues)
+
+
+PROGRESS_LOG = """Circuit: nssar
+progress 1.0625e-06
+Accepted timepoints = 2400
+
+1 : condition met: stop  when time > 1.0625e-06
+Rejected timepoints = 300
+Transient iterations = 10000
+Transient analysis time = 50.0
+ Reference value :  1.2e-06
+progress 2.0625e-06
+Accepted timepoints = 6000
+Rejected timepoints = 1100
+Transient iterations = 26000
+Transient analysis time = 120.5
+progress 3.0625e-06
+Accepted timepoints = 9500
+Rejected timepoints = 1900
+Transient iterations = 42000
+Transient analysis time = 190.5
+"""
+
+
+def test_frame_cost_from_a_progress_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(PROGRESS_LOG)
+    marks = measure.read_progress(log)
+    assert marks.shape == (3, 5)
+    cost = measure.frame_cost(marks)
+    assert cost == pytest.approx({"accepted": 1750, "rejected": 400, "iterations": 8000, "seconds": 35.0})
+
+
+def test_frame_cost_refuses_short_or_garbled_logs(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(PROGRESS_LOG.replace("Rejected timepoints = 1100\n", ""))
+    with pytest.raises(measure.MeasureError):
+        measure.frame_cost(measure.read_progress(log))
+    log.write_text("Circuit: nssar\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_progress(log)
+    with pytest.raises(measure.MeasureError):
+        measure.read_progress(tmp_path / "missing.log")
+    shrinking = np.array([[1e-6, 10, 1, 10, 1.0], [2e-6, 20, 2, 20, 2.0], [3e-6, 15, 3, 30, 3.0]])
+    with pytest.raises(measure.MeasureError):
+        measure.frame_cost(shrinking)
