@@ -43,7 +43,7 @@ set noinit
 save {' '.join('xdut.tp_reset' if name == 'tp_reset' else name for name in WORD_NAMES)}
 let mark = frame_start
 stop when time > $&mark
-tran 1n $&tstop
+tran 1n $&tstop 0 5n
 while mark lt tstop
   echo progress $&mark
   rusage accept rejected traniter trantime

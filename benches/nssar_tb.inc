@@ -2,9 +2,11 @@
 * A deck that includes this file sets release_time, vin_offset, vin_amplitude, vin_frequency,
 * vin_phase and cmp_forced, and includes cells/nssar.spice itself.
 
-* XSPICE devices cut trtol to 1 for the whole circuit unless it is given back here.
+* Tolerances
+* XSPICE devices cut trtol to 1 for the whole circuit unless it is given back here. Both settings
+* were held against the project's reltol=1e-4 with trtol=1 on a frame with forced decisions.
 .option xtrtol=7
-.option reltol=5e-4
+.option reltol=1e-3
 
 * Analog supply ramped from zero
 * The controller runs in d_cosim, so dvdd feeds only the bridges' levels here.

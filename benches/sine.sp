@@ -18,9 +18,11 @@ save vinp vinn xdut.tp_reset xdut.p_cmp xdut.n_cmp bfen_i dvalid
 + vsup_dac#branch vsup_cmp#branch vsup_bf1#branch vsup_bf2#branch vsup_bias#branch vsup_ph#branch vsup_ref#branch
 
 * Simulate, reporting progress and cost every two frames
+* The step is capped at 5 ns rather than the 1 ns print step, which had added about 15% of the
+* timepoints between clock edges.
 let mark = frame_start
 stop when time > $&mark
-tran 1n $&tstop
+tran 1n $&tstop 0 5n
 while mark lt tstop
   echo progress $&mark
   rusage accept rejected traniter trantime
