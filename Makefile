@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nssar.toml
 TYPICAL := typ_1p20V_27C
 
-.PHONY: all tables rtl rtl-test smoke pytest test signoff typical design-benches clean
+.PHONY: all tables rtl rtl-test smoke pytest test signoff typical tolerance-check design-benches clean
 
 all: tables rtl
 
@@ -48,6 +48,12 @@ typical: rtl
 	@signoff sim $(CONFIG) sine --corner $(TYPICAL) --samples 0 --out build/typical > build/typical.log 2>&1 & pid=$$!; \
 	tail -F -n +1 --pid=$$pid $(TYPICAL_RUN)/run.log 2>/dev/null | awk '$(PROGRESS)'; \
 	wait $$pid; status=$$?; cat build/typical.log $(TYPICAL_RUN)/post.log; exit $$status
+
+# tolerance check: a frame with forced decisions at the benches' tolerances and at the reference ones
+TOLERANCE_RUN := build/tolerance/spec/forced_frame/$(TYPICAL)
+tolerance-check: rtl
+	signoff sim $(CONFIG) forced_frame --corner $(TYPICAL) --samples 0 --at strict=0,1 --out build/tolerance
+	$(PYTHON) benches/forced_frame_compare.py $(TOLERANCE_RUN)_strict_0* $(TOLERANCE_RUN)_strict_1*
 
 # benches that gate no row, at the three corners
 DESIGN_BENCHES := comparator dac_track stack_step bf1_hold

@@ -15,6 +15,8 @@ FULL_SCALE = 1.0
 WORDS = 8
 RELEASE = "984.375n"
 TSTOP = "5.05u"
+# --at strict=1 runs at the reference tolerances (reltol=1e-4, trtol=1, 1 ns step cap)
+STRICT = int(float(os.environ.get("SIGNOFF_STRICT", "0")))
 WORD_NAMES = ["vinp", "vinn", "tp_reset", "dvalid"] + [f"dout{bit}" for bit in range(13, -1, -1)]
 INIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 COST = {"accepted": r"Accepted timepoints\s*=\s*(\d+)", "rejected": r"Rejected timepoints\s*=\s*(\d+)",
@@ -32,18 +34,25 @@ def write_deck(folder, label, fraction):
 .param release_time={RELEASE}
 .param vin_offset={fraction * FULL_SCALE} vin_amplitude=0 vin_frequency=62.5k vin_phase=0
 .param cmp_forced=0
+.param strict={STRICT}
 .param tstop={TSTOP}
 .csparam tstop={{tstop}}
+.csparam strict={{strict}}
 .include {ROOT}/cells/nssar.spice
 {wiring}
 .csparam frame_start={{frame_start}}
 .control
 set num_threads=1
 set noinit
+let step_cap = 5n
+if strict eq 1
+  option reltol=1e-4 xtrtol=1
+  let step_cap = 1n
+end
 save {' '.join('xdut.tp_reset' if name == 'tp_reset' else name for name in WORD_NAMES)}
 let mark = frame_start
 stop when time > $&mark
-tran 1n $&tstop 0 5n
+tran 1n $&tstop 0 $&step_cap
 while mark lt tstop
   echo progress $&mark
   rusage accept rejected traniter trantime
@@ -89,11 +98,12 @@ def cost(log_path):
     with open(log_path) as handle:
         text = handle.read()
     figures = {}
+    # Take the last report, the one of the whole run.
     for name, pattern in COST.items():
-        match = re.search(pattern, text)
-        if not match:
+        found = re.findall(pattern, text)
+        if not found:
             raise measure.MeasureError(f"{log_path} has no rusage figure for {name}")
-        figures[name] = float(match.group(1))
+        figures[name] = float(found[-1])
     return figures, measure.frame_cost(measure.read_progress(log_path))
 
 
@@ -119,6 +129,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     dvdd = float(os.environ["SIGNOFF_DVDD"])
     shutil.copy(INIT, os.path.join(folder, ".spiceinit"))
+    print("tolerances: " + ("reference (reltol=1e-4, trtol=1, 1 ns step cap)" if STRICT else "relaxed"))
 
     # Run the three points side by side
     with ThreadPoolExecutor(max_workers=len(POINTS)) as pool:

@@ -2,12 +2,14 @@ Whole circuit, -1 dBFS sine at 62.5 kHz, 32 words after reset
 .param release_time=984.375n
 .param vin_offset=0 vin_amplitude=0.891 vin_frequency=62.5k vin_phase=0
 .param cmp_forced=0
+.param strict=0
 .param tstop=17.05u
 .csparam tstop={tstop}
 
 .include cells/nssar.spice
 .include benches/nssar_tb.inc
 .csparam frame_start={frame_start}
+.csparam strict={strict}
 
 .control
 set num_threads=1
@@ -17,12 +19,19 @@ save vinp vinn xdut.tp_reset xdut.p_cmp xdut.n_cmp bfen_i dvalid
 + avdd_dac avdd_cmp avdd_bf1 avdd_bf2 avdd_bias avdd_ph iref
 + vsup_dac#branch vsup_cmp#branch vsup_bf1#branch vsup_bf2#branch vsup_bias#branch vsup_ph#branch vsup_ref#branch
 
-* Simulate, reporting progress and cost every two frames
+* Take the reference tolerances when strict is set
 * The step is capped at 5 ns rather than the 1 ns print step, which had added about 15% of the
 * timepoints between clock edges.
+let step_cap = 5n
+if strict eq 1
+  option reltol=1e-4 xtrtol=1
+  let step_cap = 1n
+end
+
+* Simulate, reporting progress and cost every two frames
 let mark = frame_start
 stop when time > $&mark
-tran 1n $&tstop 0 5n
+tran 1n $&tstop 0 $&step_cap
 while mark lt tstop
   echo progress $&mark
   rusage accept rejected traniter trantime

@@ -237,3 +237,27 @@ def frame_cost(marks, frame=500e-9):
     if frames < 1:
         raise MeasureError("the progress marks span less than a frame")
     return {name: value / frames for name, value in zip(["accepted", "rejected", "iterations", "seconds"], span[1:])}
+
+
+def levels_before_edges(time, signal, clock, threshold, start, lead):
+    """Signal at a lead time before each falling clock edge after start, with the instants."""
+    falls = edges(np.asarray(time, dtype=float), np.asarray(clock, dtype=float), threshold, rising=False)
+    instants = falls[falls - lead > start]
+    if len(instants) == 0:
+        raise MeasureError("no falling clock edge after the start")
+    instants = instants - lead
+    return instants, np.interp(instants, time, signal)
+
+
+def largest_difference(instants, first, second):
+    """Largest magnitude of the difference between two (time, signal) runs at the given instants."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0:
+        raise MeasureError("no instants to compare")
+    values = []
+    for time, signal in (first, second):
+        time = np.asarray(time, dtype=float)
+        if instants.min() < time[0] or instants.max() > time[-1]:
+            raise MeasureError("an instant lies outside a run's simulated time")
+        values.append(np.interp(instants, time, np.asarray(signal, dtype=float)))
+    return worst(values[0] - values[1])

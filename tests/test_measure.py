@@ -307,3 +307,28 @@ def test_frame_cost_refuses_short_or_garbled_logs(tmp_path):
     shrinking = np.array([[1e-6, 10, 1, 10, 1.0], [2e-6, 20, 2, 20, 2.0], [3e-6, 15, 3, 30, 3.0]])
     with pytest.raises(measure.MeasureError):
         measure.frame_cost(shrinking)
+
+
+def test_levels_before_edges_of_a_known_clock():
+    time = np.linspace(0, 100e-9, 100001)
+    clock = np.where((time % 31.25e-9) < 15.625e-9, 1.2, 0.0)
+    ramp = 1e6 * time
+    instants, levels = measure.levels_before_edges(time, ramp, clock, 0.6, 20e-9, 0.3e-9)
+    assert np.allclose(instants, [46.575e-9, 77.825e-9], atol=2e-12)
+    assert np.allclose(levels, 1e6 * instants)
+    with pytest.raises(measure.MeasureError):
+        measure.levels_before_edges(time, ramp, clock, 0.6, 95e-9, 0.3e-9)
+
+
+def test_largest_difference_in_both_orders():
+    time = np.linspace(0, 1e-6, 11)
+    first = np.zeros_like(time)
+    second = np.where(time > 0.55e-6, -3e-3, 1e-3)
+    instants = [0.2e-6, 0.8e-6]
+    assert measure.largest_difference(instants, (time, first), (time, second)) == pytest.approx(3e-3)
+    assert measure.largest_difference(instants, (time, second), (time, first)) == pytest.approx(3e-3)
+    assert measure.largest_difference([0.2e-6], (time, first), (time, second)) == pytest.approx(1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_difference([1.5e-6], (time, first), (time, second))
+    with pytest.raises(measure.MeasureError):
+        measure.largest_difference([], (time, first), (time, second))
