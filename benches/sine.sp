@@ -3,11 +3,14 @@ Whole circuit, -1 dBFS sine at 62.5 kHz, 32 words after reset
 .param vin_offset=0 vin_amplitude=0.891 vin_frequency=62.5k vin_phase=0
 .param cmp_forced=0
 .param strict=0
-.param tstop=17.05u
-.csparam tstop={tstop}
+.param words=32
 
 .include cells/nssar.spice
 .include benches/nssar_tb.inc
+
+* Stop just after the last word's dvalid pulse
+.param tstop={frame_start+(words-1)*500n+487.5n}
+.csparam tstop={tstop}
 .csparam frame_start={frame_start}
 .csparam strict={strict}
 

@@ -7,7 +7,8 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from nssar import measure
 
-WORDS = 32
+# --at words=N shortens the run, as make typical does
+WORDS = int(float(os.environ.get("SIGNOFF_WORDS", "32")))
 BLOCKS = ["dac", "cmp", "bf1", "bf2", "bias", "ph"]
 WORD_NAMES = ["vinp", "vinn", "tp_reset", "p_cmp", "n_cmp", "dvalid"] + [f"dout{bit}" for bit in range(13, -1, -1)]
 SUPPLY_NAMES = ["bfen_i"] + [name for block in BLOCKS for name in (f"avdd_{block}", f"i_{block}")] + ["iref", "i_ref"]

@@ -162,42 +162,114 @@ The droop and the headroom are open and listed in ``signoff/pending``.
 Simulation cost
 ---------------
 
-A whole-circuit frame (500 ns) costs 60 to 100 s of one core at typical, against the 30 s that the
-plan allows. About 97% of the analysis time is spent evaluating the roughly 470 PSP transistors, at
-4 to 5 ms a Newton iteration, with 4 to 5 iterations a timepoint and about a quarter of the timepoints
-rejected. The whole-circuit decks relax reltol from 1e-4 to 5e-4, which cut the iterations by a factor
-of 1.5 with words that moved by less than 0.1 LSB. Measured run times (``signoff sim``, schematic,
-with other simulations sharing the machine):
+The sine and dc benches share one testbench include, ``benches/nssar_tb.inc``, which holds the whole
+wiring around the macro core: the supply ramped from zero, a 0 V ammeter on each block's supply pin
+and on ``iref``, the 32 MHz clock with 100 ps edges through 100 ohm, the reset released at
+``release_time`` (0.984 us, after the bias tree has settled), the input through 200 ohm a side (a
+sine or a dc level, set by parameters), and the controller in d_cosim behind bridges with 10 ps and
+100 ps edges. Both decks report their progress every two frames with ngspice's timepoint and
+iteration counts, so the cost of one frame is read from a single run, away from the reset, and does
+not depend on how busy the machine is. The analysis seconds do: one Newton iteration of the 550 PSP
+transistors costs 4.7 ms on a quiet machine and 5 to 6.5 ms while other simulations run.
+
+Cost of one frame at typical (schematic, -1 dBFS sine or dc input, frames after the second):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Simulator settings
+     - Accepted
+     - Rejected
+     - Iterations
+     - Analysis time
+   * - reltol 5e-4, trtol cut to 1 by the XSPICE devices, 1 ns step cap (the first cut)
+     - 3155
+     - 1062
+     - 14700
+     - 99 s
+   * - the same with ``xtrtol=7``
+     - 1757
+     - 389
+     - 8080
+     - 66 s
+   * - the same with a 5 ns step cap
+     - 1485
+     - 400
+     - 7450
+     - 33 to 48 s
+   * - the same with reltol 1e-3 (the benches now), dc bench
+     - 1200
+     - 268
+     - 6170
+     - 38 s
+   * - the same, sine bench
+     - 1209
+     - 269
+     - 6127
+     - 31.9 s
+
+The first two rows are differences between runs of 2.5 us and 3.5 us, the others come from the
+progress marks. The load average of the machine was 5 to 7 during the first four rows and 2.5 to 5
+during the last, so a frame alone costs about 6130 iterations at 4.7 ms, or 29 s, against the 30 s
+allowed.
+
+Rejected timepoints were traced to their edges by stopping a run at 11 points in every cycle of one
+frame and reading the counts. Of about 400 a frame, 176 fall on the clock edges themselves (5 at
+every rising and 6 at every falling edge, in idle cycles too), 40 more on the rising edges of the
+conversion cycles, 93 between 0.5 and 5 ns after a rising edge where the controller's outputs switch
+the DAC and the phases, 74 during the comparator's regeneration after a falling edge, and 14 in the
+swap window. The four clock receiver inverters alone, simulated by themselves, reject 17 timepoints a
+cycle, and 50 ps or 200 ps clock edges changed that by less than 10%. A clock without breakpoints (a tanh of
+a sine) halved the accepted points at the edges but raised the rejections, and saved only 11% of the
+iterations, so the bench keeps its pulse source.
+
+Each relaxed setting was held against a reference run at the project's reltol 1e-4, trtol 1 and a
+1 ns step cap. On a frame with forced decisions (``benches/forced_frame.sp``, the controller reads a
+fixed pattern in place of the comparator, dc input 0, three frames), the comparator input before each
+of the 49 decisions moved from the reference by at most:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings against the reference
+     - Largest difference
+     - Iterations of the run
+   * - reference
+     -
+     - 90560
+   * - xtrtol 7, reltol 5e-4
+     - 0.022 LSB
+     - 33530
+   * - and a 5 ns step cap
+     - 0.034 LSB
+     - 30447
+   * - and reltol 1e-3 (the benches now)
+     - 0.047 LSB
+     - 24571
+
+``make tolerance-check`` repeats this comparison and fails above 0.1 LSB. The sine and dc benches
+take the reference settings with ``--at strict=1``.
+
+Run times at typical (``signoff sim``, schematic, the settings of the benches now):
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Simulated time
+     - Wall time
      - CPU time
-   * - sine, typ_1p20V_27C, before the swap window
-     - 17.25 us (reset and 32 frames)
-     - 3228 s
-   * - sine, typ_1p20V_27C, with the swap window, controls shifted by one (see failures)
-     - 6.25 us (reset and 10 frames)
-     - 1273 s
-   * - sine, typ_1p20V_27C, final wiring, 17 other simulations on 8 cores
-     - 6.25 us (reset and 10 frames)
-     - 1947 s
-   * - dc, one point of three (run side by side), typ_1p20V_27C
-     - 5.35 us
-     - 795 to 812 s
-   * - dc, one point, ss_1p08V_m40C
-     - 5.35 us
-     - 1132 to 1141 s
-   * - dc, one point, ff_1p32V_85C
-     - 5.35 us
-     - 975 to 1005 s
+   * - sine, reset and 32 words
+     - 17.05 us
+     - 17.7 min
+     - 17.5 min
+   * - dc, three points side by side
+     - 5.05 us each
+     - 5.5 min
+     - 15.8 min
 
-In the CI run of this session the sine bench had not finished after its 60-minute time-out, with
-the nine dc simulations sharing the machine for its first 25 minutes. A 10-word run alone took about
-23 minutes, so the full 32 words need about 70, and the bench's time-out is now 100 minutes.
-
-The first microsecond of every whole-circuit run ramps the supplies and holds the reset while the bias
-tree starts (0.6 to 0.7 us), because an operating point solved with the controller's outputs undefined
-left the top plates near 1.1 V.
+The dc bench was run at typical alone. Scaled by the first cut's ratios between the corners (1.4 at
+ss and 1.2 at ff), its nine runs at three corners take about 57 minutes of CPU, and with the sine run
+the whole-circuit benches of CI take about 1.25 CPU-hours. The longest single run, the sine bench,
+took 17.7 minutes. ``make typical`` stops the sine bench after 16 words to finish in about
+10 minutes.

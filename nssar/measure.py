@@ -197,8 +197,8 @@ PROGRESS_FIELDS = [r"Accepted timepoints = (\S+)", r"Rejected timepoints = (\S+)
 def read_progress(path):
     """Marks of a deck's progress report: (time, accepted, rejected, iterations, analysis seconds) each.
 
-    Each mark is a line 'progress TIME' followed by ngspice's rusage lines, among which the simulator's
-    own messages may fall.
+    Each mark is 'progress TIME' followed by ngspice's rusage lines. The simulator's own messages may
+    fall among them or run into the mark without a line break.
     """
     try:
         with open(path) as handle:
@@ -206,7 +206,7 @@ def read_progress(path):
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
     marks = []
-    for chunk in re.split(r"^progress ", text, flags=re.MULTILINE)[1:]:
+    for chunk in re.split(r"progress (?=[-+.\d])", text)[1:]:
         fields = [chunk.split()[0] if chunk.split() else ""]
         for pattern in PROGRESS_FIELDS:
             match = re.search(pattern, chunk)

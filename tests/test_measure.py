@@ -277,7 +277,7 @@ Accepted timepoints = 6000
 Rejected timepoints = 1100
 Transient iterations = 26000
 Transient analysis time = 120.5
-progress 3.0625e-06
+ Reference value :  3.0e-06progress 3.0625e-06
 Accepted timepoints = 9500
 Rejected timepoints = 1900
 Transient iterations = 42000
