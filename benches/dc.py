@@ -17,7 +17,7 @@ RELEASE = "984.375n"
 TSTOP = "5.05u"
 # --at strict=1 runs at the reference tolerances (reltol=1e-4, trtol=1, 1 ns step cap)
 STRICT = int(float(os.environ.get("SIGNOFF_STRICT", "0")))
-WORD_NAMES = ["vinp", "vinn", "tp_reset", "dvalid"] + [f"dout{bit}" for bit in range(13, -1, -1)]
+WORD_NAMES = ["vip_s", "vin_s", "tp_reset", "dvalid"] + [f"dout{bit}" for bit in range(13, -1, -1)]
 INIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 COST = {"accepted": r"Accepted timepoints\s*=\s*(\d+)", "rejected": r"Rejected timepoints\s*=\s*(\d+)",
         "iterations": r"Transient iterations\s*=\s*(\d+)", "seconds": r"Total analysis time \(seconds\)\s*=\s*([\d.]+)"}
@@ -115,7 +115,9 @@ def evaluate(folder, label, vdd, dvdd):
     if len(words) < WORDS:
         raise measure.MeasureError(f"{label}: only {len(words)} words, expected {WORDS}")
     samples = measure.edges(time, columns["tp_reset"], vdd / 2, rising=False)
-    vin = columns["vinp"] - columns["vinn"]
+    # Read the input at the source, ahead of the 200 ohm, because the pins carry a kick at the sampling
+    # edge whose value depends on the time step (0.06 LSB between the relaxed and reference runs).
+    vin = columns["vip_s"] - columns["vin_s"]
     errors = measure.word_errors(word_times[:WORDS], words[:WORDS], samples, time, vin, vdd)
     mean_word = float(sum(words[:WORDS])) / WORDS / measure.WORD_SCALE
     applied = mean_word - float(errors.mean())

@@ -10,7 +10,7 @@ from nssar import measure
 # --at words=N shortens the run, as make typical does
 WORDS = int(float(os.environ.get("SIGNOFF_WORDS", "32")))
 BLOCKS = ["dac", "cmp", "bf1", "bf2", "bias", "ph"]
-WORD_NAMES = ["vinp", "vinn", "tp_reset", "p_cmp", "n_cmp", "dvalid"] + [f"dout{bit}" for bit in range(13, -1, -1)]
+WORD_NAMES = ["vip_s", "vin_s", "tp_reset", "p_cmp", "n_cmp", "dvalid"] + [f"dout{bit}" for bit in range(13, -1, -1)]
 SUPPLY_NAMES = ["bfen_i"] + [name for block in BLOCKS for name in (f"avdd_{block}", f"i_{block}")] + ["iref", "i_ref"]
 
 
@@ -46,7 +46,7 @@ def main():
     bits = [columns[f"dout{bit}"] for bit in range(13, -1, -1)]
     word_times, words = measure.decode_words(time, bits, columns["dvalid"], dvdd / 2)
     samples = measure.edges(time, columns["tp_reset"], vdd / 2, rising=False)
-    errors = measure.word_errors(word_times, words, samples, time, columns["vinp"] - columns["vinn"], vdd)
+    errors = measure.word_errors(word_times, words, samples, time, columns["vip_s"] - columns["vin_s"], vdd)
     print(f"{len(words)} words, errors in LSB: " + " ".join(f"{value:+.2f}" for value in errors))
     if len(words) < WORDS:
         raise measure.MeasureError(f"only {len(words)} words, expected {WORDS}")
