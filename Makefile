@@ -42,14 +42,11 @@ signoff: rtl
 # one typical conversion: the sine bench at typical with 16 words, its progress, words and figures
 # The 32 words of CI take about 18 minutes here, so this quick look stops after 16 (about 10).
 TYPICAL_RUN := build/typical/spec/sine/$(TYPICAL)*
-PROGRESS := /^progress/ {t = $$2} /^Accepted/ {a = $$4} /^Rejected/ {r = $$4} /^Transient iterations/ {i = $$4} \
-	/^Transient analysis time/ && t != "" {printf "typical: %.2f us simulated, %d accepted and %d rejected timepoints, %d iterations, %.0f s\n", t * 1e6, a, r, i, $$5; t = ""; fflush()}
 typical: rtl
 	@echo "typical: sine bench at $(TYPICAL), reset and 16 words, in build/typical"
 	@rm -rf build/typical
 	@signoff sim $(CONFIG) sine --corner $(TYPICAL) --samples 0 --at words=16 --out build/typical > build/typical.log 2>&1 & pid=$$!; \
-	until ls $(TYPICAL_RUN)/run.log > /dev/null 2>&1 || ! kill -0 $$pid 2> /dev/null; do sleep 2; done; \
-	tail -F -n +1 --pid=$$pid $(TYPICAL_RUN)/run.log 2> /dev/null | awk '$(PROGRESS)'; \
+	$(PYTHON) benches/progress.py '$(TYPICAL_RUN)/run.log' $$pid typical; \
 	wait $$pid; status=$$?; cat build/typical.log $(TYPICAL_RUN)/post.log; exit $$status
 
 # tolerance check: a frame with forced decisions at the benches' tolerances and at the reference ones

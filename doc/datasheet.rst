@@ -248,7 +248,11 @@ of the 49 decisions moved from the reference by at most:
      - 24571
 
 ``make tolerance-check`` repeats this comparison and fails above 0.1 LSB. The sine and dc benches
-take the reference settings with ``--at strict=1``.
+take the reference settings with ``--at strict=1``. The dc bench at typical was run both ways side by
+side. Single words differed where a decision flipped, but every 8-word mean was the same to the word
+LSB (+53.750, -53.000 and +0.375 LSB), so dc_gain and dc_codes do not move. The input is read at the
+source, ahead of the 200 ohm resistors, because at the macro pins it carries a kick at the sampling
+edge that the relaxed run resolved 0.06 LSB differently.
 
 Run times at typical (``signoff sim``, schematic, the settings of the benches now):
 
@@ -267,6 +271,10 @@ Run times at typical (``signoff sim``, schematic, the settings of the benches no
      - 5.05 us each
      - 5.5 min
      - 15.8 min
+   * - dc at the reference settings, three points side by side
+     - 5.05 us each
+     - 17.9 min
+     - 52.8 min
 
 The dc bench was run at typical alone. Scaled by the first cut's ratios between the corners (1.4 at
 ss and 1.2 at ff), its nine runs at three corners take about 57 minutes of CPU, and with the sine run
