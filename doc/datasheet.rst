@@ -182,6 +182,11 @@ Cost of one frame at typical (schematic, -1 dBFS sine or dc input, frames after 
      - Rejected
      - Iterations
      - Analysis time
+   * - reltol 1e-4, trtol 1, 1 ns step cap (the reference), dc bench
+     - 5056
+     - 1864
+     - 22940
+     - 121 to 125 s
    * - reltol 5e-4, trtol cut to 1 by the XSPICE devices, 1 ns step cap (the first cut)
      - 3155
      - 1062
@@ -201,32 +206,33 @@ Cost of one frame at typical (schematic, -1 dBFS sine or dc input, frames after 
      - 1200
      - 268
      - 6170
-     - 38 s
+     - 31 to 38 s
    * - the same, sine bench
      - 1209
      - 269
      - 6127
-     - 31.9 s
+     - 29.7 to 31.9 s
 
-The first two rows are differences between runs of 2.5 us and 3.5 us, the others come from the
-progress marks. The load average of the machine was 5 to 7 during the first four rows and 2.5 to 5
-during the last, so a frame alone costs about 6130 iterations at 4.7 ms, or 29 s, against the 30 s
-allowed.
+The second and third rows are differences between runs of 2.5 us and 3.5 us, the others come from
+the progress marks. The load average of the machine was 5 to 7 during the second to fourth rows and
+2.5 to 5 during the others, so a frame alone costs about 6130 iterations at 4.7 ms, or 29 s, against
+the 30 s allowed.
 
 Rejected timepoints were traced to their edges by stopping a run at 11 points in every cycle of one
 frame and reading the counts. Of about 400 a frame, 176 fall on the clock edges themselves (5 at
 every rising and 6 at every falling edge, in idle cycles too), 40 more on the rising edges of the
 conversion cycles, 93 between 0.5 and 5 ns after a rising edge where the controller's outputs switch
 the DAC and the phases, 74 during the comparator's regeneration after a falling edge, and 14 in the
-swap window. The four clock receiver inverters alone, simulated by themselves, reject 17 timepoints a
-cycle, and 50 ps or 200 ps clock edges changed that by less than 10%. A clock without breakpoints (a tanh of
-a sine) halved the accepted points at the edges but raised the rejections, and saved only 11% of the
-iterations, so the bench keeps its pulse source.
+swap window. The four clock receiver inverters, simulated by themselves, reject 17 timepoints a
+cycle, and 50 ps or 200 ps clock edges changed that by less than 10%. A clock without breakpoints (a
+tanh of a sine) halved the accepted points at the edges but raised the rejections and saved only 11%
+of the iterations, so the bench keeps its pulse source.
 
 Each relaxed setting was held against a reference run at the project's reltol 1e-4, trtol 1 and a
 1 ns step cap. On a frame with forced decisions (``benches/forced_frame.sp``, the controller reads a
-fixed pattern in place of the comparator, dc input 0, three frames), the comparator input before each
-of the 49 decisions moved from the reference by at most:
+fixed pattern in place of the comparator, dc input 0, three frames, 90560 iterations at the
+reference settings), the comparator input before each of the 49 clock edges moved from the reference
+by at most:
 
 .. list-table::
    :header-rows: 1
@@ -234,9 +240,6 @@ of the 49 decisions moved from the reference by at most:
    * - Settings against the reference
      - Largest difference
      - Iterations of the run
-   * - reference
-     -
-     - 90560
    * - xtrtol 7, reltol 5e-4
      - 0.022 LSB
      - 33530
@@ -252,7 +255,8 @@ take the reference settings with ``--at strict=1``. The dc bench at typical was 
 side. Single words differed where a decision flipped, but every 8-word mean was the same to the word
 LSB (+53.750, -53.000 and +0.375 LSB), so dc_gain and dc_codes do not move. The input is read at the
 source, ahead of the 200 ohm resistors, because at the macro pins it carries a kick at the sampling
-edge that the relaxed run resolved 0.06 LSB differently.
+edge that the relaxed run resolved 0.06 LSB differently. The sine bench was not run at the reference
+settings, which would take about an hour.
 
 Run times at typical (``signoff sim``, schematic, the settings of the benches now):
 
@@ -265,12 +269,16 @@ Run times at typical (``signoff sim``, schematic, the settings of the benches no
      - CPU time
    * - sine, reset and 32 words
      - 17.05 us
-     - 17.7 min
-     - 17.5 min
+     - 16.7 to 17.7 min
+     - 16.5 to 17.5 min
+   * - sine, reset and 16 words (``make typical``)
+     - 9.05 us
+     - 8.0 min
+     - 7.9 min
    * - dc, three points side by side
      - 5.05 us each
-     - 5.5 min
-     - 15.8 min
+     - 4.8 to 5.5 min
+     - 13.7 to 15.8 min
    * - dc at the reference settings, three points side by side
      - 5.05 us each
      - 17.9 min
@@ -279,5 +287,4 @@ Run times at typical (``signoff sim``, schematic, the settings of the benches no
 The dc bench was run at typical alone. Scaled by the first cut's ratios between the corners (1.4 at
 ss and 1.2 at ff), its nine runs at three corners take about 57 minutes of CPU, and with the sine run
 the whole-circuit benches of CI take about 1.25 CPU-hours. The longest single run, the sine bench,
-took 17.7 minutes. ``make typical`` stops the sine bench after 16 words to finish in about
-10 minutes.
+took 17.7 minutes. ``make typical`` stops the sine bench after 16 words and took 8 minutes.
