@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nssar.toml
 TYPICAL := typ_1p20V_27C
 
-.PHONY: all tables rtl rtl-test smoke pytest test signoff typical design-benches clean
+.PHONY: all tables rtl rtl-test smoke pytest test signoff typical tolerance-check design-benches clean
 
 all: tables rtl
 
@@ -39,10 +39,21 @@ test: all pytest rtl-test smoke signoff
 signoff: rtl
 	signoff run $(CONFIG)
 
-# one typical conversion: the sine bench at typical, its words and figures
+# one typical conversion: the sine bench at typical with 16 words, its progress, words and figures
+# The 32 words of CI take about 18 minutes here, so this quick look stops after 16 (about 10).
+TYPICAL_RUN := build/typical/spec/sine/$(TYPICAL)*
 typical: rtl
-	signoff sim $(CONFIG) sine --corner $(TYPICAL) --samples 0
-	cat build/signoff/nssar.sim.sine/spec/sine/$(TYPICAL)/post.log
+	@echo "typical: sine bench at $(TYPICAL), reset and 16 words, in build/typical"
+	@rm -rf build/typical
+	@signoff sim $(CONFIG) sine --corner $(TYPICAL) --samples 0 --at words=16 --out build/typical > build/typical.log 2>&1 & pid=$$!; \
+	$(PYTHON) benches/progress.py '$(TYPICAL_RUN)/run.log' $$pid typical; \
+	wait $$pid; status=$$?; cat build/typical.log $(TYPICAL_RUN)/post.log; exit $$status
+
+# tolerance check: a frame with forced decisions at the benches' tolerances and at the reference ones
+TOLERANCE_RUN := build/tolerance/spec/forced_frame/$(TYPICAL)
+tolerance-check: rtl
+	signoff sim $(CONFIG) forced_frame --corner $(TYPICAL) --samples 0 --at strict=0,1 --out build/tolerance
+	$(PYTHON) benches/forced_frame_compare.py $(TOLERANCE_RUN)_strict_0* $(TOLERANCE_RUN)_strict_1*
 
 # benches that gate no row, at the three corners
 DESIGN_BENCHES := comparator dac_track stack_step bf1_hold
