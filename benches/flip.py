@@ -12,6 +12,7 @@ sys.path.insert(0, ROOT)
 from nssar import flip, measure
 
 PERIOD = 31.25e-9
+START = 48 * PERIOD
 DELAY = 0.3e-9
 EDGE = 0.1e-9
 CODE = 0b1000_0000
@@ -64,7 +65,7 @@ def cycles(frames):
 
 def frame_starts(frames):
     """Start time of each frame, at the rising clock edge that opens its swap cycle."""
-    starts = [0.0]
+    starts = [START]
     for frame in frames:
         starts.append(starts[-1] + len(frame.cycles) * PERIOD)
     return starts
@@ -86,7 +87,7 @@ def control_sources(frames):
             if step == 0:
                 points[name].append((0.0, level))
             elif points[name][-1][1] != level:
-                start = step * PERIOD + DELAY
+                start = START + step * PERIOD + DELAY
                 points[name].append((start, points[name][-1][1]))
                 points[name].append((start + EDGE, level))
     lines = []
@@ -111,11 +112,10 @@ def netlist(frames):
     """The analog top level driven by sources in place of the controller."""
     return f""".param vd=0
 .csparam vdd={{vdd}}
-* The operating point of the cascoded bias tree fails at ss without a hint at the reference node.
-.nodeset v(iref)=0.45
 .include {ROOT}/cells/nssar.spice
-Vavdd avdd 0 {{vdd}}
-Vref vref 0 {{vdd}}
+* supplies ramp up, and the frames start once the bias tree has settled
+Vavdd avdd 0 pwl(0 0 100n {{vdd}})
+Vref vref 0 pwl(0 0 100n {{vdd}})
 Iref vref iref 10u
 Rref vref iref 10meg
 Vclk clk_s 0 pulse(0 {{dvdd}} 0 100p 100p 15.525n 31.25n)
@@ -175,8 +175,8 @@ def threshold_deck(folder, label, state):
     charge onto the top plates through bench capacitors, halving the step after every decision.
     """
     frames = [Frame(state, integrate=False, clear_until=2, length=13)]
-    first = 5 * PERIOD
-    stops = "\n".join(f"stop when time = {(cycle + 1) * PERIOD + 1e-9:.6e}" for cycle in range(4, 12))
+    first = START + 5 * PERIOD
+    stops = "\n".join(f"stop when time = {START + (cycle + 1) * PERIOD + 1e-9:.6e}" for cycle in range(4, 12))
     deck = header(f"flip threshold {label}") + netlist(frames) + f"""Vinjp injp_s 0 dc 0
 Vinjn injn_s 0 dc 0
 Rinjp injp_s injp 10k
