@@ -3,13 +3,20 @@ PYTHON ?= python3
 CONFIG := signoff/nssar.toml
 TYPICAL := typ_1p20V_27C
 
-.PHONY: all tables rtl rtl-test smoke pytest test signoff typical design-benches clean
+.PHONY: all tables rtl rtl-test smoke pytest test signoff typical design-benches layout clean
 
 all: tables rtl
 
 # device tables
 tables:
 	$(PYTHON) tools/tables.py --out build/tables
+
+# drawn BF1 core
+layout: build/gds/bf1.gds
+
+build/gds/bf1.gds: layout/bf1.py cells/bf1.spice
+	mkdir -p build/gds
+	$(PYTHON) layout/bf1.py --schematic cells/bf1.spice --out $@
 
 # controller for d_cosim
 rtl: build/nssar_ctrl_cosim.vvp

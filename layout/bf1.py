@@ -1,0 +1,424 @@
+# BF1 drawn core
+import argparse
+import re
+from collections import defaultdict
+
+import gdstk
+
+# Rows from the bottom up. Each group gets its own guard ring (and n-well for p):
+# (kind, bulk net, [flat device names]). NAME/k draws finger k of NAME alone.
+ROWS = [
+    [("n", "avss", [
+        "xi0.xn", "xi1.xn", "xi2.xn", "xi3.xn", "xi5.xn", "xi6.xn",
+        "xg0.xn0", "xg0.xn1", "xg0.xn2", "xg1.xn0", "xg1.xn1", "xg1.xn2",
+        "xg2.xn0", "xg2.xn1", "xg2.xn2", "xg3.xn0", "xg3.xn1", "xg3.xn2",
+        "xg4.xn0", "xg4.xn1", "xg5.xn0", "xg5.xn1"])],
+    [("p", "avdd", [
+        "xi0.xp", "xi1.xp", "xi2.xp", "xi3.xp", "xi5.xp", "xi6.xp",
+        "xg0.xp0", "xg0.xp1", "xg0.xp2", "xg1.xp0", "xg1.xp1", "xg1.xp2",
+        "xg2.xp0", "xg2.xp1", "xg2.xp2", "xg3.xp0", "xg3.xp1", "xg3.xp2",
+        "xg4.xp0", "xg4.xp1", "xg5.xp0", "xg5.xp1", "xk1", "xk3"])],
+    [("n", "avss", [
+        "xha.xm3", "xha.xm4", "xn0", "xn1", "xn2", "xn3", "xhb.xm4", "xhb.xm3",
+        "xs0", "xs1", "xs2", "xs3", "xr1", "xr2", "xk0", "xk2"])],
+    [("p", "avdd", [
+        "xha.xc0", "xha.xm2", "xha.xp0", "xw0", "xw1", "xw2", "xw3",
+        "xw4", "xw5", "xw6", "xw7", "xhb.xp0", "xhb.xm2", "xhb.xc0"])],
+    [("p", "xha/raw", ["xha.xm1/0"]), ("p", "xhb/raw", ["xhb.xm1/0"]),
+     ("p", "xhb/raw", ["xhb.xm1/1"]), ("p", "xha/raw", ["xha.xm1/1"])],
+    [("res", "avss", ["xha.xr0", "xhb.xr0"])],
+]
+
+# Capacitor array above the rows: (column, row) of each MIM, None for a dummy
+CAPS = [(None, 0, 0), ("xce", 1, 0), ("xco", 0, 1), (None, 1, 1)]
+
+# GDS layers
+ACTIV, GATPOLY, CONT, NSD, PSD, NWELL = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+LABEL = {n: (layer, 25) for n, (layer, _) in METAL.items()}
+SALBLOCK, POLYRES, EXTBLOCK, HEATRES = (28, 0), (128, 0), (111, 0), (52, 0)
+MIM, VMIM = (36, 0), (129, 0)
+
+# Rules and pitches, um
+GRID = 0.005
+SD = 0.38             # contact strip plus its gate spacings
+RING = 0.36
+CLEAR = 0.8           # device to ring
+GROUP_GAP = 2.2       # ring to ring, wells of different nets included
+DEVICE_GAP = 0.6
+WIRE = 0.26
+PAD = 0.29
+TRACK = 0.6
+SPINE = 0.7
+MIM_SIDE = 25.8
+ALLEY = 9.0
+MIM_GAP = 3.0
+
+SIZE = {"w": 1e6, "l": 1e6}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, side):
+        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def via(self, level, x, y, tall=0.0):
+        self.square(VIA[level], x, y, 0.19)
+        for metal in (level, level + 1):
+            self.box(METAL[metal], x - PAD / 2, y - PAD / 2 - tall, x + PAD / 2, y + PAD / 2 + tall)
+
+    def vline(self, level, x, y0, y1):
+        self.box(METAL[level], x - WIRE / 2, y0, x + WIRE / 2, y1)
+
+    def hline(self, level, y, x0, x1):
+        self.box(METAL[level], x0, y - WIRE / 2, x1, y + WIRE / 2)
+
+
+# Read the schematic
+def read_netlist(path, top="bf1"):
+    subckts, current = {}, None
+    for raw in open(path):
+        line = raw.split(";")[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0] == ".subckt":
+            current = subckts[words[1]] = {"ports": words[2:], "lines": []}
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            current["lines"].append(words)
+
+    devices = {}
+
+    def flatten(name, prefix, nets):
+        for words in subckts[name]["lines"]:
+            if not words[0].startswith("x"):
+                continue
+            nodes = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=") for word in words[1:] if "=" in word)
+            model, nodes = nodes[-1], [nets.get(node, prefix.replace(".", "/") + node) for node in nodes[:-1]]
+            path = prefix + words[0]
+            if model in subckts:
+                flatten(model, path + ".", dict(zip(subckts[model]["ports"], nodes)))
+            else:
+                devices[path] = {"model": model, "nodes": nodes, **{key: value_of(params.get(key, "1")) for key in ("w", "l", "ng")}}
+
+    flatten(top, "", {port: port for port in subckts[top]["ports"]})
+    return subckts[top]["ports"], devices
+
+
+def value_of(text):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    match = re.fullmatch(r"([0-9.e+-]+)([unpm]?)", text)
+    return float(match.group(1)) * scale.get(match.group(2), 1.0) if match.group(2) else float(match.group(1))
+
+
+# Device shapes in local coordinates, active from y = 0 up
+def mos_shapes(draw, x, device, fingers):
+    kind = "p" if "pmos" in device["model"] else "n"
+    drain, gate, source, bulk = device["nodes"]
+    length = device["l"]
+    width = device["w"] / device["ng"]
+    pitch = length + SD
+    right = x + fingers * pitch + 0.3
+    draw.box(ACTIV, x, 0, right, width)
+    pins = []
+
+    # strips and their contacts
+    count = max(1, int((width - 0.14 - 0.16) / 0.34) + 1)
+    step = (width - 0.14 - 0.16) / (count - 1) if count > 1 else 0
+    for strip in range(fingers + 1):
+        left = x + strip * pitch
+        for row in range(count):
+            bottom = 0.07 + row * step if count > 1 else (width - 0.16) / 2
+            draw.box(CONT, left + 0.07, bottom, left + 0.23, bottom + 0.16)
+        top = width + 0.05
+        draw.box(METAL[1], left + 0.07, 0, left + 0.23, top)
+        draw.via(1, left + 0.15, top)
+        pins.append((source if strip % 2 == 0 else drain, left + 0.15, top, "up"))
+
+    # gates joined by a poly bar below the active
+    for finger in range(fingers):
+        left = x + finger * pitch + 0.34
+        draw.box(GATPOLY, left, -0.6, left + length, width + 0.18)
+    first, last = x + 0.34, x + (fingers - 1) * pitch + 0.34 + length
+    middle = (first + last) / 2
+    draw.box(GATPOLY, min(first, middle - 0.15), -0.6, max(last, middle + 0.15), -0.3)
+    draw.square(CONT, middle, -0.45, 0.16)
+    # pads of a lone stack are stretched to the minimum metal area
+    for level in (1, 2, 3):
+        draw.via(level, middle, -0.45, tall=0.12)
+    pins.append((gate, middle, -0.45, "down"))
+    return right, width, bulk, kind, pins
+
+
+def rppd_shapes(draw, x, device):
+    ends = device["nodes"][:2]
+    length, width = device["l"], device["w"]
+    x0 = x + 0.61
+    draw.box(GATPOLY, x0 - 0.43, 0, x0 + length + 0.43, width)
+    draw.box(PSD, x0 - 0.61, -0.18, x0 + length + 0.61, width + 0.18)
+    draw.box(SALBLOCK, x0, -0.2, x0 + length, width + 0.2)
+    draw.box(POLYRES, x0, 0, x0 + length, width)
+    draw.box(HEATRES, x0, 0, x0 + length, width)
+    draw.box(EXTBLOCK, x0 - 0.61, -0.18, x0, width + 0.18)
+    draw.box(EXTBLOCK, x0, -0.2, x0 + length, width + 0.2)
+    draw.box(EXTBLOCK, x0 + length, -0.18, x0 + length + 0.61, width + 0.18)
+    pins = []
+    for net, head in zip(ends, (x0 - 0.43, x0 + length + 0.13)):
+        draw.box(CONT, head + 0.07, 0.07, head + 0.23, width - 0.07)
+        draw.box(METAL[1], head, 0.02, head + 0.3, width - 0.02)
+        draw.via(1, head + 0.15, width / 2)
+        pins.append((net, head + 0.15, width / 2, "up"))
+    return x0 + length + 0.61, width, device["nodes"][2], "res", pins
+
+
+def ring(draw, kind, x0, y0, x1, y1):
+    for box in ((x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1), (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)):
+        draw.box(ACTIV, *box)
+        draw.box(METAL[1], *box)
+        if kind != "p":
+            draw.box(PSD, box[0] - 0.1, box[1] - 0.1, box[2] + 0.1, box[3] + 0.1)
+    half = RING / 2
+    for y in (y0 + half, y1 - half):
+        steps = int((x1 - x0 - 0.6) / 0.6)
+        for step in range(steps + 1):
+            draw.square(CONT, x0 + 0.3 + step * (x1 - x0 - 0.6) / steps, y, 0.16)
+    for x in (x0 + half, x1 - half):
+        steps = int((y1 - y0 - 1.2) / 0.6)
+        for step in range(steps + 1):
+            draw.square(CONT, x, y0 + 0.6 + step * (y1 - y0 - 1.2) / steps, 0.16)
+    if kind == "p":
+        draw.box(NWELL, x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3)
+    draw.via(1, x0 + half, y1 - half)
+    return (x0 + half, y1 - half)
+
+
+# Place one row of groups at y = 0; returns its pins and extent
+def place_row(cell, devices, groups, used):
+    draw = Drawing(cell)
+    pins, x, shapes = [], 0.0, []
+    tallest = 0.0
+    for kind, bulk, names in groups:
+        start = x + RING + CLEAR
+        items = []
+        for entry in names:
+            name, _, finger = entry.partition("/")
+            device = devices[name]
+            used.add(name)
+            if device["model"] == "rppd":
+                items.append(("res", device))
+            else:
+                items.append(("mos", device, 1 if finger else int(device["ng"])))
+            tallest = max(tallest, device["w"] / (1 if device["model"] == "rppd" else device["ng"]))
+        shapes.append((kind, bulk, start, items))
+        x = start
+        for item in items:
+            x += (item[1]["l"] + 1.22 if item[0] == "res" else item[2] * (item[1]["l"] + SD) + 0.3) + DEVICE_GAP
+        x += CLEAR - DEVICE_GAP + RING + GROUP_GAP
+    bottom, top = -0.6 - CLEAR - RING, tallest + 0.2 + CLEAR + RING
+    for kind, bulk, start, items in shapes:
+        x = start
+        for item in items:
+            if item[0] == "res":
+                right, _, device_bulk, _, device_pins = rppd_shapes(draw, x, item[1])
+            else:
+                right, _, device_bulk, device_kind, device_pins = mos_shapes(draw, x, item[1], item[2])
+                assert device_kind == kind, f"{item[1]} is not a {kind} device"
+            assert device_bulk == bulk, f"bulk {device_bulk} in a ring of {bulk}"
+            pins += device_pins
+            x = right + DEVICE_GAP
+        if kind == "p":
+            draw.box(PSD, start - 0.18, -0.3, x - DEVICE_GAP + 0.18, tallest + 0.3)
+        ring_x, ring_y = ring(draw, kind, start - CLEAR - RING, bottom, x - DEVICE_GAP + CLEAR + RING, top)
+        pins.append((bulk, ring_x, ring_y, "up"))
+    well = 0.3 if any(group[0] == "p" for group in groups) else 0.0
+    return pins, bottom - well, top + well, x
+
+
+# MIM array; the tabs face the alley between the two columns
+def place_caps(cell, devices, used, origin_x, origin_y):
+    draw = Drawing(cell)
+    pins = []
+    pitch = MIM_SIDE + ALLEY
+    for name, column, row in CAPS:
+        x0, y0 = origin_x + column * pitch, origin_y + row * (MIM_SIDE + MIM_GAP)
+        x1, y1 = x0 + MIM_SIDE, y0 + MIM_SIDE
+        draw.box(MIM, x0, y0, x1, y1)
+        draw.box(METAL[5], x0 - 0.6, y0 - 0.6, x1 + 0.6, y1 + 0.6)
+        draw.box(METAL[6], x0 + 0.3, y0 + 0.3, x1 - 0.3, y1 - 0.3)
+        count = int((MIM_SIDE - 1.44) / 1.26) + 1
+        for i in range(count):
+            for j in range(count):
+                draw.square(VMIM, x0 + 0.93 + i * 1.26, y0 + 0.93 + j * 1.26, 0.42)
+
+        # alley lines, the top row outermost
+        side = 1 if column == 0 else -1
+        edge = x1 if column == 0 else x0
+        offset = 1.5 if row == 0 else 3.5
+        if name is None:
+            bottom_net = top_net = "avss"
+        else:
+            used.add(name)
+            top_net, bottom_net = devices[name]["nodes"]
+        tab_y = y0 + (1.3 if column == 0 else 6.0)
+        bottom_x = edge + side * offset
+        draw.box(METAL[5], edge, tab_y - 0.3, bottom_x + side * 0.3, tab_y + 0.3)
+        draw.via(4, bottom_x, tab_y)
+        pins.append((bottom_net, bottom_x, tab_y, "down"))
+        top_x = bottom_x if name is None else edge + side * (offset + 1.0)
+        island_y = tab_y + 2.6
+        draw.box(METAL[6], edge - side * 0.3, island_y - 0.9, top_x + side * 0.9, island_y + 0.9)
+        draw.square(VIA[5], top_x, island_y, 0.42)
+        if name is None:
+            draw.box(METAL[5], edge, island_y - 0.5, top_x + side * 0.5, island_y + 0.5)
+        else:
+            draw.box(METAL[5], top_x - 0.4, island_y - 1.3, top_x + 0.4, island_y + 0.5)
+            draw.via(4, top_x, island_y - 1.0)
+            pins.append((top_net, top_x, island_y - 1.0, "down"))
+    return pins, origin_y + 2 * MIM_SIDE + MIM_GAP + 0.6
+
+
+# One track per net segment, shared where segments do not meet
+def assign_tracks(segments):
+    tracks = []
+    placed = {}
+    for net, low, high in sorted(segments, key=lambda item: item[1]):
+        for index, end in enumerate(tracks):
+            if low >= end + TRACK:
+                tracks[index] = high
+                placed[net] = index
+                break
+        else:
+            placed[net] = len(tracks)
+            tracks.append(high)
+    return placed, len(tracks)
+
+
+def build(schematic, out):
+    ports, devices = read_netlist(schematic)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = library.new_cell("bf1")
+    draw = Drawing(top)
+    used = set()
+
+    # place rows in their own cells, then stack them with channels between
+    row_cells, row_pins, row_extent, right_edge = [], [], [], 0.0
+    for index, groups in enumerate(ROWS):
+        cell = gdstk.Cell(f"bf1_row{index}")
+        pins, low, high, width = place_row(cell, devices, groups, used)
+        row_cells.append(cell)
+        row_pins.append(pins)
+        row_extent.append((low, high))
+        right_edge = max(right_edge, width)
+
+    # gather the pins of each channel; channel k lies below row k
+    channel_pins = defaultdict(list)
+    for index, pins in enumerate(row_pins):
+        for net, x, y, way in pins:
+            channel_pins[index + 1 if way == "up" else index].append((net, x, y, way, index))
+    free_ports = [port for port in ports if not any(port == pin[0] for pins in row_pins for pin in pins)]
+
+    # caps go above the top channel, which is known only after the tracks, so collect their nets first
+    cap_cell = gdstk.Cell("bf1_caps")
+    cap_pins, cap_top = place_caps(cap_cell, devices, used, 0.0, 0.0)
+    for net, x, y, way in cap_pins:
+        channel_pins[len(ROWS)].append((net, x, y, way, "caps"))
+    channel_pins[0] += [(port, 0.6 * index, None, "stub", None) for index, port in enumerate(free_ports)]
+    missing = sorted(set(devices) - used)
+    assert not missing, f"devices with no place in the table: {missing}"
+
+    # nets in more than one channel meet on a spine right of the rows
+    channels_of = defaultdict(set)
+    for channel, pins in channel_pins.items():
+        for pin in pins:
+            channels_of[pin[0]].add(channel)
+    spine_nets = sorted(net for net, channels in channels_of.items() if len(channels) > 1)
+    spine_x = {net: right_edge + 1.0 + index * SPINE for index, net in enumerate(spine_nets)}
+
+    # tracks
+    channel_tracks, channel_height = {}, {}
+    for channel in range(len(ROWS) + 1):
+        spans = defaultdict(list)
+        for net, x, *_ in channel_pins[channel]:
+            spans[net].append(x)
+            if net in spine_x:
+                spans[net].append(spine_x[net])
+        segments = [(net, min(xs) - 0.3, max(xs) + 0.3) for net, xs in spans.items()]
+        channel_tracks[channel], count = assign_tracks(segments)
+        channel_tracks[channel] = (channel_tracks[channel], {net: (low, high) for net, low, high in segments})
+        channel_height[channel] = count * TRACK + 0.6
+
+    # stack channels and rows
+    y = 0.0
+    channel_y, row_y = {}, []
+    for index in range(len(ROWS) + 1):
+        channel_y[index] = y + 0.3
+        y += channel_height[index]
+        if index < len(ROWS):
+            low, high = row_extent[index]
+            row_y.append(y - low)
+            y += high - low
+    for cell, offset in zip(row_cells, row_y):
+        library.add(cell)
+        top.add(gdstk.Reference(cell, (0, offset)))
+    cap_y = y + 0.6 + 2.0
+    library.add(cap_cell)
+    top.add(gdstk.Reference(cap_cell, (0, cap_y)))
+
+    # wires: verticals, tracks and spines
+    track_y = {}
+    for channel, (placed, spans) in channel_tracks.items():
+        for net, index in placed.items():
+            level_y = channel_y[channel] + 0.3 + index * TRACK
+            track_y[(channel, net)] = level_y
+            draw.hline(3, level_y, *spans[net])
+    for channel, pins in channel_pins.items():
+        for net, x, y0, way, owner in pins:
+            target = track_y[(channel, net)]
+            if way == "stub":
+                continue
+            if way == "up":
+                start = y0 + row_y[owner]
+                draw.vline(2, x, start, target)
+                draw.via(2, x, target)
+            else:
+                start = y0 + (cap_y if owner == "caps" else row_y[owner])
+                draw.vline(4, x, target, start)
+                draw.via(3, x, target)
+    for net, x in spine_x.items():
+        levels = sorted(track_y[(channel, net)] for channel in channels_of[net])
+        draw.vline(4, x, levels[0], levels[-1])
+        for level in levels:
+            draw.via(3, x, level)
+
+    # port labels on their first track
+    for port in ports:
+        channel = min(channel for channel in channels_of[port])
+        low, high = channel_tracks[channel][1][port]
+        top.add(gdstk.Label(port, ((low + high) / 2, track_y[(channel, port)]), layer=LABEL[3][0], texttype=LABEL[3][1]))
+
+    library.write_gds(out)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"bf1: {len(devices)} devices, {x1 - x0:.1f} x {y1 - y0:.1f} um, written to {out}")
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="Draw the BF1 core")
+    parser.add_argument("--schematic", default="cells/bf1.spice")
+    parser.add_argument("--out", default="build/gds/bf1.gds")
+    arguments = parser.parse_args()
+    build(arguments.schematic, arguments.out)
