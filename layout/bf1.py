@@ -49,14 +49,11 @@ GROUP_GAP = 2.2       # ring to ring, wells of different nets included
 DEVICE_GAP = 0.6
 WIRE = 0.26
 PAD = 0.29
-TRACK = 0.6
+TRACK = 0.5
 SPINE = 0.7
 MIM_SIDE = 25.8
-ALLEY = 9.0
-MIM_GAP = 3.0
-
-SIZE = {"w": 1e6, "l": 1e6}
-
+ALLEY = 7.0
+MIM_GAP = 2.0
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
@@ -121,17 +118,15 @@ def read_netlist(path, top="bf1"):
 
 
 def value_of(text):
-    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
-    match = re.fullmatch(r"([0-9.e+-]+)([unpm]?)", text)
-    return float(match.group(1)) * scale.get(match.group(2), 1.0) if match.group(2) else float(match.group(1))
+    number, unit = re.fullmatch(r"([0-9.e+-]+?)([unp]?)", text).groups()
+    return float(number) * {"u": 1.0, "n": 1e-3, "p": 1e-6, "": 1.0}[unit]
 
 
 # Device shapes in local coordinates, active from y = 0 up
 def mos_shapes(draw, x, device, fingers):
-    kind = "p" if "pmos" in device["model"] else "n"
     drain, gate, source, bulk = device["nodes"]
     length = device["l"]
-    width = device["w"] / device["ng"]
+    width = finger_width(device)
     pitch = length + SD
     right = x + fingers * pitch + 0.3
     draw.box(ACTIV, x, 0, right, width)
@@ -162,7 +157,7 @@ def mos_shapes(draw, x, device, fingers):
     for level in (1, 2, 3):
         draw.via(level, middle, -0.45, tall=0.12)
     pins.append((gate, middle, -0.45, "down"))
-    return right, width, bulk, kind, pins
+    return right, bulk, pins
 
 
 def rppd_shapes(draw, x, device):
@@ -183,7 +178,7 @@ def rppd_shapes(draw, x, device):
         draw.box(METAL[1], head, 0.02, head + 0.3, width - 0.02)
         draw.via(1, head + 0.15, width / 2)
         pins.append((net, head + 0.15, width / 2, "up"))
-    return x0 + length + 0.61, width, device["nodes"][2], "res", pins
+    return x0 + length + 0.61, device["nodes"][2], pins
 
 
 def ring(draw, kind, x0, y0, x1, y1):
@@ -207,46 +202,38 @@ def ring(draw, kind, x0, y0, x1, y1):
     return (x0 + half, y1 - half)
 
 
-# Place one row of groups at y = 0; returns its pins and extent
+# Place one row of groups at y = 0; returns its pins, extent and width
 def place_row(cell, devices, groups, used):
     draw = Drawing(cell)
-    pins, x, shapes = [], 0.0, []
-    tallest = 0.0
+    tallest = max(finger_width(devices[entry.partition("/")[0]]) for _, _, names in groups for entry in names)
+    bottom, top = -0.6 - CLEAR - RING, tallest + 0.2 + CLEAR + RING
+    pins, x = [], 0.0
     for kind, bulk, names in groups:
-        start = x + RING + CLEAR
-        items = []
+        start = x = x + RING + CLEAR
         for entry in names:
             name, _, finger = entry.partition("/")
             device = devices[name]
             used.add(name)
             if device["model"] == "rppd":
-                items.append(("res", device))
+                x, device_bulk, device_pins = rppd_shapes(draw, x, device)
             else:
-                items.append(("mos", device, 1 if finger else int(device["ng"])))
-            tallest = max(tallest, device["w"] / (1 if device["model"] == "rppd" else device["ng"]))
-        shapes.append((kind, bulk, start, items))
-        x = start
-        for item in items:
-            x += (item[1]["l"] + 1.22 if item[0] == "res" else item[2] * (item[1]["l"] + SD) + 0.3) + DEVICE_GAP
-        x += CLEAR - DEVICE_GAP + RING + GROUP_GAP
-    bottom, top = -0.6 - CLEAR - RING, tallest + 0.2 + CLEAR + RING
-    for kind, bulk, start, items in shapes:
-        x = start
-        for item in items:
-            if item[0] == "res":
-                right, _, device_bulk, _, device_pins = rppd_shapes(draw, x, item[1])
-            else:
-                right, _, device_bulk, device_kind, device_pins = mos_shapes(draw, x, item[1], item[2])
-                assert device_kind == kind, f"{item[1]} is not a {kind} device"
-            assert device_bulk == bulk, f"bulk {device_bulk} in a ring of {bulk}"
+                assert device["model"].endswith(kind + "mos"), f"{name} is not a {kind} device"
+                x, device_bulk, device_pins = mos_shapes(draw, x, device, 1 if finger else int(device["ng"]))
+            assert device_bulk == bulk, f"{name} has its bulk on {device_bulk}, in a ring of {bulk}"
             pins += device_pins
-            x = right + DEVICE_GAP
+            x += DEVICE_GAP
+        x -= DEVICE_GAP
         if kind == "p":
-            draw.box(PSD, start - 0.18, -0.3, x - DEVICE_GAP + 0.18, tallest + 0.3)
-        ring_x, ring_y = ring(draw, kind, start - CLEAR - RING, bottom, x - DEVICE_GAP + CLEAR + RING, top)
-        pins.append((bulk, ring_x, ring_y, "up"))
+            draw.box(PSD, start - 0.18, -0.3, x + 0.18, tallest + 0.3)
+        ring_pin = ring(draw, kind, start - CLEAR - RING, bottom, x + CLEAR + RING, top)
+        pins.append((bulk, *ring_pin, "up"))
+        x += CLEAR + RING + GROUP_GAP
     well = 0.3 if any(group[0] == "p" for group in groups) else 0.0
-    return pins, bottom - well, top + well, x
+    return pins, bottom - well, top + well, x - GROUP_GAP + well
+
+
+def finger_width(device):
+    return device["w"] if device["model"] == "rppd" else device["w"] / device["ng"]
 
 
 # MIM array; the tabs face the alley between the two columns
@@ -268,7 +255,8 @@ def place_caps(cell, devices, used, origin_x, origin_y):
         # alley lines, the top row outermost
         side = 1 if column == 0 else -1
         edge = x1 if column == 0 else x0
-        offset = 1.5 if row == 0 else 3.5
+        below = [other for other, other_column, other_row in CAPS if other_column == column and other_row < row]
+        offset = 1.0 + sum(1 if other is None else 2 for other in below)
         if name is None:
             bottom_net = top_net = "avss"
         else:
@@ -347,7 +335,13 @@ def build(schematic, out):
         for pin in pins:
             channels_of[pin[0]].add(channel)
     spine_nets = sorted(net for net, channels in channels_of.items() if len(channels) > 1)
-    spine_x = {net: right_edge + 1.0 + index * SPINE for index, net in enumerate(spine_nets)}
+    middle = right_edge / 2
+    spine_x, sides = {}, {"left": 0, "right": 0}
+    for net in spine_nets:
+        xs = [pin[1] for pins in channel_pins.values() for pin in pins if pin[0] == net]
+        side = "left" if sum(xs) / len(xs) < middle else "right"
+        spine_x[net] = -1.0 - sides[side] * SPINE if side == "left" else right_edge + 1.0 + sides[side] * SPINE
+        sides[side] += 1
 
     # tracks
     channel_tracks, channel_height = {}, {}
