@@ -33,10 +33,10 @@ ROWS = [
 CAPS = [(None, 0, 0), ("xce", 1, 0), ("xco", 0, 1), (None, 1, 1)]
 
 # GDS layers
-ACTIV, GATPOLY, CONT, NSD, PSD, NWELL = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0), (31, 0)
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-LABEL = {n: (layer, 25) for n, (layer, _) in METAL.items()}
+LABEL3 = (30, 25)
 SALBLOCK, POLYRES, EXTBLOCK, HEATRES = (28, 0), (128, 0), (111, 0), (52, 0)
 MIM, VMIM = (36, 0), (129, 0)
 
@@ -54,6 +54,7 @@ SPINE = 0.7
 MIM_SIDE = 25.8
 ALLEY = 7.0
 MIM_GAP = 2.0
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
@@ -237,12 +238,12 @@ def finger_width(device):
 
 
 # MIM array; the tabs face the alley between the two columns
-def place_caps(cell, devices, used, origin_x, origin_y):
+def place_caps(cell, devices, used):
     draw = Drawing(cell)
     pins = []
     pitch = MIM_SIDE + ALLEY
     for name, column, row in CAPS:
-        x0, y0 = origin_x + column * pitch, origin_y + row * (MIM_SIDE + MIM_GAP)
+        x0, y0 = column * pitch, row * (MIM_SIDE + MIM_GAP)
         x1, y1 = x0 + MIM_SIDE, y0 + MIM_SIDE
         draw.box(MIM, x0, y0, x1, y1)
         draw.box(METAL[5], x0 - 0.6, y0 - 0.6, x1 + 0.6, y1 + 0.6)
@@ -262,6 +263,7 @@ def place_caps(cell, devices, used, origin_x, origin_y):
         else:
             used.add(name)
             top_net, bottom_net = devices[name]["nodes"]
+        # The right column's tabs sit higher, to keep the TopMetal1 tabs apart across the alley.
         tab_y = y0 + (1.3 if column == 0 else 6.0)
         bottom_x = edge + side * offset
         draw.box(METAL[5], edge, tab_y - 0.3, bottom_x + side * 0.3, tab_y + 0.3)
@@ -271,13 +273,14 @@ def place_caps(cell, devices, used, origin_x, origin_y):
         island_y = tab_y + 2.6
         draw.box(METAL[6], edge - side * 0.3, island_y - 0.9, top_x + side * 0.9, island_y + 0.9)
         draw.square(VIA[5], top_x, island_y, 0.42)
+        # short a dummy's plates, which LVS then drops
         if name is None:
             draw.box(METAL[5], edge, island_y - 0.5, top_x + side * 0.5, island_y + 0.5)
         else:
             draw.box(METAL[5], top_x - 0.4, island_y - 1.3, top_x + 0.4, island_y + 0.5)
             draw.via(4, top_x, island_y - 1.0)
             pins.append((top_net, top_x, island_y - 1.0, "down"))
-    return pins, origin_y + 2 * MIM_SIDE + MIM_GAP + 0.6
+    return pins
 
 
 # One track per net segment, shared where segments do not meet
@@ -320,16 +323,17 @@ def build(schematic, out):
             channel_pins[index + 1 if way == "up" else index].append((net, x, y, way, index))
     free_ports = [port for port in ports if not any(port == pin[0] for pins in row_pins for pin in pins)]
 
-    # caps go above the top channel, which is known only after the tracks, so collect their nets first
+    # draw the capacitors now, for their pins join the top channel
     cap_cell = gdstk.Cell("bf1_caps")
-    cap_pins, cap_top = place_caps(cap_cell, devices, used, 0.0, 0.0)
+    cap_pins = place_caps(cap_cell, devices, used)
     for net, x, y, way in cap_pins:
         channel_pins[len(ROWS)].append((net, x, y, way, "caps"))
+    # give a port that no device uses a labelled stub, so that LVS still finds it
     channel_pins[0] += [(port, 0.6 * index, None, "stub", None) for index, port in enumerate(free_ports)]
     missing = sorted(set(devices) - used)
     assert not missing, f"devices with no place in the table: {missing}"
 
-    # nets in more than one channel meet on a spine right of the rows
+    # join a net's channels on a spine beside the rows, on the side of most of its pins
     channels_of = defaultdict(set)
     for channel, pins in channel_pins.items():
         for pin in pins:
@@ -343,7 +347,7 @@ def build(schematic, out):
         spine_x[net] = -1.0 - sides[side] * SPINE if side == "left" else right_edge + 1.0 + sides[side] * SPINE
         sides[side] += 1
 
-    # tracks
+    # assign tracks
     channel_tracks, channel_height = {}, {}
     for channel in range(len(ROWS) + 1):
         spans = defaultdict(list)
@@ -352,8 +356,8 @@ def build(schematic, out):
             if net in spine_x:
                 spans[net].append(spine_x[net])
         segments = [(net, min(xs) - 0.3, max(xs) + 0.3) for net, xs in spans.items()]
-        channel_tracks[channel], count = assign_tracks(segments)
-        channel_tracks[channel] = (channel_tracks[channel], {net: (low, high) for net, low, high in segments})
+        placed, count = assign_tracks(segments)
+        channel_tracks[channel] = (placed, {net: (low, high) for net, low, high in segments})
         channel_height[channel] = count * TRACK + 0.6
 
     # stack channels and rows
@@ -403,7 +407,7 @@ def build(schematic, out):
     for port in ports:
         channel = min(channel for channel in channels_of[port])
         low, high = channel_tracks[channel][1][port]
-        top.add(gdstk.Label(port, ((low + high) / 2, track_y[(channel, port)]), layer=LABEL[3][0], texttype=LABEL[3][1]))
+        top.add(gdstk.Label(port, ((low + high) / 2, track_y[(channel, port)]), layer=LABEL3[0], texttype=LABEL3[1]))
 
     library.write_gds(out)
     (x0, y0), (x1, y1) = top.bounding_box()
