@@ -6,26 +6,30 @@ from collections import defaultdict
 import gdstk
 
 # Rows from the bottom up. Each group gets its own guard ring (and n-well for p):
-# (kind, bulk net, [flat device names]). NAME/k draws finger k of NAME alone.
+# (kind, bulk net, [flat device names]). NAME/j-k draws fingers j to k of NAME alone.
 ROWS = [
     [("n", "avss", [
-        "xi0.xn", "xi1.xn", "xi2.xn", "xi3.xn", "xi5.xn", "xi6.xn",
+        "xi0.xn", "xi1.xn", "xi2.xn", "xi3.xn", "xi4.xn", "xi10.xn", "xi11.xn", "xi12.xn", "xi13.xn",
         "xg0.xn0", "xg0.xn1", "xg0.xn2", "xg1.xn0", "xg1.xn1", "xg1.xn2",
         "xg2.xn0", "xg2.xn1", "xg2.xn2", "xg3.xn0", "xg3.xn1", "xg3.xn2",
-        "xg4.xn0", "xg4.xn1", "xg5.xn0", "xg5.xn1"])],
+        "xg4.xn0", "xg4.xn1", "xg5.xn0", "xg5.xn1", "xg6.xn0", "xg6.xn1", "xg7.xn0", "xg7.xn1",
+        "xi5.xn", "xi6.xn", "xi7.xn", "xi8.xn"])],
     [("p", "avdd", [
-        "xi0.xp", "xi1.xp", "xi2.xp", "xi3.xp", "xi5.xp", "xi6.xp",
+        "xi0.xp", "xi1.xp", "xi2.xp", "xi3.xp", "xi4.xp", "xi10.xp", "xi11.xp", "xi12.xp", "xi13.xp",
         "xg0.xp0", "xg0.xp1", "xg0.xp2", "xg1.xp0", "xg1.xp1", "xg1.xp2",
         "xg2.xp0", "xg2.xp1", "xg2.xp2", "xg3.xp0", "xg3.xp1", "xg3.xp2",
-        "xg4.xp0", "xg4.xp1", "xg5.xp0", "xg5.xp1", "xk1", "xk3"])],
+        "xg4.xp0", "xg4.xp1", "xg5.xp0", "xg5.xp1", "xg6.xp0", "xg6.xp1", "xg7.xp0", "xg7.xp1",
+        "xi5.xp", "xi6.xp", "xi7.xp", "xi8.xp", "xk1", "xk3"])],
     [("n", "avss", [
-        "xha.xm3", "xha.xm4", "xn0", "xn1", "xn2", "xn3", "xhb.xm4", "xhb.xm3",
-        "xs0", "xs1", "xs2", "xs3", "xr1", "xr2", "xk0", "xk2"])],
+        "xha.xm3", "xha.xm4", "xn0", "xn4", "xn1", "xn5", "xn6", "xn2", "xn7", "xn3", "xhb.xm4", "xhb.xm3",
+        "xs0", "xs1", "xs2", "xs3", "xr1", "xd5", "xr2", "xd6", "xk0", "xk2"])],
     [("p", "avdd", [
-        "xha.xc0", "xha.xm2", "xha.xp0", "xw0", "xw1", "xw2", "xw3",
-        "xw4", "xw5", "xw6", "xw7", "xhb.xp0", "xhb.xm2", "xhb.xc0"])],
-    [("p", "xha/raw", ["xha.xm1/0"]), ("p", "xhb/raw", ["xhb.xm1/0"]),
-     ("p", "xhb/raw", ["xhb.xm1/1"]), ("p", "xha/raw", ["xha.xm1/1"])],
+        "xha.xc0", "xha.xm2", "xha.xp0", "xha.xh0", "xha.xh1", "xw0", "xw1", "xw2", "xw3",
+        "xw4", "xw5", "xw6", "xw7", "xhb.xh1", "xhb.xh0", "xhb.xp0", "xhb.xm2", "xhb.xc0"])],
+    [("p", "vhold", ["xm0/0-3", "xm1/0-3"]),
+     ("p", "xha/raw", ["xha.xm1/0-3"]), ("p", "xhb/raw", ["xhb.xm1/0-3"]),
+     ("p", "xhb/raw", ["xhb.xm1/4-7"]), ("p", "xha/raw", ["xha.xm1/4-7"]),
+     ("p", "vhold", ["xm1/4-7", "xm0/4-7"])],
     [("res", "avss", ["xha.xr0", "xhb.xr0"])],
 ]
 
@@ -42,7 +46,7 @@ MIM, VMIM = (36, 0), (129, 0)
 
 # Rules and pitches, um
 GRID = 0.005
-SD = 0.38             # contact strip plus its gate spacings
+CONTACT_ACTIVE = 0.3
 RING = 0.36
 CLEAR = 0.8           # device to ring
 GROUP_GAP = 2.2       # ring to ring, wells of different nets included
@@ -70,6 +74,7 @@ class Drawing:
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
     def square(self, layer, x, y, side):
+        x, y = snap(x), snap(y)
         self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
     def via(self, level, x, y, tall=0.0):
@@ -128,9 +133,18 @@ def mos_shapes(draw, x, device, fingers):
     drain, gate, source, bulk = device["nodes"]
     length = device["l"]
     width = finger_width(device)
-    pitch = length + SD
+    # A finger under the contact width gets 0.3 um of active at its contacts, 0.07 um clear of the gate.
+    narrow = (CONTACT_ACTIVE - width) / 2 if width < CONTACT_ACTIVE else 0.0
+    gap = 0.14 if narrow else 0.11
+    pitch = length + 0.16 + 2 * gap
     right = x + fingers * pitch + 0.3
-    draw.box(ACTIV, x, 0, right, width)
+    if narrow:
+        draw.box(ACTIV, x, narrow, right, narrow + width)
+        width = CONTACT_ACTIVE
+        for strip in range(fingers + 1):
+            draw.box(ACTIV, x + strip * pitch, 0, x + strip * pitch + 0.3, width)
+    else:
+        draw.box(ACTIV, x, 0, right, width)
     pins = []
 
     # strips and their contacts
@@ -148,9 +162,9 @@ def mos_shapes(draw, x, device, fingers):
 
     # gates joined by a poly bar below the active
     for finger in range(fingers):
-        left = x + finger * pitch + 0.34
-        draw.box(GATPOLY, left, -0.6, left + length, width + 0.18)
-    first, last = x + 0.34, x + (fingers - 1) * pitch + 0.34 + length
+        left = x + finger * pitch + 0.23 + gap
+        draw.box(GATPOLY, left, -0.6, left + length, width - narrow + 0.18)
+    first, last = x + 0.23 + gap, x + (fingers - 1) * pitch + 0.23 + gap + length
     middle = (first + last) / 2
     draw.box(GATPOLY, min(first, middle - 0.15), -0.6, max(last, middle + 0.15), -0.3)
     draw.square(CONT, middle, -0.45, 0.16)
@@ -206,7 +220,7 @@ def ring(draw, kind, x0, y0, x1, y1):
 # Place one row of groups at y = 0; returns its pins, extent and width
 def place_row(cell, devices, groups, used):
     draw = Drawing(cell)
-    tallest = max(finger_width(devices[entry.partition("/")[0]]) for _, _, names in groups for entry in names)
+    tallest = max(max(finger_width(devices[entry.partition("/")[0]]), CONTACT_ACTIVE) for _, _, names in groups for entry in names)
     bottom, top = -0.6 - CLEAR - RING, tallest + 0.2 + CLEAR + RING
     pins, x = [], 0.0
     for kind, bulk, names in groups:
@@ -219,7 +233,9 @@ def place_row(cell, devices, groups, used):
                 x, device_bulk, device_pins = rppd_shapes(draw, x, device)
             else:
                 assert device["model"].endswith(kind + "mos"), f"{name} is not a {kind} device"
-                x, device_bulk, device_pins = mos_shapes(draw, x, device, 1 if finger else int(device["ng"]))
+                first, _, last = finger.partition("-")
+                count = int(last) - int(first) + 1 if finger else int(device["ng"])
+                x, device_bulk, device_pins = mos_shapes(draw, x, device, count)
             assert device_bulk == bulk, f"{name} has its bulk on {device_bulk}, in a ring of {bulk}"
             pins += device_pins
             x += DEVICE_GAP
