@@ -354,14 +354,22 @@ def build(schematic, out):
     for channel, pins in channel_pins.items():
         for pin in pins:
             channels_of[pin[0]].add(channel)
-    spine_nets = sorted(net for net, channels in channels_of.items() if len(channels) > 1)
+    spine_nets = sorted(channels_of, key=lambda net: (min(channels_of[net]), net))
     middle = right_edge / 2
-    spine_x, sides = {}, {"left": 0, "right": 0}
+    spine_x, columns = {}, {"left": [], "right": []}
     for net in spine_nets:
+        if len(channels_of[net]) < 2:
+            continue
         xs = [pin[1] for pins in channel_pins.values() for pin in pins if pin[0] == net]
         side = "left" if sum(xs) / len(xs) < middle else "right"
-        spine_x[net] = -1.0 - sides[side] * SPINE if side == "left" else right_edge + 1.0 + sides[side] * SPINE
-        sides[side] += 1
+
+        # share a column with spines whose channels lie wholly below
+        ends = columns[side]
+        column = next((index for index, end in enumerate(ends) if end < min(channels_of[net])), len(ends))
+        if column == len(ends):
+            ends.append(0)
+        ends[column] = max(channels_of[net])
+        spine_x[net] = -1.0 - column * SPINE if side == "left" else right_edge + 1.0 + column * SPINE
 
     # assign tracks
     channel_tracks, channel_height = {}, {}
