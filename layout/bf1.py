@@ -1,5 +1,6 @@
 # BF1 drawn core
 import argparse
+import os
 import re
 from collections import defaultdict
 
@@ -433,6 +434,7 @@ def build(schematic, out):
         low, high = channel_tracks[channel][1][port]
         top.add(gdstk.Label(port, ((low + high) / 2, track_y[(channel, port)]), layer=LABEL3[0], texttype=LABEL3[1]))
 
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     library.write_gds(out)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"bf1: {len(devices)} devices, {x1 - x0:.1f} x {y1 - y0:.1f} um, written to {out}")
