@@ -34,6 +34,9 @@ ROWS = [
     [("res", "avss", ["xha.xr0", "xhb.xr0"])],
 ]
 
+# Rows drawn upside down, so that their gates face the channel above
+FLIPPED = {0}
+
 # Capacitor array above the rows: (column, row) of each MIM, None for a dummy
 CAPS = [(None, 0, 0), ("xce", 1, 0), ("xco", 0, 1), (None, 1, 1)]
 
@@ -328,6 +331,9 @@ def build(schematic, out):
     for index, groups in enumerate(ROWS):
         cell = gdstk.Cell(f"bf1_row{index}")
         pins, low, high, width = place_row(cell, devices, groups, used)
+        if index in FLIPPED:
+            pins = [(net, x, -y, "down" if way == "up" else "up") for net, x, y, way in pins]
+            low, high = -high, -low
         row_cells.append(cell)
         row_pins.append(pins)
         row_extent.append((low, high))
@@ -395,9 +401,9 @@ def build(schematic, out):
             low, high = row_extent[index]
             row_y.append(y - low)
             y += high - low
-    for cell, offset in zip(row_cells, row_y):
+    for index, (cell, offset) in enumerate(zip(row_cells, row_y)):
         library.add(cell)
-        top.add(gdstk.Reference(cell, (0, offset)))
+        top.add(gdstk.Reference(cell, (0, offset), x_reflection=index in FLIPPED))
     cap_y = y + 0.6 + 2.0
     library.add(cap_cell)
     top.add(gdstk.Reference(cap_cell, (0, cap_y)))
@@ -414,13 +420,13 @@ def build(schematic, out):
             target = track_y[(channel, net)]
             if way == "stub":
                 continue
-            if way == "up":
-                start = y0 + row_y[owner]
+            # source and drain pins rise on Metal2, gate and capacitor pins on Metal4
+            start = y0 + (cap_y if owner == "caps" else row_y[owner])
+            if (way == "up") != (owner in FLIPPED):
                 draw.vline(2, x, start, target)
                 draw.via(2, x, target)
             else:
-                start = y0 + (cap_y if owner == "caps" else row_y[owner])
-                draw.vline(4, x, target, start)
+                draw.vline(4, x, start, target)
                 draw.via(3, x, target)
     for net, x in spine_x.items():
         levels = sorted(track_y[(channel, net)] for channel in channels_of[net])
