@@ -3,13 +3,20 @@ PYTHON ?= python3
 CONFIG := signoff/nssar.toml
 TYPICAL := typ_1p20V_27C
 
-.PHONY: all tables rtl rtl-test smoke pytest test signoff typical tolerance-check design-benches clean
+.PHONY: all tables rtl rtl-test smoke pytest test signoff typical tolerance-check design-benches layout clean
 
-all: tables rtl
+all: tables rtl layout
 
 # device tables
 tables:
 	$(PYTHON) tools/tables.py --out build/tables
+
+# drawn BF1 core
+layout: build/gds/bf1.gds
+
+build/gds/bf1.gds: layout/bf1.py cells/bf1.spice
+	mkdir -p build/gds
+	$(PYTHON) layout/bf1.py --schematic cells/bf1.spice --out $@
 
 # controller for d_cosim
 rtl: build/nssar_ctrl_cosim.vvp
@@ -36,8 +43,11 @@ pytest:
 # the project's test command
 test: all pytest rtl-test smoke signoff
 
-signoff: rtl
-	signoff run $(CONFIG)
+# every configuration in signoff/, each run whole, the drawn core first
+signoff: rtl layout
+	@status=0; for config in signoff/nssar_bf1.toml $(CONFIG); do \
+	  echo "signoff: $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 # one typical conversion: the sine bench at typical with 16 words, its progress, words and figures
 # The 32 words of CI take about 18 minutes here, so this quick look stops after 16 (about 10).
