@@ -44,12 +44,16 @@ XN2 ga chopb n_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 XN3 gb chopb p_top avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * dummy follower gates on the nodes that the followers do not read
-* same device as XM1 of bf1_half, held at vhold as a disabled follower holds its input device. Tied
-* to avdd instead, the gate sits deeper in inversion and the threshold difference grew to 0.6 LSB.
-XN4 gc chopb p_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN5 gd chopb n_top avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN6 gc chop n_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN7 gd chop p_top avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* They load the node as a disabled follower's gate does, during conversion only. Their choppers open
+* while the followers are on, because a dummy held at vhold would otherwise carry every movement of
+* vhold into a node that a follower reads, and stretched the settling at ss from 51 to 77 ns.
+XG8 dum_a chop en avdd avss bf1_nor2
+XG9 dum_b chopb en avdd avss bf1_nor2
+XN4 gc dum_a p_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN5 gd dum_a n_top avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN6 gc dum_b n_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN7 gd dum_b p_top avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* same device as XM1 of bf1_half, held at vhold as a disabled follower holds its input device
 XM0 vhold gc vhold vhold sg13_lv_pmos w=24u l=0.5u ng=8 as=5.1p ad=4.08p ps=33.4u pd=26.7u
 XM1 vhold gd vhold vhold sg13_lv_pmos w=24u l=0.5u ng=8 as=5.1p ad=4.08p ps=33.4u pd=26.7u
 
@@ -139,6 +143,13 @@ XN0 y a n1 avss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XN1 n1 b n2 avss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XN2 n2 c avss avss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 .ends bf1_nand3
+
+.subckt bf1_nor2 y a b avdd avss
+XP0 n1 a avdd avdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XP1 y b n1 avdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN0 y a avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XN1 y b avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends bf1_nor2
 
 .subckt bf1_nand2 y a b avdd avss
 XP0 y a avdd avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -14,13 +14,13 @@ ROWS = [
         "xg0.xn0", "xg0.xn1", "xg0.xn2", "xg1.xn0", "xg1.xn1", "xg1.xn2",
         "xg2.xn0", "xg2.xn1", "xg2.xn2", "xg3.xn0", "xg3.xn1", "xg3.xn2",
         "xg4.xn0", "xg4.xn1", "xg5.xn0", "xg5.xn1", "xg6.xn0", "xg6.xn1", "xg7.xn0", "xg7.xn1",
-        "xi5.xn", "xi6.xn", "xi7.xn", "xi8.xn"])],
+        "xi5.xn", "xi6.xn", "xi7.xn", "xi8.xn", "xg8.xn0", "xg8.xn1", "xg9.xn0", "xg9.xn1"])],
     [("p", "avdd", [
         "xi0.xp", "xi1.xp", "xi2.xp", "xi3.xp", "xi4.xp", "xi10.xp", "xi11.xp", "xi12.xp", "xi13.xp",
         "xg0.xp0", "xg0.xp1", "xg0.xp2", "xg1.xp0", "xg1.xp1", "xg1.xp2",
         "xg2.xp0", "xg2.xp1", "xg2.xp2", "xg3.xp0", "xg3.xp1", "xg3.xp2",
         "xg4.xp0", "xg4.xp1", "xg5.xp0", "xg5.xp1", "xg6.xp0", "xg6.xp1", "xg7.xp0", "xg7.xp1",
-        "xi5.xp", "xi6.xp", "xi7.xp", "xi8.xp", "xk1", "xk3"])],
+        "xi5.xp", "xi6.xp", "xi7.xp", "xi8.xp", "xg8.xp0", "xg8.xp1", "xg9.xp0", "xg9.xp1", "xk1", "xk3"])],
     [("n", "avss", [
         "xha.xm3", "xha.xm4", "xn0", "xn4", "xn1", "xn5", "xn6", "xn2", "xn7", "xn3", "xhb.xm4", "xhb.xm3",
         "xs0", "xs1", "xs2", "xs3", "xr1", "xd5", "xr2", "xd6", "xk0", "xk2"])],
