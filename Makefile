@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nssar.toml
 TYPICAL := typ_1p20V_27C
 
-.PHONY: all tables rtl rtl-test smoke pytest test signoff typical tolerance-check design-benches layout clean
+.PHONY: all tables rtl rtl-test smoke pytest test signoff typical tolerance-check design-benches layout pictures clean
 
 all: tables rtl layout
 
@@ -17,6 +17,11 @@ layout: build/gds/bf1.gds
 build/gds/bf1.gds: layout/bf1.py cells/bf1.spice
 	mkdir -p build/gds
 	$(PYTHON) layout/bf1.py --schematic cells/bf1.spice --out $@
+
+# picture of the drawn core for the datasheet, rendered with the kit's layer colours
+PYTHON_EXE ?= python3
+pictures: layout
+	$(PYTHON_EXE) tools/render_layout.py build/gds/bf1.gds doc/bf1_layout.png
 
 # controller for d_cosim
 rtl: build/nssar_ctrl_cosim.vvp
