@@ -81,10 +81,11 @@ XW7 o_a wr_o_ba oa avdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.36p ps=10.2
 * DAC side W/L 4/1: long channel, the top plates swing to VCM + 0.45 V and still conduct at ss
 XS0 o_a stk_o p_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XS2 e_b stk_e n_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* comparator side W/L 2/0.13: 1.6 to 4 kohm near VCM at ss, a seventh of the 4/1 channel on the
-* comparator node, whose capacitance sets the stacking loss
-XS1 o_b stkn_o p_cmp avss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS3 e_a stkn_e n_cmp avss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* comparator side W/L 2/0.5: a quarter of the 4/1 channel on the comparator node, whose capacitance sets
+* the stacking loss. At 2/0.13 the switch stopped conducting at ss once an MSB step lifted the node,
+* and 3.4 LSB were still missing half a cycle later (stack_step bench); at 2/0.5, 0.22 LSB.
+XS1 o_b stkn_o p_cmp avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS3 e_a stkn_e n_cmp avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * comparator-node reset in the swap window, to the top plates held at VCM
 * W/L 1/0.13: 0.1 pF settles well inside the 3 ns pulse

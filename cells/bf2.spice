@@ -60,9 +60,9 @@ XW7 o_a wr_o_ba oa avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28
 * DAC side W/L 4/1: long channel, the top plates swing to VCM + 0.45 V and still conduct at ss
 XS0 o_b stk_o n_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XS2 e_a stk_e p_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* comparator side W/L 2/0.13: little channel on the comparator node, whose capacitance sets the stacking loss
-XS1 o_a stkn_o n_cmp avss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS3 e_b stkn_e p_cmp avss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* comparator side W/L 2/0.5: as in BF1
+XS1 o_a stkn_o n_cmp avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS3 e_b stkn_e p_cmp avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * clear switches
 * minimum length, so they leak little at 85 C when off

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. Each row below is a fault
 that they showed with a failing case, the change made for it, and the test or run that covers it. A
-second review of the plan added the rows S1 and S2. Where the covering part is not built yet, the row
+second review of the plan added the rows S1 and S2, and a review of the revised plan the rows R12 to R16. Where the covering part is not built yet, the row
 names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -33,8 +33,10 @@ names that part, and the part stands in ``signoff/pending``.
    * - R3
      - Stack-path NMOS switches at threshold at ss cold leave part of a DAC step missing at evaluation.
      - High
-     - Stack switches are 1 um long NMOS on VCM-level nodes, with VCM from the replica (0.24 V at ss).
-     - A stack-path step bench at ss is a pending design bench. ``dc_codes`` at ss covers the effect.
+     - The DAC-side stack switches are 1 um long NMOS, with VCM from the replica (0.25 V at ss). The
+       comparator-side switches are minimum length, because they only join a plate to a node at VCM
+       while it is held.
+     - The stack_step bench at ss (design bench). ``dc_codes`` at ss covers the effect.
    * - R4
      - BF1 reads nodes of unequal capacitance, so its enable kick and level shift leave a same-sign offset
        of about 3.6 LSB every frame.
@@ -79,7 +81,9 @@ names that part, and the part stands in ``signoff/pending``.
    * - R11
      - 30 s of CPU a whole-circuit frame holds only below about 5,000 timepoints a frame.
      - Medium
-     - Measured (see the CPU section of the datasheet). The whole-circuit decks relax reltol to 5e-4.
+     - Measured (see the simulation cost section of the datasheet). The whole-circuit decks give trtol
+       back to 7 (``xtrtol``), cap the step at 5 ns and relax reltol to 1e-3, each held against a
+       reference run on a frame with forced decisions.
      - Run times of the dc and sine benches are recorded in the datasheet.
    * - S1
      - Calibration window B must sample the terminating unit high, but the DAC had no control for it, so
@@ -98,3 +102,41 @@ names that part, and the part stands in ``signoff/pending``.
      - Goals on ``sine.ntf_zero_min`` (at least 0.8) and ``sine.ns_residual_lsb`` (at most 0.3 LSB). The
        check found a real fault in its first run: the bench wired the controls in the wrong order and
        cleared the integrators every other frame, while sine_typical still passed.
+   * - R12
+     - The revised headroom rule did not move the feedback device's VSD at ff, 1.32 V, 85 C, because
+       VSD(feedback) = avdd - VCM - VSG(input), which the feedback device's size does not enter.
+     - High
+     - VCM comes from a replica follower half at 1/8 of BF1 (same current densities) in a loop that
+       holds the replica feedback device's VSD at its VDSsat plus about 50 mV. The feedback device runs
+       at 20 uA/um, the input device at 1.7 uA/um in weak inversion. The bias mirrors are cascoded.
+     - The bf1 bench prints ``feedback_margin_v``, ``input_margin_v`` and ``tail_margin_v`` beside
+       ``gain`` and ``supply_shift_pct`` at every corner. ``bf1_supply_step`` is met at ff.
+   * - R13
+     - Neither hold cure worked as written: a T-switch to the floating output still left the droop at
+       0.64 LSB.
+     - High
+     - A disabled follower's source and output are held at vhold, the replica's source level, through
+       0.5/0.13 um PMOS switches. The write switches open before the followers turn off.
+     - ``bf1_hold`` at ff against the own goal of 0.01 LSB (still open, see the pending list); the flip
+       bench's integrator errors include the droop of one frame.
+   * - R14
+     - The first cut's fs/2 swing was twice what its threshold shift explained.
+     - High
+     - The flip bench split it (threshold 1.3 LSB, integrators 7.5 and 11.2 LSB). Each capacitor now
+       joins its comparator node first, while that node is held, and its DAC plate later. C2 = C1,
+       short comparator-side switches, a dummy follower gate on every unread node, smaller write
+       switches and a late follower enable brought the differences to the figures in the datasheet.
+     - The flip bench at every corner with goals of 0.2, 0.3 and 0.4 LSB. The sine bench's loop fit.
+   * - R15
+     - The three flip budgets together exceeded the word-error row.
+     - Medium
+     - Budgets of 0.2 LSB (threshold), 0.3 LSB (integrator 1) and 0.4 LSB (integrator 2).
+     - The flip goals; ``sine_typical``.
+   * - R16
+     - The first cut's power figure was below its own buffer currents, because that sine run had its
+       controls wired one place off.
+     - Medium
+     - The whole-circuit testbench feeds each block's supply pin through its own ammeter and prints
+       each block's share and BF1's current during integration.
+     - ``tests/test_sine_power.py`` runs a known load through the sine bench and its post script;
+       ``power``.

@@ -109,10 +109,11 @@ Words swing at fs/2 once the controls are right
      from 1.2 LSB to 0.09 LSB.
 
    The long-channel switches on the comparator nodes also cost stacking gain. With 4/1 um stack
-   switches and dummies the integrator gain (buffer gain times stacking loss) fell to 0.69 and 0.59.
-   The comparator-side stack switches, dummies, resets and input choppers are now minimum length, which
-   raised it to 0.81 and 0.87. The DAC-side stack switches stay 4/1 um, because the top plates swing to
-   VCM + 0.45 V and the short switch stops conducting there at ss.
+   switches and dummies the gain to the comparator (buffer gain times stacking loss) fell to 0.69 and
+   0.59. The resets and input choppers are now minimum length and the comparator-side stack switches
+   2/0.5 um. A minimum-length comparator-side switch stopped conducting at ss once an MSB step lifted
+   its node, and left 3.4 LSB of the step missing half a cycle later (stack_step bench), so it was
+   lengthened. The DAC-side stack switches stay 4/1 um.
 
 Dead controller outputs
    The wrapper first carried one 64-bit output vector. The Icarus link of d_cosim hangs or drops the
