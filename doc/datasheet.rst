@@ -82,7 +82,8 @@ Frame
    * - 15
      - swap
      - buffers off, ping-pong and flip toggle, bottom plates back to the input; in a window of about
-       5 ns every stack switch is open and the comparator nodes are shorted to their top plates
+       6 ns every stack switch opens, the comparator nodes are tied to their top plates (held at VCM),
+       each new capacitor joins its comparator node, the tie opens, and the DAC plates are stacked
 
 The top-plate reset opens about 1 ns before the input gates, and ``pp`` and ``chop`` change about
 1.5 ns after the buffers turn off. ``dout`` is updated at the start of cycle 13, when ``dvalid`` is high.
@@ -102,15 +103,46 @@ Blocks
    * - comparator
      - PMOS-input StrongARM with a clock gate and an SR latch
    * - bf1
-     - two PMOS flipped voltage followers (40 uA, bulk tied to source), switched 5 kohm rppd series
-       resistors, C_o1 and C_e1 (1 pF), flip, chopper and clear switches
+     - two PMOS flipped voltage followers (40 uA each, bulk tied to source, input 24/0.5 um at
+       1.7 uA/um, feedback 2/0.13 um at 20 uA/um), switched 5 kohm rppd series resistors, C_o1 and C_e1
+       (1 pF), write, stack, chopper, reset and clear switches, hold switches that keep a disabled
+       follower at vhold, and dummy follower gates on the two nodes that the followers do not read;
+       drawn (see below)
    * - bf2
-     - the same without the resistors, 15 uA, C_o2 and C_e2 (0.5 pF)
+     - the same without the resistors, 20 uA each at the same current densities, C_o2 and C_e2 (1 pF,
+       equal to C1)
    * - bias
-     - reference diode from iref, gated tail bias lines, VCM from a replica of the follower input device
-       with 0.2 V across an rppd resistor
+     - cascoded reference and mirrors from iref, gated tail bias lines, and a replica follower half at
+       1/8 of BF1 in a loop that sets VCM so that the replica's feedback device keeps its VDSsat plus
+       about 50 mV; the replica's source is the hold level vhold
    * - phases
-     - clock receiver, break-before-make delays, the swap window (``stk``, ``cres``) and switch drivers
+     - clock receiver, break-before-make delays, the swap window (``stk``, ``stkn``, ``cres``) and
+       switch drivers
+
+Drawn core
+----------
+
+BF1 with its two integration capacitors is drawn by ``layout/bf1.py``, a short gdstk script that
+reads the device sizes from ``cells/bf1.spice`` and places every device by a table of rows.
+``make layout`` writes ``build/gds/bf1.gds``. The follower input devices are split into single
+fingers placed A B B A in common centroid, each group in its own n-well tied to its source, and the
+dummy follower gates are mirrored around them. C_o1 and C_e1 (25.8 x 25.8 um) sit in a 2 x 2 array
+with two dummy capacitors whose plates are tied to avss. Each device group has its own guard ring,
+and every port is labelled on Metal3 in the top cell. The core measures 80.6 x 134.1 um, about twice
+the area that the plan allows, because the routing channels take 84 tracks.
+
+``signoff/nssar_bf1.toml`` checks DRC and LVS of the drawn core and holds ``bf1_gain`` on its
+extracted netlist (capacitance only) at the three corners with ``benches/bf1_drawn.sp``, which
+places the core alone with the bias from bench sources at the levels that the bias cell gives at
+each corner. ``make pictures`` renders the picture below with the kit's layer colours.
+
+.. image:: bf1_layout.png
+   :width: 240
+
+The whole-circuit benches and the other BF1 rows of ``signoff/nssar.toml`` still simulate the BF1
+schematic. On the extracted core the bf1_settle bench at ss took 87 ns against 60 ns (schematic
+48.6 ns), and a second trial with a 2 pF capacitor on vhold gave 88 ns, so the switch waits for the
+cause (see the failure notes).
 
 Design benches
 --------------

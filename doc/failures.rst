@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and the fix.
+Each entry is a failure met while building the design, with its cause and the fix. An entry marked
+open is still listed in ``signoff/pending``.
 
 BF1 and BF2
 -----------
@@ -115,6 +116,58 @@ Words swing at fs/2 once the controls are right
    its node, and left 3.4 LSB of the step missing half a cycle later (stack_step bench), so it was
    lengthened. The DAC-side stack switches stay 4/1 um.
 
+Integrator 1 error difference over its goal
+   After the changes above the flip bench at typ_1p20V_27C (schematic) still gave an integrator 1
+   difference of 0.45 to 0.56 LSB against the 0.3 LSB goal, while integrator 2 and the threshold met
+   theirs. Recorded attempts, each on the whole flip bench:
+
+   1. Write switches halved to 4/0.13 um: 0.53 LSB for integrator 1, 0.65 for integrator 2 (from 1.10
+      and 1.08), because both the buffers' turn-off charge and the floating plate's junctions shrink.
+   2. Write switches at 2/0.13 um: 0.04 and 0.40 LSB, with the threshold difference at 0.14 LSB, so
+      every flip goal was met. The 2.8 kohm switches then stretched BF1's settling at ss to 89 ns
+      against the 60 ns row, and with 4/0.13 um switches to 78 ns, so the 8/0.13 um switches stay.
+   3. The P side stacked both plates at once and the N side comparator plate first: 0.45 LSB for
+      integrator 1, 0.10 for integrator 2, but 1.5 to 2 LSB of error on the P side alone before the
+      order changed on both sides.
+
+   The rest is BF1's own: it reads p_cmp against n_top, whose capacitances differ, so its enable
+   charge writes a different error in each state. The figure stands in ``signoff/pending``.
+
+Dummy follower gates held at vhold slowed BF1
+   The dummy follower gates first had their source, drain and bulk on vhold. Every movement of vhold
+   (the replica loop settling after the hold switches released) then coupled through the dummy gates
+   into p_top and n_cmp, which BF1 and BF2 read, and stretched BF1's settling at ss from 51 to 77 ns
+   (bf1_settle bench, schematic). Tying the dummies to avdd restored 51 ns but raised the threshold
+   difference to 0.6 LSB, because the gate then sits deeper in inversion than a disabled follower's.
+   The dummies stay at vhold, and their choppers open while the followers are on (48.6 ns).
+
+Extracted BF1 core settles in 87 ns at ss (open)
+   With the drawn core in place of the schematic the bf1_settle bench at ss gave 87 ns against the
+   60 ns row, and its final value moved by several percent between layouts of the same schematic. A
+   shorter rppd (3.2 kohm), a wider bypass switch and a 2 pF capacitor on vhold each left it at 87 to
+   89 ns. The extraction shows vhold coupled by 9 to 17 fF to the nodes of one follower half and by
+   under 3 fF to the other, which the layout must even out. Until the cause is found the whole-circuit
+   benches and the BF1 rows of ``signoff/nssar.toml`` simulate the schematic, and the switch to the
+   extracted core stands in ``signoff/pending``.
+
+Comparator-side stack switches at minimum length
+   Because the comparator plate now joins a held node, its switch's channel charge no longer matters,
+   and it was made minimum length to cut the comparator node's capacitance. At ss an MSB step lifts
+   that node to about 0.6 V, where a minimum-length NMOS with 1.08 V on its gate stops conducting, and
+   the stack_step bench at ss left 3.4 LSB missing half a cycle after the step. At 2/0.5 um it leaves
+   0.22 LSB, and 4/1 um 0.11 LSB.
+
+Operating point of the flip bench at ss
+   The flip bench first started from an operating point. At ss the cascoded bias tree gave no
+   solution (gmin and source stepping and the transient fallback all failed) in one flip state, even
+   with node sets on iref, vcm and vhold. The bench now ramps the supply and starts its frames 1.5 us
+   later, as the whole-circuit benches do.
+
+Flip bench read the comparator backwards
+   The first threshold search moved the wrong way and ran out of its range in both states, because
+   the comparator's output is high when p_cmp is below n_cmp. The search and its reading now follow
+   that sense, and a unit test holds it.
+
 Dead controller outputs
    The wrapper first carried one 64-bit output vector. The Icarus link of d_cosim hangs or drops the
    upper bits on a port wider than 32 bits, and the deck only printed a count mismatch. Fixed by
@@ -123,6 +176,27 @@ Dead controller outputs
 Controller clocked twice an edge
    An adc_bridge whose in_low is below in_high passes the unknown state on every edge, and Icarus
    counts two rising edges. Fixed by setting both thresholds to dvdd/2.
+
+Held follower halves leaked into vhold
+   With the source held at vhold the feedback device's gate floats to vhold too, so that device has a
+   VSG equal to VSD(feedback), about 0.33 V at ff, and each BF1 half leaked about 1 uA into vhold. The
+   replica's feedback device then carried less current and the loop set VSD too low (feedback margin
+   -0.017 V at ff). A transmission gate in the input device's drain with the feedback gate pulled to
+   avdd removed the leak, but the feedback gate then slewed 0.8 V at every enable and settling at ss
+   grew to 73.6 ns, so it was taken back.
+
+Replica latch-up and tail current error
+   An always-on NMOS switch in the replica saturated at avdd - VTn and gave the replica a second
+   operating point (VCM near 0 V), so it was removed. The cascoded reference mirrored into tails at up
+   to 0.63 V gave 20% more current, so the replica's tail is not cascoded and sits at the tails' drain
+   level.
+
+Whole-circuit tolerances
+   ``xtrtol=7`` alone left 8080 Newton iterations a frame, about 38 s. A 5 ns step cap and reltol 1e-3
+   brought it to about 6130, each held against a reference run on a frame with forced decisions. On
+   the way, an ``.option`` inside a false ``.if`` block was found to apply anyway, so the reference
+   options are set from ``.control``, and the input is read at the source, because the macro pins
+   carry a kick at the sampling edge that depends on the time step.
 
 Tools
 -----
@@ -135,10 +209,10 @@ Device tables with four times the transit frequency
    The model's own cgg output leaves out overlap and fringe capacitance. The tables take cgg from the
    gate current of an ac run at each bias.
 
-More headroom for the feedback device made ff worse (open)
-   At ff, 1.32 V, 85 C the bf1 bench gives a gain of 0.927 and a supply shift of 0.62%, with the
-   feedback device at 0.16 V of VSD. Raising the replica's drop from 0.2 to 0.28 V (56 kohm) gave that
-   device 0.23 V, but left the input device too little VSD, because VSG of the feedback device is only
-   about 0.45 V there: the gain fell to 0.896 and the supply shift rose to 1.28% (and to 0.21% at
-   typical). The change was taken back. The split of VSG between the two devices must track the
-   corner, which is work for closing the corners.
+More headroom for the feedback device made ff worse
+   At ff, 1.32 V, 85 C the first cut gave a gain of 0.927 and a supply shift of 0.62%, with the
+   feedback device at 0.16 V of VSD. Raising the replica's drop from 0.2 to 0.28 V gave that device
+   0.23 V but left the input device too little VSD, and the supply shift rose to 1.28%. With the
+   original sizes no VCM gives both devices their VDSsat at ff. The cure is the replica loop of the
+   bias tree, a feedback device at 20 uA/um, whose VSG grows faster than its VDSsat, and an input
+   device in weak inversion, whose VDSsat stays near 0.19 V (bf1 bench, supply shift 0.23% at ff).

@@ -51,8 +51,8 @@ The project needs the tools of this machine kind: ngspice with the IHP SG13G2 PD
 `$PDK_ROOT`, Icarus Verilog and `signoff`, the sign-off command. Only a `signoff run` whose last
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
-Run a typical conversion (the sine bench at typical: 32 words and the supply power, about 70 minutes
-of one core):
+Run a typical conversion (the sine bench at typical: reset, 16 words, their errors and the supply
+power by block, about 8 minutes of one core):
 
 ```
 make typical
@@ -72,6 +72,9 @@ bash .ci/run
 | `make rtl-test` | self-checking controller testbench in Icarus |
 | `make smoke` | the controller in ngspice through d_cosim |
 | `make pytest` | unit tests of the measurement code |
-| `make signoff` | `signoff run signoff/nssar.toml` |
+| `make layout` | draws the BF1 core into `build/gds/bf1.gds` |
+| `make pictures` | renders `doc/bf1_layout.png` from the drawn core |
+| `make signoff` | `signoff run` on `signoff/nssar_bf1.toml` (the drawn core) and `signoff/nssar.toml` |
+| `make tolerance-check` | a frame with forced decisions at the benches' tolerances and at the reference ones |
 | `make design-benches` | the benches that gate no row, at the three corners |
-| `make test` | all of the above but the design benches, the test command of CI |
+| `make test` | tables, controller, layout, unit tests, controller testbench, smoke test and signoff: the test command of CI |
