@@ -55,14 +55,14 @@ signoff: rtl layout
 	done; exit $$status
 
 # one typical conversion: the sine bench at typical with 16 words, its progress, words and figures
-# The 32 words of CI take about 18 minutes here, so this quick look stops after 16 (about 10).
+# CI runs four segments of eight words side by side; this quick look is one run of 16 words.
 TYPICAL_RUN := build/typical/spec/sine/$(TYPICAL)*
 typical: rtl
 	@echo "typical: sine bench at $(TYPICAL), reset and 16 words, in build/typical"
 	@rm -rf build/typical
 	@signoff sim $(CONFIG) sine --corner $(TYPICAL) --samples 0 --at words=16 --out build/typical > build/typical.log 2>&1 & pid=$$!; \
-	$(PYTHON) benches/progress.py '$(TYPICAL_RUN)/run.log' $$pid typical; \
-	wait $$pid; status=$$?; cat build/typical.log $(TYPICAL_RUN)/post.log; exit $$status
+	$(PYTHON) benches/progress.py '$(TYPICAL_RUN)/run0/run.log' $$pid typical; \
+	wait $$pid; status=$$?; cat build/typical.log $(TYPICAL_RUN)/command.log; exit $$status
 
 # tolerance check: a frame with forced decisions at the benches' tolerances and at the reference ones
 TOLERANCE_RUN := build/tolerance/spec/forced_frame/$(TYPICAL)
@@ -71,7 +71,7 @@ tolerance-check: rtl
 	$(PYTHON) benches/forced_frame_compare.py $(TOLERANCE_RUN)_strict_0* $(TOLERANCE_RUN)_strict_1*
 
 # benches that gate no row, at the three corners
-DESIGN_BENCHES := comparator dac_track stack_step bf1_hold
+DESIGN_BENCHES := comparator dac_track stack_step bf1_hold flip
 CORNERS := typ_1p20V_27C ss_1p08V_m40C ff_1p32V_85C
 design-benches:
 	@for bench in $(DESIGN_BENCHES); do for corner in $(CORNERS); do \

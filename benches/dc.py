@@ -17,13 +17,14 @@ RELEASE = "984.375n"
 TSTOP = "5.05u"
 # --at strict=1 runs at the reference tolerances (reltol=1e-4, trtol=1, 1 ns step cap)
 STRICT = int(float(os.environ.get("SIGNOFF_STRICT", "0")))
+RETRY = 2
 WORD_NAMES = ["vip_s", "vin_s", "tp_reset", "dvalid"] + [f"dout{bit}" for bit in range(13, -1, -1)]
 INIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 COST = {"accepted": r"Accepted timepoints\s*=\s*(\d+)", "rejected": r"Rejected timepoints\s*=\s*(\d+)",
         "iterations": r"Transient iterations\s*=\s*(\d+)", "seconds": r"Total analysis time \(seconds\)\s*=\s*([\d.]+)"}
 
 
-def write_deck(folder, label, fraction):
+def write_deck(folder, label, fraction, strict=STRICT):
     """A deck of the shared whole-circuit wiring with a dc input of the given fraction of full scale."""
     # Fill in the project root, as signoff does in its own decks, because this deck is not one of them.
     with open(os.path.join(ROOT, "benches/nssar_tb.inc")) as handle:
@@ -34,7 +35,7 @@ def write_deck(folder, label, fraction):
 .param release_time={RELEASE}
 .param vin_offset={fraction * FULL_SCALE} vin_amplitude=0 vin_frequency=62.5k vin_phase=0
 .param cmp_forced=0
-.param strict={STRICT}
+.param strict={strict}
 .param tstop={TSTOP}
 .csparam tstop={{tstop}}
 .csparam strict={{strict}}
@@ -48,6 +49,9 @@ let step_cap = 5n
 if strict eq 1
   option reltol=1e-4 xtrtol=1
   let step_cap = 1n
+end
+if strict eq 2
+  option reltol=2e-4
 end
 save {' '.join('xdut.tp_reset' if name == 'tp_reset' else name for name in WORD_NAMES)}
 let mark = frame_start
@@ -76,15 +80,22 @@ wrdata dc_{label}.txt {' '.join('xdut.tp_reset' if name == 'tp_reset' else name 
 
 
 def run(folder, label, fraction):
-    deck = write_deck(folder, label, fraction)
-    print(f"running {label} ({fraction:+.2f} FS)", flush=True)
+    """Simulate one point, and once more at a tighter reltol if the simulator gives up."""
     environment = dict(os.environ, PDK="ihp-sg13g2")
     log_path = os.path.join(folder, f"dc_{label}.log")
-    # Keep the simulator's messages out of the log, because they would split its rusage lines.
-    with open(log_path, "w") as log, open(os.path.join(folder, f"dc_{label}.err"), "w") as messages:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=messages,
-                                env=environment, timeout=1800)
-    if result.returncode != 0:
+    for strict in ([STRICT] if STRICT else [0, RETRY]):
+        deck = write_deck(folder, label, fraction, strict)
+        print(f"running {label} ({fraction:+.2f} FS, strict={strict})", flush=True)
+        # Keep the simulator's messages out of the log, because they would split its rusage lines.
+        with open(log_path, "w") as log, open(os.path.join(folder, f"dc_{label}.err"), "w") as messages:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=messages,
+                                    env=environment, timeout=1800)
+        with open(log_path) as log, open(os.path.join(folder, f"dc_{label}.err")) as messages:
+            aborted = "simulation aborted" in log.read() + messages.read()
+        if result.returncode == 0 and not aborted:
+            break
+        print(f"dc: the {label} point stopped (exit {result.returncode}, aborted {aborted})", flush=True)
+    else:
         raise measure.MeasureError(f"ngspice failed on the {label} point, see {log_path} and dc_{label}.err")
     try:
         return label, cost(log_path)

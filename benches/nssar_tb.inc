@@ -4,9 +4,10 @@
 
 * Tolerances
 * XSPICE devices cut trtol to 1 for the whole circuit unless it is given back here. Both settings
-* were held against the project's reltol=1e-4 with trtol=1 on a frame with forced decisions.
+* were held against the project's reltol=1e-4 with trtol=1 on a frame with forced decisions. At
+* reltol=1e-3 about one run in ten stopped with a time step too small, so the benches take 5e-4.
 .option xtrtol=7
-.option reltol=1e-3
+.option reltol=5e-4
 
 * Analog supply ramped from zero
 * The controller runs in d_cosim, so dvdd feeds only the bridges' levels here.

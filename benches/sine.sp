@@ -22,13 +22,16 @@ save vip_s vin_s xdut.tp_reset xdut.p_cmp xdut.n_cmp bfen_i dvalid
 + avdd_dac avdd_cmp avdd_bf1 avdd_bf2 avdd_bias avdd_ph iref
 + vsup_dac#branch vsup_cmp#branch vsup_bf1#branch vsup_bf2#branch vsup_bias#branch vsup_ph#branch vsup_ref#branch
 
-* Take the reference tolerances when strict is set
+* Take the reference tolerances when strict is 1, and a tighter reltol for a second try when it is 2
 * The step is capped at 5 ns rather than the 1 ns print step, which had added about 15% of the
 * timepoints between clock edges.
 let step_cap = 5n
 if strict eq 1
   option reltol=1e-4 xtrtol=1
   let step_cap = 1n
+end
+if strict eq 2
+  option reltol=2e-4
 end
 
 * Simulate, reporting progress and cost every two frames

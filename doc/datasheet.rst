@@ -147,8 +147,10 @@ cause (see the failure notes).
 Design benches
 --------------
 
-These benches gate no row, so ``signoff run`` leaves them out. ``make design-benches`` runs them at the
-three corners, and the figures below were read from those ``signoff sim`` runs of the schematic.
+These benches gate no row. ``signoff run`` runs only the benches that a row uses, so it leaves them
+out, and their own goals in ``signoff/nssar.toml`` stand in the pending list with a reason that
+begins with "tool:". ``make design-benches`` runs them at the three corners with ``signoff sim``. The
+figures below are from such runs of the schematic on this commit, except where a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -158,38 +160,54 @@ three corners, and the figures below were read from those ``signoff sim`` runs o
      - typ_1p20V_27C
      - ss_1p08V_m40C
      - ff_1p32V_85C
+   * - flip
+     - difference between the flip states of the comparator threshold (goal 0.2 LSB)
+     - 0.28 LSB
+     - 0.32 LSB
+     - 0.13 LSB
+   * - flip
+     - the same of integrator 1's error (goal 0.3 LSB)
+     - 0.83 LSB
+     - 0.99 LSB
+     - 1.07 LSB
+   * - flip
+     - the same of integrator 2's error (goal 0.4 LSB)
+     - 0.35 LSB
+     - 0.18 LSB
+     - 0.30 LSB
+   * - flip
+     - gain of each integrator to the comparator (buffer gain times stacking loss), a1 and a2
+     - 0.69, 0.68
+     - 0.71, 0.71
+     - 0.66, 0.65
+   * - bf1_hold
+     - droop of a held C1 in 0.5 us, stacked on the N side (goal 0.01 LSB)
+     - 0.020 LSB
+     - 0.032 LSB
+     - 0.317 LSB
+   * - stack_step
+     - error at the comparator node 15.6 ns after an MSB step through C_o1
+     -
+     - 0.22 LSB
+     -
+   * - bf1
+     - VSD - VDSsat of the feedback device, of the input device, and the tail's margin over 50 mV
+     - 0.022, 0.258, 0.172 V
+     - 0.015, 0.425, -0.012 V
+     - -0.017, 0.137, 0.356 V
    * - dac_track
-     - worst on-resistance of the input gates over the input range (limit 2 kohm at ss)
+     - worst on-resistance of the input gates over the input range (limit 2 kohm at ss), first-cut run
      - 303 ohm
      - 905 ohm
      - 201 ohm
-   * - dac_track
-     - MSB step at the top plate settled to 0.1 LSB
-     - 1.10 ns
-     - 1.63 ns
-     - 0.74 ns
-   * - stack_step
-     - error at the comparator node 15.6 ns after an MSB step through C_o1
-     - 0.009 LSB
-     - 0.009 LSB
-     - 0.034 LSB
-   * - bf1_hold
-     - droop of a held C1 in 0.5 us, stacked on the N side (design rule 0.01 LSB at ff)
-     - 0.36 LSB
-     - 0.08 LSB
-     - 0.64 LSB
    * - comparator
-     - time to resolve 1 mV
+     - time to resolve 1 mV, first-cut run (the cell has not changed)
      - 0.78 ns
      - 1.57 ns
      - 0.50 ns
-   * - bf1
-     - VSD of the feedback device less its VDSsat (R1 headroom)
-     - -0.056 V
-     - -0.025 V
-     - -0.089 V
 
-The droop and the headroom are open and listed in ``signoff/pending``.
+The stack_step figure comes from a run at ss alone. The dac_track and comparator figures come from
+runs of the first cut, before the bias tree changed VCM, and were not repeated.
 
 Simulation cost
 ---------------
@@ -316,7 +334,12 @@ Run times at typical (``signoff sim``, schematic, the settings of the benches no
      - 17.9 min
      - 52.8 min
 
-The dc bench was run at typical alone. Scaled by the first cut's ratios between the corners (1.4 at
-ss and 1.2 at ff), its nine runs at three corners take about 57 minutes of CPU, and with the sine run
-the whole-circuit benches of CI take about 1.25 CPU-hours. The longest single run, the sine bench,
-took 17.7 minutes. ``make typical`` stops the sine bench after 16 words and took 8 minutes.
+The rows above were measured on the cells before the flip was made symmetric, with reltol 1e-3.
+On the present cells one sine run in four and none of nine dc runs stopped at reltol 1e-3 with a time
+step too small, in comparator regeneration, so the benches now take reltol 5e-4 (about 20% more
+iterations), and a run that stops anyway is repeated once at 2e-4. Under the load of a whole
+``signoff run`` on 8 cores a continuous 32-word sine run reached only 9 us of its 17 us in
+15 minutes, so the sine bench now runs four segments side by side, each a reset, two settling words
+and eight counted words, with the input a quarter period later in each. The loop fit takes every
+segment from its cleared state, and the power is averaged over the counted frames of all four.
+``make typical`` runs one continuous segment of 16 words.

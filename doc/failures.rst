@@ -116,6 +116,17 @@ Words swing at fs/2 once the controls are right
    its node, and left 3.4 LSB of the step missing half a cycle later (stack_step bench), so it was
    lengthened. The DAC-side stack switches stay 4/1 um.
 
+Words still swing at fs/2 (open)
+   With the flip made symmetric the sine bench at typ_1p20V_27C (schematic, four segments of eight
+   words) gave a worst word error of 9.75 LSB against 3 LSB, down from 12.7 LSB, and the dc bench's
+   words alternate by about 3 LSB at typical and 5 to 6 LSB at ss and ff. The flip bench's
+   differences (threshold 0.28 LSB, integrators 0.83 and 0.35 LSB) account for about 2 LSB. The swing
+   grows and decays within a segment, and the loop fit leaves residuals of 1.2 LSB, so something the
+   flip bench does not see is still at work. The flip bench holds the code fixed and starts from
+   cleared integrators, so the next runs are a flip bench over a sweep of codes and integrator states,
+   and the comparator-input residues, which reach 2.3 LSB at the end of some conversions, traced
+   through a frame.
+
 Integrator 1 error difference over its goal
    After the changes above the flip bench at typ_1p20V_27C (schematic) still gave an integrator 1
    difference of 0.45 to 0.56 LSB against the 0.3 LSB goal, while integrator 2 and the threshold met
@@ -145,10 +156,16 @@ Extracted BF1 core settles in 87 ns at ss (open)
    With the drawn core in place of the schematic the bf1_settle bench at ss gave 87 ns against the
    60 ns row, and its final value moved by several percent between layouts of the same schematic. A
    shorter rppd (3.2 kohm), a wider bypass switch and a 2 pF capacitor on vhold each left it at 87 to
-   89 ns. The extraction shows vhold coupled by 9 to 17 fF to the nodes of one follower half and by
-   under 3 fF to the other, which the layout must even out. Until the cause is found the whole-circuit
-   benches and the BF1 rows of ``signoff/nssar.toml`` simulate the schematic, and the switch to the
-   extracted core stands in ``signoff/pending``.
+   89 ns. The extraction showed vhold coupled by 9 to 17 fF to the nodes of one follower half and by
+   under 3 fF to the other, and 4 to 16 fF between the two halves. A trial layout with mirrored halves
+   and spaced or shielded follower nodes evened most couplings and gave 68 ns, but it placed the input
+   devices A A B B instead of in common centroid and grew to 120 x 142 um, so it was not taken. On
+   edited copies of its extracted netlist, moving every coupling capacitor to ground gave 64 ns and
+   removing every capacitor 53 ns: the asymmetry costs about 4 ns and the wiring load itself about
+   15 ns, because the fast phase ends 1.8 mV short instead of 0.6 mV. The follower needs more margin
+   for the load that any layout adds. Until then the whole-circuit benches and the BF1 rows of
+   ``signoff/nssar.toml`` simulate the schematic, and the switch to the extracted core stands in
+   ``signoff/pending``.
 
 Comparator-side stack switches at minimum length
    Because the comparator plate now joins a held node, its switch's channel charge no longer matters,

@@ -170,16 +170,28 @@ def ntf_fit(errors, residues):
     before the first word (the integrators start cleared). The constant and the fs/2 terms take the offsets.
     Returns the two zeros (largest first, as magnitudes when complex), the scale and the largest residual.
     """
-    errors = np.asarray(errors, dtype=float)
-    residues = np.asarray(residues, dtype=float)
-    if errors.shape != residues.shape or errors.size < 8:
+    return ntf_fit_segments([(errors, residues)])
+
+
+def ntf_fit_segments(segments):
+    """The loop fit of ntf_fit over several runs, each a list of (errors, residues) from a cleared state."""
+    rows, targets = [], []
+    for errors, residues in segments:
+        errors = np.asarray(errors, dtype=float)
+        residues = np.asarray(residues, dtype=float)
+        if errors.shape != residues.shape or errors.ndim != 1 or errors.size < 3:
+            raise MeasureError("each run needs at least 3 words, each with its residue")
+        if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(residues))):
+            raise MeasureError("the fit needs finite values")
+        delayed1 = np.concatenate([[0.0], residues[:-1]])
+        delayed2 = np.concatenate([[0.0, 0.0], residues[:-2]])
+        alternating = (-1.0) ** np.arange(errors.size)
+        rows.append(np.column_stack([residues, delayed1, delayed2, np.ones(errors.size), alternating]))
+        targets.append(errors)
+    if not rows or sum(len(target) for target in targets) < 8:
         raise MeasureError("the fit needs at least 8 words, each with its residue")
-    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(residues))):
-        raise MeasureError("the fit needs finite values")
-    delayed1 = np.concatenate([[0.0], residues[:-1]])
-    delayed2 = np.concatenate([[0.0, 0.0], residues[:-2]])
-    alternating = (-1.0) ** np.arange(errors.size)
-    basis = np.column_stack([residues, delayed1, delayed2, np.ones(errors.size), alternating])
+    basis = np.vstack(rows)
+    errors = np.concatenate(targets)
     coefficients, _, rank, _ = np.linalg.lstsq(basis, errors, rcond=None)
     if rank < basis.shape[1] or coefficients[0] == 0:
         raise MeasureError("the residues do not determine the loop")

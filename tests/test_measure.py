@@ -263,6 +263,27 @@ def test_ntf_fit_refuses_short_or_garbled_input():
         measure.ntf_fit(errors, residues)
 
 
+def test_ntf_fit_segments_join_runs_from_cleared_states():
+    runs = [loop_run(0.9, 0.8, seed=seed) for seed in (1, 2, 3, 4)]
+    short = [(errors[:10] - 0.2, residues[:10]) for errors, residues in runs]
+    first, second, _, residual = measure.ntf_fit_segments(short)
+    assert first == pytest.approx(0.9, abs=1e-6)
+    assert second == pytest.approx(0.8, abs=1e-6)
+    assert residual < 1e-9
+    joined = (np.concatenate([errors for errors, _ in short]), np.concatenate([residues for _, residues in short]))
+    assert measure.ntf_fit_segments([joined])[3] > 1e-3
+
+
+def test_ntf_fit_segments_refuses_garbled_runs():
+    errors, residues = loop_run(0.9, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.ntf_fit_segments([(errors[:10], residues[:9])])
+    with pytest.raises(measure.MeasureError):
+        measure.ntf_fit_segments([(errors[:2], residues[:2]), (errors[:4], residues[:4])])
+    with pytest.raises(measure.MeasureError):
+        measure.ntf_fit_segments([])
+
+
 PROGRESS_LOG = """Circuit: nssar
 progress 1.0625e-06
 Accepted timepoints = 2400

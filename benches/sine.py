@@ -1,0 +1,133 @@
+"""Whole-circuit sine bench: four runs of eight words, a quarter period apart."""
+import importlib.util
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+from nssar import measure
+
+SEGMENTS = 4
+SETTLE = 2
+WORDS = 8
+# --at words=N runs one continuous segment of N words instead, as make typical does
+CONTINUOUS = os.environ.get("SIGNOFF_WORDS")
+# --at strict=1 runs at the reference tolerances (reltol=1e-4, trtol=1, 1 ns step cap)
+STRICT = int(float(os.environ.get("SIGNOFF_STRICT", "0")))
+RETRY = 2
+INIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+
+
+def load_post():
+    spec = importlib.util.spec_from_file_location("sine_post", os.path.join(ROOT, "benches/sine_post.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_deck(folder, phase, words, strict):
+    """The sine deck with its phase, length and tolerances, and its includes made absolute."""
+    with open(os.path.join(ROOT, "benches/sine.sp")) as handle:
+        text = handle.read()
+    with open(os.path.join(ROOT, "benches/nssar_tb.inc")) as handle:
+        wiring = handle.read().replace("$ROOT", ROOT)
+    title, body = text.split("\n", 1)
+    replacements = [
+        (".param vin_offset=0 vin_amplitude=0.891 vin_frequency=62.5k vin_phase=0",
+         f".param vin_offset=0 vin_amplitude=0.891 vin_frequency=62.5k vin_phase={phase}"),
+        (".param strict=0", f".param strict={strict}"),
+        (".param words=32", f".param words={words}"),
+        (".include cells/nssar.spice", f".include {ROOT}/cells/nssar.spice"),
+        (".include benches/nssar_tb.inc", wiring),
+    ]
+    for line, replacement in replacements:
+        if line not in body:
+            raise measure.MeasureError(f"the sine deck has no line '{line}'")
+        body = body.replace(line, replacement)
+    deck = f"""{title}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+{body}"""
+    path = os.path.join(folder, "sine.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    return path
+
+
+def simulate(folder, phase, words):
+    """Run one segment, and once more at tighter tolerances if the simulator gives up."""
+    os.makedirs(folder, exist_ok=True)
+    shutil.copy(INIT, os.path.join(folder, ".spiceinit"))
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    for strict in ([STRICT] if STRICT else [0, RETRY]):
+        deck = write_deck(folder, phase, words, strict)
+        print(f"running {folder} (phase {phase} deg, {words} words, strict={strict})", flush=True)
+        with open(os.path.join(folder, "run.log"), "w") as log:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                    env=environment, timeout=1800)
+        with open(os.path.join(folder, "run.log")) as log:
+            aborted = "simulation aborted" in log.read()
+        if result.returncode == 0 and not aborted:
+            print(f"finished {folder}", flush=True)
+            return folder
+        print(f"{folder}: the simulation stopped (exit {result.returncode}, aborted {aborted})", flush=True)
+    raise measure.MeasureError(f"{folder}: the simulation failed at every tolerance, see its run.log")
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    dvdd = float(os.environ["SIGNOFF_DVDD"])
+    post = load_post()
+
+    # Plan the segments
+    if CONTINUOUS:
+        plan = [(os.path.join(folder, "run0"), 0, int(float(CONTINUOUS)), 0)]
+    else:
+        plan = [(os.path.join(folder, f"run{index}"), 90 * index, SETTLE + WORDS, SETTLE)
+                for index in range(SEGMENTS)]
+
+    # Run them side by side
+    with ThreadPoolExecutor(max_workers=len(plan)) as pool:
+        list(pool.map(lambda item: simulate(*item[:3]), plan))
+
+    # Measure each segment
+    results = [post.read_segment(path, vdd, dvdd, words - skip, skip) for path, _, words, skip in plan]
+    errors = [value for result, (_, _, _, skip) in zip(results, plan) for value in result[0][skip:]]
+    duration = sum(result[3] for result in results)
+    powers = {name: sum(result[2][name] * result[3] for result in results) / duration for name in results[0][2]}
+    windows = sum(result[5] for result in results)
+    bf1_current = sum(result[4] * result[5] for result in results) / windows
+
+    print(f"power over {duration * 1e6:.3f} us of whole frames, in uW: "
+          + " ".join(f"{name} {value * 1e6:.2f}" for name, value in powers.items()))
+    print(f"bf1 supply current with bf_en high, {windows} windows: {bf1_current * 1e6:.2f} uA")
+    print(f"words = {len(errors)}")
+    print(f"max_error_lsb = {measure.worst(errors):.4f}")
+    print(f"power_uw = {sum(powers.values()) * 1e6:.3f}")
+    for name, value in powers.items():
+        print(f"power_{name}_uw = {value * 1e6:.3f}")
+    print(f"bf1_integrate_ua = {bf1_current * 1e6:.3f}")
+
+    # Fit the loop to the word errors and the comparator-input residues of every segment from reset
+    # A failed fit prints no loop figures, so their goals fail, and the figures above stand.
+    first_words = [(result[0], result[1]) for result in results]
+    try:
+        first, second, scale, residual = measure.ntf_fit_segments(first_words)
+    except measure.MeasureError as error:
+        print(f"sine: no loop fit: {error}")
+        return
+    print(f"ntf zeros {first:.3f} and {second:.3f}, scale {scale:.1f} LSB/V, largest residual {residual:.3f} LSB")
+    print(f"ntf_zero_min = {second:.4f}")
+    print(f"ns_residual_lsb = {residual:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, subprocess.TimeoutExpired) as error:
+        print(f"sine: {error}")
+        sys.exit(1)

@@ -20,30 +20,42 @@ buffers, so no closed-loop amplifier sets the noise transfer function. The desig
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the schematic with estimated wire
-loads (no layout is drawn yet), run with `signoff sim` on the deck named in the table.
+Every figure below comes from a transistor-level simulation of the schematic, from a `signoff run`
+of `signoff/nssar.toml` on this commit (its report is `build/signoff/nssar/report.json`), unless the
+table says otherwise. BF1 is drawn, and `signoff/nssar_bf1.toml` holds its gain on the extracted
+layout, but the other rows still simulate the BF1 schematic (see below).
 
 | Row | Limit | typ_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | Bench |
 |---|---|---|---|---|---|
-| bf1_gain | at least 0.90 | 0.966 | 0.972 | 0.927 | bf1 |
-| bf1_supply_step | at most 0.3% | 0.033% | 0.205% | 0.625% (missed) | bf1 |
-| bf1_stability | at least 45 deg | 69.0 | 69.1 | 68.3 | bf1 |
-| bf1_settling | at most 60 ns at ss | | 46.6 | | bf1_settle |
-| bf2_stability | at least 45 deg | 55.4 | 69.3 | 50.4 | bf2 |
-| bias_startup | at most 2 us | 0.69 | 0.74 | 0.62 | bias |
+| bf1_gain | at least 0.90 | 0.979 | 0.981 | 0.959 | bf1 |
+| bf1_gain, extracted core | at least 0.90 | 0.981 | 0.984 | 0.964 | bf1_drawn |
+| bf1_gain_matching (sigma/mean, 30 seeds) | at most 0.667% | 0.032% | | | bf1 |
+| bf1_supply_step | at most 0.3% | 0.018% | 0.154% | 0.466% (missed) | bf1 |
+| bf1_stability | at least 45 deg | 64.6 | 69.7 | 63.3 | bf1 |
+| bf1_settling | at most 60 ns at ss | | 48.8 | | bf1_settle |
+| bf2_stability | at least 45 deg | 56.0 | 76.2 | 48.1 | bf2 |
+| bias_startup | at most 2 us | 1.03 | 0.94 | 1.07 | bias |
+| dc_gain | at most 0.5% | 0.156% | 0.016% | 0.098% | dc |
+| dc_codes | at most 3 LSB | 0.38 | 0.51 | 0.73 | dc |
+| sine_typical | at most 3 LSB | 9.75 (missed) | | | sine |
+| power | at most 150 uW | 70.3 | | | sine |
 
-These block figures were made with `signoff sim signoff/nssar.toml BENCH --corner CORNER --samples 0`
-on the schematic. The whole-circuit rows (sine_typical, power, dc_gain, dc_codes) and the mismatch
-row bf1_gain_matching are measured by `signoff run` in CI, whose report is
-`build/signoff/nssar/report.json`.
+The extracted gain comes from the `signoff run` of `signoff/nssar_bf1.toml` made when the core was
+last redrawn. The flip bench (the difference between the two flip states of the comparator
+threshold and of each integrator's error) is a design bench; its figures are in
+[doc/datasheet.rst](doc/datasheet.rst).
 
-The whole circuit converts on transistors at every corner (dc bench: gain error 0.175% at typical
-and 0.017% at ff, code error under 0.5 LSB), but a sine at typical makes the words swing at fs/2 by
-up to 12.7 LSB, so sine_typical is not met yet (see [doc/failures.rst](doc/failures.rst)).
+The flip of the integration network no longer leaves a large fixed error between its two states
+(the flip bench's differences fell from 1.3, 7.5 and 11.2 LSB to the figures in the datasheet), but
+the words of a sine still swing at fs/2 by up to 9.8 LSB, so sine_typical is not met yet (see
+[doc/failures.rst](doc/failures.rst)). The power splits into 9.8 uW for the DACs, 5.4 uW for the
+comparator, 23.5 uW for BF1 (102 uA during integration), 11.9 uW for BF2, 12.3 uW for the bias tree,
+3.4 uW for the phases and 4.0 uW at the reference pin (sine bench, typ_1p20V_27C).
 
-The rows that are not met or not built yet stand in [signoff/pending](signoff/pending) with their
-reasons. The numpy model, the calibration sequence, the logic bench, the OpenROAD flow and the drawn
-BF1 core are later parts.
+The rows and parts that are not met or not built yet stand in [signoff/pending](signoff/pending)
+with their reasons: the numpy model, the calibration, the logic bench, the OpenROAD flow, sine_typical
+and its loop fit, the supply step at ff, the flip and droop goals, and the whole circuit on the
+extracted core.
 
 ## Set-up and use
 
