@@ -64,7 +64,7 @@ The project needs the tools of this machine kind: ngspice with the IHP SG13G2 PD
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
 Run a typical conversion (the sine bench at typical: reset, 16 words, their errors and the supply
-power by block, about 8 minutes of one core):
+power by block, about 10 minutes of one core):
 
 ```
 make typical
