@@ -343,3 +343,8 @@ iterations), and a run that stops anyway is repeated once at 2e-4. Under the loa
 and eight counted words, with the input a quarter period later in each. The loop fit takes every
 segment from its cleared state, and the power is averaged over the counted frames of all four.
 ``make typical`` runs one continuous segment of 16 words.
+
+A clean-clone ``bash .ci/run`` of this design on the 8-core machine took 21.1 minutes of wall time
+and 151 minutes of CPU in all, unit tests, controller testbench, smoke run, the drawn core's
+configuration and every bench of ``signoff/nssar.toml`` included. No sine segment and no dc point
+needed its second try there.

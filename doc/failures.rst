@@ -118,7 +118,9 @@ Words swing at fs/2 once the controls are right
 
 Words still swing at fs/2 (open)
    With the flip made symmetric the sine bench at typ_1p20V_27C (schematic, four segments of eight
-   words) gave a worst word error of 9.75 LSB against 3 LSB, down from 12.7 LSB, and the dc bench's
+   words) gave a worst word error of 9.75 LSB at reltol 1e-3 and 7.49 LSB at 5e-4 in the CI run,
+   against 3 LSB and down from 12.7 LSB. That a tolerance moves it by 2 LSB is itself a sign of how
+   sensitive the swing is to single decisions. The dc bench's
    words alternate by about 3 LSB at typical and 5 to 6 LSB at ss and ff. The flip bench's
    differences (threshold 0.28 LSB, integrators 0.83 and 0.35 LSB) account for about 2 LSB. The swing
    grows and decays within a segment, and the loop fit leaves residuals of 1.2 LSB, so something the

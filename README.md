@@ -20,9 +20,9 @@ buffers, so no closed-loop amplifier sets the noise transfer function. The desig
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the schematic, from a `signoff run`
-of `signoff/nssar.toml` on this commit (its report is `build/signoff/nssar/report.json`), unless the
-table says otherwise. BF1 is drawn, and `signoff/nssar_bf1.toml` holds its gain on the extracted
+Every figure below comes from a transistor-level simulation of the schematic, from the clean-clone
+`bash .ci/run` of this design (its report is `build/signoff/nssar/report.json`), unless the table
+says otherwise. BF1 is drawn, and `signoff/nssar_bf1.toml` holds its gain on the extracted
 layout, but the other rows still simulate the BF1 schematic (see below).
 
 | Row | Limit | typ_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | Bench |
@@ -35,9 +35,9 @@ layout, but the other rows still simulate the BF1 schematic (see below).
 | bf1_settling | at most 60 ns at ss | | 48.8 | | bf1_settle |
 | bf2_stability | at least 45 deg | 56.0 | 76.2 | 48.1 | bf2 |
 | bias_startup | at most 2 us | 1.03 | 0.94 | 1.07 | bias |
-| dc_gain | at most 0.5% | 0.156% | 0.016% | 0.098% | dc |
-| dc_codes | at most 3 LSB | 0.38 | 0.51 | 0.73 | dc |
-| sine_typical | at most 3 LSB | 9.75 (missed) | | | sine |
+| dc_gain | at most 0.5% | 0.039% | 0.016% | 0.289% | dc |
+| dc_codes | at most 3 LSB | 0.46 | 0.38 | 0.64 | dc |
+| sine_typical | at most 3 LSB | 7.49 (missed) | | | sine |
 | power | at most 150 uW | 70.3 | | | sine |
 
 The extracted gain comes from the `signoff run` of `signoff/nssar_bf1.toml` made when the core was
@@ -47,7 +47,7 @@ threshold and of each integrator's error) is a design bench; its figures are in
 
 The flip of the integration network no longer leaves a large fixed error between its two states
 (the flip bench's differences fell from 1.3, 7.5 and 11.2 LSB to the figures in the datasheet), but
-the words of a sine still swing at fs/2 by up to 9.8 LSB, so sine_typical is not met yet (see
+the words of a sine still swing at fs/2 by up to about 9 LSB, so sine_typical is not met yet (see
 [doc/failures.rst](doc/failures.rst)). The power splits into 9.8 uW for the DACs, 5.4 uW for the
 comparator, 23.5 uW for BF1 (102 uA during integration), 11.9 uW for BF2, 12.3 uW for the bias tree,
 3.4 uW for the phases and 4.0 uW at the reference pin (sine bench, typ_1p20V_27C).
