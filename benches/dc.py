@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from nssar import measure
+from nssar import measure, runner
 
 POINTS = {"positive": 0.5, "negative": -0.5, "zero": 0.0}
 FULL_SCALE = 1.0
@@ -17,7 +17,6 @@ RELEASE = "984.375n"
 TSTOP = "5.05u"
 # --at strict=1 runs at the reference tolerances (reltol=1e-4, trtol=1, 1 ns step cap)
 STRICT = int(float(os.environ.get("SIGNOFF_STRICT", "0")))
-RETRY = 2
 WORD_NAMES = ["vip_s", "vin_s", "tp_reset", "dvalid"] + [f"dout{bit}" for bit in range(13, -1, -1)]
 INIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 COST = {"accepted": r"Accepted timepoints\s*=\s*(\d+)", "rejected": r"Rejected timepoints\s*=\s*(\d+)",
@@ -81,22 +80,9 @@ wrdata dc_{label}.txt {' '.join('xdut.tp_reset' if name == 'tp_reset' else name 
 
 def run(folder, label, fraction):
     """Simulate one point, and once more at a tighter reltol if the simulator gives up."""
-    environment = dict(os.environ, PDK="ihp-sg13g2")
     log_path = os.path.join(folder, f"dc_{label}.log")
-    for strict in ([STRICT] if STRICT else [0, RETRY]):
-        deck = write_deck(folder, label, fraction, strict)
-        print(f"running {label} ({fraction:+.2f} FS, strict={strict})", flush=True)
-        # Keep the simulator's messages out of the log, because they would split its rusage lines.
-        with open(log_path, "w") as log, open(os.path.join(folder, f"dc_{label}.err"), "w") as messages:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=messages,
-                                    env=environment, timeout=1800)
-        with open(log_path) as log, open(os.path.join(folder, f"dc_{label}.err")) as messages:
-            aborted = "simulation aborted" in log.read() + messages.read()
-        if result.returncode == 0 and not aborted:
-            break
-        print(f"dc: the {label} point stopped (exit {result.returncode}, aborted {aborted})", flush=True)
-    else:
-        raise measure.MeasureError(f"ngspice failed on the {label} point, see {log_path} and dc_{label}.err")
+    runner.run_with_retry(folder, lambda strict: write_deck(folder, label, fraction, strict), log_path,
+                          os.path.join(folder, f"dc_{label}.err"), STRICT, f"{label} ({fraction:+.2f} FS)")
     try:
         return label, cost(log_path)
     except measure.MeasureError as error:

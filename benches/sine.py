@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from nssar import measure
+from nssar import measure, runner
 
 SEGMENTS = 4
 SETTLE = 2
@@ -17,7 +17,6 @@ WORDS = 8
 CONTINUOUS = os.environ.get("SIGNOFF_WORDS")
 # --at strict=1 runs at the reference tolerances (reltol=1e-4, trtol=1, 1 ns step cap)
 STRICT = int(float(os.environ.get("SIGNOFF_STRICT", "0")))
-RETRY = 2
 INIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 
 
@@ -58,23 +57,19 @@ def write_deck(folder, phase, words, strict):
 
 
 def simulate(folder, phase, words):
-    """Run one segment, and once more at tighter tolerances if the simulator gives up."""
+    """Run one segment, and once more at a tighter reltol if the simulator gives up."""
     os.makedirs(folder, exist_ok=True)
     shutil.copy(INIT, os.path.join(folder, ".spiceinit"))
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    for strict in ([STRICT] if STRICT else [0, RETRY]):
-        deck = write_deck(folder, phase, words, strict)
-        print(f"running {folder} (phase {phase} deg, {words} words, strict={strict})", flush=True)
-        with open(os.path.join(folder, "run.log"), "w") as log:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                    env=environment, timeout=1800)
-        with open(os.path.join(folder, "run.log")) as log:
-            aborted = "simulation aborted" in log.read()
-        if result.returncode == 0 and not aborted:
-            print(f"finished {folder}", flush=True)
-            return folder
-        print(f"{folder}: the simulation stopped (exit {result.returncode}, aborted {aborted})", flush=True)
-    raise measure.MeasureError(f"{folder}: the simulation failed at every tolerance, see its run.log")
+    runner.run_with_retry(folder, lambda strict: write_deck(folder, phase, words, strict),
+                          os.path.join(folder, "run.log"), os.path.join(folder, "run.err"), STRICT,
+                          f"{folder} (phase {phase} deg, {words} words)")
+    try:
+        cost = measure.frame_cost(measure.read_progress(os.path.join(folder, "run.log")))
+        print(f"{folder}, per frame: {cost['accepted']:.0f} accepted and {cost['rejected']:.0f} rejected "
+              f"timepoints, {cost['iterations']:.0f} iterations, {cost['seconds']:.1f} s of analysis")
+    except measure.MeasureError as error:
+        print(f"sine: no frame cost for {folder}: {error}")
+    return folder
 
 
 def main():
