@@ -344,7 +344,11 @@ and eight counted words, with the input a quarter period later in each. The loop
 segment from its cleared state, and the power is averaged over the counted frames of all four.
 ``make typical`` runs one continuous segment of 16 words.
 
-A clean-clone ``bash .ci/run`` of this design on the 8-core machine took 21.1 minutes of wall time
-and 151 minutes of CPU in all, unit tests, controller testbench, smoke run, the drawn core's
+At reltol 5e-4 a frame of the present cells costs about 7,950 Newton iterations (the sine segments of
+the CI run below, 1,530 to 1,550 accepted and about 420 rejected timepoints a frame), about 37 s of one
+core at 4.7 ms an iteration, so the frame is over the 30 s budget again.
+
+A clean-clone ``bash .ci/run`` of this design on the 8-core machine took 18.7 minutes of wall time
+and 132 minutes of CPU in all (21.1 and 151 minutes in an earlier run of nearly the same commit), unit tests, controller testbench, smoke run, the drawn core's
 configuration and every bench of ``signoff/nssar.toml`` included. No sine segment and no dc point
 needed its second try there.
