@@ -64,11 +64,15 @@ typical: rtl
 	$(PYTHON) benches/progress.py '$(TYPICAL_RUN)/run0/run.log' $$pid typical; \
 	wait $$pid; status=$$?; cat build/typical.log $(TYPICAL_RUN)/command.log; exit $$status
 
-# tolerance check: a frame with forced decisions at the benches' tolerances and at the reference ones
+# tolerance check: a frame with forced decisions and a free-running five-word sine segment, each at the
+# benches' tolerances and at the reference ones
 TOLERANCE_RUN := build/tolerance/spec/forced_frame/$(TYPICAL)
+SEGMENT_RUN := build/tolerance_sine/spec/sine/$(TYPICAL)
 tolerance-check: rtl
 	signoff sim $(CONFIG) forced_frame --corner $(TYPICAL) --samples 0 --at strict=0,1 --out build/tolerance
 	$(PYTHON) benches/forced_frame_compare.py $(TOLERANCE_RUN)_strict_0* $(TOLERANCE_RUN)_strict_1*
+	signoff sim $(CONFIG) sine --corner $(TYPICAL) --samples 0 --at words=5 --at strict=0,1 --out build/tolerance_sine
+	$(PYTHON) benches/segment_compare.py $(SEGMENT_RUN)*strict_0*/run0 $(SEGMENT_RUN)*strict_1*/run0
 
 # benches that gate no row, at the three corners
 DESIGN_BENCHES := comparator dac_track stack_step bf1_hold flip

@@ -50,7 +50,7 @@ if strict eq 1
   let step_cap = 1n
 end
 if strict eq 2
-  option reltol=2e-4
+  option reltol=1e-4
 end
 save {' '.join('xdut.tp_reset' if name == 'tp_reset' else name for name in WORD_NAMES)}
 let mark = frame_start

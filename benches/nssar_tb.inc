@@ -4,10 +4,12 @@
 
 * Tolerances
 * XSPICE devices cut trtol to 1 for the whole circuit unless it is given back here. Both settings
-* were held against the project's reltol=1e-4 with trtol=1 on a frame with forced decisions. At
-* reltol=1e-3 about one run in ten stopped with a time step too small, so the benches take 5e-4.
+* were held against the project's reltol=1e-4 with trtol=1, on a frame with forced decisions and on
+* a free-running sine segment. At reltol=5e-4 with trtol=7 the comparator's regeneration was
+* integrated so coarsely that decisions on inputs of up to 0.7 LSB came out wrong, so the benches
+* take 2e-4.
 .option xtrtol=7
-.option reltol=5e-4
+.option reltol=2e-4
 
 * Analog supply ramped from zero
 * The controller runs in d_cosim, so dvdd feeds only the bridges' levels here.

@@ -31,7 +31,7 @@ if strict eq 1
   let step_cap = 1n
 end
 if strict eq 2
-  option reltol=2e-4
+  option reltol=1e-4
 end
 
 * Simulate, reporting progress and cost every two frames

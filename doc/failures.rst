@@ -129,6 +129,21 @@ Words still swing at fs/2 (open)
    and the comparator-input residues, which reach 2.3 LSB at the end of some conversions, traced
    through a frame.
 
+Wrong decisions at the relaxed tolerances
+   The comparator-input residues of up to 2.3 LSB in the sine runs came from the simulator, not the
+   circuit. A five-word sine segment at typ_1p20V_27C (schematic) was run with the comparator's inner
+   nodes saved, at the benches' tolerances (reltol=5e-4, xtrtol=7) and at the reference ones
+   (reltol=1e-4, xtrtol=1). At the relaxed ones eight of the 40 decisions disagreed with the sign of
+   the comparator input, on inputs of up to 0.66 LSB, and three evaluations never separated the latch
+   nodes. The StrongARM regenerates in about 0.4 ns, and with trtol=7 at reltol=5e-4 the truncation
+   error of those few steps decides the outcome. The word errors went from -0.38, -2.40, +3.45, -3.31,
+   +2.72 LSB (reference) to -0.38, -3.40, +6.45, -7.31, +5.72 LSB. The forced frame of the tolerance
+   check had missed it, because its decisions do not depend on the comparator. With reltol=2e-4 and
+   xtrtol=7, or reltol=5e-4 and xtrtol=3, every word matched the reference and the comparator input
+   before every decision stayed within 0.06 LSB of it, at 1.35 to 1.4 times the run time of the
+   relaxed setting. The benches now take reltol=2e-4 with xtrtol=7, and the tolerance check also
+   compares a free-running segment (make tolerance-check).
+
 Integrator 1 error difference over its goal
    After the changes above the flip bench at typ_1p20V_27C (schematic) still gave an integrator 1
    difference of 0.45 to 0.56 LSB against the 0.3 LSB goal, while integrator 2 and the threshold met
