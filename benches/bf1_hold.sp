@@ -24,6 +24,9 @@ Vtr tr_s 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 Rtr tr_s tp_reset 200
 Vclr clr_s 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 Rclr clr_s clr 200
+* followers start one cycle ahead of the write, with their gates parked
+Vten ten_s 0 pwl(0 0 18.75n 0 18.85n {vdd} 143.75n {vdd} 143.85n 0)
+Rten ten_s ten 200
 Ven en_s 0 pwl(0 0 50n 0 50.1n {vdd} 143.75n {vdd} 143.85n 0)
 Ren en_s en 200
 Vfa fa_s 0 pwl(0 0 50n 0 50.1n {vdd} 81.25n {vdd} 81.35n 0)
@@ -33,7 +36,7 @@ Vpp pp_s 0 pwl(0 {vdd} 145.5n {vdd} 145.6n 0)
 Vch ch_s 0 pwl(0 {vdd} 145.5n {vdd} 145.6n 0)
 Rpp pp_s pp 200
 Rch ch_s chop 200
-XDUT avdd 0 p_top n_top p_cmp n_cmp ibias1 vhold en fast pp chop clr avdd avdd 0 bf1
+XDUT avdd 0 p_top n_top p_cmp n_cmp ibias1 vhold vcm ten en fast pp chop clr avdd avdd 0 bf1
 
 .control
 set num_threads=1

@@ -27,6 +27,9 @@ Vtr tr_s 0 pwl(0 {vs} 20n {vs} 20.1n 0)
 Rtr tr_s tp_reset 200
 Vclr clr_s 0 pwl(0 {vs} 20n {vs} 20.1n 0)
 Rclr clr_s clr 200
+* followers start one cycle ahead of the write, with their gates parked
+Vten ten_s 0 pwl(0 0 18.75n 0 18.85n {vs} 143.75n {vs} 143.85n 0)
+Rten ten_s ten 200
 Ven en_s 0 pwl(0 0 50n 0 50.1n {vs} 143.75n {vs} 143.85n 0)
 Ren en_s en 200
 Vfa fa_s 0 pwl(0 0 50n 0 50.1n {vs} 81.25n {vs} 81.35n 0)
@@ -34,7 +37,7 @@ Rfa fa_s fast 200
 Vpp pp 0 {vs}
 Vch chop 0 {vs}
 
-XDUT avdd 0 p_top n_top p_cmp n_cmp ibias1 vhold en fast pp chop clr avdd avdd 0 bf1
+XDUT avdd 0 p_top n_top p_cmp n_cmp ibias1 vhold vcm ten en fast pp chop clr avdd avdd 0 bf1
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ Rref avdd iref 10meg
 XB avdd 0 iref vcm vhold ibias1 ibias2 avdd bias
 
 * the cell itself, enabled and idle, as the load that the bias tree sees
-XDUT avdd 0 vcm vcm vcm vcm ibias2 vhold avdd avdd avdd 0 avdd avdd bf2
+XDUT avdd 0 vcm vcm vcm vcm ibias2 vhold vcm avdd avdd avdd avdd 0 avdd avdd bf2
 
 * loop break: differential (2 pF a side) and common-mode loads
 Vac acin 0 dc 0 ac 1

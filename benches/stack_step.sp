@@ -23,8 +23,8 @@ CTN n_top 0 1.62p
 * integrators with C_o1 and C_o2 stacked, cleared until the step
 Vclr clr_s 0 pwl(0 {vdd} 19n {vdd} 19.1n 0)
 Rclr clr_s clr 200
-XBF1 avdd 0 p_top n_top p_cmp n_cmp ibias1 vhold 0 0 avdd avdd clr avdd avdd 0 bf1
-XBF2 avdd 0 p_top n_top p_cmp n_cmp ibias2 vhold 0 avdd avdd clr avdd avdd bf2
+XBF1 avdd 0 p_top n_top p_cmp n_cmp ibias1 vhold vcm 0 0 0 avdd avdd clr avdd avdd 0 bf1
+XBF2 avdd 0 p_top n_top p_cmp n_cmp ibias2 vhold vcm 0 0 avdd avdd clr avdd avdd bf2
 XC avdd 0 n_cmp p_cmp clk 0 outp outn comparator
 Vclk clk 0 0
 

@@ -1,5 +1,5 @@
 * nssar first integrator buffer BF1
-.subckt bf1 avdd avss p_top n_top p_cmp n_cmp ibias vhold en fast pp chop clr stk stkn cres
+.subckt bf1 avdd avss p_top n_top p_cmp n_cmp ibias vhold vcm ten en fast pp chop clr stk stkn cres
 
 * local complements
 XI0 ppb pp avdd avss bf1_inv
@@ -9,12 +9,27 @@ XI3 clrb clr avdd avss bf1_inv
 XI4 cresb cres avdd avss bf1_inv
 
 * follower enable, late
-* The followers turn off and go to their hold level only after the write switches have opened,
-* because a follower output that moves first is copied onto both plates of the written capacitor.
+* The followers start one cycle ahead of the write, on ten, with their gates parked at VCM, so that
+* their start-up charge goes to vcm and not to a floating node that a buffer or the comparator reads.
+* They turn off and go to their hold level only after the write switches have opened, because a
+* follower output that moves first is copied onto both plates of the written capacitor.
+XI14 ten_b1 ten avdd avss bf1_inv
+XI15 ten_d1 ten_b1 avdd avss bf1_inv
+XI16 ten_b2 ten_d1 avdd avss bf1_inv
+XI17 ten_late ten_b2 avdd avss bf1_inv
+
+* gate connection, break before make
+* The choppers close only once en_late has risen and open as soon as en falls, and the park
+* switches close only when both en and en_late are low, so a read node never meets vcm.
 XI10 en_b1 en avdd avss bf1_inv
 XI11 en_d1 en_b1 avdd avss bf1_inv
 XI12 en_b2 en_d1 avdd avss bf1_inv
 XI13 en_late en_b2 avdd avss bf1_inv
+XG8 conn_ab_b en en_late chop avdd avss bf1_nand3
+XG9 conn_ba_b en en_late chopb avdd avss bf1_nand3
+XI18 conn_ab conn_ab_b avdd avss bf1_inv
+XI19 conn_ba conn_ba_b avdd avss bf1_inv
+XG10 park en en_late avdd avss bf1_nor2
 
 * write enables, active low
 XG0 wr_e_ab en pp chop avdd avss bf1_nand3
@@ -38,28 +53,20 @@ XI8 stkn_o stkn_ob avdd avss bf1_inv
 
 * input choppers
 * W/L 1/0.13: 3 to 9 kohm at VCM at ss into one follower gate, little channel charge
-XN0 ga chop p_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN1 gb chop n_top avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN2 ga chopb n_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN3 gb chopb p_top avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN0 ga conn_ab p_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN1 gb conn_ab n_top avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN2 ga conn_ba n_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN3 gb conn_ba p_top avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* dummy follower gates on the nodes that the followers do not read
-* They load the node as a disabled follower's gate does, during conversion only. Their choppers open
-* while the followers are on, because a dummy held at vhold would otherwise carry every movement of
-* vhold into a node that a follower reads, and stretched the settling at ss from 51 to 77 ns.
-XG8 dum_a chop en avdd avss bf1_nor2
-XG9 dum_b chopb en avdd avss bf1_nor2
-XN4 gc dum_a p_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN5 gd dum_a n_top avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN6 gc dum_b n_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN7 gd dum_b p_top avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* same device as XM1 of bf1_half, held at vhold as a disabled follower holds its input device
-XM0 vhold gc vhold vhold sg13_lv_pmos w=24u l=0.5u ng=8 as=5.1p ad=4.08p ps=33.4u pd=26.7u
-XM1 vhold gd vhold vhold sg13_lv_pmos w=24u l=0.5u ng=8 as=5.1p ad=4.08p ps=33.4u pd=26.7u
+* gate park at VCM
+* W/L 1/0.13: the same switch as the chopper, so the gate sits at the read nodes' level when the
+* chopper closes
+XQ0 ga park vcm avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XQ1 gb park vcm avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * followers with their series resistors
-XHA avdd avss ga oa xa xa ibias vhold en_late fastb bf1_half
-XHB avdd avss gb ob xb xb ibias vhold en_late fastb bf1_half
+XHA avdd avss ga oa xa xa ibias vhold ten_late fastb bf1_half
+XHB avdd avss gb ob xb xb ibias vhold ten_late fastb bf1_half
 
 * integration capacitors
 * cmim 25.8 x 25.8: 1 pF, the top plate on the DAC side, because that plate floats during the step

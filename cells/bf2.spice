@@ -1,16 +1,27 @@
 * nssar second integrator buffer BF2
-.subckt bf2 avdd avss p_top n_top p_cmp n_cmp ibias vhold en pp chop clr stk stkn
+.subckt bf2 avdd avss p_top n_top p_cmp n_cmp ibias vhold vcm ten en pp chop clr stk stkn
 
 * local complements
 XI0 ppb pp avdd avss bf2_inv
 XI1 chopb chop avdd avss bf2_inv
 XI3 clrb clr avdd avss bf2_inv
 
-* follower enable, late, so that the write switches open first
+* follower enable on ten, and late, with the gates parked at VCM until the write, as in BF1
+XI14 ten_b1 ten avdd avss bf2_inv
+XI15 ten_d1 ten_b1 avdd avss bf2_inv
+XI16 ten_b2 ten_d1 avdd avss bf2_inv
+XI17 ten_late ten_b2 avdd avss bf2_inv
+
+* gate connection, break before make, as in BF1
 XI10 en_b1 en avdd avss bf2_inv
 XI11 en_d1 en_b1 avdd avss bf2_inv
 XI12 en_b2 en_d1 avdd avss bf2_inv
 XI13 en_late en_b2 avdd avss bf2_inv
+XG8 conn_ab_b en en_late chop avdd avss bf2_nand3
+XG9 conn_ba_b en en_late chopb avdd avss bf2_nand3
+XI18 conn_ab conn_ab_b avdd avss bf2_inv
+XI19 conn_ba conn_ba_b avdd avss bf2_inv
+XG10 park en en_late avdd avss bf2_nor2
 
 * write enables, active low
 XG0 wr_e_ab en pp chop avdd avss bf2_nand3
@@ -30,14 +41,19 @@ XI8 stkn_e stkn_eb avdd avss bf2_inv
 
 * input choppers, both gates on the comparator nodes
 * W/L 1/0.13: 3 to 9 kohm at VCM at ss into one follower gate, little channel charge
-XN0 ga chop p_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN1 gb chop n_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN2 ga chopb n_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN3 gb chopb p_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN0 ga conn_ab p_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN1 gb conn_ab n_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN2 ga conn_ba n_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN3 gb conn_ba p_cmp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* gate park at VCM
+* W/L 1/0.13: the chopper's size
+XQ0 ga park vcm avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XQ1 gb park vcm avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * followers
-XHA avdd avss ga oa xa xa ibias vhold en_late bf2_half
-XHB avdd avss gb ob xb xb ibias vhold en_late bf2_half
+XHA avdd avss ga oa xa xa ibias vhold ten_late bf2_half
+XHB avdd avss gb ob xb xb ibias vhold ten_late bf2_half
 
 * integration capacitors
 * cmim 25.8 x 25.8: 1 pF, equal to C1, so that both comparator inputs see the same stack in either
@@ -122,3 +138,10 @@ XP1 y b avdd avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN0 y a n1 avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN1 n1 b avss avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends bf2_nand2
+
+.subckt bf2_nor2 y a b avdd avss
+XP0 n1 a avdd avdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XP1 y b n1 avdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN0 y a avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XN1 y b avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends bf2_nor2

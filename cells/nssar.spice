@@ -16,8 +16,8 @@ XDP avdd_dac avss vinp p_top vcm track tp_reset tp dp7 dp6 dp5 dp4 dp3 dp2 dp1 d
 XDN avdd_dac avss vinn n_top vcm track tp_reset tn dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dac
 
 * integrators
-XBF1 avdd_bf1 avss p_top n_top p_cmp n_cmp ibias1 vhold bf_en fast pp chop clr stk stkn cres bf1
-XBF2 avdd_bf2 avss p_top n_top p_cmp n_cmp ibias2 vhold bf_en pp chop clr stk stkn bf2
+XBF1 avdd_bf1 avss p_top n_top p_cmp n_cmp ibias1 vhold vcm bias_en bf_en fast pp chop clr stk stkn cres bf1
+XBF2 avdd_bf2 avss p_top n_top p_cmp n_cmp ibias2 vhold vcm bias_en bf_en pp chop clr stk stkn bf2
 
 * comparator, wired so that outp keeps the tested bit when the input is above the DAC
 XCMP avdd_cmp avss n_cmp p_cmp clk_cmp cmp_en cmp cmp_n comparator

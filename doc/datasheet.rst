@@ -106,11 +106,11 @@ Blocks
      - two PMOS flipped voltage followers (40 uA each, bulk tied to source, input 24/0.5 um at
        1.7 uA/um, feedback 2/0.13 um at 20 uA/um), switched 5 kohm rppd series resistors, C_o1 and C_e1
        (1 pF), write, stack, chopper, reset and clear switches, hold switches that keep a disabled
-       follower at vhold, and dummy follower gates on the two nodes that the followers do not read;
-       drawn (see below)
+       follower at vhold, and park switches that hold the follower gates at VCM until the write; the
+       followers start one cycle ahead of the write, on ``bias_en``; drawn (see below)
    * - bf2
      - the same without the resistors, 20 uA each at the same current densities, C_o2 and C_e2 (1 pF,
-       equal to C1)
+       equal to C1), with the same parked gates and early start
    * - bias
      - cascoded reference and mirrors from iref, gated tail bias lines, and a replica follower half at
        1/8 of BF1 in a loop that sets VCM so that the replica's feedback device keeps its VDSsat plus

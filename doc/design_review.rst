@@ -124,8 +124,9 @@ names that part, and the part stands in ``signoff/pending``.
      - High
      - The flip bench split it (threshold 1.3 LSB, integrators 7.5 and 11.2 LSB). Each capacitor now
        joins its comparator node first, while that node is held, and its DAC plate later. C2 = C1,
-       short comparator-side switches, a dummy follower gate on every unread node, smaller write
-       switches and a late follower enable brought the differences to the figures in the datasheet.
+       short comparator-side switches, smaller write switches and a late follower enable followed.
+       The followers' gates are parked at VCM until the write and the followers start a cycle early,
+       so no gate charge reaches a floating node (this replaced dummy gates on the unread nodes).
      - The flip bench at every corner with goals of 0.2, 0.3 and 0.4 LSB. The sine bench's loop fit.
    * - R15
      - The three flip budgets together exceeded the word-error row.

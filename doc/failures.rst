@@ -116,18 +116,35 @@ Words swing at fs/2 once the controls are right
    its node, and left 3.4 LSB of the step missing half a cycle later (stack_step bench), so it was
    lengthened. The DAC-side stack switches stay 4/1 um.
 
-Words still swing at fs/2 (open)
+Words still swing at fs/2
    With the flip made symmetric the sine bench at typ_1p20V_27C (schematic, four segments of eight
    words) gave a worst word error of 9.75 LSB at reltol 1e-3 and 7.49 LSB at 5e-4 in the CI run,
-   against 3 LSB and down from 12.7 LSB. That a tolerance moves it by 2 LSB is itself a sign of how
-   sensitive the swing is to single decisions. The dc bench's
-   words alternate by about 3 LSB at typical and 5 to 6 LSB at ss and ff. The flip bench's
-   differences (threshold 0.28 LSB, integrators 0.83 and 0.35 LSB) account for about 2 LSB. The swing
-   grows and decays within a segment, and the loop fit leaves residuals of 1.2 LSB, so something the
-   flip bench does not see is still at work. The flip bench holds the code fixed and starts from
-   cleared integrators, so the next runs are a flip bench over a sweep of codes and integrator states,
-   and the comparator-input residues, which reach 2.3 LSB at the end of some conversions, traced
-   through a frame.
+   against 3 LSB and down from 12.7 LSB, while the flip bench's differences (threshold 0.28 LSB,
+   integrators 0.83 and 0.35 LSB) account for about 2 LSB. Two causes were found by tracing whole
+   sine segments with the comparator's and the buffers' inner nodes saved. The first was the
+   simulator (next entry). With decisions right, the words still swung by about 3 LSB (-0.26, -3.00,
+   +3.51, -3.21, +3.25, -3.83 LSB), and the integrator errors taken on the whole circuit with the flip
+   bench's definition were about 0.45 LSB (integrator 1) and 1.1 LSB (integrator 2) apart between the
+   states, three times the flip bench's figure for integrator 2 and of the opposite sign.
+
+   The second cause was the buffers' own input gates. Every follower gate sat on a node that floats
+   during conversion and integration (a comparator node or a top plate), and its channel was tied to
+   vhold through the hold switch while the follower was off. At enable the input device left its
+   linear region and its drain fell by about 0.25 V, so each gate drew a few femtocoulombs from its
+   node, and every step of vhold (at bias_en and at en) reached the nodes through the full gate
+   capacitance. BF1 reads one comparator node and one top plate, so this charge moved the comparator
+   nodes apart by up to 1.2 LSB during integration, which BF2 then wrote as if it were residue, with
+   the sign of the flip state. The dummy gates on the unread nodes could not cancel it, because they
+   are off during integration. The flip bench missed most of it because its frames start from
+   cleared integrators at a fixed code.
+
+   The followers now start one cycle ahead of the write (on ``bias_en``) with their gates parked at
+   VCM, and the choppers connect the gates to the read nodes only with the write (``en``), break
+   before make. The start-up charge goes to vcm, the read nodes carry no gate during conversion, and
+   the dummy gates are gone. The same six words came out at -0.26, 0.00, +0.51, -0.21, +1.25 and
+   -0.83 LSB (schematic, reltol 2e-4), and the DAC's gain to the comparator rose from 0.64 to 0.87
+   because the comparator nodes lost about 0.2 pF of gate load. BF1 settling at ss went from 48.8 to
+   53.5 ns (bf1_settle bench, schematic).
 
 Wrong decisions at the relaxed tolerances
    The comparator-input residues of up to 2.3 LSB in the sine runs came from the simulator, not the
@@ -167,7 +184,9 @@ Dummy follower gates held at vhold slowed BF1
    into p_top and n_cmp, which BF1 and BF2 read, and stretched BF1's settling at ss from 51 to 77 ns
    (bf1_settle bench, schematic). Tying the dummies to avdd restored 51 ns but raised the threshold
    difference to 0.6 LSB, because the gate then sits deeper in inversion than a disabled follower's.
-   The dummies stay at vhold, and their choppers open while the followers are on (48.6 ns).
+   The dummies stay at vhold, and their choppers open while the followers are on (48.6 ns). They
+   were removed once the follower gates were parked at VCM outside the write (see Words still swing
+   at fs/2).
 
 Extracted BF1 core settles in 87 ns at ss (open)
    With the drawn core in place of the schematic the bf1_settle bench at ss gave 87 ns against the
