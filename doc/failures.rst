@@ -161,7 +161,7 @@ Wrong decisions at the relaxed tolerances
    relaxed setting. The benches now take reltol=2e-4 with xtrtol=7, and the tolerance check also
    compares a free-running segment (make tolerance-check).
 
-Integrator 1 error difference over its goal
+Integrator errors over their goals
    After the changes above the flip bench at typ_1p20V_27C (schematic) still gave an integrator 1
    difference of 0.45 to 0.56 LSB against the 0.3 LSB goal, while integrator 2 and the threshold met
    theirs. Recorded attempts, each on the whole flip bench:
@@ -175,8 +175,22 @@ Integrator 1 error difference over its goal
       integrator 1, 0.10 for integrator 2, but 1.5 to 2 LSB of error on the P side alone before the
       order changed on both sides.
 
-   The rest is BF1's own: it reads p_cmp against n_top, whose capacitances differ, so its enable
-   charge writes a different error in each state. The figure stands in ``signoff/pending``.
+   The rest was BF1's own enable charge, which reached p_cmp and n_top unequally.
+
+   4. Follower gates parked at VCM until the write (see Words still swing at fs/2): the enable charge
+      no longer reaches the read nodes, but the flip bench then gave +1.05 and -1.04 LSB for
+      integrator 1 and -1.10 and +1.08 LSB for integrator 2 (typ_1p20V_27C, schematic). Both
+      integrators carried the same error in their own orientation, about -10 mV between the
+      comparator plate and the DAC plate: the written plates sit near 0.9 V, stacking pulls the
+      comparator plate to VCM, and the floating DAC plate keeps its parasitic's share (16 fF of
+      junctions times 0.6 V). At the comparator the two shares cancel, but BF1 reads a comparator
+      node against a top plate and so writes the share with the sign of the flip state.
+   5. C_o and C_e now take opposite plate orders (comparator plate first on one side, DAC plate first
+      on the other), with equal 2/0.5 um stack switches on both plates and a full-size dummy for the
+      comparator-side switch that joins a floating node. The shares then add to the same offset in
+      both states: integrator errors of -1.08 and -0.88 LSB (integrator 1) and -0.95 and -1.14 LSB
+      (integrator 2), so differences of 0.20 and 0.20 LSB, and a threshold difference of 0.15 LSB
+      (flip bench, typ_1p20V_27C, schematic). The common offset adds to the converter's offset only.
 
 Dummy follower gates held at vhold slowed BF1
    The dummy follower gates first had their source, drain and bulk on vhold. Every movement of vhold
