@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nssar.toml
 TYPICAL := typ_1p20V_27C
 
-.PHONY: all tables rtl rtl-test smoke pytest test signoff typical tolerance-check design-benches layout pictures clean
+.PHONY: all tables rtl rtl-test smoke pytest test signoff typical tolerance-check design-benches crossings mismatch layout pictures clean
 
 all: tables rtl layout
 
@@ -77,6 +77,14 @@ design-benches:
 	@for bench in $(DESIGN_BENCHES); do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --out build/design/$$bench/$$corner | grep "^$$bench " || exit 1; \
 	done; done
+
+# each block's shortest bench at the crossed corners, and its table in the datasheet
+crossings:
+	$(PYTHON) tools/crossings.py --out build/crossings --datasheet doc/datasheet.rst
+
+# comparator offset and flip differences over 30 mismatch seeds at typical, and their table in the datasheet
+mismatch:
+	$(PYTHON) tools/mismatch.py --out build/mismatch --samples 30 --datasheet doc/datasheet.rst
 
 clean:
 	rm -rf build

@@ -14,9 +14,10 @@ ren en_source en 100
 vclock clock_source 0 pulse(0 {vdd} {half} 100p 100p {half-100p} {period})
 rclock clock_source clk 100
 
-* Inputs at vdd/2 - 0.2 V, alternating +1 mV and -1 mV
+* Inputs at vdd/2 - 0.2 V, alternating +1 mV and -1 mV, plus the offset search level
 vcommon common 0 {vdd/2-0.2}
-vdiff_p inp_source common pwl(0 0.5m
+vsearch inp_source inp_pattern dc 0
+vdiff_p inp_pattern common pwl(0 0.5m
 + {1*period+change} 0.5m {1*period+change+100p} -0.5m
 + {2*period+change} -0.5m {2*period+change+100p} 0.5m
 + {3*period+change} 0.5m {3*period+change+100p} -0.5m
@@ -122,6 +123,52 @@ if failed eq 0
 end
 echo wrong_decisions = $&wrong
 echo disabled_current_na = $&idle_na
+
+* Search the offset by bisection, one fresh two-cycle run a step
+* The pattern source is flattened to zero, so the differential input is twice the search level. The
+* second decision is read, 15 ns after the second rising clock edge, because the first starts from
+* the operating point of the SR latch. Every run makes a plot of its own, so the search keeps its
+* vectors in a plot that it returns to.
+alter @vdiff_p[pwl] = [ 0 0 1 0 ]
+setplot new
+set search_plot = $curplot
+let level = 0
+let step = 10m
+let below = -20m
+let above = 20m
+let seen_below = 0
+let seen_above = 0
+let steps = 0
+while steps lt 12
+  alter vsearch dc = $&level
+  tran 20p 62.5n
+  let decision = -1
+  meas tran decision find v(outp) at=61.875n >> measures.txt
+  set decision_text = "$&decision"
+  setplot $search_plot
+  let decision = $decision_text
+  if decision lt 0
+    echo comparator: a search decision could not be read
+    break
+  end
+  if decision gt vdd/2
+    let above = level
+    let seen_above = 1
+    let level = level - step
+  else
+    let below = level
+    let seen_below = 1
+    let level = level + step
+  end
+  let step = step/2
+  let steps = steps + 1
+end
+if seen_below*seen_above eq 1
+  let offset_mv = (below + above)*1e3
+  echo offset_mv = $&offset_mv
+else
+  echo comparator: the offset search found no threshold within 40 mV
+end
 .endc
 
 .end

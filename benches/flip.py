@@ -19,6 +19,7 @@ CODE = 0b1000_0000
 RESIDUE_INPUT = 0.03
 INJECTION = "20f"
 INJECTION_STEP = 0.8
+WORKERS = int(os.environ.get("FLIP_WORKERS", "4"))
 INIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 CONTROLS = ["sample_i", "conv_i", "bfen_i", "fast_i", "pp_i", "chop_i", "clr_i", "biasen_i"]
 
@@ -283,7 +284,8 @@ def main():
         jobs[label] = threshold_deck(folder, label, state)
 
     # run them side by side
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    # FLIP_WORKERS caps the simulations at once, so that a mismatch sweep can share the machine.
+    with ThreadPoolExecutor(max_workers=min(WORKERS, len(jobs))) as pool:
         logs = dict(zip(jobs, pool.map(lambda path: simulate(folder, path), jobs.values())))
 
     # comparator threshold in each state

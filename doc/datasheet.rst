@@ -209,6 +209,237 @@ figures below are from such runs of the schematic on this commit, except where a
 The stack_step figure comes from a run at ss alone. The dac_track and comparator figures come from
 runs of the first cut, before the bias tree changed VCM, and were not repeated.
 
+Crossed corners
+---------------
+
+Beyond the three corners of ``signoff/nssar.toml``, each block's shortest bench is run once at the
+crossings that the specification's ranges allow. These runs gate no row and are not part of CI.
+``make crossings`` runs them, keeps every deck, log and ``results.json`` under ``build/crossings``,
+and rewrites the table below. It fails when a run fails (an ngspice error, or a figure that a bench
+did not print), but not when a figure misses its limit, because such a case is a result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+     - Run with
+   * - the locked slow corner, for reference
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+     - ``signoff sim --corner ss_1p08V_m40C``
+   * - fast devices at the low supply
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+     - ``signoff sim --corner ff_1p32V_85C --at vdd=1.08``
+   * - slow devices at the high supply
+     - ss
+     - 1.32 V
+     - -40 C
+     - wcs
+     - ``signoff sim --corner ss_1p08V_m40C --at vdd=1.32``
+   * - slow passives with fast devices
+     - ff
+     - 1.32 V
+     - 85 C
+     - wcs
+     - ngspice, header of ``tools/crossings.py``
+   * - fast passives with slow devices
+     - ss
+     - 1.08 V
+     - -40 C
+     - bcs
+     - ngspice, header of ``tools/crossings.py``
+
+signoff builds each run's header from the corner. It loads the sections ``mos_ss``, ``mos_tt`` or
+``mos_ff`` of the kit's ``cornerMOSlv.lib`` and ``cornerMOShv.lib``, ``res_wcs``, ``res_typ`` or
+``res_bcs`` of ``cornerRES.lib``, the sections of the same name in ``cornerCAP.lib`` and
+``cornerHBT.lib``, and ``dio_ss``, ``dio_tt`` or ``dio_ff`` of ``cornerDIO.lib``, then sets
+``.option seed``, the options of ``[spice]``, ``.temp`` and the parameters. ``--at`` can set the
+supply and the temperature (signoff refuses ``dvdd``, which no block deck uses), but the passive
+sections follow the corner, and the locked corners tie wcs to ss and bcs to ff. For the last two cases ``tools/crossings.py`` therefore writes a
+header of the same form with the resistor and capacitor sections swapped (the bipolar section follows
+them, and the design has no bipolar device), includes the cell netlists that signoff wrote for the
+reference case, and runs the unchanged bench decks with ngspice. The script also runs this direct path
+at the reference case, where it must give signoff's figures to 1 ppm, or the target fails.
+
+A figure is judged against the row of ``signoff/nssar.limits.toml`` that holds it. ``bf1_settling``
+holds at ss alone in the specification, and it is applied at every crossing here. Where no row
+exists, the design's own figures stand in: the headroom margins of the bf1 bench (at least 0), a
+1 mV input resolved within 10 ns of the 15.6 ns half-cycle, no wrong decision and no failed measure
+in the comparator bench, input gates under 2 kohm, and an MSB step settled to 0.1 LSB within 5 ns at
+the top plate (dac_track) and at the comparator node (stack_step). Figures without a limit are
+reported beside them.
+
+.. begin crossings
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Limit
+     - ss, 1.08 V, -40 C, res and cap wcs
+     - ff, 1.08 V, 85 C, res and cap bcs
+     - ss, 1.32 V, -40 C, res and cap wcs
+     - ff, 1.32 V, 85 C, res and cap wcs
+     - ss, 1.08 V, -40 C, res and cap bcs
+   * - ``gain`` (bf1), row bf1_gain
+     - at least 0.9 V/V
+     - 0.9805
+     - 0.9666
+     - 0.9822
+     - 0.9613
+     - 0.9804
+   * - ``supply_shift_pct`` (bf1), row bf1_supply_step
+     - at most 0.3 %
+     - 0.1543
+     - 0.2997
+     - 0.01582
+     - 0.3997 (missed)
+     - 0.1366
+   * - ``settle_ns`` (bf1_settle), row bf1_settling
+     - at most 60 ns
+     - 48.76
+     - 40.79
+     - 45.96
+     - 43.04
+     - 81.03 (missed)
+   * - ``phase_margin_deg`` (bf1), row bf1_stability
+     - at least 45 deg
+     - 69.68
+     - 64.2
+     - 66.92
+     - 63.18
+     - 69.71
+   * - ``phase_margin_deg`` (bf2), row bf2_stability
+     - at least 45 deg
+     - 76.19
+     - 56.43
+     - 56.9
+     - 47.85
+     - 76.43
+   * - ``startup_us`` (bias), row bias_startup
+     - at most 2 us
+     - 0.9415
+     - 0.9255
+     - 1.165
+     - 1.27
+     - 0.8075
+   * - ``feedback_margin_v`` (bf1), feedback device VSD over VDSsat
+     - at least 0 V
+     - 0.01547
+     - -0.01829 (missed)
+     - 0.02194
+     - -0.01681 (missed)
+     - 0.01547
+   * - ``input_margin_v`` (bf1), input device VSD over VDSsat
+     - at least 0 V
+     - 0.4245
+     - 0.1377
+     - 0.4173
+     - 0.1367
+     - 0.4245
+   * - ``tail_margin_v`` (bf1), tail VDS over VDSsat and 50 mV
+     - at least 0 V
+     - -0.01151 (missed)
+     - 0.1337
+     - 0.2129
+     - 0.3559
+     - -0.01151 (missed)
+   * - ``resolve_ns`` (comparator), 1 mV resolved within the half-cycle budget
+     - at most 10 ns
+     - 1.567
+     - 0.7136
+     - 0.8292
+     - 0.5131
+     - 1.506
+   * - ``wrong_decisions`` (comparator), decisions at 1 mV
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``failed_measures`` (comparator), measures of the comparator bench
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``ron_max_ohm`` (dac_track), input gates over the input range
+     - at most 2000 ohm
+     - 905.4
+     - 290.5
+     - 320.1
+     - 204.4
+     - 889.2
+   * - ``msb_settle_ns`` (dac_track), MSB step at the top plate to 0.1 LSB
+     - at most 5 ns
+     - 1.632
+     - 1.003
+     - 1.165
+     - 0.8321
+     - 1.446
+   * - ``settle_ns`` (stack_step), MSB step at the comparator node to 0.1 LSB
+     - at most 5 ns
+     - 17.23 (missed)
+     - 26.75 (missed)
+     - 16.59 (missed)
+     - 27.74 (missed)
+     - 16.29 (missed)
+   * - ``vcm_v`` (bf1)
+     - reported, V
+     - 0.2458
+     - 0.3571
+     - 0.4626
+     - 0.5864
+     - 0.2446
+   * - ``offset_mv`` (comparator)
+     - reported, mV
+     - 0.009766
+     - -0.009766
+     - -0.009766
+     - -0.009766
+     - 0.009766
+   * - ``sample_error_lsb`` (dac_track)
+     - reported, LSB
+     - 0.0008423
+     - 0.001416
+     - 0.0003302
+     - 0.001114
+     - 0.001
+   * - ``error_at_half_cycle_lsb`` (stack_step)
+     - reported, LSB
+     - 0.2173
+     - 0.5971
+     - 0.1712
+     - 0.7744
+     - 0.1365
+   * - Case
+     - 
+     - missed ``bf1.tail_margin_v``, ``stack_step.settle_ns``
+     - missed ``bf1.feedback_margin_v``, ``stack_step.settle_ns``
+     - missed ``stack_step.settle_ns``
+     - missed ``bf1.supply_shift_pct``, ``bf1.feedback_margin_v``, ``stack_step.settle_ns``
+     - missed ``bf1_settle.settle_ns``, ``bf1.tail_margin_v``, ``stack_step.settle_ns``
+
+.. end crossings
+
+Mismatch
+--------
+
+.. begin mismatch
+
+.. end mismatch
+
 Simulation cost
 ---------------
 
