@@ -433,8 +433,44 @@ reported beside them.
 
 .. end crossings
 
+The table comes from ``make crossings`` on the schematic of this commit, which took 8.3 minutes of
+wall time and 14.4 minutes of CPU. Every row of the specification held at the crossings except two.
+BF1 settled in 81.0 ns against 60 ns with slow devices and best-case passives, where the worst-case
+passives give 48.8 ns, and its supply step gave 0.40% against 0.3% with fast devices at 1.32 V and
+worst-case passives, close to the 0.47% that is already pending at the locked fast corner. Fast
+devices at 1.08 V put the supply step at 0.2997%, at the limit.
+
+Among the design's own figures, the stack path missed its 5 ns at every case, the locked slow corner
+included (17.2 ns). It is slowest with fast devices at 85 C, where the comparator node is still 0.60
+and 0.77 LSB from its final value half a cycle after the MSB step, because the higher VCM leaves the
+comparator-side stack switch only 0.37 to 0.38 V of gate drive above its node there (about 0.5 V at
+ss). The feedback device of BF1 lacks 18 mV of VDSsat with fast devices at 1.08 V, as it lacks 17 mV
+at the locked fast corner, and the tail's 12 mV shortfall at ss does not depend on the passives. Each
+of these stands in ``signoff/pending`` and in the design failures.
+
 Mismatch
 --------
+
+The comparator's offset and the three flip differences vary from one die to the next, and the model
+takes their spread from 30 mismatch samples at typ_1p20V_27C. signoff draws mismatch from the kit's
+``_mismatch`` sections (``mos_tt_mismatch``, ``res_typ_mismatch`` and ``cap_typ_mismatch``) with
+``.option seed=N`` for sample N, so the samples are the fixed seeds 1 to 30, and ``--seed S`` on
+``signoff sim`` draws seeds 10000 S + N instead. A deck gets this header directly, and a command bench
+includes it through ``$SIGNOFF_HEADER`` and sees the seed in ``SIGNOFF_SEED``. ``make mismatch`` runs
+``signoff sim signoff/nssar.toml comparator --samples 30`` and the same for flip, keeps the runs and
+``results.json`` under ``build/mismatch``, and rewrites the table below. It fails when a sample
+prints no figure.
+
+The comparator bench searches its offset after its other figures, by a bisection of 12 steps over
++/-40 mV of differential input. Each step is a fresh run of two clock cycles at a dc input, and the
+second decision is read. ``offset_mv`` is the differential input (inp - inn) at which the decision
+changes, to within 10 uV, at the bench's common mode of vdd/2 - 0.2 V. Under mismatch an offset above
+1 mV decides the bench's 1 mV pattern one way, so such a sample prints wrong decisions and no
+resolution time, and the bench lists those measures in ``may_fail``.
+
+A flip sample runs its four simulations two at a time (``FLIP_WORKERS=2``) and took 11 minutes of
+wall time and 22 minutes of CPU, so the 30 samples take about 5.5 hours. The flip figures are
+magnitudes, so their mean is above zero even where the difference itself averages out.
 
 .. begin mismatch
 

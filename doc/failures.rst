@@ -217,6 +217,33 @@ Whole-circuit tolerances
    options are set from ``.control``, and the input is read at the source, because the macro pins
    carry a kick at the sampling edge that depends on the time step.
 
+Crossed corners
+---------------
+
+BF1 settles in 81 ns at ss with best-case passives (open)
+   ``make crossings`` ran the bf1_settle bench at ss, 1.08 V, -40 C with the kit's ``res_bcs`` and
+   ``cap_bcs`` sections and gave 81.0 ns against the 60 ns row, where the worst-case sections of the
+   locked slow corner give 48.8 ns (schematic). The written step also fell from 97.5 to 95.5 mV. The
+   bcs sections make the rppd sheet resistance 18% lower and the cap_cmim capacitance 18% lower than
+   the wcs ones. The cause is not traced yet. Runs with the resistor and capacitor sections swapped
+   one at a time would tell which of the two sets it, and no block was changed.
+
+Stack path slower than 5 ns at every crossing (open)
+   The stack_step bench settles the comparator node to 0.1 LSB after an MSB step in 16.3 to 27.7 ns
+   at the crossings and in 17.2 ns at the locked slow corner, against the 5 ns that the timing at ss
+   allows (schematic, ``make crossings``). Half a cycle after the step the node is still 0.14 to
+   0.22 LSB away at ss and 0.60 to 0.77 LSB away with fast devices at 85 C. After the step the
+   comparator node sits at 0.70 V (1.08 V supply) and 0.95 V (1.32 V), so the 2/0.5 um
+   comparator-side stack switch has only 0.37 to 0.38 V between its gate and that node, against about
+   0.5 V at ss, because VCM is higher at 85 C. No attempt was made.
+
+BF1 headroom and supply step at the crossings
+   With fast devices at 1.08 V and 85 C the feedback device of BF1 is 18 mV short of its VDSsat (bf1
+   bench, feedback_margin_v -0.018), as it is 17 mV short at the locked fast corner, and the supply
+   step gives 0.2997% against 0.3%. With fast devices at 1.32 V and worst-case passives the supply step
+   gives 0.40%. The tail's margin is 12 mV short at ss with either set of passives. These widen the
+   items ``bf1_supply_step`` and ``bf1_headroom`` of ``signoff/pending`` and share their fix.
+
 Tools
 -----
 
