@@ -93,11 +93,16 @@ def seed_of(folder):
 
 
 def collect(bench, folder, samples):
-    """Figures of every sample; a sample without them is a failed run."""
+    """Figures of every sample; a sample without them is a failed run.
+
+    With samples None only the finished samples are read, for a run that is still going or was stopped.
+    """
     values = {name: [] for name, _ in BENCHES[bench]["figures"]}
     seeds, failed = [], []
     folders = sample_folders(folder, bench)
-    if len(folders) != samples:
+    if samples is None:
+        folders = [sample for sample in folders if finished(sample, bench)]
+    elif len(folders) != samples:
         failed.append(f"{bench}: {len(folders)} sample folders, expected {samples}")
     for sample in folders:
         found = figures.read_figures(os.path.join(sample, BENCHES[bench]["log"]))
@@ -124,16 +129,22 @@ def main():
     parser.add_argument("--out", default="build/mismatch")
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--datasheet", help="document whose mismatch block takes the table")
+    parser.add_argument("--collect", action="store_true",
+                        help="read the finished samples of an earlier or running sweep, and run nothing")
     arguments = parser.parse_args()
     out = os.path.join(ROOT, arguments.out)
-    shutil.rmtree(out, ignore_errors=True)
-    os.makedirs(out)
+    if not arguments.collect:
+        shutil.rmtree(out, ignore_errors=True)
+        os.makedirs(out)
 
     # run both benches, the short one first
     spreads, failed, record = {}, [], {}
     for bench in BENCHES:
-        folder, minutes = run(bench, arguments.samples, out)
-        seeds, values, missing = collect(bench, folder, arguments.samples)
+        if arguments.collect:
+            folder, minutes = os.path.join(out, bench), None
+        else:
+            folder, minutes = run(bench, arguments.samples, out)
+        seeds, values, missing = collect(bench, folder, None if arguments.collect else arguments.samples)
         failed += missing
         record[bench] = {"minutes": minutes, "seeds": seeds, "values": values}
         for (name, unit) in BENCHES[bench]["figures"]:
@@ -145,12 +156,13 @@ def main():
         print(f"mismatch: {key}: {spread['count']} seeds, mean {spread['mean']:.4f}, sigma {spread['sigma']:.4f}, "
               f"worst {spread['worst']:.4f} {unit}", flush=True)
     text = table(spreads)
-    with open(os.path.join(out, "results.json"), "w") as handle:
+    name = "partial" if arguments.collect else "results"
+    with open(os.path.join(out, f"{name}.json"), "w") as handle:
         json.dump({"corner": CORNER, "benches": record, "failed": failed,
                    "spreads": {key: spread for key, (_, spread) in spreads.items()}}, handle, indent=1)
-    with open(os.path.join(out, "table.rst"), "w") as handle:
+    with open(os.path.join(out, f"{name}.rst"), "w") as handle:
         handle.write(text)
-    print(f"mismatch: table in {arguments.out}/table.rst", flush=True)
+    print(f"mismatch: table in {arguments.out}/{name}.rst", flush=True)
     if failed:
         for failure in failed:
             print(f"mismatch: FAILED RUN {failure}", flush=True)
