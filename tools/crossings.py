@@ -53,8 +53,9 @@ class Case:
     def sections(self, corners):
         """Process and passive sections: the locked corner's, with the passives swapped where asked."""
         corner = corners[self.corner]
-        passive = self.passives or corner["res"]
-        return corner["process"], {"res": passive, "cap": self.passives or corner["cap"], "hbt": passive}
+        if self.passives:
+            return corner["process"], {"res": self.passives, "cap": self.passives, "hbt": self.passives}
+        return corner["process"], {key: corner[key] for key in ("res", "cap", "hbt")}
 
     def label(self, corners):
         process, passives = self.sections(corners)
