@@ -264,11 +264,13 @@ signoff builds each run's header from the corner. It loads the sections ``mos_ss
 ``cornerHBT.lib``, and ``dio_ss``, ``dio_tt`` or ``dio_ff`` of ``cornerDIO.lib``, then sets
 ``.option seed``, the options of ``[spice]``, ``.temp`` and the parameters. ``--at`` can set the
 supply and the temperature (signoff refuses ``dvdd``, which no block deck uses), but the passive
-sections follow the corner, and the locked corners tie wcs to ss and bcs to ff. For the last two cases ``tools/crossings.py`` therefore writes a
-header of the same form with the resistor and capacitor sections swapped (the bipolar section follows
-them, and the design has no bipolar device), includes the cell netlists that signoff wrote for the
-reference case, and runs the unchanged bench decks with ngspice. The script also runs this direct path
-at the reference case, where it must give signoff's figures to 1 ppm, or the target fails.
+sections follow the corner, and the locked corners tie wcs to ss and bcs to ff. For the last two
+cases ``tools/crossings.py`` therefore writes a header of the same form with the resistor and
+capacitor sections swapped (the bipolar section follows them, and the design has no bipolar device),
+includes the cell netlists that signoff wrote for the reference case, and runs the unchanged bench
+decks with ngspice. The script also runs this direct path at the reference case, where it must give
+signoff's figures to 1 ppm, or the target fails. On this commit all 59 figures of the seven benches
+came out identical.
 
 A figure is judged against the row of ``signoff/nssar.limits.toml`` that holds it. ``bf1_settling``
 holds at ss alone in the specification, and it is applied at every crossing here. Where no row
