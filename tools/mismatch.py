@@ -74,6 +74,8 @@ def run(bench, samples, out):
         result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, env=environment)
     stop.set()
     watcher.join()
+    done = sum(finished(sample, bench) for sample in sample_folders(folder, bench))
+    print(f"mismatch: {bench}: {done} of {samples} samples finished", flush=True)
     minutes = {"wall": (time.time() - started) / 60, "cpu": cpu_minutes() - cpu}
     print(f"mismatch: {bench}: signoff sim exit {result.returncode}, {minutes['wall']:.1f} min wall, "
           f"{minutes['cpu']:.1f} min CPU", flush=True)
