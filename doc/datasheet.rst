@@ -478,6 +478,13 @@ magnitudes, so their mean is above zero even where the difference itself average
 
 .. end mismatch
 
+The comparator figures come from ``make mismatch`` on the schematic of this commit, whose 30
+comparator samples took 5.9 minutes of wall time and 11.8 minutes of CPU. The offset's standard
+deviation of 6.55 mV is 0.70 LSB at 1.2 V, and the worst sample reached 14.7 mV. The search agrees
+with the bench's own decisions: the four samples with an offset under 1 mV decided the 1 mV pattern
+right and resolved it in 0.79 to 0.82 ns, and every other sample decided 3 or 4 of its 7 decisions
+wrong. Without mismatch the search gives +/-0.01 mV at every crossing, which is its resolution.
+
 Simulation cost
 ---------------
 
