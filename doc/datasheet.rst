@@ -476,6 +476,20 @@ magnitudes, so their mean is above zero even where the difference itself average
 
 .. begin mismatch
 
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Seeds
+     - Mean
+     - Standard deviation
+     - Worst
+   * - ``comparator.offset_mv``
+     - 30
+     - -1.941 mV
+     - 6.554 mV
+     - 14.678 mV
+
 .. end mismatch
 
 The comparator figures come from ``make mismatch`` on the schematic of this commit, whose 30
