@@ -470,8 +470,9 @@ changes, to within 10 uV, at the bench's common mode of vdd/2 - 0.2 V. Under mis
 1 mV decides the bench's 1 mV pattern one way, so such a sample prints wrong decisions and no
 resolution time, and the bench lists those measures in ``may_fail``.
 
-A flip sample runs its four simulations two at a time (``FLIP_WORKERS=2``) and took 11 minutes of
-wall time and 22 minutes of CPU, so the 30 samples take about 5.5 hours. The flip figures are
+A flip sample runs its four simulations two at a time (``FLIP_WORKERS=2``). In a first
+``signoff sim`` of three samples (schematic) each took 11 minutes of wall time and 22 minutes of CPU,
+so the 30 samples take about 5.5 hours. The flip figures are
 magnitudes, so their mean is above zero even where the difference itself averages out.
 
 .. begin mismatch
