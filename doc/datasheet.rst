@@ -490,6 +490,21 @@ magnitudes, so their mean is above zero even where the difference itself average
      - -1.941 mV
      - 6.554 mV
      - 14.678 mV
+   * - ``flip.threshold_diff_lsb``
+     - 5
+     - 0.283 LSB
+     - 0.075 LSB
+     - 0.365 LSB
+   * - ``flip.int1_error_diff_lsb``
+     - 5
+     - 0.772 LSB
+     - 0.195 LSB
+     - 1.004 LSB
+   * - ``flip.int2_error_diff_lsb``
+     - 5
+     - 0.198 LSB
+     - 0.256 LSB
+     - 0.632 LSB
 
 .. end mismatch
 
@@ -499,6 +514,14 @@ deviation of 6.55 mV is 0.70 LSB at 1.2 V, and the worst sample reached 14.7 mV.
 with the bench's own decisions: the four samples with an offset under 1 mV decided the 1 mV pattern
 right and resolved it in 0.79 to 0.82 ns, and every other sample decided 3 or 4 of its 7 decisions
 wrong. Without mismatch the search gives +/-0.01 mV at every crossing, which is its resolution.
+
+The flip rows hold the first five samples (seeds 1 to 5) of the same ``make mismatch`` run on the
+schematic, which needs about 6 hours for all 30 on a shared machine. Seeds 1 to 3 gave the same
+figures to the last digit as the first ``signoff sim`` of three samples. Against the goals of 0.2,
+0.3 and 0.4 LSB, the threshold difference spread from 0.16 to 0.37 LSB, integrator 1's from 0.57 to
+1.00 LSB and integrator 2's from 0.01 to 0.63 LSB, around the 0.28, 0.83 and 0.35 LSB of the
+design bench without mismatch. Mismatch therefore moves integrator 2's difference most, and no
+sample met integrator 1's goal.
 
 Simulation cost
 ---------------
