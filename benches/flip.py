@@ -283,7 +283,9 @@ def main():
         jobs[label] = threshold_deck(folder, label, state)
 
     # run them side by side
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    # FLIP_WORKERS caps the simultaneous simulations on a shared machine.
+    workers = int(os.environ.get("FLIP_WORKERS", len(jobs)))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         logs = dict(zip(jobs, pool.map(lambda path: simulate(folder, path), jobs.values())))
 
     # comparator threshold in each state

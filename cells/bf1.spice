@@ -15,6 +15,16 @@ XI10 en_b1 en avdd avss bf1_inv
 XI11 en_d1 en_b1 avdd avss bf1_inv
 XI12 en_b2 en_d1 avdd avss bf1_inv
 XI13 en_late en_b2 avdd avss bf1_inv
+XI14 en_cancel en_d1 avdd avss bf1_inv
+
+* tail kick cancellation
+* Each tail leaves triode at enable and returns a third of its channel charge to ibias, which lifted
+* the shared tail bias by 70 mV at ss; the bias tree took 30 ns to recover it and the outputs' common
+* mode drifted with it. These devices, same type and length as the tails and gated from ibias, form
+* their channel from en_cancel at the same edge and draw that charge back.
+* W/L 5/2: about a third of a 16/2 tail, trimmed on the extracted core at ss (bf1_settle bench)
+XT0 en_cancel ibias en_cancel avss sg13_lv_nmos w=5u l=2u ng=2 as=0.85p ad=0.85p ps=6.7u pd=6.7u
+XT1 en_cancel ibias en_cancel avss sg13_lv_nmos w=5u l=2u ng=2 as=0.85p ad=0.85p ps=6.7u pd=6.7u
 
 * write enables, active low
 XG0 wr_e_ab en pp chop avdd avss bf1_nand3

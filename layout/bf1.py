@@ -14,13 +14,13 @@ ROWS = [
         "xg0.xn0", "xg0.xn1", "xg0.xn2", "xg1.xn0", "xg1.xn1", "xg1.xn2",
         "xg2.xn0", "xg2.xn1", "xg2.xn2", "xg3.xn0", "xg3.xn1", "xg3.xn2",
         "xg4.xn0", "xg4.xn1", "xg5.xn0", "xg5.xn1", "xg6.xn0", "xg6.xn1", "xg7.xn0", "xg7.xn1",
-        "xi5.xn", "xi6.xn", "xi7.xn", "xi8.xn", "xg8.xn0", "xg8.xn1", "xg9.xn0", "xg9.xn1"])],
+        "xi5.xn", "xi6.xn", "xi7.xn", "xi8.xn", "xi14.xn", "xg8.xn0", "xg8.xn1", "xg9.xn0", "xg9.xn1"])],
     [("p", "avdd", [
         "xi0.xp", "xi1.xp", "xi2.xp", "xi3.xp", "xi4.xp", "xi10.xp", "xi11.xp", "xi12.xp", "xi13.xp",
         "xg0.xp0", "xg0.xp1", "xg0.xp2", "xg1.xp0", "xg1.xp1", "xg1.xp2",
         "xg2.xp0", "xg2.xp1", "xg2.xp2", "xg3.xp0", "xg3.xp1", "xg3.xp2",
         "xg4.xp0", "xg4.xp1", "xg5.xp0", "xg5.xp1", "xg6.xp0", "xg6.xp1", "xg7.xp0", "xg7.xp1",
-        "xi5.xp", "xi6.xp", "xi7.xp", "xi8.xp", "xg8.xp0", "xg8.xp1", "xg9.xp0", "xg9.xp1", "xk1", "xk3"])],
+        "xi5.xp", "xi6.xp", "xi7.xp", "xi8.xp", "xi14.xp", "xg8.xp0", "xg8.xp1", "xg9.xp0", "xg9.xp1", "xk1", "xk3"])],
     [("n", "avss", [
         "xha.xm3", "xha.xm4", "xn0", "xn4", "xn1", "xn5", "xn6", "xn2", "xn7", "xn3", "xhb.xm4", "xhb.xm3",
         "xs0", "xs1", "xs2", "xs3", "xr1", "xd5", "xr2", "xd6", "xk0", "xk2"])],
@@ -31,7 +31,7 @@ ROWS = [
      ("p", "xha/raw", ["xha.xm1/0-3"]), ("p", "xhb/raw", ["xhb.xm1/0-3"]),
      ("p", "xhb/raw", ["xhb.xm1/4-7"]), ("p", "xha/raw", ["xha.xm1/4-7"]),
      ("p", "vhold", ["xm1/4-7", "xm0/4-7"])],
-    [("res", "avss", ["xha.xr0", "xhb.xr0"])],
+    [("res", "avss", ["xha.xr0", "xhb.xr0"]), ("n", "avss", ["xt0", "xt1"])],
 ]
 
 # Rows drawn upside down, so that their gates face the channel above
@@ -39,6 +39,12 @@ FLIPPED = {0}
 
 # Capacitor array above the rows: (column, row) of each MIM, None for a dummy
 CAPS = [(None, 0, 0), ("xce", 1, 0), ("xco", 0, 1), (None, 1, 1)]
+
+# Nets on a track of their own with a free track above
+# Charge coupled into a follower input or a capacitor plate at the enable or the fast-phase edge must
+# settle again through the rppd, and a coupling of enable lines into ibias moves the tail kick that
+# XT0 and XT1 cancel.
+QUIET = {"ga", "gb", "gc", "gd", "e_a", "e_b", "o_a", "o_b", "p_cmp", "n_cmp", "p_top", "n_top", "ibias", "vhold"}
 
 # GDS layers
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -307,7 +313,25 @@ def place_caps(cell, devices, used):
 def assign_tracks(segments):
     tracks = []
     placed = {}
+
+    # quiet nets first, sharing a track only end to end
+    quiet_tracks = []
     for net, low, high in sorted(segments, key=lambda item: item[1]):
+        if net not in QUIET:
+            continue
+        index = next((index for index in quiet_tracks if low >= tracks[index] + 2.0), None)
+        if index is None:
+            index = len(tracks)
+            quiet_tracks.append(index)
+            tracks += [high, float("inf")]
+        tracks[index] = high
+        placed[net] = index
+    for index in quiet_tracks:
+        tracks[index] = float("inf")
+
+    for net, low, high in sorted(segments, key=lambda item: item[1]):
+        if net in placed:
+            continue
         for index, end in enumerate(tracks):
             if low >= end + TRACK:
                 tracks[index] = high
