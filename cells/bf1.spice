@@ -22,9 +22,9 @@ XI14 en_cancel en_d1 avdd avss bf1_inv
 * the shared tail bias by 70 mV at ss; the bias tree took 30 ns to recover it and the outputs' common
 * mode drifted with it. These devices, same type and length as the tails and gated from ibias, form
 * their channel from en_cancel at the same edge and draw that charge back.
-* W/L 5/2: about a third of a 16/2 tail, trimmed on the extracted core at ss (bf1_settle bench)
-XT0 en_cancel ibias en_cancel avss sg13_lv_nmos w=5u l=2u ng=2 as=0.85p ad=0.85p ps=6.7u pd=6.7u
-XT1 en_cancel ibias en_cancel avss sg13_lv_nmos w=5u l=2u ng=2 as=0.85p ad=0.85p ps=6.7u pd=6.7u
+* W/L 4.2/2: about a quarter of a 16/2 tail, trimmed on the extracted core at ss (bf1_settle bench)
+XT0 en_cancel ibias en_cancel avss sg13_lv_nmos w=4.2u l=2u ng=2 as=0.71p ad=0.71p ps=5.9u pd=5.9u
+XT1 en_cancel ibias en_cancel avss sg13_lv_nmos w=4.2u l=2u ng=2 as=0.71p ad=0.71p ps=5.9u pd=5.9u
 
 * write enables, active low
 XG0 wr_e_ab en pp chop avdd avss bf1_nand3

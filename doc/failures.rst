@@ -154,20 +154,51 @@ Dummy follower gates held at vhold slowed BF1
    difference to 0.6 LSB, because the gate then sits deeper in inversion than a disabled follower's.
    The dummies stay at vhold, and their choppers open while the followers are on (48.6 ns).
 
-Extracted BF1 core settles in 87 ns at ss (open)
-   With the drawn core in place of the schematic the bf1_settle bench at ss gave 87 ns against the
-   60 ns row, and its final value moved by several percent between layouts of the same schematic. A
-   shorter rppd (3.2 kohm), a wider bypass switch and a 2 pF capacitor on vhold each left it at 87 to
-   89 ns. The extraction showed vhold coupled by 9 to 17 fF to the nodes of one follower half and by
-   under 3 fF to the other, and 4 to 16 fF between the two halves. A trial layout with mirrored halves
-   and spaced or shielded follower nodes evened most couplings and gave 68 ns, but it placed the input
-   devices A A B B instead of in common centroid and grew to 120 x 142 um, so it was not taken. On
-   edited copies of its extracted netlist, moving every coupling capacitor to ground gave 64 ns and
-   removing every capacitor 53 ns: the asymmetry costs about 4 ns and the wiring load itself about
-   15 ns, because the fast phase ends 1.8 mV short instead of 0.6 mV. The follower needs more margin
-   for the load that any layout adds. Until then the whole-circuit benches and the BF1 rows of
-   ``signoff/nssar.toml`` simulate the schematic, and the switch to the extracted core stands in
-   ``signoff/pending``.
+Extracted BF1 core settled in 87 ns at ss
+   With the drawn core in place of the schematic the bf1_settle bench at ss_1p08V_m40C gave 88.3 ns
+   against the 60 ns row (schematic 48.8 ns). A shorter rppd (3.2 kohm), a wider bypass switch and a
+   2 pF capacitor on vhold each left it at 87 to 89 ns, and a trial layout with mirrored halves gave
+   68 ns but placed the input devices A A B B and grew to 120 x 142 um, so it was not taken.
+
+   The waveforms of that run showed that the fast phase was not the problem. It ended 0.40 mV short
+   (schematic 0.53 mV), but in the resistor phase the error overshot to +0.33 mV at 110 ns and decayed
+   slowly. The cause is the tail bias. At enable each 16/2 um tail leaves triode and returns about a
+   third of its channel charge to its gate, and the shared line ibias1 rose by 71 mV (52 mV on the
+   schematic). The bias tree drives that line through a minimum transmission gate, which at ss takes
+   about 30 ns to pull it back. The bench's supply current fell from 145 to 122 uA between the end of
+   the fast phase and the end of the integration (schematic), and the outputs' common mode drifted
+   down by 21 mV in the resistor phase (extracted). Through the
+   input devices' gate-source capacitance and the couplings of the layout, that drift moved p_cmp by
+   2.1 mV and n_top by 0.6 mV, and the output followed. With ibias1 held by an ideal source the same
+   bench gave 54.6 ns on the extracted core and 32.2 ns on the schematic.
+
+   The rest was found by editing the extracted netlist of that run, with ibias1 ideal. Removing every
+   capacitor of the two enable-delay lines gave 37 ns, of fastb alone 40.7 ns, and the 2.8 fF between
+   fastb and the floating n_cmp alone 49.9 ns. Removing the follower gates' capacitors gave 46 ns and
+   the input nodes' (p_cmp, n_cmp, p_top, n_top) 47 ns. The charge that reaches a follower input or a
+   capacitor plate at the enable or the fast-phase edge must settle again through the rppd, and the
+   layout ran those nets on adjacent tracks: ga, gb, gc and gd were coupled by 12.6 to 16.3 fF in
+   pairs, and each plate of C_e1 by 15 to 16 fF to the opposite plate of C_o1.
+
+   Two changes fixed it:
+
+   * Two NMOS devices (XT0, XT1, 5/2 um) have their gate on ibias and their source and drain on
+     en_cancel, the enable's complement from a separate inverter. Their channel forms at the same edge as
+     the tails leave triode and draws the charge back, so ibias1 now moves by under 2 mV. Their width
+     was set on the extracted core at ss, where the bench gave 68, 53, 33, 32.8, 32, 46 and 62 ns for
+     fingers of 2.0, 2.2, 2.4, 2.5, 2.6, 2.8 and 3.0 um. The optimum is narrow, because a residue of
+     the kick decays with the same 30 ns, so the width must be checked again whenever the tails, the
+     bias line or its routing change.
+   * The layout gives the follower gates, the four capacitor plates, the four input nodes, ibias and
+     vhold a track of their own with a free track above (``QUIET`` in ``layout/bf1.py``). The gate
+     couplings fell to 5.6 to 7.0 fF and the plate-to-plate ones to 2.7 fF. With ibias1 ideal the
+     extracted core then settles in 33.0 ns instead of 54.6 ns. The core grew from 80.6 x 134.1 um to
+     83.6 x 156.1 um. Free spine columns beside the same nets were tried as well and changed nothing
+     (31.6 against 31.6 ns), so they were left out.
+
+   The bf1_settle bench at ss now gives 32.8 ns on the extracted core and 32.1 ns on the schematic
+   (``signoff sim signoff/nssar.toml bf1_settle --corner ss_1p08V_m40C``, with and without
+   ``--schematic``), and ``signoff/nssar.toml`` simulates BF1 as its extracted core.
 
 Comparator-side stack switches at minimum length
    Because the comparator plate now joins a held node, its switch's channel charge no longer matters,

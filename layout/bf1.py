@@ -22,7 +22,7 @@ ROWS = [
         "xg4.xp0", "xg4.xp1", "xg5.xp0", "xg5.xp1", "xg6.xp0", "xg6.xp1", "xg7.xp0", "xg7.xp1",
         "xi5.xp", "xi6.xp", "xi7.xp", "xi8.xp", "xi14.xp", "xg8.xp0", "xg8.xp1", "xg9.xp0", "xg9.xp1", "xk1", "xk3"])],
     [("n", "avss", [
-        "xha.xm3", "xha.xm4", "xn0", "xn4", "xn1", "xn5", "xn6", "xn2", "xn7", "xn3", "xhb.xm4", "xhb.xm3",
+        "xt0", "xha.xm3", "xha.xm4", "xn0", "xn4", "xn1", "xn5", "xn6", "xn2", "xn7", "xn3", "xhb.xm4", "xhb.xm3", "xt1",
         "xs0", "xs1", "xs2", "xs3", "xr1", "xd5", "xr2", "xd6", "xk0", "xk2"])],
     [("p", "avdd", [
         "xha.xc0", "xha.xm2", "xha.xp0", "xha.xh0", "xha.xh1", "xw0", "xw1", "xw2", "xw3",
@@ -31,7 +31,7 @@ ROWS = [
      ("p", "xha/raw", ["xha.xm1/0-3"]), ("p", "xhb/raw", ["xhb.xm1/0-3"]),
      ("p", "xhb/raw", ["xhb.xm1/4-7"]), ("p", "xha/raw", ["xha.xm1/4-7"]),
      ("p", "vhold", ["xm1/4-7", "xm0/4-7"])],
-    [("res", "avss", ["xha.xr0", "xhb.xr0"]), ("n", "avss", ["xt0", "xt1"])],
+    [("res", "avss", ["xha.xr0", "xhb.xr0"])],
 ]
 
 # Rows drawn upside down, so that their gates face the channel above
@@ -40,11 +40,12 @@ FLIPPED = {0}
 # Capacitor array above the rows: (column, row) of each MIM, None for a dummy
 CAPS = [(None, 0, 0), ("xce", 1, 0), ("xco", 0, 1), (None, 1, 1)]
 
-# Nets on a track of their own with a free track above
+# Nets on a track and a spine column of their own, with a free track above and free columns beside
 # Charge coupled into a follower input or a capacitor plate at the enable or the fast-phase edge must
 # settle again through the rppd, and a coupling of enable lines into ibias moves the tail kick that
 # XT0 and XT1 cancel.
-QUIET = {"ga", "gb", "gc", "gd", "e_a", "e_b", "o_a", "o_b", "p_cmp", "n_cmp", "p_top", "n_top", "ibias", "vhold"}
+QUIET = {
+    "ga", "gb", "gc", "gd", "xa", "xb", "e_a", "e_b", "o_a", "o_b", "p_cmp", "n_cmp", "p_top", "n_top", "ibias", "vhold"}
 
 # GDS layers
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -387,6 +388,7 @@ def build(schematic, out):
             channels_of[pin[0]].add(channel)
     spine_nets = sorted(channels_of, key=lambda net: (min(channels_of[net]), net))
     middle = right_edge / 2
+    blocked = float("inf")
     spine_x, columns = {}, {"left": [], "right": []}
     for net in spine_nets:
         if len(channels_of[net]) < 2:
@@ -394,12 +396,18 @@ def build(schematic, out):
         xs = [pin[1] for pins in channel_pins.values() for pin in pins if pin[0] == net]
         side = "left" if sum(xs) / len(xs) < middle else "right"
 
-        # share a column with spines whose channels lie wholly below
+        # share a column with spines whose channels lie wholly below; a quiet spine has free columns beside it
         ends = columns[side]
-        column = next((index for index, end in enumerate(ends) if end < min(channels_of[net])), len(ends))
-        if column == len(ends):
-            ends.append(0)
-        ends[column] = max(channels_of[net])
+        if net in QUIET:
+            if not ends or ends[-1] != blocked:
+                ends.append(blocked)
+            column = len(ends)
+            ends += [blocked, blocked]
+        else:
+            column = next((index for index, end in enumerate(ends) if end < min(channels_of[net])), len(ends))
+            if column == len(ends):
+                ends.append(0)
+            ends[column] = max(channels_of[net])
         spine_x[net] = -1.0 - column * SPINE if side == "left" else right_edge + 1.0 + column * SPINE
 
     # assign tracks
