@@ -18,10 +18,10 @@ XI13 en_late en_b2 avdd avss bf1_inv
 XI14 en_cancel en_d1 avdd avss bf1_inv
 
 * tail kick cancellation
-* Each tail leaves triode at enable and returns a third of its channel charge to ibias, which lifted
-* the shared tail bias by 70 mV at ss; the bias tree took 30 ns to recover it and the outputs' common
-* mode drifted with it. These devices, same type and length as the tails and gated from ibias, form
-* their channel from en_cancel at the same edge and draw that charge back.
+* Each tail leaves triode at enable and returns about a third of its channel charge to ibias. That
+* lifted the shared tail bias by 70 mV at ss, the bias tree took 30 ns to pull it back, and the
+* outputs' common mode drifted with it. These devices have the tails' type and length, and their
+* channel forms from en_cancel at the same edge and draws the charge back.
 * W/L 4.2/2: about a quarter of a 16/2 tail, trimmed on the extracted core at ss (bf1_settle bench)
 XT0 en_cancel ibias en_cancel avss sg13_lv_nmos w=4.2u l=2u ng=2 as=0.71p ad=0.71p ps=5.9u pd=5.9u
 XT1 en_cancel ibias en_cancel avss sg13_lv_nmos w=4.2u l=2u ng=2 as=0.71p ad=0.71p ps=5.9u pd=5.9u

@@ -106,8 +106,9 @@ Blocks
      - two PMOS flipped voltage followers (40 uA each, bulk tied to source, input 24/0.5 um at
        1.7 uA/um, feedback 2/0.13 um at 20 uA/um), switched 5 kohm rppd series resistors, C_o1 and C_e1
        (1 pF), write, stack, chopper, reset and clear switches, hold switches that keep a disabled
-       follower at vhold, and dummy follower gates on the two nodes that the followers do not read;
-       drawn (see below)
+       follower at vhold, dummy follower gates on the two nodes that the followers do not read, and
+       two 4.2/2 um NMOS on ibias that cancel the charge the tails return to their gate line at
+       enable; drawn (see below)
    * - bf2
      - the same without the resistors, 20 uA each at the same current densities, C_o2 and C_e2 (1 pF,
        equal to C1)
@@ -128,21 +129,101 @@ reads the device sizes from ``cells/bf1.spice`` and places every device by a tab
 fingers placed A B B A in common centroid, each group in its own n-well tied to its source, and the
 dummy follower gates are mirrored around them. C_o1 and C_e1 (25.8 x 25.8 um) sit in a 2 x 2 array
 with two dummy capacitors whose plates are tied to avss. Each device group has its own guard ring,
-and every port is labelled on Metal3 in the top cell. The core measures 80.6 x 134.1 um, about twice
-the area that the plan allows, because the routing channels take 84 tracks.
+and every port is labelled on Metal3 in the top cell. The follower gates and drains, the four
+capacitor plates, the four input nodes, ibias and vhold each have a routing track and a spine column
+of their own with a free one beside it, because charge coupled into them at the enable or at the end
+of the fast phase must settle again through the rppd. The core measures 101.5 x 156.1 um, about three
+times the area that the plan allows, because the routing channels take 119 tracks.
 
 ``signoff/nssar_bf1.toml`` checks DRC and LVS of the drawn core and holds ``bf1_gain`` on its
 extracted netlist (capacitance only) at the three corners with ``benches/bf1_drawn.sp``, which
 places the core alone with the bias from bench sources at the levels that the bias cell gives at
-each corner. ``make pictures`` renders the picture below with the kit's layer colours.
+each corner. ``signoff/nssar.toml`` simulates BF1 as this extracted core in every bench, with
+``bf1_half`` taken from the schematic for the loop-break halves of the bf1 bench. ``make pictures``
+renders the picture below with the kit's layer colours.
 
 .. image:: bf1_layout.png
    :width: 240
 
-The whole-circuit benches and the other BF1 rows of ``signoff/nssar.toml`` still simulate the BF1
-schematic. On the extracted core the bf1_settle bench at ss took 87 ns against 60 ns (schematic
-48.6 ns), and a second trial with a 2 pF capacitor on vhold gave 88 ns, so the switch waits for the
-cause (see the failure notes).
+BF1 on its extracted core and on its schematic (``signoff sim signoff/nssar.toml BENCH --corner
+CORNER --samples 0``, with ``--schematic`` for the schematic column):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Extracted
+     - Schematic
+   * - bf1_settle, 0.05% of a 100 mV step (row at ss, 60 ns)
+     - ss_1p08V_m40C
+     - 35.7 ns
+     - 34.4 ns
+   * -
+     - typ_1p20V_27C
+     - 33.2 ns
+     - 44.0 ns
+   * -
+     - ff_1p32V_85C
+     - 33.4 ns
+     - 41.9 ns
+   * - bf1 gain (row 0.90)
+     - ss_1p08V_m40C
+     - 0.982
+     - 0.982
+   * -
+     - typ_1p20V_27C
+     - 0.979
+     - 0.979
+   * -
+     - ff_1p32V_85C
+     - 0.971
+     - 0.959
+   * - bf1 gain shift for a 10% supply step (row 0.3%)
+     - ss_1p08V_m40C
+     - 0.069%
+     - 0.056%
+   * -
+     - typ_1p20V_27C
+     - 0.003%
+     - 0.020%
+   * -
+     - ff_1p32V_85C
+     - 0.007%
+     - 0.479%
+   * - bf1 loop phase margin (row 45 deg)
+     - ss_1p08V_m40C
+     - 69.6 deg
+     - 69.6 deg
+   * -
+     - typ_1p20V_27C
+     - 64.6 deg
+     - 64.6 deg
+   * -
+     - ff_1p32V_85C
+     - 63.3 deg
+     - 63.3 deg
+   * - bf1_drawn gain, core alone (``signoff/nssar_bf1.toml``)
+     - ss_1p08V_m40C
+     - 0.983
+     - 
+   * -
+     - typ_1p20V_27C
+     - 0.979
+     - 
+   * -
+     - ff_1p32V_85C
+     - 0.962
+     - 
+
+The phase margin comes from the bench's loop-break halves, which are schematic in both columns. At
+ff the supply step still misses the row on the schematic, while the extracted core meets it. The
+flip bench on the extracted core is described in the failure notes.
+
+The settling at ss depends on how well XT0 and XT1 cancel the tails' charge. On edited copies of
+the extracted core the bench gave 68, 57.6, 31.6, 43.7, 56.7 and 66.5 ns for fingers of 1.6, 1.8,
+2.0, 2.25, 2.5 and 2.75 um against the 2.1 um drawn. Their width must be trimmed again on the
+bf1_settle bench at ss whenever the tails, the bias line or the core's routing change.
 
 Design benches
 --------------

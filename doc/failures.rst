@@ -167,9 +167,9 @@ Extracted BF1 core settled in 87 ns at ss
    schematic). The bias tree drives that line through a minimum transmission gate, which at ss takes
    about 30 ns to pull it back. The bench's supply current fell from 145 to 122 uA between the end of
    the fast phase and the end of the integration (schematic), and the outputs' common mode drifted
-   down by 21 mV in the resistor phase (extracted). Through the
-   input devices' gate-source capacitance and the couplings of the layout, that drift moved p_cmp by
-   2.1 mV and n_top by 0.6 mV, and the output followed. With ibias1 held by an ideal source the same
+   down by 21 mV in the resistor phase (extracted). Through the input devices' gate-source
+   capacitance and the couplings of the layout, that drift moved p_cmp by 2.1 mV and n_top by 0.6 mV,
+   and the output followed. With ibias1 held by an ideal source the same
    bench gave 54.6 ns on the extracted core and 32.2 ns on the schematic.
 
    The rest was found by editing the extracted netlist of that run, with ibias1 ideal. Removing every
@@ -182,23 +182,70 @@ Extracted BF1 core settled in 87 ns at ss
 
    Two changes fixed it:
 
-   * Two NMOS devices (XT0, XT1, 5/2 um) have their gate on ibias and their source and drain on
-     en_cancel, the enable's complement from a separate inverter. Their channel forms at the same edge as
-     the tails leave triode and draws the charge back, so ibias1 now moves by under 2 mV. Their width
-     was set on the extracted core at ss, where the bench gave 68, 53, 33, 32.8, 32, 46 and 62 ns for
-     fingers of 2.0, 2.2, 2.4, 2.5, 2.6, 2.8 and 3.0 um. The optimum is narrow, because a residue of
-     the kick decays with the same 30 ns, so the width must be checked again whenever the tails, the
-     bias line or its routing change.
-   * The layout gives the follower gates, the four capacitor plates, the four input nodes, ibias and
-     vhold a track of their own with a free track above (``QUIET`` in ``layout/bf1.py``). The gate
-     couplings fell to 5.6 to 7.0 fF and the plate-to-plate ones to 2.7 fF. With ibias1 ideal the
-     extracted core then settles in 33.0 ns instead of 54.6 ns. The core grew from 80.6 x 134.1 um to
-     83.6 x 156.1 um. Free spine columns beside the same nets were tried as well and changed nothing
-     (31.6 against 31.6 ns), so they were left out.
+   * Two NMOS devices (XT0, XT1, 4.2/2 um) have their gate on ibias and their source and drain on
+     en_cancel, the enable's complement from a separate inverter. Their channel forms at the same edge
+     as the tails leave triode and draws the charge back. Five nanoseconds after the enable ibias1 is
+     now within 6 mV of its final level and 2 mV at the end of the fast phase, where it was 50 and
+     26 mV above. The optimum is narrow, because any residue of the kick decays with the same 30 ns.
+     On the final layout the bench gave 68, 57.6, 31.6, 43.7, 56.7, 66.5 and 72.2 ns for fingers of 1.6, 1.8, 2.0,
+     2.25, 2.5, 2.75 and 3.0 um (edited copies of its extraction), and the 2.1 um fingers drawn give
+     35.7 ns. The optimum also moved with the routing: 2.5 um fingers were best while the devices sat
+     in the resistor row and ibias ran a spine beside the capacitor plates. The width must therefore be
+     trimmed again whenever the tails, the bias line or the core's routing change.
+   * The layout gives the follower gates and drains, the four capacitor plates, the four input nodes,
+     ibias and vhold a track and a spine column of their own with a free one beside it (``QUIET`` in
+     ``layout/bf1.py``). The gate couplings fell to 5.7 to 7.1 fF and the plate-to-plate ones to 3.1
+     to 7.7 fF, and ibias no longer couples to any enable line or plate by more than 1.1 fF. With
+     ibias1 ideal, a first version of these tracks settled in 33.0 ns instead of 54.6 ns. The core
+     grew from 80.6 x 134.1 um to 101.5 x 156.1 um.
 
-   The bf1_settle bench at ss now gives 32.8 ns on the extracted core and 32.1 ns on the schematic
+   The bf1_settle bench at ss now gives 35.7 ns on the extracted core and 34.4 ns on the schematic
    (``signoff sim signoff/nssar.toml bf1_settle --corner ss_1p08V_m40C``, with and without
    ``--schematic``), and ``signoff/nssar.toml`` simulates BF1 as its extracted core.
+
+Flip differences grow on the extracted BF1 core (open)
+   The flip bench at typ_1p20V_27C (``signoff sim signoff/nssar.toml flip --corner typ_1p20V_27C``)
+   gave these differences between the flip states, in LSB:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - BF1 simulated as
+        - threshold
+        - integrator 1
+        - integrator 2
+        - a1, a2
+      * - schematic, before the tail kick cancellation
+        - 0.28
+        - 0.83
+        - 0.35
+        - 0.69, 0.68
+      * - schematic, with it
+        - 0.28
+        - 0.84
+        - 0.37
+        - 0.69, 0.68
+      * - extracted, first routing of the quiet tracks
+        - 0.21
+        - 1.97
+        - 0.50
+        - 0.65, 0.65
+      * - extracted, final routing
+        - 0.18
+        - 1.69
+        - 0.46
+        - 0.65, 0.65
+
+   The cancellation itself moves the figures by under 0.02 LSB. The extracted core adds about 0.9 LSB
+   to integrator 1 and 0.1 LSB to integrator 2, and its plate parasitics lower a1 and a2 by 0.04. The
+   first routing ran ibias in a spine between the plates of C_e1 and C_o1 (6.6 and 6.8 fF), and the
+   tail bias line swings by about 0.45 V when the bias tree gates it at the end of each integration,
+   which is about when the write switches open. The final routing (XT0 and XT1 beside the tails, so
+   that ibias has no spine, and free columns beside the quiet spines) lowered the difference by
+   0.27 LSB. The earlier layout's extraction was not run on this bench, so how much of the rest any
+   drawing of the core would add is still open. The next steps are that run and a routing in which
+   the two plates of each capacitor and the P and N input nodes see the same neighbours in both flip
+   states.
 
 Comparator-side stack switches at minimum length
    Because the comparator plate now joins a held node, its switch's channel charge no longer matters,

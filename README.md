@@ -22,8 +22,9 @@ buffers, so no closed-loop amplifier sets the noise transfer function. The desig
 
 Every figure below comes from a transistor-level simulation of the schematic, from the clean-clone
 `bash .ci/run` of this design (its report is `build/signoff/nssar/report.json`), unless the table
-says otherwise. BF1 is drawn, and `signoff/nssar_bf1.toml` holds its gain on the extracted
-layout, but the other rows still simulate the BF1 schematic (see below).
+says otherwise. BF1 is drawn, `signoff/nssar_bf1.toml` holds its gain on the extracted layout, and
+`signoff/nssar.toml` now simulates BF1 as its extracted core in every bench. The table is from the
+CI run before that change; the extracted figures of BF1 alone are in the datasheet.
 
 | Row | Limit | typ_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | Bench |
 |---|---|---|---|---|---|
@@ -54,8 +55,7 @@ comparator, 23.5 uW for BF1 (102 uA during integration), 11.9 uW for BF2, 12.3 u
 
 The rows and parts that are not met or not built yet stand in [signoff/pending](signoff/pending)
 with their reasons: the numpy model, the calibration, the logic bench, the OpenROAD flow, sine_typical
-and its loop fit, the supply step at ff, the flip and droop goals, and the whole circuit on the
-extracted core.
+and its loop fit, and the flip and droop goals.
 
 ## Set-up and use
 
