@@ -51,12 +51,15 @@ XA4 vcm da avss avss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCV vcm avss cap_cmim w=36.5u l=36.5u
 
 * tail gating
+* Transmission gates W/L 8/0.13: at enable each tail leaves triode and returns part of its channel
+* charge to its gate line, and at ss a 1/0.13 gate took 30 ns to pull ibias1 back (bf1_settle
+* bench); at 8/0.13 the reference diode holds the line within the fast phase.
 XI0 enb en avdd avss bias_inv
-XN3 iref en ibias1 avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XP3 iref enb ibias1 avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN3 iref en ibias1 avss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XP3 iref enb ibias1 avdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XN4 ibias1 enb avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XN6 iref en ibias2 avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XP4 iref enb ibias2 avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN6 iref en ibias2 avss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XP4 iref enb ibias2 avdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XN7 ibias2 enb avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * estimated wire load

@@ -202,20 +202,98 @@ Dummy follower gates held at vhold slowed BF1
    were removed once the follower gates were parked at VCM outside the write (see Words still swing
    at fs/2).
 
-Extracted BF1 core settles in 87 ns at ss (open)
-   With the drawn core in place of the schematic the bf1_settle bench at ss gave 87 ns against the
-   60 ns row, and its final value moved by several percent between layouts of the same schematic. A
-   shorter rppd (3.2 kohm), a wider bypass switch and a 2 pF capacitor on vhold each left it at 87 to
-   89 ns. The extraction showed vhold coupled by 9 to 17 fF to the nodes of one follower half and by
-   under 3 fF to the other, and 4 to 16 fF between the two halves. A trial layout with mirrored halves
-   and spaced or shielded follower nodes evened most couplings and gave 68 ns, but it placed the input
-   devices A A B B instead of in common centroid and grew to 120 x 142 um, so it was not taken. On
-   edited copies of its extracted netlist, moving every coupling capacitor to ground gave 64 ns and
-   removing every capacitor 53 ns: the asymmetry costs about 4 ns and the wiring load itself about
-   15 ns, because the fast phase ends 1.8 mV short instead of 0.6 mV. The follower needs more margin
-   for the load that any layout adds. Until then the whole-circuit benches and the BF1 rows of
-   ``signoff/nssar.toml`` simulate the schematic, and the switch to the extracted core stands in
-   ``signoff/pending``.
+Extracted BF1 core settled in 87 ns at ss
+   With the drawn core in place of the schematic the bf1_settle bench at ss_1p08V_m40C gave 88.3 ns
+   against the 60 ns row (schematic 48.8 ns). A shorter rppd (3.2 kohm), a wider bypass switch and a
+   2 pF capacitor on vhold each left it at 87 to 89 ns, and a trial layout with mirrored halves gave
+   68 ns but placed the input devices A A B B and grew to 120 x 142 um, so it was not taken.
+
+   The waveforms of that run showed that the fast phase was not the problem. It ended 0.40 mV short
+   (schematic 0.53 mV), but in the resistor phase the error overshot to +0.33 mV at 110 ns and decayed
+   slowly. The cause is the tail bias. At enable each 16/2 um tail leaves triode and returns about a
+   third of its channel charge to its gate, and the shared line ibias1 rose by 71 mV (52 mV on the
+   schematic). The bias tree drives that line through a minimum transmission gate, which at ss takes
+   about 30 ns to pull it back. The bench's supply current fell from 145 to 122 uA between the end of
+   the fast phase and the end of the integration (schematic), and the outputs' common mode drifted
+   down by 21 mV in the resistor phase (extracted). Through the input devices' gate-source
+   capacitance and the couplings of the layout, that drift moved p_cmp by 2.1 mV and n_top by 0.6 mV,
+   and the output followed. With ibias1 held by an ideal source the same
+   bench gave 54.6 ns on the extracted core and 32.2 ns on the schematic.
+
+   The rest was found by editing the extracted netlist of that run, with ibias1 ideal. Removing every
+   capacitor of the two enable-delay lines gave 37 ns, of fastb alone 40.7 ns, and the 2.8 fF between
+   fastb and the floating n_cmp alone 49.9 ns. Removing the follower gates' capacitors gave 46 ns and
+   the input nodes' (p_cmp, n_cmp, p_top, n_top) 47 ns. The charge that reaches a follower input or a
+   capacitor plate at the enable or the fast-phase edge must settle again through the rppd, and the
+   layout ran those nets on adjacent tracks: ga, gb, gc and gd were coupled by 12.6 to 16.3 fF in
+   pairs, and each plate of C_e1 by 15 to 16 fF to the opposite plate of C_o1.
+
+   Two changes fixed it:
+
+   * Two NMOS devices (XT0, XT1, 4.2/2 um) have their gate on ibias and their source and drain on
+     en_cancel, the enable's complement from a separate inverter. Their channel forms at the same edge
+     as the tails leave triode and draws the charge back. Five nanoseconds after the enable ibias1 is
+     now within 6 mV of its final level and 2 mV at the end of the fast phase, where it was 50 and
+     26 mV above. The optimum is narrow, because any residue of the kick decays with the same 30 ns.
+     On the final layout the bench gave 68, 57.6, 31.6, 43.7, 56.7, 66.5 and 72.2 ns for fingers of 1.6, 1.8, 2.0,
+     2.25, 2.5, 2.75 and 3.0 um (edited copies of its extraction), and the 2.1 um fingers drawn give
+     35.7 ns. The optimum also moved with the routing: 2.5 um fingers were best while the devices sat
+     in the resistor row and ibias ran a spine beside the capacitor plates. The width must therefore be
+     trimmed again whenever the tails, the bias line or the core's routing change.
+   * The layout gives the follower gates and drains, the four capacitor plates, the four input nodes,
+     ibias and vhold a track and a spine column of their own with a free one beside it (``QUIET`` in
+     ``layout/bf1.py``). The gate couplings fell to 5.7 to 7.1 fF and the plate-to-plate ones to 3.1
+     to 7.7 fF, and ibias no longer couples to any enable line or plate by more than 1.1 fF. With
+     ibias1 ideal, a first version of these tracks settled in 33.0 ns instead of 54.6 ns. The core
+     grew from 80.6 x 134.1 um to 101.5 x 156.1 um.
+
+   The bf1_settle bench at ss now gives 35.7 ns on the extracted core and 34.4 ns on the schematic
+   (``signoff sim signoff/nssar.toml bf1_settle --corner ss_1p08V_m40C``, with and without
+   ``--schematic``), and ``signoff/nssar.toml`` simulates BF1 as its extracted core.
+
+Flip differences grow on the extracted BF1 core (open)
+   The flip bench at typ_1p20V_27C (``signoff sim signoff/nssar.toml flip --corner typ_1p20V_27C``)
+   gave these differences between the flip states, in LSB:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - BF1 simulated as
+        - threshold
+        - integrator 1
+        - integrator 2
+        - a1, a2
+      * - schematic, before the tail kick cancellation
+        - 0.28
+        - 0.83
+        - 0.35
+        - 0.69, 0.68
+      * - schematic, with it
+        - 0.28
+        - 0.84
+        - 0.37
+        - 0.69, 0.68
+      * - extracted, first routing of the quiet tracks
+        - 0.21
+        - 1.97
+        - 0.50
+        - 0.65, 0.65
+      * - extracted, final routing
+        - 0.18
+        - 1.69
+        - 0.46
+        - 0.65, 0.65
+
+   The cancellation itself moves the figures by under 0.02 LSB. The extracted core adds about 0.9 LSB
+   to integrator 1 and 0.1 LSB to integrator 2, and its plate parasitics lower a1 and a2 by 0.04. The
+   first routing ran ibias in a spine between the plates of C_e1 and C_o1 (6.6 and 6.8 fF), and the
+   tail bias line swings by about 0.45 V when the bias tree gates it at the end of each integration,
+   which is about when the write switches open. The final routing (XT0 and XT1 beside the tails, so
+   that ibias has no spine, and free columns beside the quiet spines) lowered the difference by
+   0.27 LSB. The earlier layout's extraction was not run on this bench, so how much of the rest any
+   drawing of the core would add is still open. The next steps are that run and a routing in which
+   the two plates of each capacitor and the P and N input nodes see the same neighbours in both flip
+   states.
 
 Comparator-side stack switches at minimum length
    Because the comparator plate now joins a held node, its switch's channel charge no longer matters,

@@ -42,6 +42,13 @@ FLIPPED = {0}
 # Capacitor array above the rows: (column, row) of each MIM, None for a dummy
 CAPS = [(None, 0, 0), ("xce", 1, 0), ("xco", 0, 1), (None, 1, 1)]
 
+# Nets on a track and a spine column of their own, with a free track above and free columns beside
+# Charge coupled into a follower input or a capacitor plate at the enable or the fast-phase edge must
+# settle again through the rppd, and a coupling of enable lines into ibias moves the tail kick that
+# XT0 and XT1 cancel.
+QUIET = {
+    "ga", "gb", "xa", "xb", "e_a", "e_b", "o_a", "o_b", "p_cmp", "n_cmp", "p_top", "n_top", "ibias", "vhold"}
+
 # GDS layers
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
@@ -309,7 +316,25 @@ def place_caps(cell, devices, used):
 def assign_tracks(segments):
     tracks = []
     placed = {}
+
+    # quiet nets first, sharing a track only end to end
+    quiet_tracks = []
     for net, low, high in sorted(segments, key=lambda item: item[1]):
+        if net not in QUIET:
+            continue
+        index = next((index for index in quiet_tracks if low >= tracks[index] + 2.0), None)
+        if index is None:
+            index = len(tracks)
+            quiet_tracks.append(index)
+            tracks += [high, float("inf")]
+        tracks[index] = high
+        placed[net] = index
+    for index in quiet_tracks:
+        tracks[index] = float("inf")
+
+    for net, low, high in sorted(segments, key=lambda item: item[1]):
+        if net in placed:
+            continue
         for index, end in enumerate(tracks):
             if low >= end + TRACK:
                 tracks[index] = high
@@ -365,6 +390,7 @@ def build(schematic, out):
             channels_of[pin[0]].add(channel)
     spine_nets = sorted(channels_of, key=lambda net: (min(channels_of[net]), net))
     middle = right_edge / 2
+    blocked = float("inf")
     spine_x, columns = {}, {"left": [], "right": []}
     for net in spine_nets:
         if len(channels_of[net]) < 2:
@@ -372,12 +398,18 @@ def build(schematic, out):
         xs = [pin[1] for pins in channel_pins.values() for pin in pins if pin[0] == net]
         side = "left" if sum(xs) / len(xs) < middle else "right"
 
-        # share a column with spines whose channels lie wholly below
+        # share a column with spines whose channels lie wholly below; a quiet spine has free columns beside it
         ends = columns[side]
-        column = next((index for index, end in enumerate(ends) if end < min(channels_of[net])), len(ends))
-        if column == len(ends):
-            ends.append(0)
-        ends[column] = max(channels_of[net])
+        if net in QUIET:
+            if not ends or ends[-1] != blocked:
+                ends.append(blocked)
+            column = len(ends)
+            ends += [blocked, blocked]
+        else:
+            column = next((index for index, end in enumerate(ends) if end < min(channels_of[net])), len(ends))
+            if column == len(ends):
+                ends.append(0)
+            ends[column] = max(channels_of[net])
         spine_x[net] = -1.0 - column * SPINE if side == "left" else right_edge + 1.0 + column * SPINE
 
     # assign tracks
