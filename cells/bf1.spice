@@ -87,16 +87,16 @@ XW7 o_a wr_o_ba oa avdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.36p ps=10.2
 * that step keeps its parasitic's share of it. C_o joins its comparator plate first and C_e its DAC
 * plate first, so the shares land in opposite orientations on the two sides and add up to the same
 * offset in both flip states, instead of an error that follows the flip.
-* W/L 2/0.5 on both plates: equal junctions on both plates, and conduction at ss after an MSB step
-* (stack_step bench)
-XS0 o_a stk_o p_top avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS1 o_b stkn_o p_cmp avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS2 e_b stkn_e n_top avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS3 e_a stk_e n_cmp avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* W/L 4/0.5 on both plates: equal junctions on both plates. A DAC-side switch must conduct at ss
+* after an MSB step, and 2/0.5 left 0.53 LSB half a cycle later, 4/0.5 0.01 LSB (stack_step bench).
+XS0 o_a stk_o p_top avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS1 o_b stkn_o p_cmp avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS2 e_b stkn_e n_top avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS3 e_a stk_e n_cmp avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * C_e's comparator plate joins a floating node, so a dummy of the same size, turning off on the same
 * edge, returns the switch's channel charge; the P side carries an idle twin for equal loading
-XD7 n_cmp stk_eb n_cmp avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XD8 p_cmp avss p_cmp avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD7 n_cmp stk_eb n_cmp avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XD8 p_cmp avss p_cmp avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * comparator-node reset in the swap window, to the top plates held at VCM
 * W/L 1/0.13: 0.1 pF settles well inside the 3 ns pulse

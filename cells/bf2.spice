@@ -74,14 +74,14 @@ XW7 o_a wr_o_ba oa avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28
 
 * stack switches, C_o on the N side and C_e on the P side
 * C_e joins its comparator plate first and C_o its DAC plate first, so that the common-mode step
-* leaves the same offset in both flip states, as in BF1. W/L 2/0.5 on both plates, as in BF1.
-XS0 o_b stkn_o n_top avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS1 o_a stk_o n_cmp avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS2 e_a stk_e p_top avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS3 e_b stkn_e p_cmp avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* leaves the same offset in both flip states, as in BF1. W/L 4/0.5 on both plates, as in BF1.
+XS0 o_b stkn_o n_top avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS1 o_a stk_o n_cmp avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS2 e_a stk_e p_top avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS3 e_b stkn_e p_cmp avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * dummy for C_o's comparator-side switch, and its idle twin, as in BF1
-XD7 n_cmp stk_ob n_cmp avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XD8 p_cmp avss p_cmp avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD7 n_cmp stk_ob n_cmp avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XD8 p_cmp avss p_cmp avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * clear switches
 * minimum length, so they leak little at 85 C when off
