@@ -67,9 +67,10 @@ XHA avdd avss ga oa xa xa ibias vhold ten_late fastb bf1_half
 XHB avdd avss gb ob xb xb ibias vhold ten_late fastb bf1_half
 
 * integration capacitors
-* cmim 25.8 x 25.8: 1 pF, the top plate on the DAC side, because that plate floats during the step
+* cmim 25.8 x 25.8: 1 pF. The top plate is on the plate that floats during the common-mode step,
+* the DAC side of C_o and the comparator side of C_e, so that both steps see the same parasitic.
 XCO o_a o_b cap_cmim w=25.8u l=25.8u
-XCE e_b e_a cap_cmim w=25.8u l=25.8u
+XCE e_a e_b cap_cmim w=25.8u l=25.8u
 
 * write switches
 * W/L 8/0.13: about 0.3 kohm at avdd - 0.2 V

@@ -57,8 +57,8 @@ XHB avdd avss gb ob xb xb ibias vhold ten_late bf2_half
 
 * integration capacitors
 * cmim 25.8 x 25.8: 1 pF, equal to C1, so that both comparator inputs see the same stack in either
-* flip state. The top plate is on the DAC side, which floats during the common-mode step.
-XCO o_b o_a cap_cmim w=25.8u l=25.8u
+* flip state. The top plate is on the plate that floats during the common-mode step, as in BF1.
+XCO o_a o_b cap_cmim w=25.8u l=25.8u
 XCE e_a e_b cap_cmim w=25.8u l=25.8u
 
 * write switches

@@ -125,8 +125,7 @@ Drawn core
 BF1 with its two integration capacitors is drawn by ``layout/bf1.py``, a short gdstk script that
 reads the device sizes from ``cells/bf1.spice`` and places every device by a table of rows.
 ``make layout`` writes ``build/gds/bf1.gds``. The follower input devices are split into single
-fingers placed A B B A in common centroid, each group in its own n-well tied to its source, and the
-dummy follower gates are mirrored around them. C_o1 and C_e1 (25.8 x 25.8 um) sit in a 2 x 2 array
+fingers placed A B B A in common centroid, each group in its own n-well tied to its source. C_o1 and C_e1 (25.8 x 25.8 um) sit in a 2 x 2 array
 with two dummy capacitors whose plates are tied to avss. Each device group has its own guard ring,
 and every port is labelled on Metal3 in the top cell. The follower gates and drains, the four
 capacitor plates, the four input nodes, ibias and vhold each have a routing track and a spine column
@@ -218,11 +217,6 @@ CORNER --samples 0``, with ``--schematic`` for the schematic column):
 The phase margin comes from the bench's loop-break halves, which are schematic in both columns. At
 ff the supply step still misses the row on the schematic, while the extracted core meets it. The
 flip bench on the extracted core is described in the failure notes.
-
-The settling at ss depends on how well XT0 and XT1 cancel the tails' charge. On edited copies of
-the extracted core the bench gave 68, 57.6, 31.6, 43.7, 56.7 and 66.5 ns for fingers of 1.6, 1.8,
-2.0, 2.25, 2.5 and 2.75 um against the 2.1 um drawn. Their width must be trimmed again on the
-bf1_settle bench at ss whenever the tails, the bias line or the core's routing change.
 
 Design benches
 --------------

@@ -247,9 +247,14 @@ Extracted BF1 core settled in 87 ns at ss
      ibias1 ideal, a first version of these tracks settled in 33.0 ns instead of 54.6 ns. The core
      grew from 80.6 x 134.1 um to 101.5 x 156.1 um.
 
-   The bf1_settle bench at ss now gives 35.7 ns on the extracted core and 34.4 ns on the schematic
-   (``signoff sim signoff/nssar.toml bf1_settle --corner ss_1p08V_m40C``, with and without
-   ``--schematic``), and ``signoff/nssar.toml`` simulates BF1 as its extracted core.
+   With both, the bf1_settle bench at ss gave 35.7 ns on the extracted core and 34.4 ns on the
+   schematic. The cancellation was then taken out again, because its optimum is narrow and moves
+   with the routing. The tail-bias transmission gates in the bias tree are now 8/0.13 um instead of
+   1/0.13 um, which alone brought the schematic to 32.4 ns at ss, and the followers now start a
+   cycle ahead of the write (see Words still swing at fs/2), so the line recovers before the write.
+   On the final core the bench gives 52.0 ns at ss on the extracted core (``signoff sim
+   signoff/nssar.toml bf1_settle --corner ss_1p08V_m40C``), and ``signoff/nssar.toml`` simulates
+   BF1 as its extracted core.
 
 Flip differences grow on the extracted BF1 core (open)
    The flip bench at typ_1p20V_27C (``signoff sim signoff/nssar.toml flip --corner typ_1p20V_27C``)
