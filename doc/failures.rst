@@ -289,16 +289,22 @@ Flip differences grow on the extracted BF1 core (open)
         - 0.46
         - 0.65, 0.65
 
-   The cancellation itself moves the figures by under 0.02 LSB. The extracted core adds about 0.9 LSB
-   to integrator 1 and 0.1 LSB to integrator 2, and its plate parasitics lower a1 and a2 by 0.04. The
-   first routing ran ibias in a spine between the plates of C_e1 and C_o1 (6.6 and 6.8 fF), and the
-   tail bias line swings by about 0.45 V when the bias tree gates it at the end of each integration,
-   which is about when the write switches open. The final routing (XT0 and XT1 beside the tails, so
-   that ibias has no spine, and free columns beside the quiet spines) lowered the difference by
-   0.27 LSB. The earlier layout's extraction was not run on this bench, so how much of the rest any
-   drawing of the core would add is still open. The next steps are that run and a routing in which
-   the two plates of each capacitor and the P and N input nodes see the same neighbours in both flip
-   states.
+   The cancellation itself moved the figures by under 0.02 LSB. The first routing ran ibias in a
+   spine between the plates of C_e1 and C_o1 (6.6 and 6.8 fF), and the final one lowered the
+   difference by 0.27 LSB.
+
+   After the follower gates were parked and the stack orders made opposite, the schematic gives 0.15,
+   0.20 and 0.20 LSB, but the extracted core still gives a threshold difference of 0.36 LSB and an
+   integrator 1 difference of 2.63 LSB (typ_1p20V_27C, a1 and a2 0.82 and 0.83), and a sine run with
+   it gave a worst word error of 5.0 LSB, the odd words 2.4 to 5.0 LSB high. Two layout attempts left
+   it in place: C_e1 with its top plate on the comparator side, so that the plates that float in the
+   two stack orders have the same parasitic (2.47 LSB), and both capacitors in one row with the
+   dummies above them (2.41 LSB). The extraction shows C_o1's DAC plate coupled by 7.2 and 5.1 fF to
+   the two plates of C_e1, while its comparator plate sees 1.7 fF, and ga coupled by 2.5 fF to p_cmp
+   against 1.8 fF to n_cmp. A routing in which both plates of each capacitor and the P and N input
+   nodes see the same neighbours in both flip states is the next step. Until then the whole circuit
+   and the BF1 rows of ``signoff/nssar.toml`` simulate the BF1 schematic, and the drawn core is held
+   by ``signoff/nssar_bf1.toml``.
 
 Comparator-side stack switches at minimum length
    Because the comparator plate now joins a held node, its switch's channel charge no longer matters,

@@ -118,3 +118,11 @@ def replace_block(text, name, block):
     if stop < start:
         raise MeasureError(f"'.. end {name}' comes before '.. begin {name}'")
     return f"{text[:start]}\n{block}\n{text[stop:]}"
+
+
+def write_block(path, name, block):
+    """Replace the NAME block of the document at path with block."""
+    with open(path) as handle:
+        document = handle.read()
+    with open(path, "w") as handle:
+        handle.write(replace_block(document, name, block))

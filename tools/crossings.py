@@ -279,11 +279,7 @@ def main():
             print(f"crossings: FAILED RUN {failure}", flush=True)
         return 1
     if arguments.datasheet:
-        path = os.path.join(ROOT, arguments.datasheet)
-        with open(path) as handle:
-            document = handle.read()
-        with open(path, "w") as handle:
-            handle.write(figures.replace_block(document, "crossings", text))
+        figures.write_block(os.path.join(ROOT, arguments.datasheet), "crossings", text)
         print(f"crossings: table written into {arguments.datasheet}", flush=True)
     return 0
 

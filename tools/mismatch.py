@@ -170,11 +170,7 @@ def main():
             print(f"mismatch: FAILED RUN {failure}", flush=True)
         return 1
     if arguments.datasheet:
-        path = os.path.join(ROOT, arguments.datasheet)
-        with open(path) as handle:
-            document = handle.read()
-        with open(path, "w") as handle:
-            handle.write(figures.replace_block(document, "mismatch", text))
+        figures.write_block(os.path.join(ROOT, arguments.datasheet), "mismatch", text)
         print(f"mismatch: table written into {arguments.datasheet}", flush=True)
     return 0
 
