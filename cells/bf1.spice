@@ -38,8 +38,10 @@ XG2 wr_o_ab en ppb chop avdd avss bf1_nand3
 XG3 wr_o_ba en ppb chopb avdd avss bf1_nand3
 
 * stack enables
-* C_o joins its comparator node on the early edge (stkn), while that node is still tied to its top
-* plate and held, and its DAC plate follows on the late edge (stk). C_e takes the opposite order.
+* Each capacitor joins its comparator node on the early edge (stkn), while that node is still tied
+* to its top plate and held, and its DAC plate follows on the late edge (stk). The channel charge of
+* the comparator-side switch and the common-mode step then go to held nodes, and only the DAC plate's
+* own parasitic keeps a share of the step.
 XG4 stk_ob pp stk avdd avss bf1_nand2
 XG5 stk_eb ppb stk avdd avss bf1_nand2
 XG6 stkn_eb ppb stkn avdd avss bf1_nand2
@@ -67,10 +69,9 @@ XHA avdd avss ga oa xa xa ibias vhold ten_late fastb bf1_half
 XHB avdd avss gb ob xb xb ibias vhold ten_late fastb bf1_half
 
 * integration capacitors
-* cmim 25.8 x 25.8: 1 pF. The top plate is on the plate that floats during the common-mode step,
-* the DAC side of C_o and the comparator side of C_e, so that both steps see the same parasitic.
+* cmim 25.8 x 25.8: 1 pF, the top plate on the DAC side, because that plate floats during the step
 XCO o_a o_b cap_cmim w=25.8u l=25.8u
-XCE e_a e_b cap_cmim w=25.8u l=25.8u
+XCE e_b e_a cap_cmim w=25.8u l=25.8u
 
 * write switches
 * W/L 8/0.13: about 0.3 kohm at avdd - 0.2 V
@@ -84,20 +85,14 @@ XW6 o_b wr_o_ba ob avdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.36p ps=10.2
 XW7 o_a wr_o_ba oa avdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.36p ps=10.28u pd=8.76u
 
 * stack switches, C_o on the P side and C_e on the N side
-* The written plates sit near 0.9 V and drop to VCM when stacked, and the plate that floats during
-* that step keeps its parasitic's share of it. C_o joins its comparator plate first and C_e its DAC
-* plate first, so the shares land in opposite orientations on the two sides and add up to the same
-* offset in both flip states, instead of an error that follows the flip.
-* W/L 4/0.5 on both plates: equal junctions on both plates. A DAC-side switch must conduct at ss
-* after an MSB step, and 2/0.5 left 0.53 LSB half a cycle later, 4/0.5 0.01 LSB (stack_step bench).
-XS0 o_a stk_o p_top avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS1 o_b stkn_o p_cmp avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS2 e_b stkn_e n_top avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS3 e_a stk_e n_cmp avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* C_e's comparator plate joins a floating node, so a dummy of the same size, turning off on the same
-* edge, returns the switch's channel charge; the P side carries an idle twin for equal loading
-XD7 n_cmp stk_eb n_cmp avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XD8 p_cmp avss p_cmp avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* DAC side W/L 4/1: long channel, the top plates swing to VCM + 0.45 V and still conduct at ss
+XS0 o_a stk_o p_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS2 e_b stk_e n_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* comparator side W/L 2/0.5: a quarter of the 4/1 channel on the comparator node, whose capacitance sets
+* the stacking loss. At 2/0.13 the switch stopped conducting at ss once an MSB step lifted the node,
+* and 3.4 LSB were still missing half a cycle later (stack_step bench); at 2/0.5, 0.22 LSB.
+XS1 o_b stkn_o p_cmp avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS3 e_a stkn_e n_cmp avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * comparator-node reset in the swap window, to the top plates held at VCM
 * W/L 1/0.13: 0.1 pF settles well inside the 3 ns pulse

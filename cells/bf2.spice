@@ -29,7 +29,7 @@ XG1 wr_e_ba en pp chopb avdd avss bf2_nand3
 XG2 wr_o_ab en ppb chop avdd avss bf2_nand3
 XG3 wr_o_ba en ppb chopb avdd avss bf2_nand3
 
-* stack enables, early (stkn) and late (stk)
+* stack enables, early on the comparator side and late on the DAC side, as in BF1
 XG4 stk_ob pp stk avdd avss bf2_nand2
 XG5 stk_eb ppb stk avdd avss bf2_nand2
 XG6 stkn_ob pp stkn avdd avss bf2_nand2
@@ -57,8 +57,8 @@ XHB avdd avss gb ob xb xb ibias vhold ten_late bf2_half
 
 * integration capacitors
 * cmim 25.8 x 25.8: 1 pF, equal to C1, so that both comparator inputs see the same stack in either
-* flip state. The top plate is on the plate that floats during the common-mode step, as in BF1.
-XCO o_a o_b cap_cmim w=25.8u l=25.8u
+* flip state. The top plate is on the DAC side, which floats during the common-mode step.
+XCO o_b o_a cap_cmim w=25.8u l=25.8u
 XCE e_a e_b cap_cmim w=25.8u l=25.8u
 
 * write switches
@@ -73,15 +73,12 @@ XW6 o_b wr_o_ba ob avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28
 XW7 o_a wr_o_ba oa avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
 
 * stack switches, C_o on the N side and C_e on the P side
-* C_e joins its comparator plate first and C_o its DAC plate first, so that the common-mode step
-* leaves the same offset in both flip states, as in BF1. W/L 4/0.5 on both plates, as in BF1.
-XS0 o_b stkn_o n_top avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS1 o_a stk_o n_cmp avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS2 e_a stk_e p_top avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS3 e_b stkn_e p_cmp avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* dummy for C_o's comparator-side switch, and its idle twin, as in BF1
-XD7 n_cmp stk_ob n_cmp avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XD8 p_cmp avss p_cmp avss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* DAC side W/L 4/1: long channel, the top plates swing to VCM + 0.45 V and still conduct at ss
+XS0 o_b stk_o n_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS2 e_a stk_e p_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* comparator side W/L 2/0.5: as in BF1
+XS1 o_a stkn_o n_cmp avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS3 e_b stkn_e p_cmp avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * clear switches
 * minimum length, so they leak little at 85 C when off

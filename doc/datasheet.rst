@@ -73,9 +73,13 @@ Frame
    * - 4 to 11
      - convert
      - one bit a cycle from the MSB, the comparator decides in the second half-cycle
+   * - 11
+     - convert, last bit
+     - the tail bias lines and the followers turn on (``bias_en``), their gates parked at VCM
    * - 12
      - integrate, fast
-     - BF1 and BF2 on, the rppd resistor of BF1 bypassed
+     - the follower gates join the nodes that they read and the write switches close, the rppd
+       resistor of BF1 bypassed
    * - 13 and 14
      - integrate, slow
      - the rppd resistor in series with BF1 limits its noise bandwidth
@@ -83,7 +87,8 @@ Frame
      - swap
      - buffers off, ping-pong and flip toggle, bottom plates back to the input; in a window of about
        6 ns every stack switch opens, the comparator nodes are tied to their top plates (held at VCM),
-       each new capacitor joins its comparator node, the tie opens, and the DAC plates are stacked
+       the early plate of each new capacitor joins (the comparator plate on the P side, the DAC plate
+       on the N side), the tie opens, and the late plates join
 
 The top-plate reset opens about 1 ns before the input gates, and ``pp`` and ``chop`` change about
 1.5 ns after the buffers turn off. ``dout`` is updated at the start of cycle 13, when ``dvalid`` is high.

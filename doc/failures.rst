@@ -190,7 +190,15 @@ Integrator errors over their goals
       comparator-side switch that joins a floating node. The shares then add to the same offset in
       both states: integrator errors of -1.08 and -0.88 LSB (integrator 1) and -0.95 and -1.14 LSB
       (integrator 2), so differences of 0.20 and 0.20 LSB, and a threshold difference of 0.15 LSB
-      (flip bench, typ_1p20V_27C, schematic). The common offset adds to the converter's offset only.
+      (flip bench, typ_1p20V_27C, schematic), so every flip goal was met. But the clean-clone CI
+      run of that design gave a worst sine word error of 3.001 LSB against 3 LSB, with every odd word
+      2 to 3 LSB high, where the same order on both sides had given 1.53 LSB (sine bench,
+      typ_1p20V_27C, schematic). With one order, the two integrators' errors cancel at the comparator,
+      which the flip bench counts for each integrator on its own; with opposite orders they add in the
+      loop. The single order was restored, with 4/1 um DAC-side and 2/0.5 um comparator-side stack
+      switches (a 2/0.5 um DAC-side switch left 0.53 LSB of an MSB step at ss half a cycle later,
+      4/0.5 um 0.01 LSB). The flip goals for the integrators therefore stand unmet as the bench
+      defines them, at about 2.1 LSB, while the words meet their row.
 
 Dummy follower gates held at vhold slowed BF1
    The dummy follower gates first had their source, drain and bulk on vhold. Every movement of vhold

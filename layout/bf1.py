@@ -27,7 +27,7 @@ ROWS = [
         "xg10.xp0", "xg10.xp1", "xk1", "xk3"])],
     [("n", "avss", [
         "xha.xm3", "xha.xm4", "xq0", "xn0", "xn2", "xn1", "xn3", "xq1", "xhb.xm4", "xhb.xm3",
-        "xs0", "xs1", "xs2", "xs3", "xd8", "xr1", "xd5", "xr2", "xd6", "xd7", "xk0", "xk2"])],
+        "xs0", "xs1", "xs2", "xs3", "xr1", "xd5", "xr2", "xd6", "xk0", "xk2"])],
     [("p", "avdd", [
         "xha.xc0", "xha.xm2", "xha.xp0", "xha.xh0", "xha.xh1", "xw0", "xw1", "xw2", "xw3",
         "xw4", "xw5", "xw6", "xw7", "xhb.xh1", "xhb.xh0", "xhb.xp0", "xhb.xm2", "xhb.xc0"])],

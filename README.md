@@ -87,7 +87,7 @@ bash .ci/run
 | `make layout` | draws the BF1 core into `build/gds/bf1.gds` |
 | `make pictures` | renders `doc/bf1_layout.png` from the drawn core |
 | `make signoff` | `signoff run` on `signoff/nssar_bf1.toml` (the drawn core) and `signoff/nssar.toml` |
-| `make tolerance-check` | a frame with forced decisions at the benches' tolerances and at the reference ones |
+| `make tolerance-check` | a frame with forced decisions and a free-running five-word sine segment, each at the benches' tolerances and at the reference ones |
 | `make design-benches` | the benches that gate no row, at the three corners |
 | `make crossings` | each block's shortest bench at the crossed corners (about 8 minutes on 2 cores), its table into the datasheet |
 | `make mismatch` | comparator offset and flip differences over 30 mismatch seeds at typical (about 6 hours on 2 cores), their spread into the datasheet |
