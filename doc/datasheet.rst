@@ -87,8 +87,7 @@ Frame
      - swap
      - buffers off, ping-pong and flip toggle, bottom plates back to the input; in a window of about
        6 ns every stack switch opens, the comparator nodes are tied to their top plates (held at VCM),
-       the early plate of each new capacitor joins (the comparator plate on the P side, the DAC plate
-       on the N side), the tie opens, and the late plates join
+       each new capacitor joins its comparator node, the tie opens, and the DAC plates are stacked
 
 The top-plate reset opens about 1 ns before the input gates, and ``pp`` and ``chop`` change about
 1.5 ns after the buffers turn off. ``dout`` is updated at the start of cycle 13, when ``dvalid`` is high.
@@ -130,26 +129,28 @@ Drawn core
 BF1 with its two integration capacitors is drawn by ``layout/bf1.py``, a short gdstk script that
 reads the device sizes from ``cells/bf1.spice`` and places every device by a table of rows.
 ``make layout`` writes ``build/gds/bf1.gds``. The follower input devices are split into single
-fingers placed A B B A in common centroid, each group in its own n-well tied to its source. C_o1 and C_e1 (25.8 x 25.8 um) sit in a 2 x 2 array
-with two dummy capacitors whose plates are tied to avss. Each device group has its own guard ring,
+fingers placed A B B A in common centroid, each group in its own n-well tied to its source. C_o1 and
+C_e1 (25.8 x 25.8 um) sit in a 2 x 2 array with two dummy capacitors whose plates are tied to avss. Each device group has its own guard ring,
 and every port is labelled on Metal3 in the top cell. The follower gates and drains, the four
 capacitor plates, the four input nodes, ibias and vhold each have a routing track and a spine column
 of their own with a free one beside it, because charge coupled into them at the enable or at the end
-of the fast phase must settle again through the rppd. The core measures 101.5 x 156.1 um, about three
-times the area that the plan allows, because the routing channels take 119 tracks.
+of the fast phase must settle again through the rppd. The core measures 107.3 x 156.6 um, about three
+times the area that the plan allows, because the routing channels take about 120 tracks.
 
 ``signoff/nssar_bf1.toml`` checks DRC and LVS of the drawn core and holds ``bf1_gain`` on its
 extracted netlist (capacitance only) at the three corners with ``benches/bf1_drawn.sp``, which
 places the core alone with the bias from bench sources at the levels that the bias cell gives at
-each corner. ``signoff/nssar.toml`` simulates BF1 as this extracted core in every bench, with
-``bf1_half`` taken from the schematic for the loop-break halves of the bf1 bench. ``make pictures``
-renders the picture below with the kit's layer colours.
+each corner. ``signoff/nssar.toml`` still simulates the BF1 schematic, because with the extracted
+core in the whole circuit the two flip states differ by more than the words allow (see the failure
+notes). It can take the core by giving bf1 its layout in a ``[[cell]]`` entry, with ``bf1_half``
+taken from the schematic for the loop-break halves of the bf1 bench, and the figures below were made
+that way. ``make pictures`` renders the picture below with the kit's layer colours.
 
 .. image:: bf1_layout.png
    :width: 240
 
-BF1 on its extracted core and on its schematic (``signoff sim signoff/nssar.toml BENCH --corner
-CORNER --samples 0``, with ``--schematic`` for the schematic column):
+BF1 on its extracted core and on its schematic (``signoff sim`` with BF1 given its layout, and the
+clean-clone CI run for the schematic column and for the core alone):
 
 .. list-table::
    :header-rows: 1
@@ -160,68 +161,29 @@ CORNER --samples 0``, with ``--schematic`` for the schematic column):
      - Schematic
    * - bf1_settle, 0.05% of a 100 mV step (row at ss, 60 ns)
      - ss_1p08V_m40C
-     - 35.7 ns
-     - 34.4 ns
-   * -
-     - typ_1p20V_27C
-     - 33.2 ns
-     - 44.0 ns
-   * -
-     - ff_1p32V_85C
-     - 33.4 ns
-     - 41.9 ns
+     - 51.9 ns
+     - 32.4 ns
    * - bf1 gain (row 0.90)
-     - ss_1p08V_m40C
-     - 0.982
-     - 0.982
-   * -
-     - typ_1p20V_27C
-     - 0.979
-     - 0.979
-   * -
      - ff_1p32V_85C
-     - 0.971
+     - 0.972
      - 0.959
    * - bf1 gain shift for a 10% supply step (row 0.3%)
-     - ss_1p08V_m40C
-     - 0.069%
-     - 0.056%
-   * -
-     - typ_1p20V_27C
-     - 0.003%
-     - 0.020%
-   * -
      - ff_1p32V_85C
-     - 0.007%
-     - 0.479%
+     - 0.0065%
+     - 0.466%
    * - bf1 loop phase margin (row 45 deg)
-     - ss_1p08V_m40C
-     - 69.6 deg
-     - 69.6 deg
-   * -
-     - typ_1p20V_27C
-     - 64.6 deg
-     - 64.6 deg
-   * -
      - ff_1p32V_85C
-     - 63.3 deg
-     - 63.3 deg
+     - 63.2 deg
+     - 63.2 deg
    * - bf1_drawn gain, core alone (``signoff/nssar_bf1.toml``)
-     - ss_1p08V_m40C
-     - 0.983
-     - 
-   * -
-     - typ_1p20V_27C
-     - 0.979
-     - 
-   * -
-     - ff_1p32V_85C
-     - 0.962
-     - 
+     - typ, ss, ff
+     - 0.980, 0.983, 0.965
+     -
 
 The phase margin comes from the bench's loop-break halves, which are schematic in both columns. At
-ff the supply step still misses the row on the schematic, while the extracted core meets it. The
-flip bench on the extracted core is described in the failure notes.
+ff the supply step misses the row on the schematic, while the extracted core meets it; the cause of
+the difference has not been traced. The flip bench on the extracted core is described in the
+failure notes.
 
 Design benches
 --------------
@@ -241,36 +203,36 @@ figures below are from such runs of the schematic on this commit, except where a
      - ff_1p32V_85C
    * - flip
      - difference between the flip states of the comparator threshold (goal 0.2 LSB)
-     - 0.28 LSB
-     - 0.32 LSB
-     - 0.13 LSB
+     - 0.12 LSB
+     - 0.09 LSB
+     - 0.17 LSB
    * - flip
      - the same of integrator 1's error (goal 0.3 LSB)
-     - 0.83 LSB
-     - 0.99 LSB
-     - 1.07 LSB
+     - 2.11 LSB
+     - 2.30 LSB
+     - 1.79 LSB
    * - flip
      - the same of integrator 2's error (goal 0.4 LSB)
-     - 0.35 LSB
-     - 0.18 LSB
-     - 0.30 LSB
+     - 2.20 LSB
+     - 2.44 LSB
+     - 1.86 LSB
    * - flip
      - gain of each integrator to the comparator (buffer gain times stacking loss), a1 and a2
-     - 0.69, 0.68
-     - 0.71, 0.71
-     - 0.66, 0.65
+     - 0.90, 0.90
+     - 0.91, 0.91
+     - 0.88, 0.88
    * - bf1_hold
      - droop of a held C1 in 0.5 us, stacked on the N side (goal 0.01 LSB)
-     - 0.020 LSB
-     - 0.032 LSB
-     - 0.317 LSB
+     - 0.0052 LSB
+     - 0.0010 LSB
+     - 0.022 LSB
    * - stack_step
-     - error at the comparator node 15.6 ns after an MSB step through C_o1
-     -
-     - 0.22 LSB
-     -
+     - error at the comparator node 15.6 ns after an MSB step through C_o1, and its settling to 0.1 LSB
+     - 0.0007 LSB, 4.8 ns
+     - 0.0006 LSB, 7.6 ns
+     - 0.011 LSB, 8.9 ns
    * - bf1
-     - VSD - VDSsat of the feedback device, of the input device, and the tail's margin over 50 mV
+     - VSD - VDSsat of the feedback device, of the input device, and the tail's margin over 50 mV (CI run)
      - 0.022, 0.258, 0.172 V
      - 0.015, 0.425, -0.012 V
      - -0.017, 0.137, 0.356 V
@@ -285,8 +247,13 @@ figures below are from such runs of the schematic on this commit, except where a
      - 1.57 ns
      - 0.50 ns
 
-The stack_step figure comes from a run at ss alone. The dac_track and comparator figures come from
-runs of the first cut, before the bias tree changed VCM, and were not repeated.
+The dac_track and comparator figures come from runs of the first cut, before the bias tree changed
+VCM, and were not repeated. The integrator differences of the flip bench come from the common-mode
+step at stacking: each stacked capacitor keeps an error of about 1 LSB in its own orientation, which
+cancels at the comparator, where the two capacitors sit on opposite sides, but which the bench counts
+for each integrator on its own. Opposite stack orders on the two sides met every goal of the bench
+(0.15, 0.20 and 0.20 LSB at typical) but doubled the worst sine word error, so the words, not the
+bench, decided the design (see the failure notes).
 
 Crossed corners
 ---------------
@@ -514,7 +481,8 @@ reported beside them.
 
 .. end crossings
 
-The table comes from ``make crossings`` on the schematic of this commit, which took 8.3 minutes of
+The table comes from ``make crossings`` on the schematic of the cells before the follower gates were
+parked and the tail-bias gates widened (the design of commit 6b3e8dc), which took 8.3 minutes of
 wall time and 14.4 minutes of CPU. Every row of the specification held at the crossings except two.
 BF1 settled in 81.0 ns against 60 ns with slow devices and best-case passives, where the worst-case
 passives give 48.8 ns, and its supply step gave 0.40% against 0.3% with fast devices at 1.32 V and
@@ -587,7 +555,8 @@ magnitudes, so their mean is above zero even where the difference itself average
 
 .. end mismatch
 
-The comparator figures come from ``make mismatch`` on the schematic of this commit, whose 30
+The comparator figures come from ``make mismatch`` on the schematic of the same earlier cells (the
+comparator cell and its bench have not changed since), whose 30
 comparator samples took 5.9 minutes of wall time and 11.8 minutes of CPU. The offset's standard
 deviation of 6.55 mV is 0.70 LSB at 1.2 V, and the worst sample reached 14.7 mV. The search agrees
 with the bench's own decisions: the four samples with an offset under 1 mV decided the 1 mV pattern
@@ -595,7 +564,7 @@ right and resolved it in 0.79 to 0.82 ns, and every other sample decided 3 or 4 
 wrong. Without mismatch the search gives +/-0.01 mV at every crossing, which is its resolution.
 
 The flip rows hold the first five samples (seeds 1 to 5) of the same ``make mismatch`` run on the
-schematic, which needs about 6 hours for all 30 on a shared machine. Seeds 1 to 3 gave the same
+earlier cells, which needs about 6 hours for all 30 on a shared machine. Seeds 1 to 3 gave the same
 figures to the last digit as the first ``signoff sim`` of three samples. Against the goals of 0.2,
 0.3 and 0.4 LSB, the threshold difference spread from 0.16 to 0.37 LSB, integrator 1's from 0.57 to
 1.00 LSB and integrator 2's from 0.01 to 0.63 LSB, around the 0.28, 0.83 and 0.35 LSB of the
@@ -689,11 +658,42 @@ by at most:
    * - and a 5 ns step cap
      - 0.034 LSB
      - 30447
-   * - and reltol 1e-3 (the benches now)
+   * - and reltol 1e-3
      - 0.047 LSB
      - 24571
 
-``make tolerance-check`` repeats this comparison and fails above 0.1 LSB. The sine and dc benches
+A frame with forced decisions cannot show whether the comparator decides right, and it did not at
+reltol 5e-4 with trtol 7: a free-running five-word sine segment at typical (schematic, the
+comparator's inner nodes saved) decided 8 of 40 bits against the sign of its input, on inputs of up
+to 0.66 LSB, and its words moved by up to 4 LSB from the reference run. Held against the reference
+settings on the same segment:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings against the reference
+     - Words that differ
+     - Largest comparator difference before a decision
+     - Run time
+   * - xtrtol 7, reltol 5e-4
+     - 4 of 5
+     - 5.0 LSB
+     - 254 s
+   * - xtrtol 3, reltol 5e-4
+     - 0 of 5
+     - 0.053 LSB
+     - 330 s
+   * - xtrtol 7, reltol 2e-4 (the benches now)
+     - 0 of 5
+     - 0.056 LSB
+     - 354 s
+   * - the reference (reltol 1e-4, trtol 1, 1 ns step cap)
+     -
+     -
+     - 664 s
+
+The runs shared the machine with other simulations, so the run times compare only roughly.
+``make tolerance-check`` repeats both comparisons and fails above 0.1 LSB or on any differing word. The sine and dc benches
 take the reference settings with ``--at strict=1``. The dc bench at typical was run both ways side by
 side. Single words differed where a decision flipped, but every 8-word mean was the same to the word
 LSB (+53.750, -53.000 and +0.375 LSB), so dc_gain and dc_codes do not move. The input is read at the
@@ -737,11 +737,18 @@ and eight counted words, with the input a quarter period later in each. The loop
 segment from its cleared state, and the power is averaged over the counted frames of all four.
 ``make typical`` runs one continuous segment of 16 words.
 
-At reltol 5e-4 a frame of the present cells costs about 7,950 Newton iterations (the sine segments of
-the CI run below, 1,530 to 1,550 accepted and about 420 rejected timepoints a frame), about 37 s of one
-core at 4.7 ms an iteration, so the frame is over the 30 s budget again.
+At reltol 5e-4 a frame of the cells before the follower gates were parked cost about 7,950 Newton
+iterations. The benches now take reltol 2e-4 for right decisions, and the followers run for four
+cycles a frame instead of three, so a frame costs about 10,600 iterations (the sine segments and dc
+points of the CI run below: 2,070 to 2,100 accepted and 660 to 685 rejected timepoints a frame, 97
+to 106 s of analysis with eight to twelve simulations sharing the machine). That is about 50 s of one
+core at 4.7 ms an iteration, against the 30 s allowed, and stands in ``signoff/pending``.
 
-A clean-clone ``bash .ci/run`` of this design on the 8-core machine took 18.7 minutes of wall time
-and 132 minutes of CPU in all (21.1 and 151 minutes in an earlier run of nearly the same commit), unit tests, controller testbench, smoke run, the drawn core's
-configuration and every bench of ``signoff/nssar.toml`` included. No sine segment and no dc point
-needed its second try there.
+A clean-clone ``bash .ci/run`` of this design on the 8-core machine took 22.3 minutes of wall time
+and 164 minutes of CPU in all, unit tests, controller testbench, smoke run, the drawn core's
+configuration and every bench of ``signoff/nssar.toml`` included. The four sine segments and nine dc
+points were not timed apart; the other steps take about 20 to 25 minutes of CPU, so the
+whole-circuit benches take an estimated 140 CPU-minutes, over the 2 CPU-hours allowed. ngspice's
+analysis seconds in their logs add up to 214 minutes, more than the CPU time, because they count
+wall time on a machine that ran up to 13 simulations on 8 cores. No sine segment and no dc point
+needed its second try.

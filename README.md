@@ -22,40 +22,40 @@ buffers, so no closed-loop amplifier sets the noise transfer function. The desig
 
 Every figure below comes from a transistor-level simulation of the schematic, from the clean-clone
 `bash .ci/run` of this design (its report is `build/signoff/nssar/report.json`), unless the table
-says otherwise. BF1 is drawn, `signoff/nssar_bf1.toml` holds its gain on the extracted layout, and
-`signoff/nssar.toml` now simulates BF1 as its extracted core in every bench. The table is from the
-CI run before that change; the extracted figures of BF1 alone are in the datasheet.
+says otherwise. BF1 is drawn, and `signoff/nssar_bf1.toml` holds its gain on the extracted layout,
+but the other rows and the whole circuit still simulate the BF1 schematic (see below).
 
 | Row | Limit | typ_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | Bench |
 |---|---|---|---|---|---|
 | bf1_gain | at least 0.90 | 0.979 | 0.981 | 0.959 | bf1 |
-| bf1_gain, extracted core | at least 0.90 | 0.981 | 0.984 | 0.964 | bf1_drawn |
-| bf1_gain_matching (sigma/mean, 30 seeds) | at most 0.667% | 0.032% | | | bf1 |
-| bf1_supply_step | at most 0.3% | 0.018% | 0.154% | 0.466% (missed) | bf1 |
-| bf1_stability | at least 45 deg | 64.6 | 69.7 | 63.3 | bf1 |
-| bf1_settling | at most 60 ns at ss | | 48.8 | | bf1_settle |
-| bf2_stability | at least 45 deg | 56.0 | 76.2 | 48.1 | bf2 |
-| bias_startup | at most 2 us | 1.03 | 0.94 | 1.07 | bias |
-| dc_gain | at most 0.5% | 0.039% | 0.016% | 0.289% | dc |
-| dc_codes | at most 3 LSB | 0.46 | 0.38 | 0.64 | dc |
-| sine_typical | at most 3 LSB | 7.49 (missed) | | | sine |
-| power | at most 150 uW | 70.3 | | | sine |
+| bf1_gain, extracted core | at least 0.90 | 0.980 | 0.983 | 0.965 | bf1_drawn |
+| bf1_gain_matching (sigma/mean, 30 seeds) | at most 0.667% | 0.017% | | | bf1 |
+| bf1_supply_step | at most 0.3% | 0.020% | 0.054% | 0.466% (missed) | bf1 |
+| bf1_stability | at least 45 deg | 64.5 | 69.6 | 63.2 | bf1 |
+| bf1_settling | at most 60 ns at ss | | 32.4 | | bf1_settle |
+| bf2_stability | at least 45 deg | 55.5 | 73.7 | 47.9 | bf2 |
+| bias_startup | at most 2 us | 1.03 | 0.95 | 1.07 | bias |
+| dc_gain | at most 0.5% | 0.195% | 0.301% | 0.289% | dc |
+| dc_codes | at most 3 LSB | 0.17 | 0.24 | 0.14 | dc |
+| sine_typical | at most 3 LSB | 2.00 | | | sine |
+| power | at most 150 uW | 73.4 | | | sine |
 
-The extracted gain comes from the `signoff run` of `signoff/nssar_bf1.toml` made when the core was
-last redrawn. The flip bench (the difference between the two flip states of the comparator
-threshold and of each integrator's error) is a design bench; its figures are in
-[doc/datasheet.rst](doc/datasheet.rst).
+The extracted gain comes from the `signoff run` of `signoff/nssar_bf1.toml` in the same CI run. The
+flip bench (the difference between the two flip states of the comparator threshold and of each
+integrator's error) is a design bench; its figures are in [doc/datasheet.rst](doc/datasheet.rst).
 
-The flip of the integration network no longer leaves a large fixed error between its two states
-(the flip bench's differences fell from 1.3, 7.5 and 11.2 LSB to the figures in the datasheet), but
-the words of a sine still swing at fs/2 by up to about 9 LSB, so sine_typical is not met yet (see
-[doc/failures.rst](doc/failures.rst)). The power splits into 9.8 uW for the DACs, 5.4 uW for the
-comparator, 23.5 uW for BF1 (102 uA during integration), 11.9 uW for BF2, 12.3 uW for the bias tree,
-3.4 uW for the phases and 4.0 uW at the reference pin (sine bench, typ_1p20V_27C).
+Every word of a -1 dBFS sine now lands within 2.0 LSB of the sampled input. Two causes of the
+earlier swing at fs/2 were found and removed ([doc/failures.rst](doc/failures.rst)): the benches'
+relaxed simulator tolerance decided the comparator wrongly on inputs of up to 0.7 LSB, and the
+buffers' enable charge reached the floating nodes that they read. The followers now start a cycle
+ahead of the write with their gates parked at VCM. The power splits into 9.9 uW for the DACs,
+4.0 uW for the comparator, 26.3 uW for BF1 (97 uA during integration), 13.4 uW for BF2, 12.4 uW for
+the bias tree, 3.5 uW for the phases and 4.0 uW at the reference pin (sine bench, typ_1p20V_27C).
 
 The rows and parts that are not met or not built yet stand in [signoff/pending](signoff/pending)
-with their reasons: the numpy model, the calibration, the logic bench, the OpenROAD flow, sine_typical
-and its loop fit, and the flip and droop goals.
+with their reasons: the numpy model, the calibration, the logic bench, the OpenROAD flow, the supply
+step at ff on the schematic, the loop fit of the sine words, the flip and droop goals, and the whole
+circuit on the extracted core, whose routing still makes the two flip states differ.
 
 ## Set-up and use
 
