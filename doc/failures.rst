@@ -309,8 +309,11 @@ Flip differences grow on the extracted BF1 core (open)
    two stack orders have the same parasitic (2.47 LSB), and both capacitors in one row with the
    dummies above them (2.41 LSB). The extraction shows C_o1's DAC plate coupled by 7.2 and 5.1 fF to
    the two plates of C_e1, while its comparator plate sees 1.7 fF, and ga coupled by 2.5 fF to p_cmp
-   against 1.8 fF to n_cmp. A routing in which both plates of each capacitor and the P and N input
-   nodes see the same neighbours in both flip states is the next step. Until then the whole circuit
+   against 1.8 fF to n_cmp. With one stack order restored, the extracted core gives 0.67, 0.95 and
+   2.18 LSB for the threshold and the two integrators (typ_1p20V_27C), against 0.12, 2.11 and 2.20 LSB
+   on the schematic, so the threshold difference is the part that the layout adds. A routing in which
+   both plates of each capacitor and the P and N input nodes see the same neighbours in both flip
+   states is the next step. Until then the whole circuit
    and the BF1 rows of ``signoff/nssar.toml`` simulate the BF1 schematic, and the drawn core is held
    by ``signoff/nssar_bf1.toml``.
 
