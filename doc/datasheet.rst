@@ -340,53 +340,53 @@ reported beside them.
      - ss, 1.08 V, -40 C, res and cap bcs
    * - ``gain`` (bf1), row bf1_gain
      - at least 0.9 V/V
-     - 0.9805
+     - 0.9815
      - 0.9666
-     - 0.9822
-     - 0.9613
-     - 0.9804
+     - 0.9821
+     - 0.9614
+     - 0.9812
    * - ``supply_shift_pct`` (bf1), row bf1_supply_step
      - at most 0.3 %
-     - 0.1543
-     - 0.2997
-     - 0.01582
-     - 0.3997 (missed)
-     - 0.1366
+     - 0.0539
+     - 0.3075 (missed)
+     - 0.01398
+     - 0.3981 (missed)
+     - 0.04559
    * - ``settle_ns`` (bf1_settle), row bf1_settling
      - at most 60 ns
-     - 48.76
-     - 40.79
-     - 45.96
-     - 43.04
-     - 81.03 (missed)
+     - 32.37
+     - 38.89
+     - 47.34
+     - 43.32
+     - 41.69
    * - ``phase_margin_deg`` (bf1), row bf1_stability
      - at least 45 deg
-     - 69.68
-     - 64.2
-     - 66.92
-     - 63.18
-     - 69.71
+     - 69.58
+     - 64.11
+     - 66.81
+     - 63.1
+     - 69.6
    * - ``phase_margin_deg`` (bf2), row bf2_stability
      - at least 45 deg
-     - 76.19
-     - 56.43
-     - 56.9
-     - 47.85
-     - 76.43
+     - 73.69
+     - 56.05
+     - 56.25
+     - 47.62
+     - 73.94
    * - ``startup_us`` (bias), row bias_startup
      - at most 2 us
-     - 0.9415
-     - 0.9255
-     - 1.165
-     - 1.27
-     - 0.8075
+     - 0.9495
+     - 0.9265
+     - 1.175
+     - 1.272
+     - 0.8145
    * - ``feedback_margin_v`` (bf1), feedback device VSD over VDSsat
      - at least 0 V
-     - 0.01547
+     - 0.01546
      - -0.01829 (missed)
      - 0.02194
      - -0.01681 (missed)
-     - 0.01547
+     - 0.01546
    * - ``input_margin_v`` (bf1), input device VSD over VDSsat
      - at least 0 V
      - 0.4245
@@ -396,11 +396,11 @@ reported beside them.
      - 0.4245
    * - ``tail_margin_v`` (bf1), tail VDS over VDSsat and 50 mV
      - at least 0 V
-     - -0.01151 (missed)
+     - -0.01152 (missed)
      - 0.1337
      - 0.2129
-     - 0.3559
-     - -0.01151 (missed)
+     - 0.3558
+     - -0.01152 (missed)
    * - ``resolve_ns`` (comparator), 1 mV resolved within the half-cycle budget
      - at most 10 ns
      - 1.567
@@ -438,18 +438,18 @@ reported beside them.
      - 1.446
    * - ``settle_ns`` (stack_step), MSB step at the comparator node to 0.1 LSB
      - at most 5 ns
-     - 17.23 (missed)
-     - 26.75 (missed)
-     - 16.59 (missed)
-     - 27.74 (missed)
-     - 16.29 (missed)
+     - 7.628 (missed)
+     - 8.081 (missed)
+     - 7.331 (missed)
+     - 10.24 (missed)
+     - 6.408 (missed)
    * - ``vcm_v`` (bf1)
      - reported, V
-     - 0.2458
-     - 0.3571
-     - 0.4626
-     - 0.5864
-     - 0.2446
+     - 0.2412
+     - 0.3514
+     - 0.4623
+     - 0.5797
+     - 0.2409
    * - ``offset_mv`` (comparator)
      - reported, mV
      - 0.009766
@@ -466,36 +466,33 @@ reported beside them.
      - 0.001
    * - ``error_at_half_cycle_lsb`` (stack_step)
      - reported, LSB
-     - 0.2173
-     - 0.5971
-     - 0.1712
-     - 0.7744
-     - 0.1365
+     - 0.0006401
+     - 0.007633
+     - 0.000637
+     - 0.02142
+     - 7.274e-05
    * - Case
      - 
      - missed ``bf1.tail_margin_v``, ``stack_step.settle_ns``
-     - missed ``bf1.feedback_margin_v``, ``stack_step.settle_ns``
+     - missed ``bf1.supply_shift_pct``, ``bf1.feedback_margin_v``, ``stack_step.settle_ns``
      - missed ``stack_step.settle_ns``
      - missed ``bf1.supply_shift_pct``, ``bf1.feedback_margin_v``, ``stack_step.settle_ns``
-     - missed ``bf1_settle.settle_ns``, ``bf1.tail_margin_v``, ``stack_step.settle_ns``
+     - missed ``bf1.tail_margin_v``, ``stack_step.settle_ns``
 
 .. end crossings
 
-The table comes from ``make crossings`` on the schematic of the cells before the follower gates were
-parked and the tail-bias gates widened (the design of commit 6b3e8dc), which took 8.3 minutes of
-wall time and 14.4 minutes of CPU. Every row of the specification held at the crossings except two.
-BF1 settled in 81.0 ns against 60 ns with slow devices and best-case passives, where the worst-case
-passives give 48.8 ns, and its supply step gave 0.40% against 0.3% with fast devices at 1.32 V and
-worst-case passives, close to the 0.47% that is already pending at the locked fast corner. Fast
-devices at 1.08 V put the supply step at 0.2997%, at the limit.
+The table comes from ``make crossings`` on the schematic of this design, which took 9.3 minutes of
+wall time while two other simulations shared the machine. Every row of the specification held at
+the crossings except the supply step of BF1 with fast devices: 0.40% against 0.3% at 1.32 V with
+worst-case passives and 0.31% at 1.08 V, as the 0.47% that is already pending at the locked fast
+corner. BF1 settled in 32.4 to 47.3 ns at every case, 41.7 ns with slow devices and best-case
+passives, where the cells before the parked follower gates took 81.0 ns.
 
-Among the design's own figures, the stack path missed its 5 ns at every case, the locked slow corner
-included (17.2 ns). It is slowest with fast devices at 85 C, where the comparator node is still 0.60
-and 0.77 LSB from its final value half a cycle after the MSB step, because the higher VCM leaves the
-comparator-side stack switch only 0.37 to 0.38 V of gate drive above its node there (about 0.5 V at
-ss). The feedback device of BF1 lacks 18 mV of VDSsat with fast devices at 1.08 V, as it lacks 17 mV
-at the locked fast corner, and the tail's 12 mV shortfall at ss does not depend on the passives. Each
-of these stands in ``signoff/pending`` and in the design failures.
+Among the design's own figures, the stack path settles to 0.1 LSB in 6.4 to 10.2 ns against the 5 ns
+of the plan at every case, and is within 0.02 LSB half a cycle after the MSB step everywhere. The
+feedback device of BF1 lacks 17 to 18 mV of VDSsat with fast devices, and the tail lacks 12 mV of
+its margin with slow devices at 1.08 V, whatever the passives. Each of these stands in
+``signoff/pending``.
 
 Mismatch
 --------

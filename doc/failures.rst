@@ -368,29 +368,29 @@ Whole-circuit tolerances
 Crossed corners
 ---------------
 
-BF1 settles in 81 ns at ss with best-case passives (open)
+BF1 settled in 81 ns at ss with best-case passives
    ``make crossings`` ran the bf1_settle bench at ss, 1.08 V, -40 C with the kit's ``res_bcs`` and
    ``cap_bcs`` sections and gave 81.0 ns against the 60 ns row, where the worst-case sections of the
-   locked slow corner give 48.8 ns (schematic). The written step also fell from 97.5 to 95.5 mV. The
-   bcs sections make the rppd sheet resistance 18% lower and the cap_cmim capacitance 18% lower than
-   the wcs ones. The cause is not traced yet. Runs with the resistor and capacitor sections swapped
-   one at a time would tell which of the two sets it, and no block was changed.
+   locked slow corner gave 48.8 ns (schematic, cells before the follower gates were parked). The cause
+   was not traced on those cells. With the tail-bias gates widened and the followers started a cycle
+   early the same case gives 41.7 ns (``make crossings`` on this design).
 
 Stack path slower than 5 ns at every crossing (open)
-   The stack_step bench settles the comparator node to 0.1 LSB after an MSB step in 16.3 to 27.7 ns
-   at the crossings and in 17.2 ns at the locked slow corner, against the 5 ns that the timing at ss
-   allows (schematic, ``make crossings``). Half a cycle after the step the node is still 0.14 to
-   0.22 LSB away at ss and 0.60 to 0.77 LSB away with fast devices at 85 C. After the step the
-   comparator node sits at 0.70 V (1.08 V supply) and 0.95 V (1.32 V), so the 2/0.5 um
-   comparator-side stack switch has only 0.37 to 0.38 V between its gate and that node, against about
-   0.5 V at ss, because VCM is higher at 85 C. No attempt was made.
+   On the cells before the follower gates were parked, the stack_step bench settled the comparator
+   node to 0.1 LSB after an MSB step in 16.3 to 27.7 ns at the crossings and 17.2 ns at the locked slow
+   corner, and was still 0.60 to 0.77 LSB away half a cycle later with fast devices at 85 C, because
+   the 2/0.5 um comparator-side switch kept only 0.37 V of gate drive above its node there. Without
+   the follower gates on the comparator nodes the same bench now settles in 6.4 to 10.2 ns and is
+   within 0.02 LSB half a cycle after the step at every case (``make crossings``, schematic), so the
+   conversion is not affected, but the plan's 5 ns is still missed.
 
 BF1 headroom and supply step at the crossings
    With fast devices at 1.08 V and 85 C the feedback device of BF1 is 18 mV short of its VDSsat (bf1
    bench, feedback_margin_v -0.018), as it is 17 mV short at the locked fast corner, and the supply
-   step gives 0.2997% against 0.3%. With fast devices at 1.32 V and worst-case passives the supply step
-   gives 0.40%. The tail's margin is 12 mV short at ss with either set of passives. These widen the
-   items ``bf1_supply_step`` and ``bf1_headroom`` of ``signoff/pending`` and share their fix.
+   step gives 0.31% against 0.3%. With fast devices at 1.32 V and worst-case passives the supply step
+   gives 0.40%. The tail's margin is 12 mV short at ss with either set of passives (``make crossings``,
+   schematic, this design). These widen the items ``bf1_supply_step`` and ``bf1_headroom`` of
+   ``signoff/pending`` and share their fix. On the extracted core the supply step at ff is 0.0065%.
 
 Tools
 -----
