@@ -5,9 +5,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import sine_post
 from nssar import measure
 
-NAMES = ["vip_s", "vin_s", "tp_reset", "p_cmp", "n_cmp", "dvalid"] + [f"dout{bit}" for bit in range(13, -1, -1)]
 PERIOD = 31.25e-9
 # The comparator starts each evaluation 14.5 ns after a cycle's rising edge, counted from the sampling edge
 FIRST_DECISION = 14.0e-9
@@ -25,13 +26,8 @@ def decision_instants(sample_edges):
 
 
 def read_run(folder, vdd):
-    print(f"reading {folder}/sine_words.txt")
-    columns = measure.read_wrdata(os.path.join(folder, "sine_words.txt"), NAMES)
-    time = columns["time"]
-    bits = [columns[f"dout{bit}"] for bit in range(13, -1, -1)]
-    _, words = measure.decode_words(time, bits, columns["dvalid"], vdd / 2)
-    samples = measure.edges(time, columns["tp_reset"], vdd / 2, rising=False)
-    return time, columns["p_cmp"] - columns["n_cmp"], words, samples
+    columns, _, words, samples = sine_post.read_words(folder, vdd, vdd)
+    return columns["time"], columns["p_cmp"] - columns["n_cmp"], words, samples
 
 
 def compare(relaxed, reference, lsb):

@@ -24,6 +24,17 @@ def block_powers(folder, start, stop, dvdd):
     return powers, bf1_current, windows
 
 
+def read_words(folder, vdd, dvdd):
+    """Columns of a run's sine_words.txt, its word times and words, and its sampling edges."""
+    print(f"reading {folder}/sine_words.txt")
+    columns = measure.read_wrdata(os.path.join(folder, "sine_words.txt"), WORD_NAMES)
+    time = columns["time"]
+    bits = [columns[f"dout{bit}"] for bit in range(13, -1, -1)]
+    word_times, values = measure.decode_words(time, bits, columns["dvalid"], dvdd / 2)
+    samples = measure.edges(time, columns["tp_reset"], vdd / 2, rising=False)
+    return columns, word_times, values, samples
+
+
 def read_segment(folder, vdd, dvdd, words, skip):
     """Word errors, comparator residues and supply power of one run from reset.
 
@@ -31,12 +42,8 @@ def read_segment(folder, vdd, dvdd, words, skip):
     the sampling edge of word skip to the last one. Returns (errors, residues, powers in W, duration in
     s, BF1 current, its windows).
     """
-    print(f"reading {folder}/sine_words.txt")
-    columns = measure.read_wrdata(os.path.join(folder, "sine_words.txt"), WORD_NAMES)
+    columns, word_times, values, samples = read_words(folder, vdd, dvdd)
     time = columns["time"]
-    bits = [columns[f"dout{bit}"] for bit in range(13, -1, -1)]
-    word_times, values = measure.decode_words(time, bits, columns["dvalid"], dvdd / 2)
-    samples = measure.edges(time, columns["tp_reset"], vdd / 2, rising=False)
     errors = measure.word_errors(word_times, values, samples, time, columns["vip_s"] - columns["vin_s"], vdd)
     print(f"{folder}: {len(values)} words, errors in LSB: " + " ".join(f"{value:+.2f}" for value in errors))
     if len(values) < skip + words:
