@@ -92,10 +92,10 @@ def main():
     # Measure each segment
     results = [post.read_segment(path, vdd, dvdd, words - skip, skip) for path, _, words, skip in plan]
     errors = [value for result, (_, _, _, skip) in zip(results, plan) for value in result[0][skip:]]
-    duration = sum(result[3] for result in results)
-    powers = {name: sum(result[2][name] * result[3] for result in results) / duration for name in results[0][2]}
-    windows = sum(result[5] for result in results)
-    bf1_current = sum(result[4] * result[5] for result in results) / windows
+    duration = sum(result[4] for result in results)
+    powers = {name: sum(result[3][name] * result[4] for result in results) / duration for name in results[0][3]}
+    windows = sum(result[6] for result in results)
+    bf1_current = sum(result[5] * result[6] for result in results) / windows
 
     print(f"power over {duration * 1e6:.3f} us of whole frames, in uW: "
           + " ".join(f"{name} {value * 1e6:.2f}" for name, value in powers.items()))
@@ -107,15 +107,16 @@ def main():
         print(f"power_{name}_uw = {value * 1e6:.3f}")
     print(f"bf1_integrate_ua = {bf1_current * 1e6:.3f}")
 
-    # Fit the loop to the word errors and the comparator-input residues of every segment from reset
+    # Fit the loop to the word errors and the last decisions of every segment from reset
     # A failed fit prints no loop figures, so their goals fail, and the figures above stand.
-    first_words = [(result[0], result[1]) for result in results]
+    first_words = [result[:3] for result in results]
     try:
-        first, second, scale, residual = measure.ntf_fit_segments(first_words)
+        first, second, scale, lsb_gain, residual = measure.ntf_fit_segments(first_words)
     except measure.MeasureError as error:
         print(f"sine: no loop fit: {error}")
         return
-    print(f"ntf zeros {first:.3f} and {second:.3f}, scale {scale:.1f} LSB/V, largest residual {residual:.3f} LSB")
+    print(f"ntf zeros {first:.3f} and {second:.3f}, comparator scale {scale:.1f} LSB/V, last-bit weight "
+          f"{lsb_gain:.3f} LSB, largest residual {residual:.3f} LSB")
     print(f"ntf_zero_min = {second:.4f}")
     print(f"ns_residual_lsb = {residual:.4f}")
 

@@ -17,7 +17,7 @@ Whole circuit, -1 dBFS sine at 62.5 kHz, 32 words after reset
 .control
 set num_threads=1
 set noinit
-save vip_s vin_s xdut.tp_reset xdut.p_cmp xdut.n_cmp bfen_i dvalid
+save vip_s vin_s xdut.tp_reset xdut.p_cmp xdut.n_cmp xdut.clk_cmp bfen_i dvalid
 + dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + avdd_dac avdd_cmp avdd_bf1 avdd_bf2 avdd_bias avdd_ph iref
 + vsup_dac#branch vsup_cmp#branch vsup_bf1#branch vsup_bf2#branch vsup_bias#branch vsup_ph#branch vsup_ref#branch
@@ -59,6 +59,6 @@ wrdata sine_supply.txt bfen_i avdd_dac vsup_dac#branch avdd_cmp vsup_cmp#branch 
 * The input is read at the source, ahead of the 200 ohm, because the pins carry a kick at the
 * sampling edge whose value depends on the time step.
 linearize
-wrdata sine_words.txt vip_s vin_s xdut.tp_reset xdut.p_cmp xdut.n_cmp dvalid dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+wrdata sine_words.txt vip_s vin_s xdut.tp_reset xdut.p_cmp xdut.n_cmp xdut.clk_cmp dvalid dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 .endc
 .end

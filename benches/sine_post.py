@@ -1,4 +1,4 @@
-"""Word errors, comparator residues and supply power of one sine run."""
+"""Word errors, last decisions and supply power of one sine run."""
 import os
 import sys
 
@@ -8,7 +8,7 @@ sys.path.insert(0, os.getcwd())
 from nssar import measure
 
 BLOCKS = ["dac", "cmp", "bf1", "bf2", "bias", "ph"]
-WORD_NAMES = ["vip_s", "vin_s", "tp_reset", "p_cmp", "n_cmp", "dvalid"] + [f"dout{bit}" for bit in range(13, -1, -1)]
+WORD_NAMES = ["vip_s", "vin_s", "tp_reset", "p_cmp", "n_cmp", "clk_cmp", "dvalid"] + [f"dout{bit}" for bit in range(13, -1, -1)]
 SUPPLY_NAMES = ["bfen_i"] + [name for block in BLOCKS for name in (f"avdd_{block}", f"i_{block}")] + ["iref", "i_ref"]
 
 
@@ -35,12 +35,37 @@ def read_words(folder, vdd, dvdd):
     return columns, word_times, values, samples
 
 
-def read_segment(folder, vdd, dvdd, words, skip):
-    """Word errors, comparator residues and supply power of one run from reset.
+def last_decisions(columns, word_times, words, samples, vdd):
+    """Comparator input at each word's last decision (V) and the LSB that the last bit then adds.
 
-    Errors and residues cover the first skip + words words. The power is averaged over the frames from
-    the sampling edge of word skip to the last one. Returns (errors, residues, powers in W, duration in
-    s, BF1 current, its windows).
+    The last decision is the eighth comparator clock after the word's sampling edge, and the input is read
+    0.5 ns before it, ahead of the kickback. The words carry preset weights, so the last bit is the low bit
+    of the 8-bit code, and a cleared last bit moves the residue by one LSB after the decision.
+    """
+    time = columns["time"]
+    clocks = measure.edges(time, columns["clk_cmp"], vdd / 2, rising=True)
+    levels, moves = [], []
+    for word_time, word in zip(word_times, words):
+        earlier = samples[samples < word_time]
+        if len(earlier) == 0:
+            raise measure.MeasureError(f"no sampling edge before the word at {word_time:.3e} s")
+        decisions = clocks[(clocks > earlier[-1]) & (clocks < word_time)]
+        if len(decisions) < 8:
+            raise measure.MeasureError(f"{len(decisions)} comparator clocks before the word at {word_time:.3e} s")
+        levels.append(np.interp(decisions[7] - 0.5e-9, time, columns["p_cmp"] - columns["n_cmp"]))
+        steps = word / (measure.WORD_SCALE / 2) + 255
+        if steps != round(steps) or round(steps) % 2:
+            raise measure.MeasureError(f"word {word} is not a code with preset weights")
+        moves.append(1 - (round(steps) // 2) % 2)
+    return np.array(levels), np.array(moves)
+
+
+def read_segment(folder, vdd, dvdd, words, skip):
+    """Word errors, last decisions and supply power of one run from reset.
+
+    Errors and last decisions cover the first skip + words words. The power is averaged over the frames
+    from the sampling edge of word skip to the last one. Returns (errors, last-decision levels, last-bit
+    moves, powers in W, duration in s, BF1 current, its windows).
     """
     columns, word_times, values, samples = read_words(folder, vdd, dvdd)
     time = columns["time"]
@@ -48,7 +73,7 @@ def read_segment(folder, vdd, dvdd, words, skip):
     print(f"{folder}: {len(values)} words, errors in LSB: " + " ".join(f"{value:+.2f}" for value in errors))
     if len(values) < skip + words:
         raise measure.MeasureError(f"{folder}: only {len(values)} words, expected {skip + words}")
-    residues = np.interp(word_times, time, columns["p_cmp"] - columns["n_cmp"])
+    levels, moves = last_decisions(columns, word_times, values, samples, vdd)
 
     # Average the power over whole frames after the skipped words
     counted = samples[samples < word_times[skip]]
@@ -56,4 +81,5 @@ def read_segment(folder, vdd, dvdd, words, skip):
         raise measure.MeasureError(f"{folder}: no whole frame to average the power over")
     start, stop = counted[-1], samples[-1]
     powers, bf1_current, windows = block_powers(folder, start, stop, dvdd)
-    return (errors[:skip + words], residues[:skip + words], powers, stop - start, bf1_current, windows)
+    count = skip + words
+    return (errors[:count], levels[:count], moves[:count], powers, stop - start, bf1_current, windows)

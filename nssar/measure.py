@@ -163,43 +163,80 @@ def read_values(path, names):
     return values
 
 
-def ntf_fit(errors, residues):
-    """Fit word errors to the second-order loop driven by the comparator-input residues.
+def ntf_fit(errors, levels, moves):
+    """Fit word errors to the second-order loop driven by the end residues of its conversions.
 
-    Each word error is modelled as s (E[k] - (a1 + a2) E[k-1] + a1 a2 E[k-2]) + c0 + c1 (-1)^k, with E zero
-    before the first word (the integrators start cleared). The constant and the fs/2 terms take the offsets.
-    Returns the two zeros (largest first, as magnitudes when complex), the scale and the largest residual.
+    levels is the comparator input (V) when the last bit is decided, and moves the step in LSB that the
+    last bit adds to the residue after that decision (1 where it is cleared, else 0). The end residue is
+    r = alpha v + u, and each word error is c0 + c1 (-1)^k + lambda (-r[k] + A r[k-1] - B r[k-2]), with r
+    zero before the first word (the integrators start cleared), A = a1 + a2 and B = a1 a2. The constant
+    and the fs/2 terms take the offsets, and lambda is near 1 when the last bit weighs one LSB. Returns the
+    two zeros (largest first, as magnitudes when complex), alpha in LSB/V, lambda and the largest residual.
     """
-    return ntf_fit_segments([(errors, residues)])
+    return ntf_fit_segments([(errors, levels, moves)])
 
 
-def ntf_fit_segments(segments):
-    """The loop fit of ntf_fit over several runs, each a list of (errors, residues) from a cleared state."""
-    rows, targets = [], []
-    for errors, residues in segments:
-        errors = np.asarray(errors, dtype=float)
-        residues = np.asarray(residues, dtype=float)
-        if errors.shape != residues.shape or errors.ndim != 1 or errors.size < 3:
-            raise MeasureError("each run needs at least 3 words, each with its residue")
-        if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(residues))):
+def delayed(values, steps):
+    """A run's values delayed by whole words, zero before its first word."""
+    return np.concatenate([np.zeros(steps), values[:values.size - steps]])
+
+
+def ntf_fit_segments(segments, iterations=200):
+    """The loop fit of ntf_fit over several runs, each (errors, levels, moves) from a cleared state.
+
+    The model is bilinear, so it is solved by alternating least squares: the scales with the loop
+    coefficients held, then the loop coefficients with the scales held, starting from a plain linear fit.
+    """
+    runs = []
+    for errors, levels, moves in segments:
+        run = [np.asarray(values, dtype=float) for values in (errors, levels, moves)]
+        if any(values.shape != run[0].shape for values in run) or run[0].ndim != 1 or run[0].size < 3:
+            raise MeasureError("each run needs at least 3 words, each with its level and move")
+        if not all(np.all(np.isfinite(values)) for values in run):
             raise MeasureError("the fit needs finite values")
-        delayed1 = np.concatenate([[0.0], residues[:-1]])
-        delayed2 = np.concatenate([[0.0, 0.0], residues[:-2]])
-        alternating = (-1.0) ** np.arange(errors.size)
-        rows.append(np.column_stack([residues, delayed1, delayed2, np.ones(errors.size), alternating]))
-        targets.append(errors)
-    if not rows or sum(len(target) for target in targets) < 8:
-        raise MeasureError("the fit needs at least 8 words, each with its residue")
-    basis = np.vstack(rows)
-    errors = np.concatenate(targets)
+        if not np.all((run[2] == 0) | (run[2] == 1)):
+            raise MeasureError("each move must be 0 or 1 LSB")
+        runs.append(run)
+    if not runs or sum(run[0].size for run in runs) < 10:
+        raise MeasureError("the fit needs at least 10 words, each with its level and move")
+
+    # Stack the delayed columns of every run
+    errors = np.concatenate([run[0] for run in runs])
+    columns = {}
+    for name, index in (("v", 1), ("u", 2)):
+        for steps in range(3):
+            columns[f"{name}{steps}"] = np.concatenate([delayed(run[index], steps) for run in runs])
+    ones = np.ones(errors.size)
+    alternating = np.concatenate([(-1.0) ** np.arange(run[0].size) for run in runs])
+
+    # Start from the unconstrained linear fit
+    basis = np.column_stack([columns["v0"], columns["v1"], columns["v2"], columns["u0"], columns["u1"],
+                             columns["u2"], ones, alternating])
     coefficients, _, rank, _ = np.linalg.lstsq(basis, errors, rcond=None)
-    if rank < basis.shape[1] or coefficients[0] == 0:
-        raise MeasureError("the residues do not determine the loop")
-    scale = coefficients[0]
-    zeros = np.roots([1.0, coefficients[1] / scale, coefficients[2] / scale])
+    if rank < basis.shape[1] or coefficients[0] == 0 or coefficients[3] == 0:
+        raise MeasureError("the levels and moves do not determine the loop")
+    first_sum, product = -coefficients[1] / coefficients[0], coefficients[2] / coefficients[0]
+
+    # Alternate between the scales and the loop coefficients
+    for _ in range(iterations):
+        level_path = -columns["v0"] + first_sum * columns["v1"] - product * columns["v2"]
+        move_path = -columns["u0"] + first_sum * columns["u1"] - product * columns["u2"]
+        basis = np.column_stack([level_path, move_path, ones, alternating])
+        (level_scale, lsb_gain, _, _), _, rank, _ = np.linalg.lstsq(basis, errors, rcond=None)
+        if rank < basis.shape[1] or lsb_gain == 0:
+            raise MeasureError("the levels and moves do not determine the loop scales")
+        residue = [level_scale * columns[f"v{steps}"] + lsb_gain * columns[f"u{steps}"] for steps in range(3)]
+        basis = np.column_stack([residue[1], -residue[2], ones, alternating])
+        (first_sum, product, offset, tone), _, rank, _ = np.linalg.lstsq(basis, errors + residue[0], rcond=None)
+        if rank < basis.shape[1]:
+            raise MeasureError("the residues do not determine the loop")
+
+    # Report the zeros and the worst word
+    model = -residue[0] + first_sum * residue[1] - product * residue[2] + offset + tone * alternating
+    zeros = np.roots([1.0, -first_sum, product])
     zeros = np.sort(np.where(np.abs(zeros.imag) > 1e-12, np.abs(zeros), zeros.real))[::-1]
-    residual = float(np.max(np.abs(errors - basis @ coefficients)))
-    return float(zeros[0]), float(zeros[1]), float(scale), residual
+    residual = float(np.max(np.abs(errors - model)))
+    return float(zeros[0]), float(zeros[1]), float(level_scale / lsb_gain), float(lsb_gain), residual
 
 
 PROGRESS_FIELDS = [r"Accepted timepoints = (\S+)", r"Rejected timepoints = (\S+)", r"Transient iterations = (\S+)",

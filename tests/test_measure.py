@@ -215,71 +215,96 @@ def test_read_wrdata_and_values(tmp_path):
         measure.read_values(values, ["qavdd"])
 
 
-def loop_run(a1, a2, count=32, seed=3):
-    """Word errors and comparator residues of an ideal noise-shaping loop with zeros a1 and a2."""
+def loop_run(a1, a2, count=32, seed=3, volts_per_lsb=0.004, offset=0.0):
+    """Word errors, last-decision levels (V) and last-bit moves of an 8-bit noise-shaping SAR loop.
+
+    The integrators add (a1 + a2) r[k-1] - a1 a2 r[k-2] of the end residues r, the SAR decides bits 7 to 0
+    against its trial levels, and the word is the code less 127.5, as with preset weights.
+    """
     generator = np.random.default_rng(seed)
     signal = 40 * np.sin(2 * np.pi * np.arange(count) / count) + generator.uniform(-0.3, 0.3, count)
-    first = second = 0.0
-    errors, residues = [], []
+    previous = older = 0.0
+    errors, levels, moves = [], [], []
     for value in signal:
-        code = np.round(value - first - second)
-        residue = code - value + first + second
-        errors.append(code - value)
-        residues.append(residue)
-        first, second = a1 * (residue - second), a2 * residue
-    return np.array(errors), np.array(residues)
+        held = value + (a1 + a2) * previous - a1 * a2 * older + offset
+        code = 0
+        for bit in range(7, -1, -1):
+            level = held - (code + 2 ** bit - 128)
+            if level > 0:
+                code += 2 ** bit
+        residue = held - (code - 128)
+        errors.append(code - 127.5 - value)
+        levels.append(level * volts_per_lsb)
+        moves.append(0 if level > 0 else 1)
+        previous, older = residue, previous
+    return np.array(errors), np.array(levels), np.array(moves)
 
 
 def test_ntf_fit_finds_both_zeros():
-    errors, residues = loop_run(0.92, 0.85)
-    first, second, scale, residual = measure.ntf_fit(errors + 0.4, residues)
+    errors, levels, moves = loop_run(0.92, 0.85)
+    first, second, scale, lsb_gain, residual = measure.ntf_fit(errors + 0.4, levels, moves)
     assert first == pytest.approx(0.92, abs=1e-6)
     assert second == pytest.approx(0.85, abs=1e-6)
-    assert scale == pytest.approx(1.0, abs=1e-6)
+    assert scale == pytest.approx(250.0, rel=1e-6)
+    assert lsb_gain == pytest.approx(1.0, abs=1e-6)
     assert residual < 1e-9
 
 
+def test_ntf_fit_takes_the_zeros_in_either_order_and_a_negative_scale():
+    errors, levels, moves = loop_run(0.7, 0.95, seed=5)
+    first, second, scale, _, _ = measure.ntf_fit(errors, -levels, moves)
+    assert (first, second) == (pytest.approx(0.95, abs=1e-6), pytest.approx(0.7, abs=1e-6))
+    assert scale == pytest.approx(-250.0, rel=1e-6)
+
+
 def test_ntf_fit_sees_a_first_order_loop():
-    errors, residues = loop_run(0.92, 0.0)
-    first, second, _, _ = measure.ntf_fit(errors, residues)
+    errors, levels, moves = loop_run(0.92, 0.0)
+    first, second, _, _, _ = measure.ntf_fit(errors, levels, moves)
     assert first == pytest.approx(0.92, abs=1e-6)
     assert abs(second) < 1e-6
 
 
+def test_ntf_fit_residual_shows_inverted_moves():
+    errors, levels, moves = loop_run(0.9, 0.8)
+    assert measure.ntf_fit(errors, levels, 1 - moves)[4] > 0.3
+
+
 def test_ntf_fit_residual_shows_a_wrong_word():
-    errors, residues = loop_run(0.9, 0.9)
+    errors, levels, moves = loop_run(0.9, 0.9)
     errors[20] += 1.0
-    assert measure.ntf_fit(errors, residues)[3] > 0.3
+    assert measure.ntf_fit(errors, levels, moves)[4] > 0.3
 
 
 def test_ntf_fit_refuses_short_or_garbled_input():
-    errors, residues = loop_run(0.9, 0.9)
+    errors, levels, moves = loop_run(0.9, 0.9)
     with pytest.raises(measure.MeasureError):
-        measure.ntf_fit(errors[:5], residues[:5])
+        measure.ntf_fit(errors[:5], levels[:5], moves[:5])
     with pytest.raises(measure.MeasureError):
-        measure.ntf_fit(errors, residues[:-1])
-    residues[4] = np.nan
+        measure.ntf_fit(errors, levels[:-1], moves)
     with pytest.raises(measure.MeasureError):
-        measure.ntf_fit(errors, residues)
+        measure.ntf_fit(errors, levels, 2 * moves)
+    levels[4] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.ntf_fit(errors, levels, moves)
 
 
 def test_ntf_fit_segments_join_runs_from_cleared_states():
     runs = [loop_run(0.9, 0.8, seed=seed) for seed in (1, 2, 3, 4)]
-    short = [(errors[:10] - 0.2, residues[:10]) for errors, residues in runs]
-    first, second, _, residual = measure.ntf_fit_segments(short)
+    short = [(errors[:10] - 0.2, levels[:10], moves[:10]) for errors, levels, moves in runs]
+    first, second, _, _, residual = measure.ntf_fit_segments(short)
     assert first == pytest.approx(0.9, abs=1e-6)
     assert second == pytest.approx(0.8, abs=1e-6)
     assert residual < 1e-9
-    joined = (np.concatenate([errors for errors, _ in short]), np.concatenate([residues for _, residues in short]))
-    assert measure.ntf_fit_segments([joined])[3] > 1e-3
+    joined = tuple(np.concatenate([run[index] for run in short]) for index in range(3))
+    assert measure.ntf_fit_segments([joined])[4] > 1e-3
 
 
 def test_ntf_fit_segments_refuses_garbled_runs():
-    errors, residues = loop_run(0.9, 0.9)
+    errors, levels, moves = loop_run(0.9, 0.9)
     with pytest.raises(measure.MeasureError):
-        measure.ntf_fit_segments([(errors[:10], residues[:9])])
+        measure.ntf_fit_segments([(errors[:10], levels[:9], moves[:10])])
     with pytest.raises(measure.MeasureError):
-        measure.ntf_fit_segments([(errors[:2], residues[:2]), (errors[:4], residues[:4])])
+        measure.ntf_fit_segments([(errors[:2], levels[:2], moves[:2]), (errors[:4], levels[:4], moves[:4])])
     with pytest.raises(measure.MeasureError):
         measure.ntf_fit_segments([])
 

@@ -16,6 +16,8 @@ Rref iref avss 50k
 
 * Nodes that the sine bench reads
 Rclk clk clk_ctrl 1
+Rclk_cmp clk clk_cmp 1k
+Rclk_cmp_load clk_cmp avss 1meg
 Rcmp_out cmp avss 1k
 Rtp sample_i tp_reset 1k
 Rtp_load tp_reset avss 1meg
