@@ -16,11 +16,11 @@ TRIANGLE = [min(n + 1, WINDOW_FRAMES - n) for n in range(WINDOW_FRAMES)]
 TRIANGLE_SUM = sum(TRIANGLE)
 CALIBRATION_FRAMES = len(CALIBRATED) * len(WINDOWS) * (WINDOW_FRAMES + 1)
 
-# A weight is written at cycle 0 of the second frame after its last window frame, because the
-# divider takes 19 cycles. ready follows the last write by one cycle.
+# The divider takes 19 cycles, so a weight is written at the edge that ends cycle 0 of the second
+# frame after its last window frame. ready rises at the edge of the last write.
 WRITE_DELAY = 2
 READY_FRAME = CALIBRATION_FRAMES - 1 + WRITE_DELAY
-READY_CYCLE = 2
+READY_CYCLE = 1
 
 
 def word(code, weights=NOMINAL):
@@ -144,29 +144,35 @@ class Controller:
         return (0, 0) if self.cal_skip else (READY_FRAME, READY_CYCLE)
 
     def convert(self, code):
-        """Outputs of the current frame, whose resolved code is given, then move to the next frame."""
+        """Outputs of the current frame, whose resolved code is given, then move to the next frame.
+
+        clr is asserted from reset until cycle 12 of frame 0, and from cycle 12 of a clear frame
+        until cycle 12 of the frame after it.
+        """
         frame = self.frame
         record = self.record(frame)
-        mask = (1 << len(record["bits"])) - 1
-        if code & ~mask:
-            raise ValueError(f"code {code:#x} has bits above bit {len(record['bits']) - 1} in frame {frame}")
+        top = record["bits"][0]
+        if code >> (top + 1):
+            raise ValueError(f"code {code:#x} has bits above bit {top} in frame {frame}")
+        previous = self.record(frame - 1) if frame > 0 else None
         if self.calibrating(frame):
             self.calibration.feed(code)
-            weights = self.calibration.word_weights(frame)
-        elif self.cal_skip:
-            weights = list(NOMINAL)
-        else:
-            weights = self.calibration.word_weights(frame)
+        weights = list(NOMINAL) if self.cal_skip else self.calibration.word_weights(frame)
         ready_frame, ready_cycle = self.ready_from()
         outputs = {
             "frame": frame,
-            "cal": self.calibrating(frame),
-            "clear": record["kind"] == "clear",
+            "cal": int(self.calibrating(frame)),
+            "clr_head": int(previous is None or previous["kind"] == "clear"),
+            "clr_tail": int(record["kind"] == "clear"),
             "pp": frame % 2,
             "chop": frame % 2,
+            "top": top,
+            "dp_sample": record["dp_sample"],
+            "tp_sample": record["tp_sample"],
+            "tn_sample": record["tn_sample"],
             "code": code,
             "word": word(code, weights),
-            "ready_at_dvalid": (frame, 13) >= (ready_frame, ready_cycle),
+            "ready_at_dvalid": int((frame, 13) >= (ready_frame, ready_cycle)),
         }
         self.frame += 1
         return outputs
