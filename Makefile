@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nssar.toml
 TYPICAL := typ_1p20V_27C
 
-.PHONY: all tables rtl rtl-test smoke pytest test signoff typical tolerance-check design-benches crossings mismatch layout pictures clean
+.PHONY: all tables rtl rtl-test rtl-baseline rtl-synth logic logic-vectors smoke pytest test signoff typical tolerance-check design-benches crossings mismatch layout pictures clean
 
 all: tables rtl layout
 
@@ -35,6 +35,30 @@ rtl-test:
 	mkdir -p build
 	iverilog -g2012 -o build/nssar_ctrl_tb.vvp tests/rtl/nssar_ctrl_tb.sv rtl/nssar_ctrl.sv
 	vvp -n build/nssar_ctrl_tb.vvp
+
+# the controller with cal_skip = 1 against its last version without calibration, cycle for cycle
+BASELINE := 230417e651e9aa94bf6d1183e0ff0c1a57ff1763
+rtl-baseline:
+	mkdir -p build/baseline
+	git show $(BASELINE):rtl/nssar_ctrl.sv > build/baseline/nssar_ctrl_before.sv
+	sed 's/^module nssar_ctrl (/module nssar_ctrl_baseline (/' build/baseline/nssar_ctrl_before.sv > build/baseline/nssar_ctrl_baseline.sv
+	grep -q '^module nssar_ctrl_baseline (' build/baseline/nssar_ctrl_baseline.sv
+	iverilog -g2012 -o build/baseline/nssar_ctrl_baseline_tb.vvp tests/rtl/nssar_ctrl_baseline_tb.sv rtl/nssar_ctrl.sv build/baseline/nssar_ctrl_baseline.sv
+	vvp -n build/baseline/nssar_ctrl_baseline_tb.vvp
+
+# generic synthesis of the controller and its cell count
+rtl-synth:
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p 'read_slang rtl/nssar_ctrl.sv; synth -top nssar_ctrl; tee -o build/synth/stat.txt stat'
+	grep -E '^ +[0-9]+ +cells$$' build/synth/stat.txt
+
+# logic bench vectors from the controller reference
+logic-vectors:
+	$(PYTHON) tools/logic_vectors.py
+
+# logic bench against the committed vectors, after checking them against the reference, and the reset test
+logic:
+	$(PYTHON) tools/logic_bench.py
 
 smoke: rtl
 	{ head -n 1 benches/cosim_smoke.sp; echo '.param vdd=1.2 dvdd=1.2'; tail -n +2 benches/cosim_smoke.sp | sed 's#\$$ROOT#$(CURDIR)#'; } > build/cosim_smoke_run.sp
