@@ -92,6 +92,165 @@ Frame
 The top-plate reset opens about 1 ns before the input gates, and ``pp`` and ``chop`` change about
 1.5 ns after the buffers turn off. ``dout`` is updated at the start of cycle 13, when ``dvalid`` is high.
 
+Calibration
+-----------
+
+After reset the controller measures weights 5, 6 and 7 of the DAC itself, unless ``cal_skip`` is
+high. Each weight k is measured from two complementary windows of 41 frames, and each window follows
+a clear frame. The whole calibration takes 252 frames (126 us at 2 MS/s), and ``ready`` rises in
+frame 253. Frames are counted from the first clock edge after the synchronised release of
+``rst_n``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frames
+     - Content
+   * - 0, 1 to 41
+     - clear frame, then window A of weight 5
+   * - 42, 43 to 83
+     - clear frame, then window B of weight 5
+   * - 84 to 167
+     - weight 6 in the same order, W_5 written at the end of cycle 0 of frame 85
+   * - 168 to 251
+     - weight 7 in the same order, W_6 written at the end of cycle 0 of frame 169
+   * - 252
+     - first conversion of the input, its word still with the preset W_7
+   * - 253
+     - W_7 written and ``ready`` asserted at the clock edge that ends cycle 0
+
+``cal`` is high from cycle 0 of frame 0 to cycle 14 of frame 251, and like ``pp`` it changes at the
+start of cycle 15, when the next frame's sampling begins. While it is high the input gates must stay
+open-circuit, because the bit drivers alone set the sampled charge. In window A the P-side bit k is
+high during sampling and every other P bit and the P terminating unit (``tp``) are low. In window B
+the P bits below k and ``tp`` are high and the rest low. The N side samples the complement.
+The conversion resolves bits k to 0 with noise shaping on, while the bits above k stay low on the P
+side and ``tp`` and ``tn`` are low. Bit k is decided in the cycle in which a normal frame decides it,
+so the frame timing is unchanged. Every window starts on an odd frame, so all six start in the same
+flip state. A clear frame samples and converts like the window that follows it, and it keeps
+``clr`` asserted from its cycle 12 to cycle 12 of the next frame, as after reset, so both integrators
+start that frame cleared. Its code is not used.
+
+In each window, with b_k(n) the decided bit k of frame n = 0 to 40 and L(n) the sum of the weights
+of the lower bits that are set, the frames are averaged with the triangle (sinc^2) weights
+w(n) = min(n + 1, 41 - n), which add up to 441:
+
+.. code-block:: text
+
+   N = sum w(n) L(n)        P = sum w(n) b_k(n)
+   W_k = round((441 S + N_A - N_B) / (441 - P_A + P_B))
+
+S is the sum of the weights below k, the measured W_5 and W_6 included, plus the terminating unit.
+The converter's offset cancels between the two windows. The controller accumulates the numerator
+and denominator directly: window A adds w(n) L(n) and counts w(n) for every frame with bit k clear,
+and window B adds w(n) (S - L(n)) and counts w(n) for every frame with bit k set. A restoring divider
+then forms the quotient, rounded half up, in 19 cycles, and writes it at the edge that ends cycle 0
+of the second frame after the last window frame.
+
+Every weight is an unsigned 18-bit integer with 10 fraction bits below the 8-bit LSB, so the preset
+W_i is 2^i x 1024 and the terminating unit weighs 1024. A measured weight saturates at 2^18 - 1 when
+the quotient does not fit or the denominator is zero.
+
+``dvalid`` pulses once a frame during the calibration too, and ``dout`` then carries the partial
+code of the frame with the weights held at that moment. You should ignore the words until ``ready``
+is high. Every word delivered while ``ready`` is high uses all three measured weights.
+
+``cal_skip`` is read at the first clock edge after the synchronised release. When it is high, the
+calibration is skipped, the preset weights are kept, ``cal`` stays low and ``ready`` follows
+``cal_skip`` at every clock edge, so every output is the same, cycle for cycle, as in the controller
+before the calibration was added. You should hold ``cal_skip`` steady while ``rst_n`` is high,
+because raising it during the calibration raises ``ready`` at once with the weights measured so far.
+
+Controller ports
+~~~~~~~~~~~~~~~~
+
+Every output is registered on the rising edge of ``clk``, except ``dn``, which is the inverse of
+``dp``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 32 MHz clock
+   * - rst_n
+     - input
+     - asynchronous assert, released through two flip-flops
+   * - cal_skip
+     - input
+     - skips the calibration, keeps the preset weights and raises ``ready``
+   * - cmp
+     - input
+     - comparator decision, taken at the rising edge that ends each conversion cycle
+   * - sample, conv
+     - output
+     - sampling (cycles 15 and 0 to 3) and conversion (cycles 4 to 11) phases
+   * - bias_en, bf_en, fast
+     - output
+     - tail bias lines (cycles 11 to 14), buffer write (12 to 14), rppd bypass (12)
+   * - pp, chop
+     - output
+     - flip state and chopper, toggled at the start of cycle 15
+   * - clr
+     - output
+     - integrator clear, asserted in reset and in clear frames
+   * - cal
+     - output
+     - high in every calibration frame, input gates open-circuit
+   * - dp[7:0], dn[7:0]
+     - output
+     - P-side and N-side bit drivers
+   * - tp, tn
+     - output
+     - P-side and N-side terminating units, high only in the sampling phase of a calibration frame
+   * - dout[13:0]
+     - output
+     - word, updated at the start of cycle 13
+   * - dvalid
+     - output
+     - high in cycle 13
+   * - ready
+     - output
+     - weights valid
+
+Verification of the logic
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``nssar/controller.py`` is the bit-true reference of the word, the schedule and the weight
+estimator. ``tools/logic_vectors.py`` writes the logic bench's vectors from it
+(``tests/cases/logic_vectors.txt``). Their comparator decisions come from a behavioural converter
+inside the script (0.5% unit mismatch with seed 20, a 2.7 LSB comparator offset and a1 = a2 = 0.9),
+which stands in for the project's numpy model until that model replaces it. The logic bench drives
+the RTL in Icarus with a reset, a full calibration and 48 conversions, then a reset with
+``cal_skip`` high and 48 conversions, and compares every output in every cycle and the weight
+registers at the end. The reset test starts two controllers, one with each ``cal_skip``, with every
+register unknown and counts the output bits that are X or Z from the assertion of reset through six
+frames after its release. You can run both with ``make logic``, and the rows logic_bench and
+logic_reset read their figures from the ``logic`` bench of ``signoff/nssar.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - ``signoff sim signoff/nssar.toml logic --corner typ_1p20V_27C`` (RTL in Icarus, 85674 checks over
+       348 frames)
+     - failures 0, reset_unknowns 0
+   * - ``make rtl-baseline``: ``cal_skip`` high, 56 frames of pseudo-random decisions and a reset in
+       cycle 7, against the controller before the calibration (RTL in Icarus)
+     - 0 mismatches in 1815 samples
+   * - the logic bench with the planted fault ``tests/faults/flip_stuck.patch`` (``pp`` and ``chop``
+       held)
+     - 5568 failures
+   * - ``make rtl-synth`` (yosys, generic gates)
+     - 3302 cells
+   * - weights of the vectors against the stand-in converter's capacitor ratios (behavioural model,
+       not the project's numpy model)
+     - W_5 -0.0007, W_6 +0.0006, W_7 +0.0006 LSB
+
 Blocks
 ------
 

@@ -53,7 +53,7 @@ ahead of the write with their gates parked at VCM. The power splits into 9.9 uW 
 the bias tree, 3.5 uW for the phases and 4.0 uW at the reference pin (sine bench, typ_1p20V_27C).
 
 The rows and parts that are not met or not built yet stand in [signoff/pending](signoff/pending)
-with their reasons: the numpy model, the calibration, the logic bench, the OpenROAD flow, the supply
+with their reasons: the numpy model, the calibration on transistors, the OpenROAD flow, the supply
 step at ff on the schematic, the loop fit of the sine words, the flip and droop goals, and the whole
 circuit on the extracted core, whose routing still makes the two flip states differ.
 
@@ -83,6 +83,10 @@ bash .ci/run
 | `make rtl` | compiles the controller for d_cosim |
 | `make rtl-test` | self-checking controller testbench in Icarus |
 | `make smoke` | the controller in ngspice through d_cosim |
+| `make logic` | logic bench against the calibration vectors and the reset test, in Icarus |
+| `make logic-vectors` | rewrites the logic bench vectors from the controller reference |
+| `make rtl-baseline` | the controller with `cal_skip` high against its version before the calibration, cycle for cycle |
+| `make rtl-synth` | generic yosys synthesis of the controller and its cell count |
 | `make pytest` | unit tests of the measurement code |
 | `make layout` | draws the BF1 core into `build/gds/bf1.gds` |
 | `make pictures` | renders `doc/bf1_layout.png` from the drawn core |
