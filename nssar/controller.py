@@ -147,7 +147,8 @@ class Controller:
         """Outputs of the current frame, whose resolved code is given, then move to the next frame.
 
         clr is asserted from reset until cycle 12 of frame 0, and from cycle 12 of a clear frame
-        until cycle 12 of the frame after it.
+        until cycle 12 of the frame after it. The buffers (bias_en, bf_en, fast) stay off in a clear
+        frame, so clr_tail also marks the frames without an integration phase.
         """
         frame = self.frame
         record = self.record(frame)

@@ -79,6 +79,7 @@ module nssar_ctrl (
   logic fits;
   logic finishing;
   logic calibrated;
+  logic clearing;
 
   // Synchronise reset release
   always_ff @(posedge clk or negedge rst_n) begin
@@ -91,6 +92,11 @@ module nssar_ctrl (
   // Decode frame position
   assign next = count + 4'd1;
   assign bit_index = 3'(4'd11 - count);
+
+  // Keep the buffers off in a clear frame
+  // clr shorts the written capacitors from cycle 12 of a clear frame, so the followers stay off there,
+  // as they are after reset, rather than drive into the short.
+  assign clearing = cal && position == 6'd0;
 
   // Sequence the frame
   always_ff @(posedge clk or negedge reset_n) begin
@@ -110,12 +116,12 @@ module nssar_ctrl (
       count   <= next;
       sample  <= next == 4'd15 || next <= 4'd3;
       conv    <= next >= 4'd4 && next <= 4'd11;
-      bias_en <= next >= 4'd11 && next <= 4'd14;
-      bf_en   <= next >= 4'd12 && next <= 4'd14;
-      fast    <= next == 4'd12;
+      bias_en <= next >= 4'd11 && next <= 4'd14 && !clearing;
+      bf_en   <= next >= 4'd12 && next <= 4'd14 && !clearing;
+      fast    <= next == 4'd12 && !clearing;
       dvalid  <= next == 4'd13;
       ready   <= cal_skip || calibrated || finishing;
-      if (next == 4'd12) clr <= cal && position == 6'd0;
+      if (next == 4'd12) clr <= clearing;
       if (next == 4'd15) begin
         pp   <= ~pp;
         chop <= ~chop;

@@ -103,7 +103,8 @@ module nssar_ctrl_tb;
 
   // Check one cycle of the frame
   // Frame -1 stands for the reset state, which looks like cycle 15. In calibration, frame 0 is the
-  // clear frame of window A of weight 5 and frames 1 to 41 its window, all with one sampling pattern.
+  // clear frame of window A of weight 5, with the buffers off, and frames 1 to 41 its window, all with
+  // one sampling pattern.
   task automatic check_cycle(input int c, input int frame, input int code, input bit ready_expected);
     logic [7:0] dp_expected;
     bit sampling;
@@ -124,9 +125,9 @@ module nssar_ctrl_tb;
 
     check(sample === (c == 15 || c <= 3), {"sample", at});
     check(conv === (c >= 4 && c <= 11), {"conv", at});
-    check(bias_en === (c >= 11 && c <= 14), {"bias_en", at});
-    check(bf_en === (c >= 12 && c <= 14), {"bf_en", at});
-    check(fast === (c == 12), {"fast", at});
+    check(bias_en === (c >= 11 && c <= 14 && !(calibrating && frame == 0)), {"bias_en", at});
+    check(bf_en === (c >= 12 && c <= 14 && !(calibrating && frame == 0)), {"bf_en", at});
+    check(fast === (c == 12 && !(calibrating && frame == 0)), {"fast", at});
     check(dvalid === (c == 13), {"dvalid", at});
     check(pp === 1'((frame + int'(c == 15)) % 2), {"pp", at});
     check(chop === pp, {"chop", at});
