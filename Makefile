@@ -65,6 +65,7 @@ smoke: rtl
 	cd build && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 timeout 300 ngspice -b cosim_smoke_run.sp > cosim_smoke.log 2>&1
 	grep '^sample_period_ok = 1' build/cosim_smoke.log
 	grep '^controller_ran = 1' build/cosim_smoke.log
+	grep '^cal_idle = 1' build/cosim_smoke.log
 
 pytest:
 	$(PYTHON) -m pytest -q tests

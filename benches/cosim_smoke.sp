@@ -18,17 +18,17 @@ ain [clk rst_n cal_skip cmp] [clk_d rst_n_d cal_skip_d cmp_d] to_logic
 * $ROOT is the project root: the sign-off tool and the Makefile both fill it in
 .model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/nssar_ctrl_cosim.vvp"]
 actrl [clk_d rst_n_d cal_skip_d cmp_d]
-+ [sample_d conv_d bias_en_d bf_en_d fast_d pp_d chop_d clr_d
++ [cal_d sample_d conv_d bias_en_d bf_en_d fast_d pp_d chop_d clr_d
 +  dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d tp_d tn_d
 +  dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
 +  dvalid_d ready_d] ctrl_model
 
 * Return the outputs
-aout [sample_d conv_d bias_en_d bf_en_d fast_d pp_d chop_d clr_d
+aout [cal_d sample_d conv_d bias_en_d bf_en_d fast_d pp_d chop_d clr_d
 +  dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d tp_d tn_d
 +  dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
 +  dvalid_d ready_d]
-+ [sample conv bias_en bf_en fast pp chop clr
++ [cal sample conv bias_en bf_en fast pp chop clr
 +  dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 tp tn
 +  dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 +  dvalid ready] to_analog
@@ -37,9 +37,9 @@ aout [sample_d conv_d bias_en_d bf_en_d fast_d pp_d chop_d clr_d
 
 .control
 set num_threads=1
-save sample dvalid ready
+save cal sample dvalid ready
 tran 50p 3.2u
-linearize v(sample) v(dvalid) v(ready)
+linearize v(cal) v(sample) v(dvalid) v(ready)
 
 * Find the edges
 let threshold = dvdd / 2
@@ -77,11 +77,16 @@ let sample_period_ok = sample_pulses ge 3 and periods eq sample_pulses - 1 and a
 * A missing vvp file only raises a warning, and the outputs then stay dead.
 let controller_ran = dvalid_pulses ge 1 and v(ready)[last] gt threshold
 
+* Check that cal stays low with cal_skip high
+* cal is the first output of the vector, so a shifted vector would show here.
+let cal_idle = vecmax(v(cal)) lt threshold
+
 echo "dvalid_pulses = $&dvalid_pulses"
 echo "sample_pulses = $&sample_pulses"
 echo "sample_period = $&sample_period"
 echo "sample_period_ok = $&sample_period_ok"
 echo "controller_ran = $&controller_ran"
+echo "cal_idle = $&cal_idle"
 .endc
 
 .end

@@ -21,7 +21,7 @@ INJECTION = "20f"
 INJECTION_STEP = 0.8
 WORKERS = int(os.environ.get("FLIP_WORKERS", "4"))
 INIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-CONTROLS = ["sample_i", "conv_i", "bfen_i", "fast_i", "pp_i", "chop_i", "clr_i", "biasen_i"]
+CONTROLS = ["sample_i", "conv_i", "bfen_i", "fast_i", "pp_i", "chop_i", "clr_i", "biasen_i", "cal_i"]
 
 
 class Frame:
@@ -50,6 +50,7 @@ class Frame:
             "pp_i": self.state,
             "chop_i": self.state,
             "clr_i": clear,
+            "cal_i": False,
         }
         for bit in range(8):
             levels[f"dp{bit}"] = bool(code >> bit & 1)
@@ -126,7 +127,7 @@ Rclk clk_s clk 100
 Vtp tp 0 0
 Vtn tn 0 0
 XA avdd avdd avdd avdd avdd avdd 0 vinp vinn iref clk clk_ctrl cmp
-+ sample_i conv_i bfen_i fast_i pp_i chop_i clr_i biasen_i
++ sample_i conv_i bfen_i fast_i pp_i chop_i clr_i biasen_i cal_i
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 tp tn nssar_core
 Cctrl clk_ctrl 0 20f
 Ccmp cmp 0 5f

@@ -46,7 +46,7 @@ Vcal cal_skip 0 {dvdd}
 
 * Macro core with its supply pins split
 XDUT avdd_dac avdd_cmp avdd_bf1 avdd_bf2 avdd_bias avdd_ph 0 vinp vinn iref clk clk_ctrl cmp
-+ sample_i conv_i bfen_i fast_i pp_i chop_i clr_i biasen_i
++ sample_i conv_i bfen_i fast_i pp_i chop_i clr_i biasen_i cal_i
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 tp tn nssar_core
 
 * Bridges with explicit edges
@@ -66,13 +66,13 @@ Ain [clk_ctrl rst_n cal_skip cmp] [d_clk d_rst_n d_cal_skip d_cmp] tologic
 
 * Controller through d_cosim
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/nssar_ctrl_cosim.vvp"]
-Actrl [d_clk d_rst_n d_cal_skip d_cmp] [d_sample d_conv d_biasen d_bfen d_fast d_pp d_chop d_clr
+Actrl [d_clk d_rst_n d_cal_skip d_cmp] [d_cal d_sample d_conv d_biasen d_bfen d_fast d_pp d_chop d_clr
 + d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0 d_tp d_tn
 + d_dout13 d_dout12 d_dout11 d_dout10 d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2
 + d_dout1 d_dout0 d_dvalid d_ready] ctrl
-Aout [d_sample d_conv d_biasen d_bfen d_fast d_pp d_chop d_clr
+Aout [d_cal d_sample d_conv d_biasen d_bfen d_fast d_pp d_chop d_clr
 + d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0 d_tp d_tn]
-+ [sample_i conv_i biasen_i bfen_i fast_i pp_i chop_i clr_i
++ [cal_i sample_i conv_i biasen_i bfen_i fast_i pp_i chop_i clr_i
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 tp tn] toanalog
 Aword [d_dout13 d_dout12 d_dout11 d_dout10 d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3
 + d_dout2 d_dout1 d_dout0 d_dvalid d_ready]

@@ -4,11 +4,11 @@
 * The macro ties every pin to avdd. A bench can instead feed each pin through its own ammeter to
 * split the supply charge by block.
 .subckt nssar_core avdd_dac avdd_cmp avdd_bf1 avdd_bf2 avdd_bias avdd_ph avss vinp vinn iref clk clk_ctrl cmp
-+ sample_i conv_i bfen_i fast_i pp_i chop_i clr_i biasen_i
++ sample_i conv_i bfen_i fast_i pp_i chop_i clr_i biasen_i cal_i
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 tp tn
 
 * phases and switch drivers
-XPH avdd_ph avss clk clk_ctrl clk_cmp sample_i conv_i bfen_i fast_i pp_i chop_i clr_i biasen_i
+XPH avdd_ph avss clk clk_ctrl clk_cmp sample_i conv_i bfen_i fast_i pp_i chop_i clr_i biasen_i cal_i
 + tp_reset track cmp_en bf_en fast pp chop clr bias_en stk stkn cres phases
 
 * capacitor DACs
@@ -31,9 +31,9 @@ Cw1 n_cmp avss 10f
 .ends nssar_core
 
 .subckt nssar avdd avss vinp vinn iref clk clk_ctrl cmp
-+ sample_i conv_i bfen_i fast_i pp_i chop_i clr_i biasen_i
++ sample_i conv_i bfen_i fast_i pp_i chop_i clr_i biasen_i cal_i
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 tp tn
 XCORE avdd avdd avdd avdd avdd avdd avss vinp vinn iref clk clk_ctrl cmp
-+ sample_i conv_i bfen_i fast_i pp_i chop_i clr_i biasen_i
++ sample_i conv_i bfen_i fast_i pp_i chop_i clr_i biasen_i cal_i
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 tp tn nssar_core
 .ends nssar

@@ -42,7 +42,7 @@ xsharp1 avdd avss slow2 sharp phases_inv wn=0.15u wp=0.3u
 xsharp2 avdd avss sharp out phases_inv wn=0.15u wp=0.3u
 .ends phases_delay
 
-.subckt phases avdd avss clk clk_ctrl clk_cmp sample_i conv_i bfen_i fast_i pp_i chop_i clr_i biasen_i
+.subckt phases avdd avss clk clk_ctrl clk_cmp sample_i conv_i bfen_i fast_i pp_i chop_i clr_i biasen_i cal_i
 + tp_reset track cmp_en bf_en fast pp chop clr bias_en stk stkn cres
 
 * Clock receiver
@@ -60,9 +60,11 @@ xtp_reset2 avdd avss sample_b tp_reset phases_inv wn=1u wp=2u
 * Track, falling edge delayed
 * The NOR of sample_i and its delayed copy rises with sample_i and falls only with the copy.
 * delay L 0.65u: track falls 1.0 ns after tp_reset at tt, 0.8 to 1.4 ns over the corners
+* output NOR 1/4: the inverter's 1u pull-down keeps the falling edge, and cal_i holds the input
+* gates open in calibration frames, so the bit drivers set the sampled pattern
 xtrack_delay avdd avss sample_i sample_late phases_delay l=0.65u
 xtrack_nor avdd avss sample_i sample_late track_b phases_nor2 wn=0.3u wp=1.2u
-xtrack avdd avss track_b track phases_inv wn=1u wp=2u
+xtrack avdd avss track_b cal_i track phases_nor2 wn=1u wp=4u
 
 * Buffered controls
 * outputs 1/2: a few switch gates, tens of fF

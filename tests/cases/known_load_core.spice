@@ -1,7 +1,7 @@
 * Known load in place of the macro core
 
 .subckt nssar_core avdd_dac avdd_cmp avdd_bf1 avdd_bf2 avdd_bias avdd_ph avss vinp vinn iref clk clk_ctrl cmp
-+ sample_i conv_i bfen_i fast_i pp_i chop_i clr_i biasen_i
++ sample_i conv_i bfen_i fast_i pp_i chop_i clr_i biasen_i cal_i
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 tp tn
 
 * Supply loads, one value a block
