@@ -120,8 +120,9 @@ frame 253. Frames are counted from the first clock edge after the synchronised r
      - W_7 written and ``ready`` asserted at the clock edge that ends cycle 0
 
 ``cal`` is high from cycle 0 of frame 0 to cycle 14 of frame 251, and like ``pp`` it changes at the
-start of cycle 15, when the next frame's sampling begins. While it is high the input gates must stay
-open-circuit, because the bit drivers alone set the sampled charge. In window A the P-side bit k is
+start of cycle 15, when the next frame's sampling begins. While it is high the phases hold the input
+gates open-circuit (the track line is the NOR of the delayed sampling pulse and ``cal``), so the bit
+drivers alone set the sampled charge. In window A the P-side bit k is
 high during sampling and every other P bit and the P terminating unit (``tp``) are low. In window B
 the P bits below k and ``tp`` are high and the rest low. The N side samples the complement.
 The conversion resolves bits k to 0 with noise shaping on, while the bits above k stay low on the P
@@ -129,7 +130,8 @@ side and ``tp`` and ``tn`` are low. Bit k is decided in the cycle in which a nor
 so the frame timing is unchanged. Every window starts on an odd frame, so all six start in the same
 flip state. A clear frame samples and converts like the window that follows it, and it keeps
 ``clr`` asserted from its cycle 12 to cycle 12 of the next frame, as after reset, so both integrators
-start that frame cleared. Its code is not used.
+start that frame cleared. The buffers stay off in a clear frame (``bias_en``, ``bf_en`` and ``fast``
+low), so they never drive into the shorted capacitors. Its code is not used.
 
 In each window, with b_k(n) the decided bit k of frame n = 0 to 40 and L(n) the sum of the weights
 of the lower bits that are set, the frames are averaged with the triangle (sinc^2) weights
