@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nssar.toml
 TYPICAL := typ_1p20V_27C
 
-.PHONY: all tables rtl rtl-test smoke pytest test signoff typical tolerance-check design-benches crossings mismatch layout pictures clean
+.PHONY: all tables rtl rtl-test smoke pytest test signoff typical tolerance-check design-benches crossings mismatch layout pictures flow clean
 
 all: tables rtl layout
 
@@ -89,6 +89,10 @@ crossings:
 # comparator offset and flip differences over 30 mismatch seeds at typical, and their table in the datasheet
 mismatch:
 	$(PYTHON) tools/mismatch.py --out build/mismatch --samples 30 --datasheet doc/datasheet.rst
+
+# controller through the stock OpenROAD flow, timed at the slow and fast cell libraries
+flow:
+	$(PYTHON) tools/flow.py --out build/flow
 
 clean:
 	rm -rf build

@@ -185,6 +185,106 @@ ff the supply step misses the row on the schematic, while the extracted core mee
 the difference has not been traced. The flip bench on the extracted core is described in the
 failure notes.
 
+Controller implementation
+-------------------------
+
+The controller is placed and routed by the kit's stock OpenROAD flow for ihp-sg13g2. ``make flow``
+runs ``tools/flow.py``, which takes ``rtl/nssar_ctrl.sv`` as it stands through every stage of the
+flow with ``flow/config.mk`` and ``flow/nssar_ctrl.sdc`` in ``build/flow``, on 2 cores. The flow
+repairs timing at the slow and fast cell libraries together (1.08 V and 125 C, 1.32 V and -40 C,
+the kit's standard-cell corners) with a hold margin of 0.1 ns. After routing, the script opens the
+routed design once for each library, with only that library loaded, reads the committed constraints
+again with the clock propagated and the flow's own extraction (``6_final.spef``, nominal RC), and
+reports the worst setup and hold slacks. Every cell and net delay is derated by 5% (0.95 early, 1.05
+late) at both corners. The ``flow`` bench of ``signoff/nssar.toml`` runs the same script and prints
+the router's remaining violations, the worse slack of the two corners for setup and for hold, and the
+controller's power.
+
+The clock is 32 MHz (31.25 ns) on ``clk``. The other ports are constrained as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Max delay
+     - Min delay
+     - Reason
+   * - ``cmp``
+     - 26.0 ns
+     - 15.6 ns
+     - the comparator evaluates from mid-cycle and resolves 1 mV within 10 ns, and its SR latch
+       holds the last decision until then
+   * - ``cal_skip`` and any other input
+     - 15.6 ns
+     - 0 ns
+     - driven by a register of the chip's logic on ``clk``, with half a period for the route
+   * - ``rst_n``
+     - 5 ns bound
+     - none
+     - clears only the two synchroniser stages, whose release is resynchronised
+   * - ``dout``, ``dvalid``, ``ready``
+     - 15.6 ns
+     - 0 ns
+     - taken by a register of the chip's logic on ``clk``
+   * - every other output
+     - 26.25 ns
+     - 0 ns
+     - switch drivers and DAC bits settle within 5 ns of the edge, so the DAC has settled before the
+       comparator evaluates
+
+Routed controller (``tools/flow.py`` on this commit, see the note below, routed layout with the
+flow's extraction):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow library
+     - Fast library
+     - Typical library
+   * - worst setup slack (row at least 0)
+     - 3.877 ns
+     - 4.531 ns
+     - 4.294 ns
+   * - worst hold slack (row at least 0)
+     - 0.271 ns
+     - 0.114 ns
+     - 0.173 ns
+   * - slew, capacitance and fanout violations
+     - 0
+     - 0
+     -
+   * - router violations after routing (row 0)
+     - 0
+     -
+     -
+   * - power at 32 MHz
+     -
+     -
+     - 88.2 uW
+
+The design has 204 cells (33 registers, 52 port and repair buffers placed by the flow, 16 clock buffers
+and inverters), 3046 um^2 of cells at 43% core utilization, in a die of 121.2 x 121.2 um that
+includes the flow's 17.5 um margin for the supply rings. The run took 103 s of wall time and 102 s of
+CPU on a shared machine, of which routing took 45 s.
+
+The power comes from OpenROAD's ``report_power`` at the typical library (1.2 V, 25 C) on the routed
+design. Every net is given 0.1 toggles a cycle by default, the static inputs none, and ``cmp`` 0.25
+(8 decisions in a 16-cycle frame, each a change with even odds). Most of it is clocking. With every
+data net quiet the same report gives 74.9 uW, of which 21.3 uW is in the clock tree and 53.6 uW in
+the registers' clock pins, and twice the default activity gives 101.3 uW. The controller is
+therefore above its budget of 50 uW, and it comes on top of the analog power row.
+
+Note that the committed ``rtl/nssar_ctrl.sv`` does not elaborate in yosys. yosys-slang stops at the
+weight register block (an ``always_ff`` with an asynchronous reset and no ``else`` branch: "simple
+if-else pattern expected in modeling an asynchronous load on a flip-flop"), and yosys's own Verilog
+reader stops at the ``SUM_WIDTH'(...)`` casts. ``make flow`` and the ``flow`` bench therefore stop in
+synthesis, and the three flow rows stay in ``signoff/pending``. The figures above come from
+``python3 tools/flow.py --rtl FILE`` on a copy of the file whose weight block keeps each weight in an
+``else`` branch (``weight[i] <= weight[i]``), which changes no behaviour. Synthesis then turns the
+weights into constants, so no weight registers are in the count. A ``signoff sim`` of the ``flow``
+bench pointed at the same copy printed the same figures and met the three rows.
+
 Design benches
 --------------
 
