@@ -161,6 +161,20 @@ Wrong decisions at the relaxed tolerances
    relaxed setting. The benches now take reltol=2e-4 with xtrtol=7, and the tolerance check also
    compares a free-running segment (make tolerance-check).
 
+Loop fit of the sine words read the comparator during integration (open)
+   The sine bench fitted the word errors to the loop with the comparator input sampled at each word's
+   dvalid, in cycle 13, where the followers already load the comparator nodes, and got zeros of 2.31
+   and 0.10 with a largest residual of 0.95 LSB in the CI run. The fit now takes the comparator input
+   0.5 ns before the last decision (the eighth comparator clock after the sampling edge) and the LSB
+   that the last bit adds when it is cleared, so the end residue is known without reading the
+   integration phase, and solves the bilinear model by alternating least squares. On a sine run at
+   typ_1p20V_27C (schematic, four segments, 40 words) it gives a scale of -116 LSB/V at the comparator
+   (about -122 LSB/V expected from the DAC's gain of 0.87) and a last-bit weight of 0.94 LSB, but zeros
+   of 1.38 and 0.70 with a largest residual of 0.53 LSB. With the zeros held at 0.9 and 0.9 the
+   residual is 0.54 LSB, so 40 words do not determine the zeros, and about 0.2 LSB rms of the word
+   errors follows no model of the loop with one gain a state. The goals (at least 0.8 and at most 0.3
+   LSB) stay unmet.
+
 Integrator errors over their goals
    After the changes above the flip bench at typ_1p20V_27C (schematic) still gave an integrator 1
    difference of 0.45 to 0.56 LSB against the 0.3 LSB goal, while integrator 2 and the threshold met
