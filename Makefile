@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nssar.toml
 TYPICAL := typ_1p20V_27C
 
-.PHONY: all tables rtl rtl-test rtl-baseline rtl-synth logic logic-vectors smoke pytest test signoff typical tolerance-check design-benches crossings mismatch layout pictures flow clean
+.PHONY: all tables rtl rtl-test rtl-baseline rtl-synth logic logic-vectors smoke pytest test signoff typical tolerance-check design-benches crossings mismatch layout pictures flow sndr128 clean
 
 all: tables rtl layout
 
@@ -110,6 +110,10 @@ design-benches:
 # each block's shortest bench at the crossed corners, and its table in the datasheet
 crossings:
 	$(PYTHON) tools/crossings.py --out build/crossings --datasheet doc/datasheet.rst
+
+# 128 words of the whole circuit at typical and their SNDR, recorded in the datasheet (about 2 hours of one core)
+sndr128: rtl
+	$(PYTHON) tools/sndr128.py --out build/sndr128 --datasheet doc/datasheet.rst
 
 # comparator offset and flip differences over 30 mismatch seeds at typical, and their table in the datasheet
 mismatch:

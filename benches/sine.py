@@ -15,6 +15,8 @@ SETTLE = 2
 WORDS = 8
 # --at words=N runs one continuous segment of N words instead, as make typical does
 CONTINUOUS = os.environ.get("SIGNOFF_WORDS")
+# --at frequency=F sets the input tone in Hz, as make sndr128 does
+FREQUENCY = os.environ.get("SIGNOFF_FREQUENCY", "62.5k")
 # --at strict=1 runs at the reference tolerances (reltol=1e-4, trtol=1, 1 ns step cap)
 STRICT = int(float(os.environ.get("SIGNOFF_STRICT", "0")))
 INIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
@@ -36,7 +38,7 @@ def write_deck(folder, phase, words, strict):
     title, body = text.split("\n", 1)
     replacements = [
         (".param vin_offset=0 vin_amplitude=0.891 vin_frequency=62.5k vin_phase=0",
-         f".param vin_offset=0 vin_amplitude=0.891 vin_frequency=62.5k vin_phase={phase}"),
+         f".param vin_offset=0 vin_amplitude=0.891 vin_frequency={FREQUENCY} vin_phase={phase}"),
         (".param strict=0", f".param strict={strict}"),
         (".param words=32", f".param words={words}"),
         (".include cells/nssar.spice", f".include {ROOT}/cells/nssar.spice"),

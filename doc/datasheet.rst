@@ -829,6 +829,20 @@ figures to the last digit as the first ``signoff sim`` of three samples. Against
 design bench without mismatch. Mismatch therefore moves integrator 2's difference most, and no
 sample met integrator 1's goal.
 
+Whole-circuit SNDR over 128 words
+---------------------------------
+
+``make sndr128`` simulates the whole circuit at typ_1p20V_27C on transistors (schematic) for two
+settling words and 128 counted words of a -1 dBFS tone in bin 3 (46.875 kHz), in one continuous run,
+and computes the SNDR of the counted words over the 8 bins of the 125 kHz band with a rectangular
+window. The record is too long for CI. The table below is written by that target, failure included.
+
+.. begin sndr128
+
+No run of ``make sndr128`` has been recorded yet.
+
+.. end sndr128
+
 Simulation cost
 ---------------
 

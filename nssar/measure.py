@@ -239,6 +239,24 @@ def ntf_fit_segments(segments, iterations=200):
     return float(zeros[0]), float(zeros[1]), float(level_scale / lsb_gain), float(lsb_gain), residual
 
 
+def inband_sndr(words, signal_bin, band_bins):
+    """SNDR in dB of a coherent tone: its bin against every other bin from 1 to band_bins.
+
+    The words are taken with a rectangular window, so the tone must sit exactly on signal_bin.
+    """
+    words = np.asarray(words, dtype=float)
+    if words.ndim != 1 or words.size < 2 * band_bins + 2 or not np.all(np.isfinite(words)):
+        raise MeasureError(f"{words.size} words cannot hold a band of {band_bins} bins")
+    if not 1 <= signal_bin <= band_bins:
+        raise MeasureError(f"the tone's bin {signal_bin} lies outside the band of {band_bins} bins")
+    spectrum = np.abs(np.fft.rfft(words - np.mean(words))) ** 2
+    signal = spectrum[signal_bin]
+    noise = np.sum(spectrum[1:band_bins + 1]) - signal
+    if signal <= 0 or noise <= 1e-20 * signal:
+        raise MeasureError("the band holds no tone or no noise")
+    return float(10 * np.log10(signal / noise))
+
+
 PROGRESS_FIELDS = [r"Accepted timepoints = (\S+)", r"Rejected timepoints = (\S+)", r"Transient iterations = (\S+)",
                    r"Transient analysis time = (\S+)"]
 

@@ -378,3 +378,29 @@ def test_largest_difference_in_both_orders():
         measure.largest_difference([1.5e-6], (time, first), (time, second))
     with pytest.raises(measure.MeasureError):
         measure.largest_difference([], (time, first), (time, second))
+
+
+def test_inband_sndr_of_a_tone_with_known_noise():
+    count, tone = 128, 3
+    index = np.arange(count)
+    noise = 0.01 * np.cos(2 * np.pi * 5 * index / count)
+    words = np.sin(2 * np.pi * tone * index / count) + noise
+    # A sine of amplitude 1 against a cosine of 0.01: 40 dB
+    assert measure.inband_sndr(words, tone, 8) == pytest.approx(40.0, abs=1e-6)
+    assert measure.inband_sndr(words + np.cos(2 * np.pi * 20 * index / count), tone, 8) == pytest.approx(40.0, abs=1e-6)
+    assert measure.inband_sndr(words + 0.01 * np.cos(2 * np.pi * 7 * index / count), tone, 8) == \
+        pytest.approx(40.0 - 10 * np.log10(2), abs=1e-6)
+
+
+def test_inband_sndr_refuses_a_tone_outside_the_band_or_garbled_words():
+    index = np.arange(128)
+    words = np.sin(2 * np.pi * 3 * index / 128) + 0.01 * np.cos(2 * np.pi * 5 * index / 128)
+    with pytest.raises(measure.MeasureError):
+        measure.inband_sndr(words, 9, 8)
+    with pytest.raises(measure.MeasureError):
+        measure.inband_sndr(words[:10], 3, 8)
+    words[4] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.inband_sndr(words, 3, 8)
+    with pytest.raises(measure.MeasureError):
+        measure.inband_sndr(np.sin(2 * np.pi * 3 * index / 128), 3, 8)
