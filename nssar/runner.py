@@ -7,7 +7,7 @@ from nssar.measure import MeasureError
 RETRY = 2
 
 
-def run_with_retry(folder, deck_for, log_path, error_path, strict, label):
+def run_with_retry(folder, deck_for, log_path, error_path, strict, label, timeout=1800):
     """Run ngspice on deck_for(level) in folder, and once more at level RETRY if the simulator gives up.
 
     strict 0 takes the benches' tolerances with one retry at a tighter reltol, and any other level runs
@@ -20,7 +20,7 @@ def run_with_retry(folder, deck_for, log_path, error_path, strict, label):
         print(f"running {label} (strict={level})", flush=True)
         with open(log_path, "w") as log, open(error_path, "w") as messages:
             result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=messages,
-                                    env=environment, timeout=1800)
+                                    env=environment, timeout=timeout)
         with open(log_path) as log, open(error_path) as messages:
             aborted = "simulation aborted" in log.read() + messages.read()
         if result.returncode == 0 and not aborted:

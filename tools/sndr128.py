@@ -2,13 +2,14 @@
 import argparse
 import importlib.util
 import os
+import shutil
 import subprocess
 import sys
 import time
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
-from nssar import figures, measure
+from nssar import figures, measure, runner
 
 CONFIG = "signoff/nssar.toml"
 CORNER = "typ_1p20V_27C"
@@ -19,27 +20,44 @@ BAND_BINS = WORDS // 16
 VDD = 1.2
 
 
-def load_post():
-    spec = importlib.util.spec_from_file_location("sine_post", os.path.join(ROOT, "benches/sine_post.py"))
+def load_bench(name):
+    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, f"benches/{name}.py"))
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
 def simulate(out):
-    """One continuous sine run of SETTLE + WORDS words through signoff sim."""
+    """One continuous sine run of SETTLE + WORDS words at typical.
+
+    signoff sim limits a bench to 40 minutes, so a two-word sine run through it only provides the
+    corner's header and netlists, and the long run is started here with the sine bench's own deck.
+    """
     frequency = TONE_BIN * 2e6 / WORDS
-    command = ["signoff", "sim", CONFIG, "sine", "--corner", CORNER, "--samples", "0",
-               "--at", f"words={SETTLE + WORDS}", "--at", f"frequency={frequency:g}", "--out", out]
+    setup = os.path.join(out, "setup")
+    command = ["signoff", "sim", CONFIG, "sine", "--corner", CORNER, "--samples", "0", "--at", "words=2",
+               "--out", setup]
     print("sndr128: " + " ".join(command), flush=True)
-    with open(os.path.join(out + ".log"), "w") as log:
+    with open(setup + ".log", "w") as log:
         status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
-    print(f"sndr128: signoff sim exit {status}", flush=True)
-    runs = [os.path.join(out, "spec", "sine", name, "run0") for name in sorted(os.listdir(os.path.join(out, "spec", "sine")))
-            if name.startswith(CORNER)] if os.path.isdir(os.path.join(out, "spec", "sine")) else []
-    if len(runs) != 1:
-        raise measure.MeasureError(f"expected one sine run under {out}, found {len(runs)}")
-    return runs[0], frequency
+    print(f"sndr128: setup run exit {status}", flush=True)
+    corner = os.path.join(setup, "spec", "sine", CORNER)
+    header, netlist = os.path.join(corner, "header.spice"), os.path.join(corner, "cells.spice")
+    for path in (header, netlist):
+        if not os.path.exists(path):
+            raise measure.MeasureError(f"the setup run left no {path}")
+
+    # Run the long record with the sine bench's deck
+    os.environ.update(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_FREQUENCY=f"{frequency:g}")
+    sine = load_bench("sine")
+    folder = os.path.join(out, "run0")
+    os.makedirs(folder, exist_ok=True)
+    shutil.copy(sine.INIT, os.path.join(folder, ".spiceinit"))
+    print(f"sndr128: simulating {SETTLE + WORDS} words at {frequency / 1e3:.3f} kHz in {folder}", flush=True)
+    runner.run_with_retry(folder, lambda strict: sine.write_deck(folder, 0, SETTLE + WORDS, strict),
+                          os.path.join(folder, "run.log"), os.path.join(folder, "run.err"), 0,
+                          f"{folder} ({SETTLE + WORDS} words)", timeout=6 * 3600)
+    return folder, frequency
 
 
 def result_text(sndr, errors, frequency, minutes):
@@ -61,7 +79,7 @@ def main():
     # Simulate and read the words
     try:
         folder, frequency = simulate(out)
-        post = load_post()
+        post = load_bench("sine_post")
         columns, word_times, words, samples = post.read_words(folder, VDD, VDD)
         if len(words) < SETTLE + WORDS:
             raise measure.MeasureError(f"only {len(words)} words, expected {SETTLE + WORDS}")
