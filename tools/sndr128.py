@@ -7,7 +7,7 @@ import subprocess
 import sys
 import time
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from nssar import figures, measure, runner
 
@@ -35,6 +35,7 @@ def simulate(out):
     """
     frequency = TONE_BIN * 2e6 / WORDS
     setup = os.path.join(out, "setup")
+    os.makedirs(out, exist_ok=True)
     command = ["signoff", "sim", CONFIG, "sine", "--corner", CORNER, "--samples", "0", "--at", "words=2",
                "--out", setup]
     print("sndr128: " + " ".join(command), flush=True)
