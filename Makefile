@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nssar.toml
 TYPICAL := typ_1p20V_27C
 
-.PHONY: all tables rtl rtl-test smoke pytest test signoff typical tolerance-check design-benches crossings mismatch layout pictures clean
+.PHONY: all tables rtl rtl-test smoke pytest test signoff typical tolerance-check design-benches model crossings mismatch layout pictures clean
 
 all: tables rtl layout
 
@@ -81,6 +81,12 @@ design-benches:
 	@for bench in $(DESIGN_BENCHES); do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --out build/design/$$bench/$$corner | grep "^$$bench " || exit 1; \
 	done; done
+
+# numpy model from block runs at the three corners, both supplies, nominal seed
+model:
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 -j 1 --out build/model/$$corner || exit 1; \
+	done
 
 # each block's shortest bench at the crossed corners, and its table in the datasheet
 crossings:

@@ -434,7 +434,10 @@ def main():
     print(f"ntf_zero_1 = {zeros[0]:.5f}")
     print(f"ntf_zero_2 = {zeros[1]:.5f}")
     for name, power in model.noise_split(values, TONES["23k"], seed).items():
-        print(f"inband_{name}_dbfs = {model.dbfs(power):.2f}")
+        if power > 0:
+            print(f"inband_{name}_dbfs = {model.dbfs(power):.2f}")
+        else:
+            print(f"{name}: no in-band power above the quantization run's ({power:.3e} V^2)")
 
 
 if __name__ == "__main__":

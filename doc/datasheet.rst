@@ -255,6 +255,176 @@ for each integrator on its own. Opposite stack orders on the two sides met every
 (0.15, 0.20 and 0.20 LSB at typical) but doubled the worst sine word error, so the words, not the
 bench, decided the design (see the failure notes).
 
+Model
+-----
+
+The numpy model (``nssar/model.py``) converts frame by frame with the parameters that the model
+bench measures on the blocks at the same corner and seed. It holds each DAC side's eight bit
+capacitors, terminating unit and top-plate total, the kT/C of top-plate sampling, both integrators
+as buffer gain and offset, stacking gain and offset and droop, each taken separately in the two flip
+states so that the flip differences and a crossed chopper appear as they do on transistors, the
+buffers' written noise (BF1 unshaped, BF2 first-order shaped by the loop), and the comparator's
+threshold and noise. It forms the 14-bit word and runs the start-up calibration through the
+controller's own reference, ``nssar.controller``. Every random draw comes from a numpy generator
+seeded with the run's mismatch seed, so a run repeats exactly.
+
+The bench (``benches/model.py``) runs four short decks, two at a time: the two DAC sides with one
+element stepped at a time, BF1, BF2 and the bias tree writing and stacking +3 and -3 LSB in each flip
+state with the comparator as load, the comparator on a 40-cycle ramp (1.5 mV steps), and ``.noise``
+of the buffers and the comparator. The parameters go to ``model_parameters.json`` in the run folder,
+which the model reads back. The noise figures are estimates, because ngspice has no periodic noise
+analysis: the buffer noise is integrated across the written capacitor with the follower on, and the
+comparator's thermal input density in its integration phase is taken over a bandwidth of 1/(2 T),
+T being the phase's length in the ramp run. The threshold difference between the flip states is not
+measured by this bench (the flip bench holds it), so the model uses one threshold in both states.
+
+You run it with ``signoff sim signoff/nssar.toml model --corner typ_1p20V_27C``. One invocation takes
+about 50 s of wall time and 80 s of CPU on a shared machine, most of it in the integrator deck.
+
+Block-run parameters at the nominal seed (schematic, model bench on this commit; errors in LSB at
+the run's supply, noise in mV rms):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and supply
+     - a1 (A, B)
+     - a2 (A, B)
+     - Integrator 1 error (A, B)
+     - Integrator 2 error (A, B)
+     - BF1, BF2 noise
+     - Comparator noise
+   * - typ_1p20V_27C, 1.08 V
+     - 0.928, 0.927
+     - 0.923, 0.924
+     - +1.23, -1.23
+     - -1.29, +1.29
+     - 0.093, 0.194
+     - 0.266
+   * - typ_1p20V_27C, 1.32 V
+     - 0.928, 0.927
+     - 0.923, 0.924
+     - +1.06, -1.06
+     - -1.09, +1.08
+     - 0.093, 0.223
+     - 0.287
+   * - ss_1p08V_m40C, 1.08 V
+     - 0.934, 0.933
+     - 0.929, 0.931
+     - +1.22, -1.22
+     - -1.28, +1.28
+     - 0.075, 0.153
+     - 0.215
+   * - ss_1p08V_m40C, 1.32 V
+     - 0.936, 0.934
+     - 0.931, 0.933
+     - +1.06, -1.06
+     - -1.08, +1.08
+     - 0.076, 0.184
+     - 0.236
+   * - ff_1p32V_85C, 1.08 V
+     - 0.916, 0.916
+     - 0.913, 0.913
+     - +1.22, -1.23
+     - -1.29, +1.29
+     - 0.111, 0.233
+     - 0.311
+   * - ff_1p32V_85C, 1.32 V
+     - 0.910, 0.910
+     - 0.914, 0.914
+     - +0.99, -0.99
+     - -1.03, +1.03
+     - 0.111, 0.258
+     - 0.327
+
+Each integrator loses about 2% in its buffer and 5 to 6% when its capacitor is stacked, so the NTF
+zeros sit near 0.91 to 0.93. The errors of the two states differ by 2 to 2.6 LSB, which is the
+stacking error that the flip bench reports against its goals.
+
+SNDR at -1 dBFS after calibration (model, nominal seed, model bench on this commit) and the in-band
+noise at 23 kHz by source, in dBFS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and supply
+     - 23 kHz
+     - 61 kHz
+     - Quantization
+     - DAC
+     - Sampling
+     - BF1
+     - BF2
+     - Comparator
+   * - typ_1p20V_27C, 1.08 V
+     - 77.35 dB
+     - 77.80 dB
+     - -81.6
+     - -87.7
+     - -88.8
+     - -86.4
+     - -92.8
+     - -100.6
+   * - typ_1p20V_27C, 1.32 V
+     - 76.59 dB
+     - 77.86 dB
+     - -79.9
+     - -87.4
+     - -88.8
+     - -86.3
+     - -91.6
+     - -100.0
+   * - ss_1p08V_m40C, 1.08 V
+     - 78.31 dB
+     - 78.70 dB
+     - -78.5
+     - below quantization
+     - -90.2
+     - -88.2
+     - -94.9
+     - -102.6
+   * - ss_1p08V_m40C, 1.32 V
+     - 75.76 dB
+     - 77.28 dB
+     - -80.8
+     - -85.1
+     - -90.3
+     - -88.2
+     - -93.3
+     - -101.7
+   * - ff_1p32V_85C, 1.08 V
+     - 77.92 dB
+     - 77.04 dB
+     - -80.6
+     - -89.8
+     - -87.6
+     - -84.8
+     - -91.0
+     - -99.2
+   * - ff_1p32V_85C, 1.32 V
+     - 73.91 dB
+     - 77.39 dB
+     - -79.7
+     - -86.6
+     - -87.6
+     - -84.8
+     - -90.1
+     - -98.7
+
+Quantization is taken from a noise-free run on exact capacitors, and the DAC term is what the
+measured capacitors add to it after calibration, so the two can trade places from one run to the
+next. The random terms are computed from their variances through their transfers and referred to
+the input. The 23 kHz tone is the worse one wherever its harmonics grow, most at ff and 1.32 V,
+where the sum of the noise terms alone would allow about 76 dB.
+
+The calibrated weights lie within 0.003 to 0.008 LSB of the capacitor ratios at the nominal seed
+(``model.cal_error_lsb``). The ratio is taken on the mean of both DAC sides, because the calibration
+windows weigh each bit by the sum of its P and N capacitors.
+
+The model also serves the dc bench. ``model.dc_run`` returns the words and end residues of the dc
+stimulus, and ``model.dc_gain`` forms the gain from the +0.5 and -0.5 points corrected by those
+residues.
+
 Crossed corners
 ---------------
 
