@@ -418,7 +418,8 @@ the input. The 23 kHz tone is the worse one wherever its harmonics grow, most at
 where the sum of the noise terms alone would allow about 76 dB.
 
 The calibrated weights lie within 0.003 to 0.008 LSB of the capacitor ratios at the nominal seed
-(``model.cal_error_lsb``). The ratio is taken on the mean of both DAC sides, because the calibration
+(``model.cal_error_lsb``), and within 0.0056 to 0.0095 LSB in three mismatch samples at typical
+(``signoff sim`` with ``--samples 3``, seeds 1 to 3). The 30 samples of the row were not run here. The ratio is taken on the mean of both DAC sides, because the calibration
 windows weigh each bit by the sum of its P and N capacitors.
 
 The model also serves the dc bench. ``model.dc_run`` returns the words and end residues of the dc
