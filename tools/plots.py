@@ -1,0 +1,82 @@
+"""Curves of the datasheet."""
+import argparse
+import glob
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from nssar import measure
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+CONFIG = "signoff/nssar.toml"
+SLOW = "ss_1p08V_m40C"
+BAND = 50e-6
+INIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+
+
+def bf1_settling(out):
+    """BF1's error against its final value after the enable, from the bf1_settle deck at ss."""
+    folder = os.path.join(out, "settle")
+    command = ["signoff", "sim", CONFIG, "bf1_settle", "--corner", SLOW, "--samples", "0", "--out", folder]
+    print("plots: " + " ".join(command), flush=True)
+    subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT, check=True)
+    runs = glob.glob(os.path.join(folder, "spec", "bf1_settle", f"{SLOW}*", "run.sp"))
+    if len(runs) != 1:
+        raise measure.MeasureError(f"expected one bf1_settle deck under {folder}, found {len(runs)}")
+    run = os.path.dirname(runs[0])
+
+    # Write the differential output of the same deck
+    with open(runs[0]) as handle:
+        deck = handle.read()
+    if deck.count("let dv = ") != 1:
+        raise measure.MeasureError("the bf1_settle deck has no single 'let dv' line")
+    deck = deck.replace("let dv = v(xdut.e_b)-v(xdut.e_a)\n",
+                        "let dv = v(xdut.e_b)-v(xdut.e_a)\nlinearize dv\nwrdata settle_wave.txt dv\n")
+    with open(os.path.join(run, "settle_wave.sp"), "w") as handle:
+        handle.write(deck)
+    shutil.copy(INIT, os.path.join(run, ".spiceinit"))
+    subprocess.run(["ngspice", "-b", "settle_wave.sp"], cwd=run, stdout=subprocess.DEVNULL,
+                   stderr=subprocess.STDOUT, check=True, timeout=600, env=dict(os.environ, PDK="ihp-sg13g2"))
+    columns = measure.read_wrdata(os.path.join(run, "settle_wave.txt"), ["dv"])
+    return columns["time"], columns["dv"]
+
+
+def plot_settling(time, dv, path):
+    final = np.interp(143.5e-9, time, dv)
+    shown = (time > 50e-9) & (time < 143.5e-9)
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axis.semilogy((time[shown] - 50e-9) * 1e9, np.maximum(np.abs(dv[shown] - final), 1e-7), lw=1)
+    axis.axhline(BAND, color="k", ls="--", lw=0.8)
+    axis.set_xlabel("time after the write starts (ns)")
+    axis.set_ylabel("|error| (V)")
+    axis.set_title("BF1, 100 mV step, ss 1.08 V -40 C, schematic", fontsize=9)
+    axis.grid(True, which="both", lw=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    print(f"plots: {path}", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/plots")
+    arguments = parser.parse_args()
+    out = os.path.join(ROOT, arguments.out)
+    os.makedirs(out, exist_ok=True)
+
+    # Draw each curve
+    time, dv = bf1_settling(out)
+    plot_settling(time, dv, os.path.join(ROOT, "doc", "bf1_settling.png"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
