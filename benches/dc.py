@@ -1,4 +1,5 @@
 """Whole-circuit dc bench: 8 words after reset at +0.5, -0.5 and 0 of full scale."""
+import importlib.util
 import os
 import re
 import shutil
@@ -8,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from nssar import measure, runner
+from nssar import measure, model, runner
 
 POINTS = {"positive": 0.5, "negative": -0.5, "zero": 0.0}
 FULL_SCALE = 1.0
@@ -17,10 +18,22 @@ RELEASE = "984.375n"
 TSTOP = "5.05u"
 # --at strict=1 runs at the reference tolerances (reltol=1e-4, trtol=1, 1 ns step cap)
 STRICT = int(float(os.environ.get("SIGNOFF_STRICT", "0")))
-WORD_NAMES = ["vip_s", "vin_s", "tp_reset", "dvalid"] + [f"dout{bit}" for bit in range(13, -1, -1)]
+WORD_NAMES = ["vip_s", "vin_s", "tp_reset", "p_cmp", "n_cmp", "clk_cmp", "dvalid"] + [f"dout{bit}" for bit in range(13, -1, -1)]
+INNER = {"tp_reset", "p_cmp", "n_cmp", "clk_cmp"}
 INIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 COST = {"accepted": r"Accepted timepoints\s*=\s*(\d+)", "rejected": r"Rejected timepoints\s*=\s*(\d+)",
         "iterations": r"Transient iterations\s*=\s*(\d+)", "seconds": r"Total analysis time \(seconds\)\s*=\s*([\d.]+)"}
+
+
+def load_bench(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", os.path.join(ROOT, f"benches/{name}.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def probes():
+    return " ".join(f"xdut.{name}" if name in INNER else name for name in WORD_NAMES)
 
 
 def write_deck(folder, label, fraction, strict=STRICT):
@@ -52,7 +65,7 @@ end
 if strict eq 2
   option reltol=1e-4
 end
-save {' '.join('xdut.tp_reset' if name == 'tp_reset' else name for name in WORD_NAMES)}
+save {probes()}
 let mark = frame_start
 stop when time > $&mark
 tran 1n $&tstop 0 $&step_cap
@@ -68,7 +81,7 @@ while mark lt tstop
 end
 rusage all
 linearize
-wrdata dc_{label}.txt {' '.join('xdut.tp_reset' if name == 'tp_reset' else name for name in WORD_NAMES)}
+wrdata dc_{label}.txt {probes()}
 .endc
 .end
 """
@@ -105,6 +118,12 @@ def cost(log_path):
 
 
 def evaluate(folder, label, vdd, dvdd):
+    """Mean word and applied input of a point in LSB, and its first words with their end residues.
+
+    The end residue is the comparator input p_cmp - n_cmp at the last decision, less the LSB step that a
+    cleared last bit then takes off, in volts, as the model's state holds it; the step is applied later
+    with the DAC's gain to the comparator from the block runs.
+    """
     columns = measure.read_wrdata(os.path.join(folder, f"dc_{label}.txt"), WORD_NAMES)
     time = columns["time"]
     bits = [columns[f"dout{bit}"] for bit in range(13, -1, -1)]
@@ -120,7 +139,35 @@ def evaluate(folder, label, vdd, dvdd):
     applied = mean_word - float(errors.mean())
     print(f"{label}: words {' '.join(str(word) for word in words[:WORDS])}, mean {mean_word:+.3f} LSB, "
           f"input {applied:+.3f} LSB")
-    return mean_word, applied
+    levels, moves = load_bench("sine_post").last_decisions(columns, word_times[:WORDS], words[:WORDS], samples, vdd)
+    return (mean_word, applied), (words[:WORDS], levels, moves)
+
+
+def model_gain_difference(folder, vdd, records, points):
+    """The model's dc gain against the transistors', both corrected by their end residues (percent).
+
+    The model's parameters come from its own block runs at this corner, in a folder of this bench.
+    """
+    lsb = 2 * vdd / 256
+    path, values = load_bench("model").measure_parameters(os.path.join(folder, "model"), vdd)
+    gains = model.loop_gains(values)
+    a1, a2 = (sum(gains[stage]) / 2 for stage in ("integrator1", "integrator2"))
+    step = sum(values["integrator2"]["read_gain"]) / 2
+
+    # Transistors
+    pairs = {}
+    for label in ("positive", "negative"):
+        words, levels, moves = records[label]
+        pairs[label] = (words, levels / lsb - step * moves)
+    applied = points["positive"][1] - points["negative"][1]
+    transistors = model.dc_gain(pairs["positive"], pairs["negative"], applied, a1, a2)
+
+    # Model on the same stimulus
+    runs = {label: model.dc_run(path, fraction=POINTS[label], words=WORDS) for label in ("positive", "negative")}
+    modelled = model.dc_gain(runs["positive"], runs["negative"], FULL_SCALE / lsb, a1, a2)
+    print(f"corrected gain: transistors {transistors:.5f}, model {modelled:.5f} (zeros {a1:.4f} and {a2:.4f}, "
+          f"last-bit step {step:.4f} LSB at the comparator)")
+    return 100.0 * abs(modelled / transistors - 1.0)
 
 
 def main():
@@ -138,15 +185,20 @@ def main():
                       f"timepoints, {figures['iterations']:.0f} iterations, {figures['seconds']:.1f} s of analysis")
 
     # Judge the 8-word means
-    points = {label: evaluate(folder, label, vdd, dvdd) for label in POINTS}
+    evaluated = {label: evaluate(folder, label, vdd, dvdd) for label in POINTS}
+    points = {label: point for label, (point, _) in evaluated.items()}
     gain_error, code_error = measure.dc_figures(points)
     print(f"gain_error_pct = {gain_error:.4f}")
     print(f"code_error_lsb = {code_error:.4f}")
+
+    # Compare the model's gain on the same stimulus
+    records = {label: record for label, (_, record) in evaluated.items()}
+    print(f"model_gain_diff_pct = {model_gain_difference(folder, vdd, records, points):.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, subprocess.TimeoutExpired) as error:
+    except (measure.MeasureError, model.ParameterError, subprocess.TimeoutExpired) as error:
         print(f"dc: {error}")
         sys.exit(1)

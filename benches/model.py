@@ -385,11 +385,14 @@ def report_parameters(values, lsb):
         print(f"dac_ratio_{bit} = {ratios[bit]:.5f}")
 
 
-def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def measure_parameters(folder, vdd):
+    """Run the block decks at the corner in folder and write the model's parameter file there.
+
+    Returns the file's path and the parameters as the model reads them. The dc bench calls this too,
+    in a folder of its own, so that nothing is shared between the benches.
+    """
     lsb = 2 * vdd / 256
-    seed = model.run_seed()
+    os.makedirs(folder, exist_ok=True)
     shutil.copy(INIT, os.path.join(folder, ".spiceinit"))
 
     # write and run the block decks
@@ -409,6 +412,14 @@ def main():
     print(f"parameters written to {path}")
     values = model.load_parameters(path)
     report_parameters(measured, lsb)
+    return path, values
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    seed = model.run_seed()
+    _, values = measure_parameters(folder, vdd)
 
     # calibration
     print("running the calibration", flush=True)
