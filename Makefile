@@ -18,10 +18,11 @@ build/gds/bf1.gds: layout/bf1.py cells/bf1.spice
 	mkdir -p build/gds
 	$(PYTHON) layout/bf1.py --schematic cells/bf1.spice --out $@
 
-# picture of the drawn core for the datasheet, rendered with the kit's layer colours
+# pictures for the datasheet: the drawn core in the kit's layer colours, BF1 settling and the model's curves
 PYTHON_EXE ?= python3
 pictures: layout
 	$(PYTHON_EXE) tools/render_layout.py build/gds/bf1.gds doc/bf1_layout.png
+	$(PYTHON) tools/plots.py --out build/plots
 
 # controller for d_cosim
 rtl: build/nssar_ctrl_cosim.vvp

@@ -277,12 +277,13 @@ def inband_noise(signal, frequency_bin):
     return float(band.sum() - power[frequency_bin])
 
 
-def run_tone(parameters, frequency_bin, seed, points=4096, settle=64, noise=NOISE_SOURCES, calibrate=True):
-    """Calibrate a fresh converter, then convert a -1 dBFS coherent tone; returns words in volts and end residues."""
+def run_tone(parameters, frequency_bin, seed, points=4096, settle=64, noise=NOISE_SOURCES, calibrate=True,
+             amplitude_dbfs=-1.0):
+    """Calibrate a fresh converter, then convert a coherent tone; returns words in volts and end residues."""
     converter = Converter(parameters, np.random.default_rng([seed, frequency_bin]), noise)
     if calibrate:
         converter.calibrate()
-    stimulus = tone(frequency_bin, points)
+    stimulus = tone(frequency_bin, points, amplitude_dbfs)
     words = np.zeros(points)
     ends = np.zeros(points)
     converter.clear()

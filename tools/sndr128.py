@@ -1,5 +1,6 @@
 """SNDR of 128 words of the whole circuit at typical."""
 import argparse
+import glob
 import importlib.util
 import os
 import shutil
@@ -42,8 +43,10 @@ def simulate(out):
     with open(setup + ".log", "w") as log:
         status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
     print(f"sndr128: setup run exit {status}", flush=True)
-    corner = os.path.join(setup, "spec", "sine", CORNER)
-    header, netlist = os.path.join(corner, "header.spice"), os.path.join(corner, "cells.spice")
+    corners = glob.glob(os.path.join(setup, "spec", "sine", f"{CORNER}*"))
+    if len(corners) != 1:
+        raise measure.MeasureError(f"expected one sine run folder under {setup}, found {len(corners)}")
+    header, netlist = os.path.join(corners[0], "header.spice"), os.path.join(corners[0], "cells.spice")
     for path in (header, netlist):
         if not os.path.exists(path):
             raise measure.MeasureError(f"the setup run left no {path}")
