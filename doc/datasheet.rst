@@ -14,6 +14,52 @@ onto the other capacitor. With buffer gains a1 and a2, stacking loss included, t
 
    D = X - (1 - a1 z^-1)(1 - a2 z^-1) Q
 
+Performance
+-----------
+
+The table holds every row of the specification at the three locked corners, as the last clean-clone
+CI run (``bash .ci/run``) measured it, with the worst value at each corner. A row judged at fewer
+corners leaves the others empty. Transistor rows come from the schematic (the drawn BF1 core's gain
+also from its extracted layout, in ``signoff/nssar_bf1.toml``), model rows from the numpy model
+with its parameters from block runs on the schematic at the same corner, and the logic rows from the
+RTL and the OpenROAD flow. ``tools/performance.py`` writes the table from signoff's ``values.csv``
+files.
+
+.. begin performance
+
+.. end performance
+
+The noise-shaped SNDR is a model figure, because the 4096-point records that it needs are too long
+for transistor-level simulation. ``make sndr128`` records 128 words of the whole circuit on
+transistors instead (see below). The curves below come from ``make pictures``: the model's spectrum
+at -1 dBFS and its SNDR against input amplitude at typ_1p20V_27C and 1.2 V, and BF1's settling
+after a 100 mV step at ss_1p08V_m40C on the schematic.
+
+.. image:: model_spectrum.png
+   :width: 400
+
+.. image:: model_sndr.png
+   :width: 400
+
+.. image:: bf1_settling.png
+   :width: 400
+
+Using the macro
+---------------
+
+You hold ``rst_n`` low while the supply and ``iref`` come up, for at least 1 us, so that the bias
+tree settles (the bias bench gives about 1.1 us at worst). After the release the controller starts
+its first frame on the third clock edge. With ``cal_skip`` low it then measures weights 5, 6 and 7
+for 252 frames (126 us) and raises ``ready``; the words before ``ready`` carry partial codes and must
+be ignored. With ``cal_skip`` high it keeps the nominal weights and raises ``ready`` at once. Each
+frame then gives one word on ``dout``, valid while ``dvalid`` is high, 2 MS/s at a 32 MHz clock. You
+take the 125 kHz band from the words with your own decimation filter, because the quantization
+noise rises steeply above it (see the spectrum).
+
+The input must stay within 0.5 V peak per side about avdd/2 and be driven from 200 ohm or less, and
+the clock must run continuously, because the integrators hold their state on capacitors for only
+about one frame.
+
 Ports
 -----
 

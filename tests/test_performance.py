@@ -1,0 +1,59 @@
+"""Row table of the datasheet."""
+import importlib.util
+import os
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+
+
+def load_tool():
+    spec = importlib.util.spec_from_file_location("performance", os.path.join(ROOT, "tools/performance.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+VALUES = """row,where,value,unit,netlist
+gain,typ,0.95,V/V,schematic
+gain,ss,0.91,V/V,layout
+gain,ff,0.89,V/V,schematic
+sndr,typ vdd=1.08,77.0,dB,schematic
+sndr,typ vdd=1.32,74.0,dB,schematic
+step,"typ, sigma/mean of 30 samples",0.2,%,schematic
+"""
+LIMITS = [{"name": "gain", "min": 0.9, "unit": "V/V"}, {"name": "sndr", "min": 72, "unit": "dB"},
+          {"name": "step", "max": 0.3, "unit": "%"}, {"name": "absent", "max": 1}]
+
+
+def test_table_takes_the_worst_value_a_corner_and_judges_every_value(tmp_path):
+    tool = load_tool()
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    text = tool.table(LIMITS, ["typ", "ss", "ff"], tool.read_values(path), {"gain"})
+    rows = text.split("   * - ")[1:]
+    assert "0.89" in rows[1] and "missed (pending)" in rows[1] and "layout" in rows[1]
+    assert "     - 74\n" in rows[2] and "77" not in rows[2] and "model" in rows[2]
+    assert "     - 0.2\n" in rows[3] and "met" in rows[3]
+    assert "not run" in rows[4]
+
+
+def test_worst_follows_the_bound_in_both_orders():
+    tool = load_tool()
+    assert tool.worst({"min": 1}, [3.0, 2.0]) == 2.0
+    assert tool.worst({"min": 1}, [2.0, 3.0]) == 2.0
+    assert tool.worst({"max": 1}, [2.0, 3.0]) == 3.0
+    assert tool.worst({"max": 1}, [3.0, 2.0]) == 3.0
+
+
+def test_garbled_or_missing_values_fail(tmp_path):
+    tool = load_tool()
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ngain,typ,abc,V/V,schematic\n")
+    with pytest.raises(tool.MeasureError):
+        tool.read_values(path)
+    path.write_text("a,b\n1,2\n")
+    with pytest.raises(tool.MeasureError):
+        tool.read_values(path)
+    with pytest.raises(tool.MeasureError):
+        tool.read_values(tmp_path / "missing.csv")

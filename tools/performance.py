@@ -1,0 +1,114 @@
+"""Row table of the datasheet from signoff's values."""
+import argparse
+import csv
+import os
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from nssar import figures
+from nssar.measure import MeasureError
+
+LIMITS = os.path.join(ROOT, "signoff/nssar.limits.toml")
+MODEL_ROWS = {"calibrated_weights", "sndr", "sndr_stretch", "model_gain_agreement"}
+LOGIC_ROWS = {"logic_bench", "logic_reset", "flow_routing", "flow_setup", "flow_hold"}
+SOURCES = {"schematic": "schematic", "layout": "extracted layout"}
+
+
+def read_values(path):
+    """Rows of a values.csv as (row, corner, value, unit, netlist)."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not rows or set(rows[0]) != {"row", "where", "value", "unit", "netlist"}:
+        raise MeasureError(f"{path} does not hold signoff's value columns")
+    values = []
+    for row in rows:
+        try:
+            value = float(row["value"])
+        except ValueError as error:
+            raise MeasureError(f"{path}: row {row['row']} has no number: {row['value']!r}") from error
+        values.append((row["row"], row["where"].split(",")[0].split()[0], value, row["unit"], row["netlist"]))
+    return values
+
+
+def worst(limit, values):
+    """The value furthest toward the limit's bound: the least for a min, the greatest for a max."""
+    return min(values) if "min" in limit and "max" not in limit else max(values)
+
+
+def judge(limit, values):
+    """met or missed: every value within the row's bounds."""
+    inside = all(("min" not in limit or value >= limit["min"]) and ("max" not in limit or value <= limit["max"])
+                 for value in values)
+    return "met" if inside else "missed"
+
+
+def bound(limit):
+    unit = f" {limit['unit']}" if limit.get("unit") else ""
+    parts = []
+    if "min" in limit:
+        parts.append(f"at least {limit['min']:g}{unit}")
+    if "max" in limit:
+        parts.append(f"at most {limit['max']:g}{unit}")
+    return ", ".join(parts)
+
+
+def source(name, netlists):
+    if name in LOGIC_ROWS:
+        return "RTL and flow"
+    kind = " and ".join(sorted({SOURCES.get(netlist, netlist) for netlist in netlists}))
+    return f"model (block runs on the {kind})" if name in MODEL_ROWS else kind
+
+
+def table(limits, corners, values, pending):
+    rows = []
+    for limit in limits:
+        name = limit["name"]
+        found = [entry for entry in values if entry[0] == name]
+        cells = []
+        for corner in corners:
+            at_corner = [value for row, where, value, _, _ in found if where == corner]
+            cells.append(f"{worst(limit, at_corner):.4g}" if at_corner else "")
+        status = "not run" if not found else judge(limit, [entry[2] for entry in found])
+        if limit.get("stretch"):
+            status += " (stretch)"
+        elif name in pending:
+            status += " (pending)"
+        rows.append([name, bound(limit)] + cells + [source(name, {entry[4] for entry in found}) if found else "", status])
+    return figures.list_table(["Row", "Limit"] + corners + ["Source", "Status"], rows)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", nargs="+", help="signoff's spec/values.csv files, the whole circuit's first")
+    parser.add_argument("--pending", default=os.path.join(ROOT, "signoff/pending"))
+    parser.add_argument("--datasheet", help="document whose performance block takes the table")
+    arguments = parser.parse_args()
+
+    # Read the limits, the values and the pending rows
+    with open(LIMITS, "rb") as handle:
+        lock = tomllib.load(handle)
+    corners = [corner["name"] for corner in lock["corner"]]
+    values = [entry for path in arguments.values for entry in read_values(path)]
+    with open(arguments.pending) as handle:
+        pending = {line.split()[0].split(":")[-1] for line in handle if line.startswith("nssar:spec:")}
+
+    # Write the table
+    text = table(lock["spec"], corners, values, pending)
+    print(text)
+    if arguments.datasheet:
+        figures.write_block(os.path.join(ROOT, arguments.datasheet), "performance", text)
+        print(f"performance: table written into {arguments.datasheet}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"performance: {error}", flush=True)
+        sys.exit(1)
