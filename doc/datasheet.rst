@@ -47,8 +47,8 @@ after a 100 mV step at ss_1p08V_m40C on the schematic.
 Using the macro
 ---------------
 
-You hold ``rst_n`` low while the supply and ``iref`` come up, for at least 1 us, so that the bias
-tree settles (the bias bench gives about 1.1 us at worst). After the release the controller starts
+You hold ``rst_n`` low while the supply and ``iref`` come up and until the bias tree has settled
+(bias_startup in the table, 1.1 us at worst). After the release the controller starts
 its first frame on the third clock edge. With ``cal_skip`` low it then measures weights 5, 6 and 7
 for 252 frames (126 us) and raises ``ready``; the words before ``ready`` carry partial codes and must
 be ignored. With ``cal_skip`` high it keeps the nominal weights and raises ``ready`` at once. Each
