@@ -57,3 +57,15 @@ def test_garbled_or_missing_values_fail(tmp_path):
         tool.read_values(path)
     with pytest.raises(tool.MeasureError):
         tool.read_values(tmp_path / "missing.csv")
+
+
+def test_markdown_block_is_replaced_once_and_refused_without_markers(tmp_path):
+    tool = load_tool()
+    readme = tmp_path / "README.md"
+    readme.write_text("intro\n<!-- begin performance -->\nold\n<!-- end performance -->\ntail\n")
+    tool.write_markdown_block(readme, "performance", tool.markdown(["Row", "Value"], [["gain", "0.95"]]))
+    assert readme.read_text() == ("intro\n<!-- begin performance -->\n| Row | Value |\n|---|---|\n| gain | 0.95 |\n"
+                                  "<!-- end performance -->\ntail\n")
+    readme.write_text("no markers\n")
+    with pytest.raises(tool.MeasureError):
+        tool.write_markdown_block(readme, "performance", "x\n")

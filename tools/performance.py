@@ -64,7 +64,26 @@ def source(name, netlists):
     return f"model (block runs on the {kind})" if name in MODEL_ROWS else kind
 
 
-def table(limits, corners, values, pending):
+def markdown(header, rows):
+    """A Markdown table."""
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def write_markdown_block(path, name, block):
+    """Replace the text between the '<!-- begin NAME -->' and '<!-- end NAME -->' lines of a Markdown file."""
+    with open(path) as handle:
+        text = handle.read()
+    begin, end = f"<!-- begin {name} -->\n", f"<!-- end {name} -->\n"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(end) < text.index(begin):
+        raise MeasureError(f"{path} needs exactly one '{begin.strip()}' line before one '{end.strip()}' line")
+    start, stop = text.index(begin) + len(begin), text.index(end)
+    with open(path, "w") as handle:
+        handle.write(text[:start] + block + text[stop:])
+
+
+def table(limits, corners, values, pending, render=figures.list_table):
     rows = []
     for limit in limits:
         name = limit["name"]
@@ -79,7 +98,7 @@ def table(limits, corners, values, pending):
         elif name in pending:
             status += " (pending)"
         rows.append([name, bound(limit)] + cells + [source(name, {entry[4] for entry in found}) if found else "", status])
-    return figures.list_table(["Row", "Limit"] + corners + ["Source", "Status"], rows)
+    return render(["Row", "Limit"] + corners + ["Source", "Status"], rows)
 
 
 def main():
@@ -87,6 +106,7 @@ def main():
     parser.add_argument("values", nargs="+", help="signoff's spec/values.csv files, the whole circuit's first")
     parser.add_argument("--pending", default=os.path.join(ROOT, "signoff/pending"))
     parser.add_argument("--datasheet", help="document whose performance block takes the table")
+    parser.add_argument("--readme", help="Markdown file whose performance block takes the table")
     arguments = parser.parse_args()
 
     # Read the limits, the values and the pending rows
@@ -103,6 +123,10 @@ def main():
     if arguments.datasheet:
         figures.write_block(os.path.join(ROOT, arguments.datasheet), "performance", text)
         print(f"performance: table written into {arguments.datasheet}", flush=True)
+    if arguments.readme:
+        write_markdown_block(os.path.join(ROOT, arguments.readme), "performance",
+                             table(lock["spec"], corners, values, pending, render=markdown))
+        print(f"performance: table written into {arguments.readme}", flush=True)
     return 0
 
 

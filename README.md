@@ -20,51 +20,20 @@ buffers, so no closed-loop amplifier sets the noise transfer function. The desig
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the schematic, from the clean-clone
-`bash .ci/run` of this design (its report is `build/signoff/nssar/report.json`), unless the table
-says otherwise. BF1 is drawn, and `signoff/nssar_bf1.toml` holds its gain on the extracted layout,
-but the other rows and the whole circuit still simulate the BF1 schematic (see below).
+The table holds every row of the specification at the three locked corners, with the worst value at
+each corner, from the last clean-clone `bash .ci/run` of this design (reports in
+`build/signoff/*/report.json`, values in `build/signoff/*/spec/values.csv`).
+`tools/performance.py` writes it, and the same table with the curves is in
+[doc/datasheet.rst](doc/datasheet.rst). Transistor rows simulate the schematic, with the drawn BF1
+core's gain also on its extracted layout (`signoff/nssar_bf1.toml`); model rows take their parameters
+from block runs at the same corner.
 
-| Row | Limit | typ_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | Bench |
-|---|---|---|---|---|---|
-| bf1_gain | at least 0.90 | 0.979 | 0.981 | 0.959 | bf1 |
-| bf1_gain, extracted core | at least 0.90 | 0.980 | 0.983 | 0.965 | bf1_drawn |
-| bf1_gain_matching (sigma/mean, 30 seeds) | at most 0.667% | 0.017% | | | bf1 |
-| bf1_supply_step | at most 0.3% | 0.020% | 0.054% | 0.466% (missed) | bf1 |
-| bf1_stability | at least 45 deg | 64.5 | 69.6 | 63.2 | bf1 |
-| bf1_settling | at most 60 ns at ss | | 32.4 | | bf1_settle |
-| bf2_stability | at least 45 deg | 55.5 | 73.7 | 47.9 | bf2 |
-| bias_startup | at most 2 us | 1.03 | 0.95 | 1.07 | bias |
-| dc_gain | at most 0.5% | 0.195% | 0.301% | 0.289% | dc |
-| dc_codes | at most 3 LSB | 0.17 | 0.24 | 0.14 | dc |
-| sine_typical | at most 3 LSB | 2.00 | | | sine |
-| power | at most 150 uW | 73.4 | | | sine |
-| flow_routing, router violations (see below) | at most 0 | 0 | | | flow |
-| flow_setup, worse of the slow and fast libraries (see below) | at least 0 ns | 3.877 | | | flow |
-| flow_hold, worse of the slow and fast libraries (see below) | at least 0 ns | 0.114 | | | flow |
-
-The extracted gain comes from the `signoff run` of `signoff/nssar_bf1.toml` in the same CI run. The
-flip bench (the difference between the two flip states of the comparator threshold and of each
-integrator's error) is a design bench; its figures are in [doc/datasheet.rst](doc/datasheet.rst).
-
-Every word of a -1 dBFS sine now lands within 2.0 LSB of the sampled input. Two causes of the
-earlier swing at fs/2 were found and removed ([doc/failures.rst](doc/failures.rst)): the benches'
-relaxed simulator tolerance decided the comparator wrongly on inputs of up to 0.7 LSB, and the
-buffers' enable charge reached the floating nodes that they read. The followers now start a cycle
-ahead of the write with their gates parked at VCM. The power splits into 9.9 uW for the DACs,
-4.0 uW for the comparator, 26.3 uW for BF1 (97 uA during integration), 13.4 uW for BF2, 12.4 uW for
-the bias tree, 3.5 uW for the phases and 4.0 uW at the reference pin (sine bench, typ_1p20V_27C).
-
-The flow rows come from the routed controller with the flow's extraction, not from the CI run. The
-committed controller source does not elaborate in yosys, so the flow bench stops in synthesis, and the
-figures were made by `tools/flow.py` on a copy whose weight register block has an `else` branch
-([doc/datasheet.rst](doc/datasheet.rst), controller implementation). That run also gives the
-controller's power, 88.2 uW at typical and 32 MHz, on top of the power row.
+<!-- begin performance -->
+<!-- end performance -->
 
 The rows and parts that are not met or not built yet stand in [signoff/pending](signoff/pending)
-with their reasons: the numpy model, the calibration on transistors, the OpenROAD flow, the supply
-step at ff on the schematic, the loop fit of the sine words, the flip and droop goals, and the whole
-circuit on the extracted core, whose routing still makes the two flip states differ.
+with their reasons, and the design failures and the attempts behind them in
+[doc/failures.rst](doc/failures.rst).
 
 ## Set-up and use
 
@@ -99,11 +68,13 @@ bash .ci/run
 | `make rtl-synth` | generic yosys synthesis of the controller and its cell count |
 | `make pytest` | unit tests of the measurement code |
 | `make layout` | draws the BF1 core into `build/gds/bf1.gds` |
-| `make pictures` | renders `doc/bf1_layout.png` from the drawn core |
+| `make pictures` | renders `doc/bf1_layout.png` from the drawn core, and the datasheet's curves (BF1 settling at ss, the model's spectrum and SNDR against input; needs matplotlib) |
 | `make signoff` | `signoff run` on `signoff/nssar_bf1.toml` (the drawn core) and `signoff/nssar.toml` |
 | `make tolerance-check` | a frame with forced decisions and a free-running five-word sine segment, each at the benches' tolerances and at the reference ones |
 | `make design-benches` | the benches that gate no row, at the three corners |
 | `make crossings` | each block's shortest bench at the crossed corners (about 8 minutes on 2 cores), its table into the datasheet |
+| `make model` | the numpy model with its block runs at the three corners and both supplies |
+| `make sndr128` | 128 words of the whole circuit at typical on transistors and their SNDR, into the datasheet (about 2 hours of one core) |
 | `make flow` | the controller through the stock OpenROAD flow, timed at the slow and fast cell libraries with a 5% derate (about 2 minutes on 2 cores) |
 | `make mismatch` | comparator offset and flip differences over 30 mismatch seeds at typical (about 6 hours on 2 cores), their spread into the datasheet |
 | `make test` | tables, controller, layout, unit tests, controller testbench, smoke test and signoff: the test command of CI |
