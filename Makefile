@@ -101,7 +101,7 @@ tolerance-check: rtl
 	$(PYTHON) benches/segment_compare.py $(SEGMENT_RUN)*strict_0*/run0 $(SEGMENT_RUN)*strict_1*/run0
 
 # benches that gate no row, at the three corners
-DESIGN_BENCHES := comparator dac_track stack_step bf1_hold flip
+DESIGN_BENCHES := comparator dac_track stack_step bf1_hold flip cal_window
 CORNERS := typ_1p20V_27C ss_1p08V_m40C ff_1p32V_85C
 design-benches:
 	@for bench in $(DESIGN_BENCHES); do for corner in $(CORNERS); do \

@@ -52,6 +52,10 @@ class WindowFrame(flip.Frame):
             levels[f"dp{bit}"] = bool(code >> bit & 1)
             levels[f"dn{bit}"] = not code >> bit & 1
         levels["cal_i"] = self.weight is not None
+        if self.weight is not None:
+            # End sampling a cycle early, as the controller does in calibration frames, so that the
+            # top plates are open before the bit drivers move to the trial.
+            levels["sample_i"] = cycle == 15 or cycle <= 2
         levels["tp"] = sampling and bool(self.tp_sample)
         levels["tn"] = sampling and not self.tp_sample and self.weight is not None
         return levels

@@ -60,6 +60,48 @@ The input must stay within 0.5 V peak per side about avdd/2 and be driven from 2
 the clock must run continuously, because the integrators hold their state on capacitors for only
 about one frame.
 
+Power
+-----
+
+The analog blocks draw their supply charge from separate pins in the whole-circuit benches, so the
+sine bench splits the power row by block. The figures are averages over the counted frames of its
+four segments at typ_1p20V_27C (schematic, -1 dBFS at 62.5 kHz), from ``signoff sim`` of the sine
+bench on this design. BF1 draws 97 uA from its pin while ``bf_en`` is high, two followers of 40 uA
+and the tail bias line. The controller's figure comes from the OpenROAD flow's power report (see
+Controller implementation) and is not part of the power row, which holds the transistors of the
+analog macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power (uW)
+     - Plan budget (uW)
+   * - DAC switching, both sides
+     - 9.9
+     - 12
+   * - comparator and latch
+     - 4.0
+     - 6
+   * - BF1
+     - 26.3
+     - 25
+   * - BF2
+     - 13.4
+     - 14
+   * - bias tree and VCM replica
+     - 12.4
+     - 15
+   * - clock receiver, phases and switch drivers
+     - 3.5
+     - 15
+   * - reference current (10 uA at the iref pin)
+     - 4.0
+     -
+   * - analog total, the power row (limit 150)
+     - 73.4
+     - 87
+
 Ports
 -----
 
@@ -168,7 +210,9 @@ frame 253. Frames are counted from the first clock edge after the synchronised r
 ``cal`` is high from cycle 0 of frame 0 to cycle 14 of frame 251, and like ``pp`` it changes at the
 start of cycle 15, when the next frame's sampling begins. While it is high the phases hold the input
 gates open-circuit (the track line is the NOR of the delayed sampling pulse and ``cal``), so the bit
-drivers alone set the sampled charge. In window A the P-side bit k is
+drivers alone set the sampled charge. In a calibration frame ``sample`` falls one cycle early, at the
+end of cycle 2, so the top plates are open for a whole cycle before the bit drivers move from the
+window's pattern to the trial at the start of cycle 4. In window A the P-side bit k is
 high during sampling and every other P bit and the P terminating unit (``tp``) are low. In window B
 the P bits below k and ``tp`` are high and the rest low. The N side samples the complement.
 The conversion resolves bits k to 0 with noise shaping on, while the bits above k stay low on the P

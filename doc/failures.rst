@@ -379,6 +379,21 @@ Whole-circuit tolerances
    options are set from ``.control``, and the input is read at the source, because the macro pins
    carry a kick at the sampling edge that depends on the time step.
 
+Calibration windows sampled while the top plates were still closing
+   The cal_window design bench runs one frame of each calibration window on the analog top level,
+   with cal high and a 0.4 V differential input that the window must not sample, and compares the
+   comparator input at the first trial with the model's prediction from its own block runs. With the
+   controller's frame as first written, the window patterns moved to the trial on the same clock edge
+   that opens the top-plate reset. In a normal frame the input gates hold the bottom plates for 1 ns
+   after that edge, but in a calibration frame the bit drivers act at once, so part of the step
+   reached VCM through the closing reset switch. Window A of each weight lay 0.19 LSB below the model
+   and window B 0.33 to 0.96 LSB above it (typ_1p20V_27C, schematic), and because the weight
+   estimator cancels only an offset common to both windows, that difference would have entered
+   W_5 as about 1.1 LSB. The controller now ends sampling one cycle early in calibration frames, so
+   the top plates are open for a whole cycle before the pattern moves, and every window lies within
+   0.05 LSB of the model (the same bench). The input frame reads -38.3 LSB against -40.7 LSB in the
+   model, so the 0.4 V input reaches the comparator only in a normal frame.
+
 Crossed corners
 ---------------
 
