@@ -23,17 +23,20 @@ PYTHON_EXE ?= python3
 pictures: layout
 	$(PYTHON_EXE) tools/render_layout.py build/gds/bf1.gds doc/bf1_layout.png
 
+# controller sources, with the simulation model of the kit's clock gate
+CONTROLLER := rtl/nssar_ctrl.sv rtl/sg13g2_lgcp_1.sv
+
 # controller for d_cosim
 rtl: build/nssar_ctrl_cosim.vvp
 
-build/nssar_ctrl_cosim.vvp: rtl/nssar_ctrl_cosim.sv rtl/nssar_ctrl.sv
+build/nssar_ctrl_cosim.vvp: rtl/nssar_ctrl_cosim.sv $(CONTROLLER)
 	mkdir -p build
-	iverilog -g2012 -o $@ rtl/nssar_ctrl_cosim.sv rtl/nssar_ctrl.sv
+	iverilog -g2012 -o $@ rtl/nssar_ctrl_cosim.sv $(CONTROLLER)
 
 # controller testbench and co-simulation smoke run
 rtl-test:
 	mkdir -p build
-	iverilog -g2012 -o build/nssar_ctrl_tb.vvp tests/rtl/nssar_ctrl_tb.sv rtl/nssar_ctrl.sv
+	iverilog -g2012 -o build/nssar_ctrl_tb.vvp tests/rtl/nssar_ctrl_tb.sv $(CONTROLLER)
 	vvp -n build/nssar_ctrl_tb.vvp
 
 # the controller with cal_skip = 1 against its last version without calibration, cycle for cycle
@@ -43,13 +46,15 @@ rtl-baseline:
 	git show $(BASELINE):rtl/nssar_ctrl.sv > build/baseline/nssar_ctrl_before.sv
 	sed 's/^module nssar_ctrl (/module nssar_ctrl_baseline (/' build/baseline/nssar_ctrl_before.sv > build/baseline/nssar_ctrl_baseline.sv
 	grep -q '^module nssar_ctrl_baseline (' build/baseline/nssar_ctrl_baseline.sv
-	iverilog -g2012 -o build/baseline/nssar_ctrl_baseline_tb.vvp tests/rtl/nssar_ctrl_baseline_tb.sv rtl/nssar_ctrl.sv build/baseline/nssar_ctrl_baseline.sv
+	iverilog -g2012 -o build/baseline/nssar_ctrl_baseline_tb.vvp tests/rtl/nssar_ctrl_baseline_tb.sv $(CONTROLLER) \
+	  build/baseline/nssar_ctrl_baseline.sv
 	vvp -n build/baseline/nssar_ctrl_baseline_tb.vvp
 
-# generic synthesis of the controller and its cell count
+# generic synthesis of the controller and its cell count, with the kit's cells as black boxes
+TYPICAL_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 rtl-synth:
 	mkdir -p build/synth
-	yosys -q -l build/synth/yosys.log -p 'read_slang rtl/nssar_ctrl.sv; synth -top nssar_ctrl; tee -o build/synth/stat.txt stat'
+	yosys -q -l build/synth/yosys.log -p 'read_liberty -lib $(TYPICAL_CELLS); read_slang $(CONTROLLER); synth -top nssar_ctrl; tee -o build/synth/stat.txt stat'
 	grep -E '^ +[0-9]+ +cells$$' build/synth/stat.txt
 
 # logic bench vectors from the controller reference

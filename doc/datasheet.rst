@@ -111,13 +111,13 @@ frame 253. Frames are counted from the first clock edge after the synchronised r
    * - 42, 43 to 83
      - clear frame, then window B of weight 5
    * - 84 to 167
-     - weight 6 in the same order, W_5 written at the end of cycle 0 of frame 85
+     - weight 6 in the same order, W_5 written at the end of cycle 4 of frame 85
    * - 168 to 251
-     - weight 7 in the same order, W_6 written at the end of cycle 0 of frame 169
+     - weight 7 in the same order, W_6 written at the end of cycle 4 of frame 169
    * - 252
      - first conversion of the input, its word still with the preset W_7
    * - 253
-     - W_7 written and ``ready`` asserted at the clock edge that ends cycle 0
+     - ``ready`` asserted at the clock edge that ends cycle 0, W_7 written at the edge that ends cycle 4
 
 ``cal`` is high from cycle 0 of frame 0 to cycle 14 of frame 251, and like ``pp`` it changes at the
 start of cycle 15, when the next frame's sampling begins. While it is high the phases hold the input
@@ -146,8 +146,10 @@ S is the sum of the weights below k, the measured W_5 and W_6 included, plus the
 The converter's offset cancels between the two windows. The controller accumulates the numerator
 and denominator directly: window A adds w(n) L(n) and counts w(n) for every frame with bit k clear,
 and window B adds w(n) (S - L(n)) and counts w(n) for every frame with bit k set. A restoring divider
-then forms the quotient, rounded half up, in 19 cycles, and writes it at the edge that ends cycle 0
-of the second frame after the last window frame.
+then forms the quotient, rounded half up, in 19 cycles. The weight is written at the edge that ends
+cycle 4 of the second frame after the last window frame, before the word of that frame first reads
+it. The controller reference places the write at the end of cycle 0, and because no word reads the
+weight between these two edges, the words are the same.
 
 Every weight is an unsigned 18-bit integer with 10 fraction bits below the 8-bit LSB, so the preset
 W_i is 2^i x 1024 and the terminating unit weighs 1024. A measured weight saturates at 2^18 - 1 when
@@ -247,8 +249,8 @@ logic_reset read their figures from the ``logic`` bench of ``signoff/nssar.toml`
    * - the logic bench with the planted fault ``tests/faults/flip_stuck.patch`` (``pp`` and ``chop``
        held)
      - 5568 failures
-   * - ``make rtl-synth`` (yosys, generic gates)
-     - 3302 cells
+   * - ``make rtl-synth`` (yosys, generic gates, the kit's clock gates as black boxes)
+     - 1339 cells
    * - weights of the vectors against the stand-in converter's capacitor ratios (behavioural model,
        not the project's numpy model)
      - W_5 -0.0007, W_6 +0.0006, W_7 +0.0006 LSB
@@ -349,17 +351,90 @@ failure notes.
 Controller implementation
 -------------------------
 
+The controller adds the word one bit a cycle. A decided bit is added one cycle after its decision,
+so cycles 5 to 12 add (2 b_i - 1) W_i for bits 7 to 0 into a 25-bit accumulator through one adder,
+and ``dout`` takes the rounded and clipped adder output at the end of cycle 12. The accumulator
+starts from the rounding half (16), so rounding needs no adder of its own. Weights 0 to 4 are
+constants, so the weight multiplexer chooses only among W_5, W_6, W_7 and fixed bit patterns. In a
+calibration frame the bits above k are low on the P side, so they enter the word as -W_i, as the
+reference has it.
+
+The calibration reuses the same adder. In a window frame the bits above k and bit k carry known
+preset weights, so the word less these terms is the signed sum of the lower bits. In cycles 13 to 15
+the accumulator turns the word into twice the frame's level (2 L in window A, 2 (S - L) in window B):
+cycle 13 adds a constant chosen by k, b_k and the window, negating the word in window B, and
+cycles 14 and 15 add W_5 and W_6 where they lie below k. The level is even, so bit 0 then carries
+the match of bit k (clear in window A, set in window B). Over cycles 0 to 4 of the next frame the
+accumulator shifts left once a cycle and a 30-bit dividend register adds it whenever the
+corresponding bit of the triangle weight w(n) is set. The dividend register thus collects 2 N + D
+with N the numerator of the estimate, and a 10-bit register collects the denominator D, so their
+quotient is the weight rounded half up.
+
+The last frame of window B has w = 1, so its product is in at cycle 0 of the next frame. A restoring
+divider then runs 19 steps on the dividend register itself, from cycle 1 of that frame to cycle 3 of
+the frame after. Each step compares the register with 2 D placed at bit 18, subtracts when it fits
+and shifts the quotient bit in at the bottom. A quotient of 2^18 or more leaves its first bit at
+bit 18, which saturates the weight. The weight is written at the end of cycle 4, and both registers
+are cleared for the next weight.
+
+Every register group has a clock gate whose enable is exactly the group's update condition, so no
+register needs a hold multiplexer. The gates are instances of the kit's latch clock gate
+``sg13g2_lgcp_1``, whose Liberty view the flow takes. Icarus takes ``rtl/sg13g2_lgcp_1.sv`` instead,
+a latch that is open while the clock is low and an AND gate, and every compile of the controller
+lists it. The calibration gates sit behind the calibration gate, so after ``ready`` their clock
+stops as well and nothing in the calibration datapath toggles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Registers
+     - Clock edges passed (end of cycle)
+   * - none
+     - reset synchroniser, cycle count, ``ready`` (7)
+     - every edge
+   * - phase
+     - ``sample``, ``conv``, ``bias_en``, ``bf_en``, ``fast``, ``pp``, ``chop``, ``clr``, ``dvalid`` (9)
+     - 3 and 10 to 14
+   * - bits
+     - ``dp``, ``tp``, ``tn`` (10)
+     - 4 to 11 while a bit is resolved, 14, and 3 in a calibration frame
+   * - accumulator
+     - accumulator (25)
+     - 5 to 11, and 12 to 4 around a window frame
+   * - word
+     - ``dout`` (14)
+     - 12
+   * - calibration
+     - triangle weight, k, divider phase, calibrated flag (11), and the clocks of the gates below
+     - from the first edge until the last weight is written
+   * - step (behind calibration)
+     - frame position, window, ``cal``, started flag (11)
+     - first edge, then 14 in calibration frames
+   * - remainder (behind calibration)
+     - dividend (30)
+     - additions and division steps
+   * - denominator (behind calibration)
+     - denominator (10)
+     - 13 in window frames, and the weight write
+   * - weight 5, 6, 7 (behind calibration)
+     - W_5, W_6, W_7 (18 each)
+     - the write of that weight
+
 The controller is placed and routed by the kit's stock OpenROAD flow for ihp-sg13g2. ``make flow``
 runs ``tools/flow.py``, which takes ``rtl/nssar_ctrl.sv`` as it stands through every stage of the
-flow with ``flow/config.mk`` and ``flow/nssar_ctrl.sdc`` in ``build/flow``, on 2 cores. The flow
-repairs timing at the slow and fast cell libraries together (1.08 V and 125 C, 1.32 V and -40 C,
-the kit's standard-cell corners) with a hold margin of 0.1 ns. After routing, the script opens the
-routed design once for each library, with only that library loaded, reads the committed constraints
-again with the clock propagated and the flow's own extraction (``6_final.spef``, nominal RC), and
-reports the worst setup and hold slacks. Every cell and net delay is derated by 5% (0.95 early, 1.05
-late) at both corners. The ``flow`` bench of ``signoff/nssar.toml`` runs the same script and prints
-the router's remaining violations, the worse slack of the two corners for setup and for hold, and the
-controller's power.
+flow with ``flow/config.mk`` and ``flow/nssar_ctrl.sdc`` in ``build/flow``, on 2 cores. Synthesis
+maps with the area script and ripple-carry adders (``flow/lcu_ripple.v``), because the clock leaves
+ample slack. The clock tree takes only 2x and 4x buffers and no insertion delay, so the gated
+registers see the clock later than the ungated ones and the hold repair covers the paths between
+them. The flow repairs timing at the slow and fast cell libraries together (1.08 V and 125 C,
+1.32 V and -40 C, the kit's standard-cell corners) with a hold margin of 0.1 ns. After routing, the
+script opens the routed design once for each library, with only that library loaded, reads the
+committed constraints again with the clock propagated and the flow's own extraction
+(``6_final.spef``, nominal RC), and reports the worst setup and hold slacks. Every cell and net delay
+is derated by 5% (0.95 early, 1.05 late) at both corners. The ``flow`` bench of
+``signoff/nssar.toml`` runs the same script and prints the router's remaining violations, the worse
+slack of the two corners for setup and for hold, and the controller's power.
 
 The clock is 32 MHz (31.25 ns) on ``clk``. The other ports are constrained as follows:
 
@@ -393,8 +468,7 @@ The clock is 32 MHz (31.25 ns) on ``clk``. The other ports are constrained as fo
      - switch drivers and DAC bits settle within 5 ns of the edge, so the DAC has settled before the
        comparator evaluates
 
-Routed controller (``tools/flow.py`` on this commit, see the note below, routed layout with the
-flow's extraction):
+Routed controller (``make flow`` on this commit, routed layout with the flow's extraction):
 
 .. list-table::
    :header-rows: 1
@@ -404,13 +478,13 @@ flow's extraction):
      - Fast library
      - Typical library
    * - worst setup slack (row at least 0)
-     - 3.877 ns
-     - 4.531 ns
-     - 4.294 ns
+     - 2.933 ns
+     - 4.128 ns
+     - 3.690 ns
    * - worst hold slack (row at least 0)
-     - 0.271 ns
-     - 0.114 ns
-     - 0.173 ns
+     - 0.261 ns
+     - 0.106 ns
+     - 0.168 ns
    * - slew, capacitance and fanout violations
      - 0
      - 0
@@ -419,32 +493,38 @@ flow's extraction):
      - 0
      -
      -
-   * - power at 32 MHz
+   * - power at 32 MHz in normal operation, simulated activity (budget 50 uW)
      -
      -
-     - 88.2 uW
+     - 155.8 uW
+   * - power at 32 MHz in calibration, simulated activity
+     -
+     -
+     - 251.8 uW
+   * - power at 32 MHz, default toggle rates
+     -
+     -
+     - 515.2 uW
 
-The design has 204 cells (33 registers, 52 port and repair buffers placed by the flow, 16 clock buffers
-and inverters), 3046 um^2 of cells at 43% core utilization, in a die of 121.2 x 121.2 um that
-includes the flow's 17.5 um margin for the supply rings. The run took 103 s of wall time and 102 s of
-CPU on a shared machine, of which routing took 45 s.
+The design has 1528 cells: 181 registers, 11 clock gates, 56 clock buffers, 137 port and repair
+buffers (11 of them for hold) and the logic. They take 21267 um^2 at 38% core utilization, against
+about 15000 um^2 planned, in a die of 273.3 x 273.3 um that includes the flow's 17.5 um margin for
+the supply rings. The registers alone take 8867 um^2, because the kit has no flip-flop smaller than
+``sg13g2_dfrbpq_1`` (49 um^2). The run took 265 s of wall time and 386 s of CPU on a shared machine,
+of which routing took 186 s.
 
 The power comes from OpenROAD's ``report_power`` at the typical library (1.2 V, 25 C) on the routed
-design. Every net is given 0.1 toggles a cycle by default, the static inputs none, and ``cmp`` 0.25
-(8 decisions in a 16-cycle frame, each a change with even odds). Most of it is clocking. With every
-data net quiet the same report gives 74.9 uW, of which 21.3 uW is in the clock tree and 53.6 uW in
-the registers' clock pins, and twice the default activity gives 101.3 uW. The controller is
-therefore above its budget of 50 uW, and it comes on top of the analog power row.
-
-Note that the committed ``rtl/nssar_ctrl.sv`` does not elaborate in yosys. yosys-slang stops at the
-weight register block (an ``always_ff`` with an asynchronous reset and no ``else`` branch: "simple
-if-else pattern expected in modeling an asynchronous load on a flip-flop"), and yosys's own Verilog
-reader stops at the ``SUM_WIDTH'(...)`` casts. ``make flow`` and the ``flow`` bench therefore stop in
-synthesis, and the three flow rows stay in ``signoff/pending``. The figures above come from
-``python3 tools/flow.py --rtl FILE`` on a copy of the file whose weight block keeps each weight in an
-``else`` branch (``weight[i] <= weight[i]``), which changes no behaviour. Synthesis then turns the
-weights into constants, so no weight registers are in the count. A ``signoff sim`` of the ``flow``
-bench pointed at the same copy printed the same figures and met the three rows.
+design with its extraction. For the two simulated figures, ``tools/flow.py`` simulates the routed
+netlist (``6_final.v``) in Icarus with the flow's cell models, whose specify blocks it removes
+because Icarus cannot build their delayed signals, and ``flow/nssar_ctrl_activity_tb.sv`` drives it
+from reset with ``cal_skip`` low and a pseudo-random comparator. The VCD of the 252 calibration frames
+and the VCD of 64 frames after ``ready`` each give every pin its activity, so a gated clock runs only
+in its enabled cycles. In normal operation the registers take 64.0 uW, the logic 64.4 uW and the
+clock tree and gates 27.3 uW, and the accumulator (24.8 uW), the cycle count (11.2 uW) and ``dp``
+(9.5 uW) are the largest register groups. The default figure gives every net 0.1 toggles a cycle,
+the static inputs none and ``cmp`` 0.25, and OpenSTA then clocks every gated register on every edge,
+so it bounds the power from above. The controller is therefore about three times its budget of
+50 uW in normal operation, and it comes on top of the analog power row.
 
 Design benches
 --------------

@@ -3,10 +3,16 @@ export DESIGN_NAME = nssar_ctrl
 export DESIGN_NICKNAME = nssar_ctrl
 export PLATFORM = ihp-sg13g2
 
-NSSAR_RTL ?= $(NSSAR_ROOT)/rtl/nssar_ctrl.sv
+NSSAR_RTL ?= $(NSSAR_ROOT)/rtl/nssar_ctrl.sv $(NSSAR_ROOT)/rtl/sg13g2_lgcp_1.sv
 export VERILOG_FILES = $(NSSAR_RTL)
 export SDC_FILE = $(NSSAR_ROOT)/flow/nssar_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
+
+# Map for area
+# The 31.25 ns clock leaves ample slack, so the area script and ripple-carry adders are used. The speed
+# script's buffering and the stock flow's Kogge-Stone carries added about a quarter to the cell area.
+export ABC_AREA = 1
+export SYNTH_OPERATIONS_ARGS = -extra-map $(NSSAR_ROOT)/flow/lcu_ripple.v
 
 # Floorplan
 export CORE_UTILIZATION = 35
@@ -20,9 +26,13 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # Clock tree
-# Liberty limits every net to a fanout of 8, the clock tree included.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Liberty limits every net to a fanout of 8, the clock tree included, so clusters hold 8 sinks at most.
+# Small buffers and no insertion delay keep the tree's power down, because balancing the clock gates'
+# subtrees against the ungated registers put a chain of 18 buffers in the root, which ran every cycle.
+# The gated registers then see the clock later than the ungated ones, and the flow repairs the hold
+# paths between them instead.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 -sink_clustering_size 8 \
+  -buf_list {sg13g2_buf_2 sg13g2_buf_4} -no_insertion_delay
 
 # Routing grid
 # The platform's tracks miss the cells' grid, so Metal1 to Metal5 get their own pitches.

@@ -19,10 +19,16 @@ report_cell_usage
 
 # Report the power
 # Nets default to 0.1 toggles a cycle, the static inputs to none, and cmp to 0.25 (8 decisions in a 16-cycle frame, each a change with even odds).
+# A VCD of the routed netlist replaces these rates, and the gated clocks then run only in their enabled cycles.
 if {$::env(FLOW_POWER)} {
-  set_power_activity -global -activity 0.1 -duty 0.5
-  set_power_activity -input -activity 0.0
-  set_power_activity -input_ports [get_ports cmp] -activity 0.25 -duty 0.5
+  if {$::env(FLOW_VCD) ne ""} {
+    read_vcd -scope $::env(FLOW_VCD_SCOPE) $::env(FLOW_VCD)
+    report_activity_annotation
+  } else {
+    set_power_activity -global -activity 0.1 -duty 0.5
+    set_power_activity -input -activity 0.0
+    set_power_activity -input_ports [get_ports cmp] -activity 0.25 -duty 0.5
+  }
   puts "nssar_flow: power"
   report_power -digits 6
 }

@@ -27,20 +27,24 @@ module nssar_ctrl (
   // Weight format
   localparam int FRACTION = 10;
   localparam int WEIGHT_WIDTH = 8 + FRACTION;
-  localparam int SUM_WIDTH = WEIGHT_WIDTH + 5;
   localparam int SHIFT = FRACTION - 5;
+  localparam int ACCUMULATOR_WIDTH = WEIGHT_WIDTH + 7;
   localparam logic [7:0] MSB_TRIAL = 8'b1000_0000;
-  localparam logic signed [SUM_WIDTH-1:0] WORD_MAX = 8191;
-  localparam logic signed [SUM_WIDTH-1:0] WORD_MIN = -8192;
+  localparam logic [WEIGHT_WIDTH-1:0] WEIGHT_MAX = '1;
+  localparam int UNIT = 1 << FRACTION;
+  localparam int PRESET_LOW = 31 * UNIT;
+  localparam int HALF = 1 << (SHIFT - 1);
 
   // Calibration format
   localparam int WINDOW_FRAMES = 41;
-  localparam int LEVEL_WIDTH = WEIGHT_WIDTH + 2;
-  localparam int NUMERATOR_WIDTH = LEVEL_WIDTH + 10;
+  localparam int REMAINDER_WIDTH = 30;
   localparam int DENOMINATOR_WIDTH = 10;
-  localparam int QUOTIENT_STEPS = WEIGHT_WIDTH + 1;
-  localparam logic [LEVEL_WIDTH-1:0] UNIT = LEVEL_WIDTH'(1) << FRACTION;
-  localparam logic [WEIGHT_WIDTH-1:0] WEIGHT_MAX = '1;
+
+  // Division phases
+  localparam logic [1:0] IDLE = 2'd0;
+  localparam logic [1:0] LAST_FRAME = 2'd1;
+  localparam logic [1:0] DIVIDING = 2'd2;
+  localparam logic [1:0] FINISHING = 2'd3;
 
   logic [1:0] reset_sync;
   logic reset_n;
@@ -49,10 +53,25 @@ module nssar_ctrl (
   logic [3:0] next;
   logic [2:0] bit_index;
   logic [WEIGHT_WIDTH-1:0] weight [8];
-  logic signed [SUM_WIDTH-1:0] term [8];
-  logic signed [SUM_WIDTH-1:0] sum;
-  logic signed [SUM_WIDTH-1:0] rounded;
-  logic [13:0] word;
+
+  logic step_clk;
+  logic calibration_clk;
+  logic remainder_clk;
+  logic denominator_clk;
+  logic [7:5] weight_clk;
+  logic accumulator_clk;
+  logic word_clk;
+  logic bits_clk;
+  logic phase_clk;
+  logic step_enable;
+  logic calibration_enable;
+  logic remainder_enable;
+  logic denominator_enable;
+  logic [7:5] weight_enable;
+  logic accumulator_enable;
+  logic word_enable;
+  logic bits_enable;
+  logic phase_enable;
 
   logic [5:0] position;
   logic [2:0] window_index;
@@ -64,22 +83,36 @@ module nssar_ctrl (
   logic [2:0] top;
   logic [2:0] next_top;
   logic resolving;
-  logic [4:0] triangle;
-  logic [LEVEL_WIDTH-1:0] level;
-  logic [LEVEL_WIDTH+4:0] product;
-  logic [NUMERATOR_WIDTH-1:0] numerator;
-  logic [DENOMINATOR_WIDTH-1:0] denominator;
-  logic [NUMERATOR_WIDTH:0] remainder;
-  logic [DENOMINATOR_WIDTH+QUOTIENT_STEPS-1:0] divisor;
-  logic [WEIGHT_WIDTH-1:0] quotient;
-  logic [4:0] step;
-  logic [2:0] target;
-  logic dividing;
-  logic overflow;
-  logic fits;
-  logic finishing;
-  logic calibrated;
+  logic collecting;
   logic clearing;
+  logic [4:0] triangle;
+
+  logic word_step;
+  logic [2:0] word_bit;
+  logic [2:0] addend_index;
+  logic [WEIGHT_WIDTH-1:0] selected;
+  logic [ACCUMULATOR_WIDTH-1:0] accumulator;
+  logic [ACCUMULATOR_WIDTH-1:0] augend;
+  logic [ACCUMULATOR_WIDTH-1:0] addend;
+  logic carry;
+  logic [ACCUMULATOR_WIDTH-1:0] total;
+  logic [ACCUMULATOR_WIDTH-SHIFT-1:0] rounded;
+  logic matched;
+  logic [ACCUMULATOR_WIDTH-1:0] offset;
+
+  logic [REMAINDER_WIDTH-1:0] remainder;
+  logic [DENOMINATOR_WIDTH-1:0] denominator;
+  logic [4:0] multiplier;
+  logic [2:0] target;
+  logic [1:0] division;
+  logic calibrated;
+  logic finishing;
+  logic adding;
+  logic dividing;
+  logic writing;
+  logic [REMAINDER_WIDTH-1:0] subtrahend;
+  logic [REMAINDER_WIDTH:0] difference;
+  logic fits;
 
   // Synchronise reset release
   always_ff @(posedge clk or negedge rst_n) begin
@@ -93,15 +126,57 @@ module nssar_ctrl (
   assign next = count + 4'd1;
   assign bit_index = 3'(4'd11 - count);
 
+  // Gate the clocks
+  // The kit's integrated gate is instantiated rather than a latch and an AND gate in RTL, because STA
+  // traces a clock behind a plain AND gate through the enable's register as well, while the cell's
+  // Liberty view marks it as a clock gate, so the tree builder and STA time its enable as a gating
+  // check against clk. Each group of registers has its own gate whose
+  // enable is exactly the group's update condition, so no register needs a hold multiplexer. The
+  // calibration groups sit behind one more gate, which stops their gates' clock as well after ready.
+  assign calibration_enable = !started || cal || division != IDLE;
+  assign step_enable = load && (cal || !started);
+  assign remainder_enable = adding || dividing || writing;
+  assign denominator_enable = count == 4'd13 && collecting || writing;
+  assign accumulator_enable = count >= 4'd5 && count <= 4'd11 || (count == 4'd12 || count == 4'd13) && collecting
+                            || multiplier != '0;
+  assign word_enable = count == 4'd12;
+  assign bits_enable = load || (next == 4'd4 && cal) || resolving;
+  assign phase_enable = count == 4'd3 || (count >= 4'd10 && count <= 4'd14);
+
+  sg13g2_lgcp_1 calibration_gate (.CLK(clk), .GATE(calibration_enable), .GCLK(calibration_clk));
+  sg13g2_lgcp_1 step_gate (.CLK(calibration_clk), .GATE(step_enable), .GCLK(step_clk));
+  sg13g2_lgcp_1 remainder_gate (.CLK(calibration_clk), .GATE(remainder_enable), .GCLK(remainder_clk));
+  sg13g2_lgcp_1 denominator_gate (.CLK(calibration_clk), .GATE(denominator_enable), .GCLK(denominator_clk));
+  sg13g2_lgcp_1 accumulator_gate (.CLK(clk), .GATE(accumulator_enable), .GCLK(accumulator_clk));
+  sg13g2_lgcp_1 word_gate (.CLK(clk), .GATE(word_enable), .GCLK(word_clk));
+  sg13g2_lgcp_1 bits_gate (.CLK(clk), .GATE(bits_enable), .GCLK(bits_clk));
+  sg13g2_lgcp_1 phase_gate (.CLK(clk), .GATE(phase_enable), .GCLK(phase_clk));
+
+  for (genvar i = 5; i < 8; i++) begin : weight_gates
+    assign weight_enable[i] = writing && target == 3'(i);
+    sg13g2_lgcp_1 weight_gate (.CLK(calibration_clk), .GATE(weight_enable[i]), .GCLK(weight_clk[i]));
+  end
+
   // Keep the buffers off in a clear frame
   // clr shorts the written capacitors from cycle 12 of a clear frame, so the followers stay off there,
   // as they are after reset, rather than drive into the short.
   assign clearing = cal && position == 6'd0;
 
-  // Sequence the frame
+  // Count the frame cycles
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      count   <= 4'd15;
+      count <= 4'd15;
+      ready <= 1'b0;
+    end else begin
+      count <= next;
+      ready <= cal_skip || calibrated || finishing;
+    end
+  end
+
+  // Sequence the frame
+  // Every phase output changes only at the edges that end cycles 3 and 10 to 14.
+  always_ff @(posedge phase_clk or negedge reset_n) begin
+    if (!reset_n) begin
       sample  <= 1'b1;
       conv    <= 1'b0;
       bias_en <= 1'b0;
@@ -111,16 +186,13 @@ module nssar_ctrl (
       chop    <= 1'b0;
       clr     <= 1'b1;
       dvalid  <= 1'b0;
-      ready   <= 1'b0;
     end else begin
-      count   <= next;
       sample  <= next == 4'd15 || next <= 4'd3;
       conv    <= next >= 4'd4 && next <= 4'd11;
       bias_en <= next >= 4'd11 && next <= 4'd14 && !clearing;
       bf_en   <= next >= 4'd12 && next <= 4'd14 && !clearing;
       fast    <= next == 4'd12 && !clearing;
       dvalid  <= next == 4'd13;
-      ready   <= cal_skip || calibrated || finishing;
       if (next == 4'd12) clr <= clearing;
       if (next == 4'd15) begin
         pp   <= ~pp;
@@ -149,13 +221,13 @@ module nssar_ctrl (
     end
   end
 
-  always_ff @(posedge clk or negedge reset_n) begin
+  always_ff @(posedge step_clk or negedge reset_n) begin
     if (!reset_n) begin
       started      <= 1'b0;
       cal          <= 1'b0;
       position     <= 6'd0;
       window_index <= 3'd0;
-    end else if (load && (cal || !started)) begin
+    end else begin
       started      <= 1'b1;
       cal          <= next_cal;
       position     <= next_position;
@@ -168,11 +240,12 @@ module nssar_ctrl (
   assign top = cal ? 3'd5 + 3'(window_index[2:1]) : 3'd7;
   assign next_top = 3'd5 + 3'(next_window_index[2:1]);
   assign resolving = count >= 4'd4 && count <= 4'd11 && bit_index <= top;
+  assign collecting = cal && position != 6'd0;
   assign triangle = position <= 6'd21 ? 5'(position) : 5'(6'd42 - position);
-  assign product = triangle * level;
+  assign matched = dp[top] == window_b;
 
   // Resolve one bit a cycle
-  always_ff @(posedge clk or negedge reset_n) begin
+  always_ff @(posedge bits_clk or negedge reset_n) begin
     if (!reset_n) begin
       dp <= MSB_TRIAL;
       tp <= 1'b0;
@@ -195,88 +268,157 @@ module nssar_ctrl (
 
   assign dn = ~dp;
 
-  // Accumulate the window sums
-  // Window B adds S - L (the weights of the bits left low, and the terminating unit) and counts
-  // the frames with bit k set, window A adds L and counts the frames with bit k clear. The sums
-  // then hold 441 S + N_A - N_B and 441 - P_A + P_B.
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) begin
-      level       <= '0;
-      numerator   <= '0;
-      denominator <= '0;
-    end else if (cal) begin
-      if (next == 4'd4) level <= window_b ? UNIT : '0;
-      else if (resolving && bit_index < top && (cmp ^ window_b)) level <= level + LEVEL_WIDTH'(weight[bit_index]);
+  // Select the weight to add
+  // A decided bit is added one cycle after its decision, so cycles 5 to 12 take bits 7 to 0, and
+  // cycles 14 and 15 take W_5 and W_6 into the lower-bit sum of a calibration frame.
+  assign word_step = count >= 4'd5 && count <= 4'd12;
+  assign word_bit = 3'(4'd12 - count);
+  assign addend_index = count == 4'd14 ? 3'd5 : count == 4'd15 ? 3'd6 : word_bit;
+  assign selected = weight[addend_index];
 
-      if (count == 4'd12 && position == 6'd0 && !window_b) begin
-        numerator   <= '0;
-        denominator <= '0;
-      end else if (count == 4'd12 && position != 6'd0) begin
-        numerator <= numerator + NUMERATOR_WIDTH'(product);
-        if (dp[top] == window_b) denominator <= denominator + DENOMINATOR_WIDTH'(triangle);
-      end
+  // Offset of a window frame
+  // The bits above k are low and bit k still has its preset weight, so the word less these terms
+  // is the signed lower-bit sum. The offset turns the word into twice the frame's level (2 L in
+  // window A, 2 (S - L) in window B) less the measured W_5 and W_6 added after it, and takes
+  // out the rounding half that the word carries.
+  function automatic int upper_terms(input int k, input int bit_k);
+    return (bit_k != 0 ? 3 : 1) * (UNIT << k) - (UNIT << 8);
+  endfunction
+
+  function automatic logic [ACCUMULATOR_WIDTH-1:0] window_offset(input int k, input int bit_k, input int window);
+    if (window == 0) return ACCUMULATOR_WIDTH'(PRESET_LOW - upper_terms(k, bit_k) - HALF);
+    return ACCUMULATOR_WIDTH'(2 * UNIT + PRESET_LOW + upper_terms(k, bit_k) + HALF);
+  endfunction
+
+  always_comb begin
+    case ({top[1:0], dp[top], window_b})
+      4'b01_0_0: offset = window_offset(5, 0, 0);
+      4'b01_1_0: offset = window_offset(5, 1, 0);
+      4'b10_0_0: offset = window_offset(6, 0, 0);
+      4'b10_1_0: offset = window_offset(6, 1, 0);
+      4'b11_0_0: offset = window_offset(7, 0, 0);
+      4'b11_1_0: offset = window_offset(7, 1, 0);
+      4'b01_0_1: offset = window_offset(5, 0, 1);
+      4'b01_1_1: offset = window_offset(5, 1, 1);
+      4'b10_0_1: offset = window_offset(6, 0, 1);
+      4'b10_1_1: offset = window_offset(6, 1, 1);
+      4'b11_0_1: offset = window_offset(7, 0, 1);
+      4'b11_1_1: offset = window_offset(7, 1, 1);
+      default:   offset = 'x;
+    endcase
+  end
+
+  // Add one term
+  // The word of cycle 5 starts from the rounding half, so the word needs no adder of its own. In a
+  // window frame, cycle 13 forms the level from the word and puts the match of bit k into bit 0,
+  // which is free because the level is even.
+  always_comb begin
+    augend = accumulator;
+    addend = '0;
+    carry = 1'b0;
+    if (word_step) begin
+      augend = count == 4'd5 ? ACCUMULATOR_WIDTH'(HALF) : accumulator;
+      addend = dp[word_bit] ? ACCUMULATOR_WIDTH'(selected) : ~ACCUMULATOR_WIDTH'(selected);
+      carry = !dp[word_bit];
+    end else if (count == 4'd13) begin
+      augend = window_b ? ~accumulator : accumulator;
+      addend = offset | ACCUMULATOR_WIDTH'(matched);
+      carry = window_b;
+    end else if (count == 4'd14 && target >= 3'd6 || count == 4'd15 && target == 3'd7) begin
+      addend = ACCUMULATOR_WIDTH'(selected);
     end
   end
 
-  // Divide with rounding
-  // The quotient of (2 numerator + denominator) by 2 denominator is the rounded weight. The first of
-  // its 19 steps only tests for a quotient too large for the register, which then saturates, as it
-  // does for a zero denominator.
-  assign fits = remainder >= (NUMERATOR_WIDTH + 1)'(divisor);
-  assign finishing = dividing && step == 5'd0 && target == 3'd7;
+  assign total = augend + addend + ACCUMULATOR_WIDTH'(carry);
 
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) begin
-      remainder  <= '0;
-      divisor    <= '0;
-      quotient   <= '0;
-      step       <= '0;
-      target     <= 3'd0;
-      dividing   <= 1'b0;
-      overflow   <= 1'b0;
-      calibrated <= 1'b0;
-      for (int i = 0; i < 8; i++) weight[i] <= WEIGHT_WIDTH'(1) << (i + FRACTION);
-    end else if (cal && window_b && position == 6'(WINDOW_FRAMES) && count == 4'd13) begin
-      remainder <= {numerator, 1'b0} + (NUMERATOR_WIDTH + 1)'(denominator);
-      divisor   <= {denominator, {QUOTIENT_STEPS{1'b0}}};
-      quotient  <= '0;
-      step      <= 5'(QUOTIENT_STEPS - 1);
-      target    <= top;
-      dividing  <= 1'b1;
-      overflow  <= 1'b0;
-    end else if (dividing) begin
-      if (fits) remainder <= remainder - (NUMERATOR_WIDTH + 1)'(divisor);
-      divisor <= divisor >> 1;
-      step <= step - 5'd1;
-      if (step == 5'(QUOTIENT_STEPS - 1)) overflow <= fits;
-      else quotient <= {quotient[WEIGHT_WIDTH-2:0], fits};
-      if (step == 5'd0) begin
-        dividing <= 1'b0;
-        weight[target] <= overflow ? WEIGHT_MAX : {quotient[WEIGHT_WIDTH-2:0], fits};
-        if (target == 3'd7) calibrated <= 1'b1;
-      end
-    end
+  // Accumulate the word and the level
+  // In cycles 0 to 4 after a window frame the level shifts left once a cycle for the product.
+  always_ff @(posedge accumulator_clk or negedge reset_n) begin
+    if (!reset_n) accumulator <= '0;
+    else if (count <= 4'd4) accumulator <= accumulator << 1;
+    else accumulator <= total;
   end
-
-  // Sum the signed weights
-  for (genvar i = 0; i < 8; i++) begin : signed_weights
-    assign term[i] = dp[i] ? SUM_WIDTH'(weight[i]) : -SUM_WIDTH'(weight[i]);
-  end
-
-  assign sum = term[0] + term[1] + term[2] + term[3] + term[4] + term[5] + term[6] + term[7];
 
   // Round once and clip
-  // The word is 32 times the weighted sum, so drop FRACTION - 5 bits with round half up.
-  assign rounded = (sum + (SUM_WIDTH'(1) << (SHIFT - 1))) >>> SHIFT;
+  assign rounded = total[ACCUMULATOR_WIDTH-1:SHIFT];
 
-  assign word = rounded > WORD_MAX ? WORD_MAX[13:0]
-              : rounded < WORD_MIN ? WORD_MIN[13:0]
-              : rounded[13:0];
-
-  // Register the word
-  always_ff @(posedge clk or negedge reset_n) begin
+  always_ff @(posedge word_clk or negedge reset_n) begin
     if (!reset_n) dout <= '0;
-    else if (count == 4'd12) dout <= word;
+    else if (rounded[ACCUMULATOR_WIDTH-SHIFT-1:13] == '0 || rounded[ACCUMULATOR_WIDTH-SHIFT-1:13] == '1)
+      dout <= rounded[13:0];
+    else dout <= rounded[ACCUMULATOR_WIDTH-SHIFT-1] ? 14'h2000 : 14'h1fff;
+  end
+
+  // Sequence the weight estimate
+  // Each window frame adds w(n) (2 level + match) to the dividend 2 N + D and w(n) match to the
+  // denominator D, by shift and add over the cycles after it. The last frame of window B has w = 1,
+  // so its product is in at cycle 0 of the next frame. Its 19 division steps then run to cycle 3 of
+  // the frame after, and the weight is written at the end of cycle 4, before the word of that frame
+  // first reads it.
+  assign adding = count <= 4'd4 && multiplier[0];
+  assign dividing = division == DIVIDING && count != 4'd0 || division == FINISHING && count <= 4'd3;
+  assign writing = division == FINISHING && count == 4'd4;
+  assign finishing = division == FINISHING && count == 4'd0 && target == 3'd7;
+
+  always_ff @(posedge calibration_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      multiplier <= '0;
+      target     <= 3'd0;
+      division   <= IDLE;
+      calibrated <= 1'b0;
+    end else begin
+      if (count == 4'd13 && collecting) begin
+        multiplier <= triangle;
+        target     <= top;
+      end else if (count <= 4'd4) begin
+        multiplier <= multiplier >> 1;
+      end
+
+      if (count == 4'd13 && collecting && window_b && position == 6'(WINDOW_FRAMES)) division <= LAST_FRAME;
+      else if (count == 4'd15 && division == LAST_FRAME) division <= DIVIDING;
+      else if (count == 4'd15 && division == DIVIDING) division <= FINISHING;
+      else if (writing) division <= IDLE;
+
+      if (finishing) calibrated <= 1'b1;
+    end
+  end
+
+  // Count the matched frames
+  always_ff @(posedge denominator_clk or negedge reset_n) begin
+    if (!reset_n) denominator <= '0;
+    else if (writing) denominator <= '0;
+    else denominator <= denominator + DENOMINATOR_WIDTH'(matched ? triangle : 5'd0);
+  end
+
+  // Add the product and divide
+  // Each step compares the dividend with 2 D aligned at bit 18, subtracts it when it fits, and shifts
+  // the quotient bit in at the bottom. The first step finds a quotient of 2^18 or more, whose bit
+  // then stays at bit 18 and saturates the weight, as does a zero denominator.
+  // The accumulator enters only while it is added, so the adder stays still in a normal frame.
+  assign subtrahend = dividing ? ~(REMAINDER_WIDTH'({denominator, 1'b0}) << WEIGHT_WIDTH)
+                    : adding ? REMAINDER_WIDTH'(accumulator) : '0;
+  assign difference = {1'b0, remainder} + {1'b0, subtrahend} + (REMAINDER_WIDTH + 1)'(dividing);
+  assign fits = difference[REMAINDER_WIDTH];
+
+  always_ff @(posedge remainder_clk or negedge reset_n) begin
+    if (!reset_n) remainder <= '0;
+    else if (writing) remainder <= '0;
+    else if (!dividing) remainder <= difference[REMAINDER_WIDTH-1:0];
+    else remainder <= {fits ? difference[REMAINDER_WIDTH-2:WEIGHT_WIDTH-1] : remainder[REMAINDER_WIDTH-2:WEIGHT_WIDTH-1],
+                       remainder[WEIGHT_WIDTH-2:0], fits};
+  end
+
+  // Write a measured weight
+  // Weights 0 to 4 keep their preset values, which synthesis turns into constants.
+  always_comb begin
+    for (int i = 0; i < 5; i++) weight[i] = WEIGHT_WIDTH'(1) << (i + FRACTION);
+  end
+
+  for (genvar i = 5; i < 8; i++) begin : measured
+    always_ff @(posedge weight_clk[i] or negedge reset_n) begin
+      if (!reset_n) weight[i] <= WEIGHT_WIDTH'(1) << (i + FRACTION);
+      else weight[i] <= remainder[WEIGHT_WIDTH] ? WEIGHT_MAX : remainder[WEIGHT_WIDTH-1:0];
+    end
   end
 
 endmodule

@@ -64,15 +64,82 @@ def test_setup_and_hold_are_not_swapped(reports):
     assert flow.worst_slack(text, "hold") == 0.5
 
 
+def with_total(text, watts):
+    """A power report with its total replaced."""
+    return text.replace("8.819326e-05", watts)
+
+
+def windows():
+    typical = case("flow_report_typical.log")
+    return {"normal": with_total(typical, "4.25e-05"), "calibration": with_total(typical, "1.5e-04")}
+
+
 def test_known_figures_and_lines(reports):
     print("flow: bench lines from the recorded reports")
-    figures, corners, errors = flow.read_figures(case("flow_route.log"), reports, case("flow_report_typical.log"))
+    figures, corners, errors = flow.read_figures(case("flow_route.log"), reports, case("flow_report_typical.log"),
+                                                 windows())
     assert errors == []
     assert figures == {"route_violations": 0, "setup_slack_ns": pytest.approx(3.877),
-                       "hold_slack_ns": pytest.approx(0.1143), "power_uw": pytest.approx(88.19326)}
+                       "hold_slack_ns": pytest.approx(0.1143), "power_uw": pytest.approx(88.19326),
+                       "power_normal_uw": pytest.approx(42.5), "power_calibration_uw": pytest.approx(150.0)}
     assert corners["hold_slack_ns"] == {"slow": pytest.approx(0.2707), "fast": pytest.approx(0.1143)}
     assert flow.figure_lines(figures) == ["route_violations = 0", "setup_slack_ns = 3.877",
-                                          "hold_slack_ns = 0.1143", "power_uw = 88.19"]
+                                          "hold_slack_ns = 0.1143", "power_uw = 88.19", "power_normal_uw = 42.5",
+                                          "power_calibration_uw = 150"]
+
+
+def test_windows_are_not_swapped(reports):
+    print("flow: each window's power comes from its own report")
+    swapped = {"normal": windows()["calibration"], "calibration": windows()["normal"]}
+    figures, _, _ = flow.read_figures(case("flow_route.log"), reports, case("flow_report_typical.log"), swapped)
+    assert figures["power_normal_uw"] == pytest.approx(150.0)
+    assert figures["power_calibration_uw"] == pytest.approx(42.5)
+
+
+def test_missing_window_fails(reports):
+    print("flow: a window without a power report leaves no figure")
+    figures, _, errors = flow.read_figures(case("flow_route.log"), reports, case("flow_report_typical.log"),
+                                           {"normal": windows()["normal"]})
+    assert "power_calibration_uw" not in figures and "power_normal_uw" in figures
+    assert len(errors) == 1
+
+
+MODELS = """module sg13g2_inv_1 (Y, A);
+	output Y;
+	input A;
+	not (Y, A);
+	specify
+		(A => Y) = (0.0,0.0);
+	endspecify
+endmodule
+module sg13g2_dlhq_1 (Q, D, GATE);
+	output Q;
+	input D, GATE;
+	reg notifier;
+	wire delayed_D, delayed_GATE;
+	ihp_latch (Q, notifier, delayed_GATE, delayed_D);
+        specify
+		$setuphold (negedge GATE, posedge D, 0.0, 0.0, notifier,,, delayed_GATE, delayed_D);
+        endspecify
+endmodule
+"""
+
+
+def test_models_lose_their_timing():
+    print("flow: cell models without specify blocks and delayed signals")
+    text = flow.untimed_models(MODELS)
+    assert "specify" not in text and "delayed_" not in text and "$setuphold" not in text
+    assert "\tnot (Y, A);\nendmodule" in text
+    assert "\twire D, GATE;\n" in text and "ihp_latch (Q, notifier, GATE, D);" in text
+    assert text.count("endmodule") == 2
+
+
+@pytest.mark.parametrize("text", ["", MODELS.replace("\tendspecify\n", ""),
+                                  MODELS.replace("specify", "spec")])
+def test_unexpected_models_fail(text):
+    print("flow: cell models without a matched set of specify blocks are refused")
+    with pytest.raises(FlowError):
+        flow.untimed_models(text)
 
 
 def test_size_of_the_recorded_run():
@@ -108,7 +175,8 @@ def test_garbled_slack_fails(reports, setup):
     text = with_slacks(slow, setup, 0.2)
     with pytest.raises(FlowError):
         flow.worst_slack(text, "setup")
-    figures, _, errors = flow.read_figures(case("flow_route.log"), [text, fast], case("flow_report_typical.log"))
+    figures, _, errors = flow.read_figures(case("flow_route.log"), [text, fast], case("flow_report_typical.log"),
+                                           windows())
     assert "setup_slack_ns" not in figures and "hold_slack_ns" in figures
     assert len(errors) == 1
     assert not any(line.startswith("setup_slack_ns") for line in flow.figure_lines(figures))
@@ -119,7 +187,7 @@ def test_missing_report_fails(reports):
     print("flow: a missing corner report leaves no slack figures")
     figures, _, errors = flow.read_figures(case("flow_route.log"), [slow, ""], "")
     assert set(figures) == {"route_violations"}
-    assert len(errors) == 3
+    assert len(errors) == 5
 
 
 def test_report_without_a_section_fails(reports):

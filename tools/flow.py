@@ -12,13 +12,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESIGN = "nssar_ctrl"
 PLATFORM = "ihp-sg13g2"
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
-TOOLS = ["openroad", "yosys", "klayout", "make"]
+TOOLS = ["openroad", "yosys", "klayout", "make", "iverilog", "vvp"]
+MODELS = [os.path.join(ROOT, "rtl", "sg13g2_lgcp_1.sv")]
 LIBRARIES = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
     "typical": "sg13g2_stdcell_typ_1p20V_25C.lib",
 }
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ACTIVITY_BENCH = os.path.join(ROOT, "flow", "nssar_ctrl_activity_tb.sv")
+ACTIVITY_SCOPE = "nssar_ctrl_activity_tb/dut"
+WINDOWS = ["normal", "calibration"]
+TIMEOUT = 1800
 
 
 class FlowError(Exception):
@@ -121,6 +126,42 @@ def stage_errors(log_dir, count=10):
     return lines[:count]
 
 
+def untimed_models(text):
+    """The flow's cell models without their specify blocks, whose delayed signals Icarus cannot build."""
+    blocks = len(re.findall(r"^\s*specify\b", text, re.MULTILINE))
+    if blocks == 0 or blocks != len(re.findall(r"^\s*endspecify\b", text, re.MULTILINE)):
+        raise FlowError(f"cell models hold {blocks} specify blocks, not a matched set")
+    text = re.sub(r"^\s*specify\b.*?^\s*endspecify\b[^\n]*\n", "", text, flags=re.MULTILINE | re.DOTALL)
+    return re.sub(r"\bdelayed_(\w+)", r"\1", text)
+
+
+def record_activity(work, netlist, platform, log_dir):
+    """Simulate the routed netlist in Icarus and dump one VCD of each window."""
+    models = os.path.join(platform, "verilog", "sg13g2_stdcell.v")
+    for path in (netlist, models):
+        if not os.path.isfile(path):
+            raise FlowError(f"missing {path}")
+    cells = os.path.join(log_dir, "cells_untimed.v")
+    with open(models) as source, open(cells, "w") as target:
+        target.write(untimed_models(source.read()))
+    image = os.path.join(log_dir, "activity.vvp")
+    commands = [["iverilog", "-g2012", "-o", image, ACTIVITY_BENCH, netlist, cells]]
+    vcds = {}
+    for window in WINDOWS:
+        vcds[window] = os.path.join(work, f"activity_{window}.vcd")
+        commands.append(["vvp", "-n", image, f"+window={window}", f"+vcd={vcds[window]}"])
+    with open(os.path.join(log_dir, "activity.log"), "w") as log:
+        for command in commands:
+            print(f"flow: {os.path.basename(command[0])} {' '.join(command[-2:])}", flush=True)
+            try:
+                result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT)
+            except (OSError, subprocess.TimeoutExpired) as error:
+                raise FlowError(f"{command[0]}: {error}") from error
+            if result.returncode != 0:
+                raise FlowError(f"{command[0]} exited with {result.returncode}, see {log.name}")
+    return vcds
+
+
 def run_stages(work, environment, log_dir):
     """Run each flow stage with make, one log a stage."""
     make = ["make", "-f", os.path.join(environment["FLOW_HOME"], "Makefile")]
@@ -137,16 +178,20 @@ def run_stages(work, environment, log_dir):
         print(f"flow: {stage} done in {time.time() - started:.0f} s", flush=True)
 
 
-def run_report(corner, paths, environment, log_dir, power=False):
-    """Time the routed design with one library loaded, and return the report text."""
+def run_report(corner, paths, environment, log_dir, power=False, vcd="", name=None):
+    """Time the routed design with one library loaded, and return the report text.
+
+    With a VCD the power report takes its activity from it, and otherwise from the default toggle rates.
+    """
     environment = dict(environment, FLOW_CORNER=corner, FLOW_LIBERTY=paths["liberty"][corner],
                        FLOW_ODB=paths["odb"], FLOW_SPEF=paths["spef"], FLOW_SDC=paths["sdc"],
-                       FLOW_POWER="1" if power else "0")
+                       FLOW_POWER="1" if power else "0", FLOW_VCD=vcd, FLOW_VCD_SCOPE=ACTIVITY_SCOPE)
+    name = name or corner
     command = ["openroad", "-no_init", "-no_splash", "-threads", "2", "-exit",
                os.path.join(ROOT, "flow", "corner_report.tcl")]
-    print(f"flow: report at the {corner} corner ...", flush=True)
+    print(f"flow: report at the {corner} corner{' with ' + name + ' activity' if vcd else ''} ...", flush=True)
     result = subprocess.run(command, env=environment, capture_output=True, text=True)
-    log_path = os.path.join(log_dir, f"report_{corner}.log")
+    log_path = os.path.join(log_dir, f"report_{name}.log")
     with open(log_path, "w") as log:
         log.write(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -155,14 +200,20 @@ def run_report(corner, paths, environment, log_dir, power=False):
     return result.stdout
 
 
-def read_figures(route_log, reports, typical):
-    """Each bench figure that its report gives, the slack of each corner, and what could not be read."""
+def read_figures(route_log, reports, typical, windows=None):
+    """Each bench figure that its report gives, the slack of each corner, and what could not be read.
+
+    windows maps each activity window to the text of its power report at the typical library.
+    """
     readers = {
         "route_violations": lambda: route_violations(route_log),
         "setup_slack_ns": lambda: worst_of_corners(reports, "setup"),
         "hold_slack_ns": lambda: worst_of_corners(reports, "hold"),
         "power_uw": lambda: total_power_uw(typical),
     }
+    for window in WINDOWS:
+        text = (windows or {}).get(window, "")
+        readers[f"power_{window}_uw"] = lambda text=text: total_power_uw(text)
     figures, corners, errors = {}, {}, []
     for name, reader in readers.items():
         try:
@@ -204,8 +255,9 @@ def main():
     shutil.rmtree(work, ignore_errors=True)
     log_dir = os.path.join(work, "nssar")
     os.makedirs(log_dir)
-    environment = dict(os.environ, FLOW_HOME=flow_home, NSSAR_ROOT=ROOT, WORK_HOME=work,
-                       NSSAR_RTL=os.path.abspath(arguments.rtl), DESIGN_CONFIG=os.path.join(ROOT, "flow", "config.mk"),
+    sources = " ".join([os.path.abspath(arguments.rtl)] + MODELS)
+    environment = dict(os.environ, FLOW_HOME=flow_home, NSSAR_ROOT=ROOT, WORK_HOME=work, NSSAR_RTL=sources,
+                       DESIGN_CONFIG=os.path.join(ROOT, "flow", "config.mk"),
                        OPENROAD_EXE=shutil.which("openroad"), YOSYS_EXE=shutil.which("yosys"))
     print(f"flow: {os.path.relpath(arguments.rtl, ROOT)} in {os.path.relpath(work, ROOT)}", flush=True)
     started = time.time()
@@ -227,6 +279,16 @@ def main():
     }
     reports = [run_report(corner, paths, environment, log_dir) for corner in ("slow", "fast")]
     typical = run_report("typical", paths, environment, log_dir, power=True)
+
+    # Report the power of each window from the routed netlist's own activity
+    windows = {}
+    try:
+        vcds = record_activity(work, os.path.join(results, "6_final.v"), platform, log_dir)
+    except FlowError as error:
+        print(f"flow: activity: {error}", flush=True)
+        vcds = {}
+    for window, vcd in vcds.items():
+        windows[window] = run_report("typical", paths, environment, log_dir, power=True, vcd=vcd, name=window)
     cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = cpu_after.ru_utime + cpu_after.ru_stime - cpu_before.ru_utime - cpu_before.ru_stime
     print(f"flow: {time.time() - started:.0f} s wall, {cpu:.0f} s CPU", flush=True)
@@ -234,7 +296,7 @@ def main():
     # Read the figures
     route_log = os.path.join(work, "logs", PLATFORM, DESIGN, "base", "5_2_route.log")
     route_text = open(route_log).read() if os.path.isfile(route_log) else ""
-    figures, corners, errors = read_figures(route_text, reports, typical)
+    figures, corners, errors = read_figures(route_text, reports, typical, windows)
     for error in errors:
         print(f"flow: {error}", flush=True)
 

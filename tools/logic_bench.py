@@ -6,7 +6,7 @@ import sys
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 VECTORS = "tests/cases/logic_vectors.txt"
-CONTROLLER = "rtl/nssar_ctrl.sv"
+CONTROLLER = ["rtl/nssar_ctrl.sv", "rtl/sg13g2_lgcp_1.sv"]
 BENCHES = {
     "failures": ("tests/rtl/nssar_ctrl_logic_tb.sv", [f"+vectors={VECTORS}"]),
     "reset_unknowns": ("tests/rtl/nssar_ctrl_reset_tb.sv", []),
@@ -55,7 +55,7 @@ def figure(name, folder):
             raise BenchError(f"missing vector file {VECTORS}")
         run([sys.executable, "tools/logic_vectors.py", "--check", "--out", VECTORS], log)
 
-    run(["iverilog", "-g2012", "-o", image, bench, CONTROLLER], log)
+    run(["iverilog", "-g2012", "-o", image, bench] + CONTROLLER, log)
     output = run(["vvp", "-n", image] + arguments, log)
     for line in output.splitlines():
         if line.startswith(("logic bench:", "reset test:", "FAIL", "unknown")):

@@ -40,8 +40,8 @@ but the other rows and the whole circuit still simulate the BF1 schematic (see b
 | sine_typical | at most 3 LSB | 2.00 | | | sine |
 | power | at most 150 uW | 73.4 | | | sine |
 | flow_routing, router violations (see below) | at most 0 | 0 | | | flow |
-| flow_setup, worse of the slow and fast libraries (see below) | at least 0 ns | 3.877 | | | flow |
-| flow_hold, worse of the slow and fast libraries (see below) | at least 0 ns | 0.114 | | | flow |
+| flow_setup, worse of the slow and fast libraries (see below) | at least 0 ns | 2.933 | | | flow |
+| flow_hold, worse of the slow and fast libraries (see below) | at least 0 ns | 0.106 | | | flow |
 
 The extracted gain comes from the `signoff run` of `signoff/nssar_bf1.toml` in the same CI run. The
 flip bench (the difference between the two flip states of the comparator threshold and of each
@@ -55,14 +55,14 @@ ahead of the write with their gates parked at VCM. The power splits into 9.9 uW 
 4.0 uW for the comparator, 26.3 uW for BF1 (97 uA during integration), 13.4 uW for BF2, 12.4 uW for
 the bias tree, 3.5 uW for the phases and 4.0 uW at the reference pin (sine bench, typ_1p20V_27C).
 
-The flow rows come from the routed controller with the flow's extraction, not from the CI run. The
-committed controller source does not elaborate in yosys, so the flow bench stops in synthesis, and the
-figures were made by `tools/flow.py` on a copy whose weight register block has an `else` branch
-([doc/datasheet.rst](doc/datasheet.rst), controller implementation). That run also gives the
-controller's power, 88.2 uW at typical and 32 MHz, on top of the power row.
+The flow rows come from `make flow` on the routed controller with the flow's extraction, not from
+the CI run ([doc/datasheet.rst](doc/datasheet.rst), controller implementation). The controller with
+its calibration takes 21267 um^2 of cells and 155.8 uW at typical and 32 MHz in normal operation
+(251.8 uW in calibration), from the routed netlist's own simulated activity. That is on top of the
+power row and about three times the controller's budget of 50 uW.
 
 The rows and parts that are not met or not built yet stand in [signoff/pending](signoff/pending)
-with their reasons: the numpy model, the calibration on transistors, the OpenROAD flow, the supply
+with their reasons: the numpy model, the calibration on transistors, the controller's power and area, the supply
 step at ff on the schematic, the loop fit of the sine words, the flip and droop goals, and the whole
 circuit on the extracted core, whose routing still makes the two flip states differ.
 
@@ -104,6 +104,6 @@ bash .ci/run
 | `make tolerance-check` | a frame with forced decisions and a free-running five-word sine segment, each at the benches' tolerances and at the reference ones |
 | `make design-benches` | the benches that gate no row, at the three corners |
 | `make crossings` | each block's shortest bench at the crossed corners (about 8 minutes on 2 cores), its table into the datasheet |
-| `make flow` | the controller through the stock OpenROAD flow, timed at the slow and fast cell libraries with a 5% derate (about 2 minutes on 2 cores) |
+| `make flow` | the controller through the stock OpenROAD flow, timed at the slow and fast cell libraries with a 5% derate, and its power from the routed netlist's simulated activity (about 5 minutes on 2 cores) |
 | `make mismatch` | comparator offset and flip differences over 30 mismatch seeds at typical (about 6 hours on 2 cores), their spread into the datasheet |
 | `make test` | tables, controller, layout, unit tests, controller testbench, smoke test and signoff: the test command of CI |
