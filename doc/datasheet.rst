@@ -510,8 +510,9 @@ The design has 1528 cells: 181 registers, 11 clock gates, 56 clock buffers, 137 
 buffers (11 of them for hold) and the logic. They take 21267 um^2 at 38% core utilization, against
 about 15000 um^2 planned, in a die of 273.3 x 273.3 um that includes the flow's 17.5 um margin for
 the supply rings. The registers alone take 8867 um^2, because the kit has no flip-flop smaller than
-``sg13g2_dfrbpq_1`` (49 um^2). The run took 265 s of wall time and 386 s of CPU on a shared machine,
-of which routing took 186 s.
+``sg13g2_dfrbpq_1`` (49 um^2). The run took 241 s of wall time and 367 s of CPU on a shared machine,
+of which routing took 170 s. A ``signoff sim`` of the ``flow`` bench on the same source printed the
+same figures and met the three flow rows.
 
 The power comes from OpenROAD's ``report_power`` at the typical library (1.2 V, 25 C) on the routed
 design with its extraction. For the two simulated figures, ``tools/flow.py`` simulates the routed
