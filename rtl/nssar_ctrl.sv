@@ -141,7 +141,7 @@ module nssar_ctrl (
                             || multiplier != '0;
   assign word_enable = count == 4'd12;
   assign bits_enable = load || (next == 4'd4 && cal) || resolving;
-  assign phase_enable = count == 4'd3 || (count >= 4'd10 && count <= 4'd14);
+  assign phase_enable = count == 4'd2 || count == 4'd3 || (count >= 4'd10 && count <= 4'd14);
 
   sg13g2_lgcp_1 calibration_gate (.CLK(clk), .GATE(calibration_enable), .GCLK(calibration_clk));
   sg13g2_lgcp_1 step_gate (.CLK(calibration_clk), .GATE(step_enable), .GCLK(step_clk));
@@ -174,7 +174,8 @@ module nssar_ctrl (
   end
 
   // Sequence the frame
-  // Every phase output changes only at the edges that end cycles 3 and 10 to 14.
+  // Every phase output changes only at the edges that end cycles 2, 3 and 10 to 14. sample falls a
+  // cycle early in calibration frames, so that the top plates open before the window's pattern moves.
   always_ff @(posedge phase_clk or negedge reset_n) begin
     if (!reset_n) begin
       sample  <= 1'b1;
@@ -187,7 +188,7 @@ module nssar_ctrl (
       clr     <= 1'b1;
       dvalid  <= 1'b0;
     end else begin
-      sample  <= next == 4'd15 || next <= 4'd3;
+      sample  <= next == 4'd15 || next <= 4'd2 || (next == 4'd3 && !cal);
       conv    <= next >= 4'd4 && next <= 4'd11;
       bias_en <= next >= 4'd11 && next <= 4'd14 && !clearing;
       bf_en   <= next >= 4'd12 && next <= 4'd14 && !clearing;

@@ -173,7 +173,7 @@ module nssar_ctrl_logic_tb;
     string at;
 
     at = $sformatf(" in sequence %0d frame %0d cycle %0d", s, f, c);
-    check(sample === (c == 15 || c <= 3), {"sample", at});
+    check(sample === (c == 15 || c <= 2 || (c == 3 && !vector_cal[frame])), {"sample", at});
     check(conv === (c >= 4 && c <= 11), {"conv", at});
     check(bias_en === (c >= 11 && c <= 14 && !vector_clr_tail[frame]), {"bias_en", at});
     check(bf_en === (c >= 12 && c <= 14 && !vector_clr_tail[frame]), {"bf_en", at});

@@ -123,7 +123,7 @@ module nssar_ctrl_tb;
     if (calibrating) clr_expected = frame <= 0 || (frame == 1 && c < 12);
     else clr_expected = frame < 0 || (frame == 0 && c < 12);
 
-    check(sample === (c == 15 || c <= 3), {"sample", at});
+    check(sample === (c == 15 || c <= 2 || (c == 3 && !(frame >= 0 && calibrating))), {"sample", at});
     check(conv === (c >= 4 && c <= 11), {"conv", at});
     check(bias_en === (c >= 11 && c <= 14 && !(calibrating && frame == 0)), {"bias_en", at});
     check(bf_en === (c >= 12 && c <= 14 && !(calibrating && frame == 0)), {"bf_en", at});
