@@ -238,8 +238,7 @@ and denominator directly: window A adds w(n) L(n) and counts w(n) for every fram
 and window B adds w(n) (S - L(n)) and counts w(n) for every frame with bit k set. A restoring divider
 then forms the quotient, rounded half up, in 19 cycles. The weight is written at the edge that ends
 cycle 4 of the second frame after the last window frame, before the word of that frame first reads
-it. The controller reference places the write at the end of cycle 0, and because no word reads the
-weight between these two edges, the words are the same.
+it. The controller reference applies the weight from that frame on, which gives the same words.
 
 Every weight is an unsigned 18-bit integer with 10 fraction bits below the 8-bit LSB, so the preset
 W_i is 2^i x 1024 and the terminating unit weighs 1024. A measured weight saturates at 2^18 - 1 when

@@ -16,8 +16,9 @@ TRIANGLE = [min(n + 1, WINDOW_FRAMES - n) for n in range(WINDOW_FRAMES)]
 TRIANGLE_SUM = sum(TRIANGLE)
 CALIBRATION_FRAMES = len(CALIBRATED) * len(WINDOWS) * (WINDOW_FRAMES + 1)
 
-# The divider takes 19 cycles, so a weight is written at the edge that ends cycle 0 of the second
-# frame after its last window frame. ready rises at the edge of the last write.
+# A measured weight applies from the second frame after its last window frame (the controller
+# writes it at the edge that ends cycle 4 of that frame, before its word reads it), and ready
+# rises at the edge that ends cycle 0 of that frame for the last weight.
 WRITE_DELAY = 2
 READY_FRAME = CALIBRATION_FRAMES - 1 + WRITE_DELAY
 READY_CYCLE = 1
