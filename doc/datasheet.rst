@@ -567,13 +567,13 @@ Routed controller (``make flow`` on this commit, routed layout with the flow's e
      - Fast library
      - Typical library
    * - worst setup slack (row at least 0)
-     - 2.933 ns
-     - 4.128 ns
-     - 3.690 ns
+     - 2.904 ns
+     - 4.117 ns
+     - 3.671 ns
    * - worst hold slack (row at least 0)
-     - 0.261 ns
-     - 0.106 ns
-     - 0.168 ns
+     - 0.255 ns
+     - 0.102 ns
+     - 0.156 ns
    * - slew, capacitance and fanout violations
      - 0
      - 0
@@ -585,22 +585,21 @@ Routed controller (``make flow`` on this commit, routed layout with the flow's e
    * - power at 32 MHz in normal operation, simulated activity (budget 50 uW)
      -
      -
-     - 155.8 uW
+     - 156.3 uW
    * - power at 32 MHz in calibration, simulated activity
      -
      -
-     - 251.8 uW
+     - 252.7 uW
    * - power at 32 MHz, default toggle rates
      -
      -
-     - 515.2 uW
+     - 514.9 uW
 
-The design has 1528 cells: 181 registers, 11 clock gates, 56 clock buffers, 137 port and repair
-buffers (11 of them for hold) and the logic. They take 21267 um^2 at 38% core utilization, against
+The design has 1524 cells: 181 registers, 11 clock gates, 56 clock buffers, 137 port and repair
+buffers (11 of them for hold) and the logic. They take 21239 um^2 at 38% core utilization, against
 about 15000 um^2 planned, in a die of 273.3 x 273.3 um that includes the flow's 17.5 um margin for
 the supply rings. The registers alone take 8867 um^2, because the kit has no flip-flop smaller than
-``sg13g2_dfrbpq_1`` (49 um^2). The run took 241 s of wall time and 367 s of CPU on a shared machine,
-of which routing took 170 s. A ``signoff sim`` of the ``flow`` bench on the same source printed the
+``sg13g2_dfrbpq_1`` (49 um^2). The run took 255 s of wall time and 401 s of CPU on a shared machine. A ``signoff sim`` of the ``flow`` bench on the same source printed the
 same figures and met the three flow rows.
 
 The power comes from OpenROAD's ``report_power`` at the typical library (1.2 V, 25 C) on the routed
@@ -609,8 +608,8 @@ netlist (``6_final.v``) in Icarus with the flow's cell models, whose specify blo
 because Icarus cannot build their delayed signals, and ``flow/nssar_ctrl_activity_tb.sv`` drives it
 from reset with ``cal_skip`` low and a pseudo-random comparator. The VCD of the 252 calibration frames
 and the VCD of 64 frames after ``ready`` each give every pin its activity, so a gated clock runs only
-in its enabled cycles. In normal operation the registers take 64.0 uW, the logic 64.4 uW and the
-clock tree and gates 27.3 uW, and the accumulator (24.8 uW), the cycle count (11.2 uW) and ``dp``
+in its enabled cycles. In normal operation the registers take 65.6 uW, the logic 63.0 uW and the
+clock tree and gates 27.8 uW, and the accumulator (24.8 uW), the cycle count (11.2 uW) and ``dp``
 (9.5 uW) are the largest register groups. The default figure gives every net 0.1 toggles a cycle,
 the static inputs none and ``cmp`` 0.25, and OpenSTA then clocks every gated register on every edge,
 so it bounds the power from above. The controller is therefore about three times its budget of
