@@ -609,8 +609,8 @@ because Icarus cannot build their delayed signals, and ``flow/nssar_ctrl_activit
 from reset with ``cal_skip`` low and a pseudo-random comparator. The VCD of the 252 calibration frames
 and the VCD of 64 frames after ``ready`` each give every pin its activity, so a gated clock runs only
 in its enabled cycles. In normal operation the registers take 65.6 uW, the logic 63.0 uW and the
-clock tree and gates 27.8 uW, and the accumulator (24.8 uW), the cycle count (11.2 uW) and ``dp``
-(9.5 uW) are the largest register groups. The default figure gives every net 0.1 toggles a cycle,
+clock tree and gates 27.8 uW. The accumulator, the cycle count and ``dp`` were the largest register
+groups in the run before the early release (24.8, 11.2 and 9.5 uW). The default figure gives every net 0.1 toggles a cycle,
 the static inputs none and ``cmp`` 0.25, and OpenSTA then clocks every gated register on every edge,
 so it bounds the power from above. The controller is therefore about three times its budget of
 50 uW in normal operation, and it comes on top of the analog power row.
