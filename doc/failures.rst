@@ -394,6 +394,29 @@ Calibration windows sampled while the top plates were still closing
    0.05 LSB of the model (the same bench). The input frame reads -38.3 LSB against -40.7 LSB in the
    model, so the 0.4 V input reaches the comparator only in a normal frame.
 
+Controller
+----------
+
+Calibration made the controller twenty times larger (open)
+   The first controller with the start-up calibration summed the eight signed weights in a parallel
+   adder tree, weighted each window frame by a multiplier and kept the divider's operands in
+   registers of their own, all clocked every cycle. Through the flow it took 4,586 cells (343
+   registers, 62,300 um^2) and 1,433 uW at 32 MHz with 0.1 toggles a cycle on every net, against
+   204 cells before the calibration and 50 uW in the plan. The word is now accumulated one bit a
+   cycle through one adder, the triangle weight is applied by shift and add in idle cycles, the
+   restoring divider runs on the accumulator's registers, and eleven kit clock gates stop every
+   register that calibration alone uses once ``ready`` is high. With the same ports and words, cycle
+   for cycle (logic bench, baseline comparison), it takes 1,524 cells (181 registers, 21,239 um^2)
+   and 156 uW in normal operation from the routed netlist's simulated activity (make flow). That is
+   still about three times the plan's 50 uW and 1.4 times its area, because the 181 registers take
+   66 uW and 8,867 um^2 in the kit's smallest flip-flop, and both stand in ``signoff/pending``.
+
+Flow stopped in synthesis
+   The controller before the calibration did not elaborate in yosys: yosys-slang refused an
+   ``always_ff`` block with an asynchronous reset and no ``else`` branch, and yosys's own reader the
+   width casts. The reworked controller has neither, and ``make rtl-synth`` now checks the source
+   with generic synthesis.
+
 Crossed corners
 ---------------
 
