@@ -172,8 +172,13 @@ Loop fit of the sine words read the comparator during integration (open)
    (about -122 LSB/V expected from the DAC's gain of 0.87) and a last-bit weight of 0.94 LSB, but zeros
    of 1.38 and 0.70 with a largest residual of 0.53 LSB. With the zeros held at 0.9 and 0.9 the
    residual is 0.54 LSB, so 40 words do not determine the zeros, and about 0.2 LSB rms of the word
-   errors follows no model of the loop with one gain a state. The goals (at least 0.8 and at most 0.3
-   LSB) stay unmet.
+   errors follows no model of the loop with one gain a state. Two more fits of the same words were
+   tried. With the loop coefficients taken separately in the two flip states the largest residual
+   fell to 0.37 LSB, but the zeros came out at 1.46 and 0.54 in one state and 0.81 +/- 0.63j in the
+   other, so the extra freedom only fits the error. With the zeros held at the model bench's values
+   at the same corner (0.928 and 0.923) the largest residual is 0.53 LSB, as with the free fit, so
+   the loop of the block runs explains the words as well as any other. The goals (at least 0.8 and
+   at most 0.3 LSB) stay unmet after these three attempts.
 
 Integrator errors over their goals
    After the changes above the flip bench at typ_1p20V_27C (schematic) still gave an integrator 1
