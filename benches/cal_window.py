@@ -1,5 +1,4 @@
 """Calibration windows on transistors against the model's sampled charge."""
-import importlib.util
 import os
 import shutil
 import subprocess
@@ -10,21 +9,14 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from nssar import controller, measure, model
+from nssar import controller, measure, model, runner
 
 VIN = 0.4
 READ = 0.45
 WORKERS = 2
 
 
-def load_bench(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", os.path.join(ROOT, f"benches/{name}.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-flip = load_bench("flip")
+flip = runner.load_bench(ROOT, "flip")
 
 
 class WindowFrame(flip.Frame):
@@ -131,7 +123,8 @@ def main():
     deck = window_deck(folder, frames)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         run = pool.submit(flip.simulate, folder, deck)
-        parameters = pool.submit(load_bench("model").measure_parameters, os.path.join(folder, "model"), vdd)
+        bench = runner.load_bench(ROOT, "model")
+        parameters = pool.submit(bench.measure_parameters, os.path.join(folder, "model"), vdd)
         run.result()
         _, values = parameters.result()
 

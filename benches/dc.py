@@ -1,5 +1,4 @@
 """Whole-circuit dc bench: 8 words after reset at +0.5, -0.5 and 0 of full scale."""
-import importlib.util
 import os
 import re
 import shutil
@@ -23,13 +22,6 @@ INNER = {"tp_reset", "p_cmp", "n_cmp", "clk_cmp"}
 INIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 COST = {"accepted": r"Accepted timepoints\s*=\s*(\d+)", "rejected": r"Rejected timepoints\s*=\s*(\d+)",
         "iterations": r"Transient iterations\s*=\s*(\d+)", "seconds": r"Total analysis time \(seconds\)\s*=\s*([\d.]+)"}
-
-
-def load_bench(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", os.path.join(ROOT, f"benches/{name}.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def probes():
@@ -139,7 +131,8 @@ def evaluate(folder, label, vdd, dvdd):
     applied = mean_word - float(errors.mean())
     print(f"{label}: words {' '.join(str(word) for word in words[:WORDS])}, mean {mean_word:+.3f} LSB, "
           f"input {applied:+.3f} LSB")
-    levels, moves = load_bench("sine_post").last_decisions(columns, word_times[:WORDS], words[:WORDS], samples, vdd)
+    post = runner.load_bench(ROOT, "sine_post")
+    levels, moves = post.last_decisions(columns, word_times[:WORDS], words[:WORDS], samples, vdd)
     return (mean_word, applied), (words[:WORDS], levels, moves)
 
 
@@ -149,7 +142,7 @@ def model_gain_difference(folder, vdd, records, points):
     The model's parameters come from its own block runs at this corner, in a folder of this bench.
     """
     lsb = 2 * vdd / 256
-    path, values = load_bench("model").measure_parameters(os.path.join(folder, "model"), vdd)
+    path, values = runner.load_bench(ROOT, "model").measure_parameters(os.path.join(folder, "model"), vdd)
     gains = model.loop_gains(values)
     a1, a2 = (sum(gains[stage]) / 2 for stage in ("integrator1", "integrator2"))
     step = sum(values["integrator2"]["read_gain"]) / 2

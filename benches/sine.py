@@ -1,5 +1,4 @@
 """Whole-circuit sine bench: four runs of eight words, a quarter period apart."""
-import importlib.util
 import os
 import shutil
 import subprocess
@@ -20,13 +19,6 @@ FREQUENCY = os.environ.get("SIGNOFF_FREQUENCY", "62.5k")
 # --at strict=1 runs at the reference tolerances (reltol=1e-4, trtol=1, 1 ns step cap)
 STRICT = int(float(os.environ.get("SIGNOFF_STRICT", "0")))
 INIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-
-
-def load_post():
-    spec = importlib.util.spec_from_file_location("sine_post", os.path.join(ROOT, "benches/sine_post.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def write_deck(folder, phase, words, strict):
@@ -78,7 +70,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     dvdd = float(os.environ["SIGNOFF_DVDD"])
-    post = load_post()
+    post = runner.load_bench(ROOT, "sine_post")
 
     # Plan the segments
     if CONTINUOUS:

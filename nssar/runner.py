@@ -1,4 +1,5 @@
 """Whole-circuit runs with one retry."""
+import importlib.util
 import os
 import subprocess
 
@@ -28,3 +29,11 @@ def run_with_retry(folder, deck_for, log_path, error_path, strict, label, timeou
             return level
         print(f"{label}: the simulation stopped (exit {result.returncode}, aborted {aborted})", flush=True)
     raise MeasureError(f"{label}: the simulation failed at every tolerance, see {log_path} and {error_path}")
+
+
+def load_bench(root, name):
+    """The module of benches/NAME.py under the project root, which is not a package."""
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", os.path.join(root, f"benches/{name}.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -1,7 +1,6 @@
 """SNDR of 128 words of the whole circuit at typical."""
 import argparse
 import glob
-import importlib.util
 import os
 import shutil
 import subprocess
@@ -19,13 +18,6 @@ WORDS = 128
 TONE_BIN = 3
 BAND_BINS = WORDS // 16
 VDD = 1.2
-
-
-def load_bench(name):
-    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, f"benches/{name}.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def simulate(out):
@@ -53,7 +45,7 @@ def simulate(out):
 
     # Run the long record with the sine bench's deck
     os.environ.update(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_FREQUENCY=f"{frequency:g}")
-    sine = load_bench("sine")
+    sine = runner.load_bench(ROOT, "sine")
     folder = os.path.join(out, "run0")
     os.makedirs(folder, exist_ok=True)
     shutil.copy(sine.INIT, os.path.join(folder, ".spiceinit"))
@@ -83,7 +75,7 @@ def main():
     # Simulate and read the words
     try:
         folder, frequency = simulate(out)
-        post = load_bench("sine_post")
+        post = runner.load_bench(ROOT, "sine_post")
         columns, word_times, words, samples = post.read_words(folder, VDD, VDD)
         if len(words) < SETTLE + WORDS:
             raise measure.MeasureError(f"only {len(words)} words, expected {SETTLE + WORDS}")
