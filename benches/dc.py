@@ -136,13 +136,13 @@ def evaluate(folder, label, vdd, dvdd):
     return (mean_word, applied), (words[:WORDS], levels, moves)
 
 
-def model_gain_difference(folder, vdd, records, points):
+def model_gain_difference(path, values, vdd, records, points):
     """The model's dc gain against the transistors', both corrected by their end residues (percent).
 
-    The model's parameters come from its own block runs at this corner, in a folder of this bench.
+    The model's parameters (path and values) come from its own block runs at this corner, in a
+    folder of this bench.
     """
     lsb = 2 * vdd / 256
-    path, values = runner.load_bench(ROOT, "model").measure_parameters(os.path.join(folder, "model"), vdd)
     gains = model.loop_gains(values)
     a1, a2 = (sum(gains[stage]) / 2 for stage in ("integrator1", "integrator2"))
     step = sum(values["integrator2"]["read_gain"]) / 2
@@ -170,12 +170,16 @@ def main():
     shutil.copy(INIT, os.path.join(folder, ".spiceinit"))
     print("tolerances: " + ("reference (reltol=1e-4, trtol=1, 1 ns step cap)" if STRICT else "relaxed"))
 
-    # Run the three points side by side
-    with ThreadPoolExecutor(max_workers=len(POINTS)) as pool:
+    # Run the three points and the model's block runs side by side
+    # The block runs take about a minute and a half, so they run beside the points, not after them.
+    with ThreadPoolExecutor(max_workers=len(POINTS) + 1) as pool:
+        bench = runner.load_bench(ROOT, "model")
+        parameters = pool.submit(bench.measure_parameters, os.path.join(folder, "model"), vdd)
         for label, costs in pool.map(lambda item: run(folder, *item), POINTS.items()):
             for name, figures in zip(["run", "per frame"], costs or []):
                 print(f"{label}, {name}: {figures['accepted']:.0f} accepted and {figures['rejected']:.0f} rejected "
                       f"timepoints, {figures['iterations']:.0f} iterations, {figures['seconds']:.1f} s of analysis")
+        path, values = parameters.result()
 
     # Judge the 8-word means
     evaluated = {label: evaluate(folder, label, vdd, dvdd) for label in POINTS}
@@ -186,7 +190,7 @@ def main():
 
     # Compare the model's gain on the same stimulus
     records = {label: record for label, (_, record) in evaluated.items()}
-    print(f"model_gain_diff_pct = {model_gain_difference(folder, vdd, records, points):.4f}")
+    print(f"model_gain_diff_pct = {model_gain_difference(path, values, vdd, records, points):.4f}")
 
 
 if __name__ == "__main__":
