@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nssar.toml
 TYPICAL := typ_1p20V_27C
 
-.PHONY: all tables rtl rtl-test rtl-baseline rtl-synth logic logic-vectors smoke pytest test signoff typical tolerance-check design-benches model crossings mismatch layout pictures flow sndr128 clean
+.PHONY: all tables rtl rtl-test rtl-baseline rtl-synth logic logic-vectors smoke pytest test signoff typical tolerance-check design-benches model crossings mismatch layout couplings pictures flow sndr128 clean
 
 all: tables rtl layout
 
@@ -17,6 +17,11 @@ layout: build/gds/bf1.gds
 build/gds/bf1.gds: layout/bf1.py cells/bf1.spice
 	mkdir -p build/gds
 	$(PYTHON) layout/bf1.py --schematic cells/bf1.spice --out $@
+
+# couplings of the flip nets in the drawn core's extraction
+couplings: layout
+	signoff extract signoff/nssar_bf1.toml bf1
+	$(PYTHON) tools/couplings.py build/extracted/bf1.spice
 
 # pictures for the datasheet: the drawn core in the kit's layer colours, BF1 settling and the model's curves
 PYTHON_EXE ?= python3

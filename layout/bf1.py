@@ -7,7 +7,9 @@ from collections import defaultdict
 import gdstk
 
 # Rows from the bottom up. Each group gets its own guard ring (and n-well for p):
-# (kind, bulk net, [flat device names]). NAME/j-k draws fingers j to k of NAME alone.
+# (kind, bulk net, [flat device names]). NAME/j-k draws fingers j to k of NAME alone, and NAME~
+# swaps its source and drain strips. Every row is centred on the core's centre line, and rows 2 and 3
+# place each device of the P side and C_o opposite its flip twin.
 ROWS = [
     [("n", "avss", [
         "xi0.xn", "xi1.xn", "xi2.xn", "xi3.xn", "xi4.xn", "xi10.xn", "xi11.xn", "xi12.xn", "xi13.xn",
@@ -24,13 +26,13 @@ ROWS = [
         "xg4.xp0", "xg4.xp1", "xg5.xp0", "xg5.xp1", "xg6.xp0", "xg6.xp1", "xg7.xp0", "xg7.xp1",
         "xi5.xp", "xi6.xp", "xi7.xp", "xi8.xp", "xi14.xp", "xi15.xp", "xi16.xp", "xi17.xp",
         "xg8.xp0", "xg8.xp1", "xg8.xp2", "xg9.xp0", "xg9.xp1", "xg9.xp2", "xi18.xp", "xi19.xp",
-        "xg10.xp0", "xg10.xp1", "xk1", "xk3"])],
+        "xg10.xp0", "xg10.xp1"])],
     [("n", "avss", [
-        "xha.xm3", "xha.xm4", "xq0", "xn0", "xn2", "xn1", "xn3", "xq1", "xhb.xm4", "xhb.xm3",
-        "xs0", "xs1", "xs2", "xs3", "xr1", "xd5", "xr2", "xd6", "xk0", "xk2"])],
+        "xha.xm3", "xha.xm4", "xk0", "xs0", "xs1", "xr1", "xd5", "xn3", "xn0", "xq0",
+        "xq1~", "xn2~", "xn1~", "xd6", "xr2~", "xs3~", "xs2~", "xk2", "xhb.xm4~", "xhb.xm3"])],
     [("p", "avdd", [
-        "xha.xc0", "xha.xm2", "xha.xp0", "xha.xh0", "xha.xh1", "xw0", "xw1", "xw2", "xw3",
-        "xw4", "xw5", "xw6", "xw7", "xhb.xh1", "xhb.xh0", "xhb.xp0", "xhb.xm2", "xhb.xc0"])],
+        "xha.xc0", "xha.xm2", "xha.xp0", "xha.xh0", "xha.xh1", "xk1", "xw7", "xw6", "xw5", "xw4",
+        "xw3", "xw2", "xw1", "xw0", "xk3", "xhb.xh1", "xhb.xh0", "xhb.xp0", "xhb.xm2", "xhb.xc0"])],
     [("p", "xha/raw", ["xha.xm1/0-3"]), ("p", "xhb/raw", ["xhb.xm1/0-3"]),
      ("p", "xhb/raw", ["xhb.xm1/4-7"]), ("p", "xha/raw", ["xha.xm1/4-7"])],
     [("res", "avss", ["xha.xr0", "xhb.xr0"])],
@@ -39,15 +41,26 @@ ROWS = [
 # Rows drawn upside down, so that their gates face the channel above
 FLIPPED = {0}
 
-# Capacitor array above the rows: (column, row) of each MIM, None for a dummy
-CAPS = [(None, 0, 0), ("xce", 1, 0), ("xco", 0, 1), (None, 1, 1)]
+# Rows placed at one offset rather than centred, so that the gates of each gate's two devices still
+# meet in the channel between them at one x
+ALIGNED = {0, 1}
+
+# Capacitor array above the rows: (name, column, row) of each MIM, None for a dummy
+CAPS = [("xco", 0, 0), ("xce", 1, 0), (None, 0, 1), (None, 1, 1)]
+
+# Flip twins, drawn as mirror images about the centre line, first the P side or C_o, then the N side or
+# C_e. A net that the flip leaves in place is its own twin and gets a spine on either side.
+# The twins run in shared rows of the channels, the P net left of the centre line and the N net right of
+# it, with a grounded row between every two and a grounded spine column between every two spines, so
+# that each plate and input node sees the same neighbours in both flip states.
+TWINS = [("o_a", "e_b"), ("o_b", "e_a"), ("p_top", "n_top"), ("p_cmp", "n_cmp"), ("ga", "ga"), ("gb", "gb")]
+SHIELD = "avss"
+FLIP_NETS = {net for pair in TWINS for net in pair} | {SHIELD}
 
 # Nets on a track and a spine column of their own, with a free track above and free columns beside
-# Charge coupled into a follower input or a capacitor plate at the enable or the fast-phase edge must
-# settle again through the rppd, and a coupling of enable lines into ibias moves the tail kick that
-# XT0 and XT1 cancel.
-QUIET = {
-    "ga", "gb", "xa", "xb", "e_a", "e_b", "o_a", "o_b", "p_cmp", "n_cmp", "p_top", "n_top", "ibias", "vhold"}
+# Charge coupled into a follower drain or the bias at the enable or the fast-phase edge must settle
+# again through the rppd.
+QUIET = {"xa", "xb", "ibias", "vhold"}
 
 # GDS layers
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -69,7 +82,7 @@ PAD = 0.29
 TRACK = 0.5
 SPINE = 0.7
 MIM_SIDE = 25.8
-ALLEY = 7.0
+ALLEY = 7.5
 MIM_GAP = 2.0
 
 
@@ -142,8 +155,10 @@ def value_of(text):
 
 
 # Device shapes in local coordinates, active from y = 0 up
-def mos_shapes(draw, x, device, fingers):
+def mos_shapes(draw, x, device, fingers, swap=False):
     drain, gate, source, bulk = device["nodes"]
+    if swap:
+        drain, source = source, drain
     length = device["l"]
     width = finger_width(device)
     # A finger under the contact width gets 0.3 um of active at its contacts, 0.07 um clear of the gate.
@@ -233,13 +248,16 @@ def ring(draw, kind, x0, y0, x1, y1):
 # Place one row of groups at y = 0; returns its pins, extent and width
 def place_row(cell, devices, groups, used):
     draw = Drawing(cell)
-    tallest = max(max(finger_width(devices[entry.partition("/")[0]]), CONTACT_ACTIVE) for _, _, names in groups for entry in names)
+    tallest = max(max(finger_width(devices[entry.partition("/")[0].rstrip("~")]), CONTACT_ACTIVE)
+                  for _, _, names in groups for entry in names)
     bottom, top = -0.6 - CLEAR - RING, tallest + 0.2 + CLEAR + RING
     pins, x = [], 0.0
     for kind, bulk, names in groups:
         start = x = x + RING + CLEAR
         for entry in names:
             name, _, finger = entry.partition("/")
+            swap = name.endswith("~")
+            name = name.rstrip("~")
             device = devices[name]
             used.add(name)
             if device["model"] == "rppd":
@@ -248,7 +266,7 @@ def place_row(cell, devices, groups, used):
                 assert device["model"].endswith(kind + "mos"), f"{name} is not a {kind} device"
                 first, _, last = finger.partition("-")
                 count = int(last) - int(first) + 1 if finger else int(device["ng"])
-                x, device_bulk, device_pins = mos_shapes(draw, x, device, count)
+                x, device_bulk, device_pins = mos_shapes(draw, x, device, count, swap)
             assert device_bulk == bulk, f"{name} has its bulk on {device_bulk}, in a ring of {bulk}"
             pins += device_pins
             x += DEVICE_GAP
@@ -292,8 +310,8 @@ def place_caps(cell, devices, used):
         else:
             used.add(name)
             top_net, bottom_net = devices[name]["nodes"]
-        # The right column's tabs sit higher, to keep the TopMetal1 tabs apart across the alley.
-        tab_y = y0 + (1.3 if column == 0 else 6.0)
+        # The right column's dummy tabs sit higher, to keep the TopMetal1 tabs apart across the alley.
+        tab_y = y0 + (6.0 if column == 1 and name is None else 1.3)
         bottom_x = edge + side * offset
         draw.box(METAL[5], edge, tab_y - 0.3, bottom_x + side * 0.3, tab_y + 0.3)
         draw.via(4, bottom_x, tab_y)
@@ -346,6 +364,15 @@ def assign_tracks(segments):
     return placed, len(tracks)
 
 
+# Rows of the flip twins in one channel, from the rows' side outward; None is a grounded row
+def twin_rows(nets, has_shield):
+    rows = [None]
+    for pair in TWINS:
+        if pair[0] in nets or pair[1] in nets:
+            rows += [pair, None]
+    return rows if len(rows) > 1 or has_shield else []
+
+
 def build(schematic, out):
     ports, devices = read_netlist(schematic)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -353,8 +380,8 @@ def build(schematic, out):
     draw = Drawing(top)
     used = set()
 
-    # place rows in their own cells, then stack them with channels between
-    row_cells, row_pins, row_extent, right_edge = [], [], [], 0.0
+    # place rows in their own cells, centred on one line, then stack them with channels between
+    row_cells, row_pins, row_extent, row_x = [], [], [], []
     for index, groups in enumerate(ROWS):
         cell = gdstk.Cell(f"bf1_row{index}")
         pins, low, high, width = place_row(cell, devices, groups, used)
@@ -364,7 +391,13 @@ def build(schematic, out):
         row_cells.append(cell)
         row_pins.append(pins)
         row_extent.append((low, high))
-        right_edge = max(right_edge, width)
+        row_x.append(width)
+    widths = list(row_x)
+    right_edge = max(widths)
+    middle = right_edge / 2
+    aligned = max(widths[index] for index in ALIGNED)
+    row_x = [(right_edge - (aligned if index in ALIGNED else width)) / 2 for index, width in enumerate(widths)]
+    row_pins = [[(net, x + offset, y, way) for net, x, y, way in pins] for pins, offset in zip(row_pins, row_x)]
 
     # gather the pins of each channel; channel k lies below row k
     channel_pins = defaultdict(list)
@@ -373,32 +406,52 @@ def build(schematic, out):
             channel_pins[index + 1 if way == "up" else index].append((net, x, y, way, index))
     free_ports = [port for port in ports if not any(port == pin[0] for pins in row_pins for pin in pins)]
 
-    # draw the capacitors now, for their pins join the top channel
+    # draw the capacitors now, for their pins join the top channel; the alley lies on the centre line
     cap_cell = gdstk.Cell("bf1_caps")
     cap_pins = place_caps(cap_cell, devices, used)
+    cap_x = middle - MIM_SIDE - ALLEY / 2
     for net, x, y, way in cap_pins:
-        channel_pins[len(ROWS)].append((net, x, y, way, "caps"))
+        channel_pins[len(ROWS)].append((net, x + cap_x, y, way, "caps"))
     # give a port that no device uses a labelled stub, so that LVS still finds it
     channel_pins[0] += [(port, 0.6 * index, None, "stub", None) for index, port in enumerate(free_ports)]
     missing = sorted(set(devices) - used)
     assert not missing, f"devices with no place in the table: {missing}"
-
-    # join a net's channels on a spine beside the rows, on the side of most of its pins
     channels_of = defaultdict(set)
     for channel, pins in channel_pins.items():
         for pin in pins:
             channels_of[pin[0]].add(channel)
-    spine_nets = sorted(channels_of, key=lambda net: (min(channels_of[net]), net))
-    middle = right_edge / 2
+
+    # grounded columns at the core's edges, which join every grounded row
+    def column_x(side, column, edge=right_edge):
+        return middle - edge / 2 - 1.0 - column * SPINE if side == "left" else middle + edge / 2 + 1.0 + column * SPINE
+
+    spine_x, shield_x = defaultdict(list), [column_x("left", 0), column_x("right", 0)]
+
+    # twin spines beside the rows that they pass, with grounded columns between them, mirrored
+    twin_spines = [pair for pair in TWINS if pair[0] != pair[1] and len(channels_of[pair[0]] | channels_of[pair[1]]) > 1]
+    twin_channels = set().union(*(channels_of[net] for pair in twin_spines for net in pair))
+    passed = max(width for index, width in enumerate(widths) if min(twin_channels) <= index < max(twin_channels))
+    inner_x = []
+    for place, (left, right) in enumerate(twin_spines):
+        spine_x[left].append(column_x("left", 2 * place + 1, passed))
+        spine_x[right].append(column_x("right", 2 * place + 1, passed))
+    for column in range(0, 2 * len(twin_spines) + 1, 2):
+        inner_x += [column_x("left", column, passed), column_x("right", column, passed)]
+
+    # The follower gates join their two channels on the centre line, through the write switch row,
+    # which keeps them short and loads P and N nodes alike.
+    for net, side in (("ga", -1), ("gb", 1)):
+        spine_x[net].append(middle + side * 0.25)
+
+    # other nets share a column with spines whose channels lie wholly below; a quiet spine has free columns beside it
     blocked = float("inf")
-    spine_x, columns = {}, {"left": [], "right": []}
+    spine_nets = sorted((net for net in channels_of if net not in FLIP_NETS), key=lambda net: (min(channels_of[net]), net))
+    columns = {"left": [], "right": []}
     for net in spine_nets:
         if len(channels_of[net]) < 2:
             continue
         xs = [pin[1] for pins in channel_pins.values() for pin in pins if pin[0] == net]
         side = "left" if sum(xs) / len(xs) < middle else "right"
-
-        # share a column with spines whose channels lie wholly below; a quiet spine has free columns beside it
         ends = columns[side]
         if net in QUIET:
             if not ends or ends[-1] != blocked:
@@ -410,20 +463,42 @@ def build(schematic, out):
             if column == len(ends):
                 ends.append(0)
             ends[column] = max(channels_of[net])
-        spine_x[net] = -1.0 - column * SPINE if side == "left" else right_edge + 1.0 + column * SPINE
+        spine_x[net].append(column_x(side, 1 + column))
 
-    # assign tracks
-    channel_tracks, channel_height = {}, {}
+    # assign tracks: the twins' rows beside the row that holds most of their pins, the other nets apart
+    track_index, spans, channel_height, twin_side = {}, {}, {}, {}
+    shield_low, shield_high = min(shield_x) - 0.3, max(shield_x) + 0.3
     for channel in range(len(ROWS) + 1):
-        spans = defaultdict(list)
+        xs_of = defaultdict(list)
         for net, x, *_ in channel_pins[channel]:
-            spans[net].append(x)
-            if net in spine_x:
-                spans[net].append(spine_x[net])
-        segments = [(net, min(xs) - 0.3, max(xs) + 0.3) for net, xs in spans.items()]
-        placed, count = assign_tracks(segments)
-        channel_tracks[channel] = (placed, {net: (low, high) for net, low, high in segments})
-        channel_height[channel] = count * TRACK + 0.6
+            xs_of[net].append(x)
+            xs_of[net] += spine_x.get(net, [])
+        for net, xs in xs_of.items():
+            spans[(channel, net)] = (min(xs) - 0.3, max(xs) + 0.3)
+        generic = [(net, *spans[(channel, net)]) for net in xs_of if net not in FLIP_NETS]
+        placed, count = assign_tracks(generic)
+        rows = twin_rows(set(xs_of), SHIELD in xs_of)
+        from_above = sum(1 for net, _, _, _, owner in channel_pins[channel] if net in FLIP_NETS and owner in ("caps", channel))
+        above = from_above > sum(1 for pin in channel_pins[channel] if pin[0] in FLIP_NETS) / 2
+        twin_side[channel] = (rows, above)
+        for net, index in placed.items():
+            track_index[(channel, net)] = index + (0 if above else len(rows))
+        for place, pair in enumerate(rows):
+            index = count + len(rows) - 1 - place if above else place
+            for net in pair or [SHIELD]:
+                if pair is None:
+                    track_index.setdefault((channel, SHIELD), []).append(index)
+                else:
+                    track_index[(channel, net)] = index
+        channel_height[channel] = (count + len(rows)) * TRACK + 0.6
+
+    # keep each twin on its own side of the centre line
+    for (channel, net), (low, high) in spans.items():
+        for left, right in TWINS:
+            if left != right and net == left:
+                assert high < middle - 0.2, f"{net} crosses the centre line in channel {channel}"
+            if left != right and net == right:
+                assert low > middle + 0.2, f"{net} crosses the centre line in channel {channel}"
 
     # stack channels and rows
     y = 0.0
@@ -437,42 +512,68 @@ def build(schematic, out):
             y += high - low
     for index, (cell, offset) in enumerate(zip(row_cells, row_y)):
         library.add(cell)
-        top.add(gdstk.Reference(cell, (0, offset), x_reflection=index in FLIPPED))
+        top.add(gdstk.Reference(cell, (row_x[index], offset), x_reflection=index in FLIPPED))
     cap_y = y + 0.6 + 2.0
     library.add(cap_cell)
-    top.add(gdstk.Reference(cap_cell, (0, cap_y)))
+    top.add(gdstk.Reference(cap_cell, (cap_x, cap_y)))
 
-    # wires: verticals, tracks and spines
-    track_y = {}
-    for channel, (placed, spans) in channel_tracks.items():
-        for net, index in placed.items():
-            level_y = channel_y[channel] + 0.3 + index * TRACK
-            track_y[(channel, net)] = level_y
-            draw.hline(3, level_y, *spans[net])
+    # wires: tracks, the grounded rows across the whole core, verticals and spines
+    def level(channel, index):
+        return channel_y[channel] + 0.3 + index * TRACK
+
+    track_y, pads = {}, defaultdict(list)
+    for (channel, net), index in track_index.items():
+        if net == SHIELD:
+            track_y[(channel, net)] = [level(channel, row) for row in index]
+            for row in index:
+                draw.hline(3, level(channel, row), shield_low, shield_high)
+                for x in shield_x:
+                    draw.via(3, x, level(channel, row))
+        else:
+            track_y[(channel, net)] = level(channel, index)
+            draw.hline(3, level(channel, index), *spans[(channel, net)])
     for channel, pins in channel_pins.items():
         for net, x, y0, way, owner in pins:
-            target = track_y[(channel, net)]
             if way == "stub":
                 continue
-            # source and drain pins rise on Metal2, gate and capacitor pins on Metal4
             start = y0 + (cap_y if owner == "caps" else row_y[owner])
+            target = track_y[(channel, net)]
+            # a ground pin joins the grounded row nearest to it
+            if net == SHIELD:
+                target = max(target) if owner in ("caps", channel) else min(target)
+            pads[target].append(x)
+            # source and drain pins rise on Metal2, gate and capacitor pins on Metal4
             if (way == "up") != (owner in FLIPPED):
                 draw.vline(2, x, start, target)
                 draw.via(2, x, target)
             else:
                 draw.vline(4, x, start, target)
                 draw.via(3, x, target)
-    for net, x in spine_x.items():
+    for net, xs in spine_x.items():
         levels = sorted(track_y[(channel, net)] for channel in channels_of[net])
-        draw.vline(4, x, levels[0], levels[-1])
-        for level in levels:
-            draw.via(3, x, level)
+        for x in xs:
+            draw.vline(4, x, levels[0], levels[-1])
+            for level_y in levels:
+                draw.via(3, x, level_y)
+    shield_levels = sorted(y for (channel, net), ys in track_y.items() if net == SHIELD for y in ys)
+    for x in shield_x:
+        draw.vline(4, x, shield_levels[0], shield_levels[-1])
+    inner_levels = sorted(y for (channel, net), ys in track_y.items()
+                          if net == SHIELD and min(twin_channels) <= channel <= max(twin_channels) for y in ys)
+    for x in inner_x:
+        draw.vline(4, x, inner_levels[0], inner_levels[-1])
+        # leave out a via beside a pin's pad on the same row; the row is joined at the other columns
+        for level_y in inner_levels:
+            if all(abs(x - other) > 0.6 for other in pads[level_y]):
+                draw.via(3, x, level_y)
 
     # port labels on their first track
     for port in ports:
-        channel = min(channel for channel in channels_of[port])
-        low, high = channel_tracks[channel][1][port]
-        top.add(gdstk.Label(port, ((low + high) / 2, track_y[(channel, port)]), layer=LABEL3[0], texttype=LABEL3[1]))
+        channel = min(channels_of[port])
+        low, high = (shield_low, shield_high) if port == SHIELD else spans[(channel, port)]
+        level_y = track_y[(channel, port)]
+        level_y = level_y[0] if port == SHIELD else level_y
+        top.add(gdstk.Label(port, ((low + high) / 2, level_y), layer=LABEL3[0], texttype=LABEL3[1]))
 
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     library.write_gds(out)
