@@ -382,12 +382,42 @@ BF1 with its two integration capacitors is drawn by ``layout/bf1.py``, a short g
 reads the device sizes from ``cells/bf1.spice`` and places every device by a table of rows.
 ``make layout`` writes ``build/gds/bf1.gds``. The follower input devices are split into single
 fingers placed A B B A in common centroid, each group in its own n-well tied to its source. C_o1 and
-C_e1 (25.8 x 25.8 um) sit in a 2 x 2 array with two dummy capacitors whose plates are tied to avss. Each device group has its own guard ring,
-and every port is labelled on Metal3 in the top cell. The follower gates and drains, the four
-capacitor plates, the four input nodes, ibias and vhold each have a routing track and a spine column
-of their own with a free one beside it, because charge coupled into them at the enable or at the end
-of the fast phase must settle again through the rppd. The core measures 107.3 x 156.6 um, about three
-times the area that the plan allows, because the routing channels take about 120 tracks.
+C_e1 (25.8 x 25.8 um) sit side by side in the lower row of a 2 x 2 array, with two dummy capacitors
+whose plates are tied to avss above them. Each device group has its own guard ring, and every port is
+labelled on Metal3 in the top cell.
+
+The core is drawn as a mirror image about its centre line, so that the two flip states see the same
+parasitics. Each net that the flip exchanges has a twin on the other side of that line:
+
+.. list-table::
+   :header-rows: 1
+
+   * - P side and C_o1 (left)
+     - N side and C_e1 (right)
+   * - p_top
+     - n_top
+   * - p_cmp
+     - n_cmp
+   * - o_a (DAC plate)
+     - e_b (DAC plate)
+   * - o_b (comparator plate)
+     - e_a (comparator plate)
+
+The stack, reset, chopper and clear switches and the write switches are placed in rows 2 and 3
+opposite their twins, with source and drain swapped where the mirror needs it. A pair of twins shares
+one routing row in each channel, the P net left of the centre line and the N net right of it, and a
+row tied to avss lies between every two such rows. The twins' spines stand beside the rows that they
+pass, with a grounded column between every two. The follower gates ga and gb, which the flip leaves
+in place, span the centre line symmetrically and cross the write-switch row there. The other nets keep
+the channel router, and xa, xb, ibias and vhold keep a track and a spine column of their own with a
+free one beside it, because charge coupled into them at the enable or at the end of the fast phase
+must settle again through the rppd. The core measures 96.8 x 147.1 um, about three times the area
+that the plan allows, because the routing channels take about 100 tracks, 28 of them the twins' rows
+and the grounded rows between them.
+
+``make couplings`` extracts the core (``signoff extract``) and lists the wiring capacitance between
+every two of these nets and ga and gb beside the same pair after the flip. On this drawing every pair
+equals its image to within 0.02 fF.
 
 ``signoff/nssar_bf1.toml`` checks DRC and LVS of the drawn core and holds ``bf1_gain`` on its
 extracted netlist (capacitance only) at the three corners with ``benches/bf1_drawn.sp``, which
@@ -402,7 +432,9 @@ that way. ``make pictures`` renders the picture below with the kit's layer colou
    :width: 240
 
 BF1 on its extracted core and on its schematic (``signoff sim`` with BF1 given its layout, and the
-clean-clone CI run for the schematic column and for the core alone):
+clean-clone CI run for the schematic column). The extracted column was made on the previous routing
+of the core, before the mirror, and has not been run again on the mirrored one. The gain of the core
+alone comes from ``signoff run signoff/nssar_bf1.toml`` on the mirrored core.
 
 .. list-table::
    :header-rows: 1
@@ -429,7 +461,7 @@ clean-clone CI run for the schematic column and for the core alone):
      - 63.2 deg
    * - bf1_drawn gain, core alone (``signoff/nssar_bf1.toml``)
      - typ, ss, ff
-     - 0.980, 0.983, 0.965
+     - 0.981, 0.984, 0.966
      -
 
 The phase margin comes from the bench's loop-break halves, which are schematic in both columns. At

@@ -325,11 +325,175 @@ Flip differences grow on the extracted BF1 core (open)
    the two plates of C_e1, while its comparator plate sees 1.7 fF, and ga coupled by 2.5 fF to p_cmp
    against 1.8 fF to n_cmp. With one stack order restored, the extracted core gives 0.67, 0.95 and
    2.18 LSB for the threshold and the two integrators (typ_1p20V_27C), against 0.12, 2.11 and 2.20 LSB
-   on the schematic, so the threshold difference is the part that the layout adds. A routing in which
-   both plates of each capacitor and the P and N input nodes see the same neighbours in both flip
-   states is the next step. Until then the whole circuit
-   and the BF1 rows of ``signoff/nssar.toml`` simulate the BF1 schematic, and the drawn core is held
-   by ``signoff/nssar_bf1.toml``.
+   on the schematic, so the threshold difference is the part that the layout adds.
+
+   The core was then redrawn as a mirror image about its centre line. Each net that the flip
+   exchanges (p_top and n_top, p_cmp and n_cmp, o_a and e_b, o_b and e_a) lies opposite its twin:
+   rows 2 and 3 place every switch of the P side and of C_o opposite its twin, C_o1 and C_e1 sit side
+   by side in the lower row of the array with the dummies above them, and each pair of twins shares
+   one channel row, the P net left of the centre line and the N net right of it. A row tied to avss
+   lies between every two such rows, and a grounded column between every two of the twins' spines,
+   which stand beside the rows that they pass. The follower gates span the centre line symmetrically
+   and cross the write-switch row there, and these ten nets left the ``QUIET`` set for this scheme.
+   The extraction of each routing (``make couplings``, capacitance only) gives these couplings, in fF,
+   for each pair and for its image under the flip:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - pair
+        - image
+        - previous routing
+        - mirrored routing
+      * - p_top, p_cmp
+        - n_top, n_cmp
+        - 2.01, 1.40
+        - 2.30, 2.30
+      * - p_top, n_cmp
+        - n_top, p_cmp
+        - 0.09, 2.22
+        - 0.00, 0.00
+      * - p_top, o_a
+        - n_top, e_b
+        - 0.30, 0.50
+        - 0.51, 0.51
+      * - p_top, o_b
+        - n_top, e_a
+        - 0.02, 0.03
+        - 0.52, 0.52
+      * - p_top, e_a
+        - n_top, o_b
+        - 0.78, 0.58
+        - 0.00, 0.00
+      * - p_top, e_b
+        - n_top, o_a
+        - 0.23, 0.08
+        - 0.00, 0.00
+      * - p_top, ga
+        - n_top, ga
+        - 0.00, 0.61
+        - 0.00, 0.00
+      * - p_top, gb
+        - n_top, gb
+        - 2.06, 1.52
+        - 1.59, 1.59
+      * - p_cmp, o_a
+        - n_cmp, e_b
+        - 0.54, 0.36
+        - 0.33, 0.33
+      * - p_cmp, o_b
+        - n_cmp, e_a
+        - 1.09, 0.50
+        - 0.53, 0.53
+      * - p_cmp, e_a
+        - n_cmp, o_b
+        - 0.03, 0.52
+        - 0.00, 0.00
+      * - p_cmp, e_b
+        - n_cmp, o_a
+        - 0.03, 0.69
+        - 0.00, 0.00
+      * - p_cmp, ga
+        - n_cmp, ga
+        - 2.45, 1.81
+        - 1.78, 1.78
+      * - p_cmp, gb
+        - n_cmp, gb
+        - 0.12, 0.36
+        - 0.70, 0.70
+      * - o_a, o_b
+        - e_b, e_a
+        - 17.07, 19.74
+        - 5.00, 5.00
+      * - o_a, e_a
+        - e_b, o_b
+        - 3.59, 1.47
+        - 0.01, 0.01
+      * - o_b, ga
+        - e_a, ga
+        - 0.34, 0.09
+        - 0.03, 0.01
+      * - o_a, e_b
+        - itself
+        - 8.22
+        - 0.20
+      * - p_top, n_top
+        - itself
+        - 1.49
+        - 0.00
+      * - p_cmp, n_cmp
+        - itself
+        - 0.32
+        - 0.00
+      * - o_b, e_a
+        - itself
+        - 0.23
+        - 0.23
+      * - ga, gb
+        - itself
+        - 4.43
+        - 4.31
+      * - each comparator plate (o_b, e_a), all nets
+        -
+        - 48.9, 53.0
+        - 60.5, 60.5
+      * - each DAC plate (o_a, e_b), all nets
+        -
+        - 54.4, 50.1
+        - 52.1, 52.1
+
+   Every other pair of these nets is below 0.12 fF in both. The flip bench then gave, at
+   typ_1p20V_27C, with a copy of ``signoff/nssar.toml`` in which bf1 takes its layout:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - BF1 simulated as
+        - threshold
+        - integrator 1
+        - integrator 2
+        - a1, a2
+      * - schematic
+        - 0.12
+        - 2.11
+        - 2.20
+        -
+      * - extracted, previous routing
+        - 0.67
+        - 0.95
+        - 2.18
+        -
+      * - extracted, mirrored routing
+        - 0.96
+        - 0.55
+        - 2.20
+        - 0.85, 0.88
+      * - the same, without the comparator plates' capacitance to other nets
+        - 0.47
+        - 4.19
+        - 2.17
+        - 0.89, 0.88
+      * - the same, without the DAC plates' capacitance to other nets
+        - 0.65
+        - 1.04
+        - 2.17
+        - 0.84, 0.88
+
+   The last two rows come from edited copies of the mirrored core's extraction, given to signoff
+   with ``extracted``. With the couplings symmetric, the threshold difference grew, and it follows
+   the plates' capacitance to the nets outside the two capacitors, mostly avss. The grounded rows
+   raised it from about 32 to 55 fF on each comparator plate, and taking it out of the netlist halved
+   the difference. In one flip state the
+   comparator plate of C_o1 joins p_cmp while n_cmp takes BF2's capacitor, and in the other the plate
+   of C_e1 joins n_cmp while p_cmp takes BF2's. BF2 is still simulated as its schematic, with no
+   wiring on its plates, so any parasitic on BF1's plates loads one comparator input in one state
+   and the other in the next. The comparator plate's parasitic also holds integrator 1's difference
+   down, as the floating plate's share in Integrator errors over their goals would suggest. A drawn
+   BF2 core whose plates carry the same parasitics as BF1's is the next step, and the flip bench must
+   then run with both cores extracted. The bf1_settle and sine benches were not run on the mirrored
+   core, because the flip goal was not met. Until then the whole circuit and the BF1 rows of
+   ``signoff/nssar.toml`` simulate the BF1 schematic, and the drawn core is held by
+   ``signoff/nssar_bf1.toml``.
 
 Comparator-side stack switches at minimum length
    Because the comparator plate now joins a held node, its switch's channel charge no longer matters,
