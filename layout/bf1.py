@@ -438,8 +438,8 @@ def build(schematic, out):
     for column in range(0, 2 * len(twin_spines) + 1, 2):
         inner_x += [column_x("left", column, passed), column_x("right", column, passed)]
 
-    # The follower gates join their two channels on the centre line, through the write switch row,
-    # which keeps them short and loads P and N nodes alike.
+    # The follower gates join their two channels on the centre line, through the write-switch row,
+    # which keeps them short and loads the P and N nodes alike.
     for net, side in (("ga", -1), ("gb", 1)):
         spine_x[net].append(middle + side * 0.25)
 
@@ -466,7 +466,7 @@ def build(schematic, out):
         spine_x[net].append(column_x(side, 1 + column))
 
     # assign tracks: the twins' rows beside the row that holds most of their pins, the other nets apart
-    track_index, spans, channel_height, twin_side = {}, {}, {}, {}
+    track_index, spans, channel_height = {}, {}, {}
     shield_low, shield_high = min(shield_x) - 0.3, max(shield_x) + 0.3
     for channel in range(len(ROWS) + 1):
         xs_of = defaultdict(list)
@@ -480,15 +480,14 @@ def build(schematic, out):
         rows = twin_rows(set(xs_of), SHIELD in xs_of)
         from_above = sum(1 for net, _, _, _, owner in channel_pins[channel] if net in FLIP_NETS and owner in ("caps", channel))
         above = from_above > sum(1 for pin in channel_pins[channel] if pin[0] in FLIP_NETS) / 2
-        twin_side[channel] = (rows, above)
         for net, index in placed.items():
             track_index[(channel, net)] = index + (0 if above else len(rows))
         for place, pair in enumerate(rows):
             index = count + len(rows) - 1 - place if above else place
-            for net in pair or [SHIELD]:
-                if pair is None:
-                    track_index.setdefault((channel, SHIELD), []).append(index)
-                else:
+            if pair is None:
+                track_index.setdefault((channel, SHIELD), []).append(index)
+            else:
+                for net in pair:
                     track_index[(channel, net)] = index
         channel_height[channel] = (count + len(rows)) * TRACK + 0.6
 
