@@ -416,15 +416,15 @@ that the plan allows, because the routing channels take about 100 tracks, 28 of 
 and the grounded rows between them.
 
 ``make couplings`` extracts the core (``signoff extract``) and lists the wiring capacitance between
-every two of these nets and ga and gb beside the same pair after the flip. On this drawing every pair
+every two of these nets, ga and gb included, beside the same pair after the flip. On this drawing every pair
 equals its image to within 0.02 fF.
 
 ``signoff/nssar_bf1.toml`` checks DRC and LVS of the drawn core and holds ``bf1_gain`` on its
 extracted netlist (capacitance only) at the three corners with ``benches/bf1_drawn.sp``, which
 places the core alone with the bias from bench sources at the levels that the bias cell gives at
 each corner. ``signoff/nssar.toml`` still simulates the BF1 schematic, because with the extracted
-core in the whole circuit the two flip states differ by more than the words allow (see the failure
-notes). It can take the core by giving bf1 its layout in a ``[[cell]]`` entry, with ``bf1_half``
+core in the whole circuit the two flip states differ by more than the flip goals allow (see the
+failure notes). It can take the core by giving bf1 its layout in a ``[[cell]]`` entry, with ``bf1_half``
 taken from the schematic for the loop-break halves of the bf1 bench, and the figures below were made
 that way. ``make pictures`` renders the picture below with the kit's layer colours.
 
