@@ -68,6 +68,7 @@ bash .ci/run
 | `make rtl-synth` | generic yosys synthesis of the controller and its cell count |
 | `make pytest` | unit tests of the measurement code |
 | `make layout` | draws the BF1 core into `build/gds/bf1.gds` |
+| `make couplings` | extracts the drawn core and lists the couplings of its flip nets beside their images under the flip |
 | `make pictures` | renders `doc/bf1_layout.png` from the drawn core, and the datasheet's curves (BF1 settling at ss, the model's spectrum and SNDR against input; needs matplotlib) |
 | `make signoff` | `signoff run` on `signoff/nssar_bf1.toml` (the drawn core) and `signoff/nssar.toml` |
 | `make tolerance-check` | a frame with forced decisions and a free-running five-word sine segment, each at the benches' tolerances and at the reference ones |
