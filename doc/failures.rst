@@ -478,20 +478,26 @@ Flip differences grow on the extracted BF1 core (open)
         - 1.04
         - 2.17
         - 0.84, 0.88
+      * - the same, without either plate's capacitance to other nets
+        - 0.20
+        - 1.55
+        - 2.15
+        - 0.89, 0.88
 
-   The last two rows come from edited copies of the mirrored core's extraction, given to signoff
-   with ``extracted``. With the couplings symmetric, the threshold difference grew, and it follows
-   the plates' capacitance to the nets outside the two capacitors, mostly avss. The grounded rows
-   raised it from about 32 to 55 fF on each comparator plate, and taking it out of the netlist halved
-   the difference. In one flip state the
-   comparator plate of C_o1 joins p_cmp while n_cmp takes BF2's capacitor, and in the other the plate
-   of C_e1 joins n_cmp while p_cmp takes BF2's. BF2 is still simulated as its schematic, with no
-   wiring on its plates, so any parasitic on BF1's plates loads one comparator input in one state
-   and the other in the next. The comparator plate's parasitic also holds integrator 1's difference
-   down, as the floating plate's share in Integrator errors over their goals would suggest. A drawn
-   BF2 core whose plates carry the same parasitics as BF1's is the next step, and the flip bench must
-   then run with both cores extracted. The bf1_settle and sine benches were not run on the mirrored
-   core, because the flip goal was not met. Until then the whole circuit and the BF1 rows of
+   The last three rows come from edited copies of the mirrored core's extraction, given to signoff with
+   ``extracted``, in which every capacitor between a plate and a net outside the two integration
+   capacitors was removed (110, 94 and 204 fF). With the couplings symmetric, the threshold difference
+   grew, and it follows the plates' capacitance to the nets outside the two capacitors, mostly avss.
+   The grounded rows raised it from about 32 to 55 fF on each comparator plate. Taking it out of the
+   netlist halved the difference, and taking out that of the DAC plates as well brought it to 0.20 LSB.
+   In one flip state the comparator plate of C_o1 joins p_cmp while n_cmp takes BF2's capacitor, and in
+   the other the plate of C_e1 joins n_cmp while p_cmp takes BF2's. BF2 is still simulated as its
+   schematic, with no wiring on its plates, so any parasitic on BF1's plates loads one comparator input
+   in one state and the other in the next. Integrator 1's difference moves with the same parasitics
+   (0.55 to 4.19 LSB), so they must be matched between BF1 and BF2 rather than only cut. A drawn BF2
+   core whose plates carry the same parasitics as BF1's is the next step, and the flip bench must then
+   run with both cores extracted. The bf1_settle and sine benches were not run on the mirrored core,
+   because the flip goal was not met. Until then the whole circuit and the BF1 rows of
    ``signoff/nssar.toml`` simulate the BF1 schematic, and the drawn core is held by
    ``signoff/nssar_bf1.toml``.
 
