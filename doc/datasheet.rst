@@ -1211,7 +1211,11 @@ window. The record is too long for CI. The table below is written by that target
 
 .. begin sndr128
 
-No run of ``make sndr128`` has been recorded yet.
+No record has been made yet. ``make sndr128`` was started twice on this design, each time beside a
+clean-clone CI run and other simulations, and both runs were stopped before the end: the first
+reached 3.7 us of its 66 us in 75 minutes, because the whole circuit took three to four minutes of
+wall time a frame on the shared machine. Alone it needs about 130 frames of 50 s, nearly two hours of
+one core.
 
 .. end sndr128
 
