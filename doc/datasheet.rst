@@ -27,6 +27,157 @@ files.
 
 .. begin performance
 
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typ_1p20V_27C
+     - ss_1p08V_m40C
+     - ff_1p32V_85C
+     - Source
+     - Status
+   * - bf1_gain
+     - at least 0.9 V/V
+     - 0.9787
+     - 0.9815
+     - 0.9592
+     - extracted layout and schematic
+     - met
+   * - bf1_gain_matching
+     - at most 0.00667
+     - 0.0001667
+     - 
+     - 
+     - schematic
+     - met
+   * - bf1_supply_step
+     - at most 0.3 %
+     - 0.01984
+     - 0.0539
+     - 0.466
+     - schematic
+     - missed (pending)
+   * - bf1_settling
+     - at most 60 ns
+     - 
+     - 32.37
+     - 
+     - schematic
+     - met
+   * - bf1_stability
+     - at least 45 deg
+     - 64.54
+     - 69.58
+     - 63.19
+     - schematic
+     - met
+   * - bf2_stability
+     - at least 45 deg
+     - 55.48
+     - 73.69
+     - 47.91
+     - schematic
+     - met
+   * - bias_startup
+     - at most 2 us
+     - 1.028
+     - 0.9495
+     - 1.073
+     - schematic
+     - met
+   * - dc_gain
+     - at most 0.5 %
+     - 0.1953
+     - 0.3008
+     - 0.1602
+     - schematic
+     - met
+   * - dc_codes
+     - at most 3 LSB
+     - 0.1667
+     - 0.2407
+     - 0.1402
+     - schematic
+     - met
+   * - sine_typical
+     - at most 3 LSB
+     - 1.913
+     - 
+     - 
+     - schematic
+     - met
+   * - power
+     - at most 150 uW
+     - 73.59
+     - 
+     - 
+     - schematic
+     - met
+   * - model_gain_agreement
+     - at most 0.3 %
+     - 0.2218
+     - 0.2873
+     - 0.2074
+     - model (block runs on the schematic)
+     - met
+   * - calibrated_weights
+     - at most 0.1 LSB
+     - 0.02643
+     - 
+     - 
+     - model (block runs on the schematic)
+     - met
+   * - sndr
+     - at least 72 dB
+     - 76.59
+     - 75.76
+     - 73.91
+     - model (block runs on the schematic)
+     - met
+   * - sndr_stretch
+     - at least 78 dB
+     - 76.59
+     - 75.76
+     - 73.91
+     - model (block runs on the schematic)
+     - missed (stretch)
+   * - logic_bench
+     - at most 0
+     - 0
+     - 
+     - 
+     - RTL and flow
+     - met
+   * - logic_reset
+     - at most 0
+     - 0
+     - 
+     - 
+     - RTL and flow
+     - met
+   * - flow_routing
+     - at most 0
+     - 0
+     - 
+     - 
+     - RTL and flow
+     - met
+   * - flow_setup
+     - at least 0 ns
+     - 2.904
+     - 
+     - 
+     - RTL and flow
+     - met
+   * - flow_hold
+     - at least 0 ns
+     - 0.1021
+     - 
+     - 
+     - RTL and flow
+     - met
+
 .. end performance
 
 The noise-shaped SNDR is a model figure, because the 4096-point records that it needs are too long
@@ -65,8 +216,8 @@ Power
 
 The analog blocks draw their supply charge from separate pins in the whole-circuit benches, so the
 sine bench splits the power row by block. The figures are averages over the counted frames of its
-four segments at typ_1p20V_27C (schematic, -1 dBFS at 62.5 kHz), from ``signoff sim`` of the sine
-bench on this design. BF1 draws 97 uA from its pin while ``bf_en`` is high, two followers of 40 uA
+four segments at typ_1p20V_27C (schematic, -1 dBFS at 62.5 kHz), from the clean-clone CI run of
+this design. BF1 draws 97 uA from its pin while ``bf_en`` is high, two followers of 40 uA
 and the tail bias line. The controller's figure comes from the OpenROAD flow's power report (see
 Controller implementation) and is not part of the power row, which holds the transistors of the
 analog macro.
@@ -78,7 +229,7 @@ analog macro.
      - Power (uW)
      - Plan budget (uW)
    * - DAC switching, both sides
-     - 9.9
+     - 10.0
      - 12
    * - comparator and latch
      - 4.0
@@ -93,13 +244,13 @@ analog macro.
      - 12.4
      - 15
    * - clock receiver, phases and switch drivers
-     - 3.5
+     - 3.6
      - 15
    * - reference current (10 uA at the iref pin)
      - 4.0
      -
    * - analog total, the power row (limit 150)
-     - 73.4
+     - 73.6
      - 87
 
 Ports
@@ -1392,11 +1543,14 @@ points of the CI run below: 2,070 to 2,100 accepted and 660 to 685 rejected time
 to 106 s of analysis with eight to twelve simulations sharing the machine). That is about 50 s of one
 core at 4.7 ms an iteration, against the 30 s allowed, and stands in ``signoff/pending``.
 
-A clean-clone ``bash .ci/run`` of this design on the 8-core machine took 22.3 minutes of wall time
-and 164 minutes of CPU in all, unit tests, controller testbench, smoke run, the drawn core's
-configuration and every bench of ``signoff/nssar.toml`` included. The four sine segments and nine dc
-points were not timed apart; the other steps take about 20 to 25 minutes of CPU, so the
-whole-circuit benches take an estimated 140 CPU-minutes, over the 2 CPU-hours allowed. ngspice's
-analysis seconds in their logs add up to 214 minutes, more than the CPU time, because they count
-wall time on a machine that ran up to 13 simulations on 8 cores. No sine segment and no dc point
-needed its second try.
+A clean-clone ``bash .ci/run`` of this design on the 8-core machine took 37.1 minutes of wall time
+and 246 minutes of CPU in all (``/usr/bin/time``), with every step of the test command: unit tests,
+controller testbenches, logic bench, smoke run, the drawn core's configuration, and every bench of
+``signoff/nssar.toml`` including the 36 model runs (30 mismatch seeds and three corners at two
+supplies), the flow and the three faults. The whole circuit ran at 150 to 178 s of analysis a frame
+(10,400 to 11,500 iterations), three times its cost alone, because up to 20 simulations shared the 8
+cores, so the benches now allow 75 minutes a bench and 70 minutes a simulation. An earlier clean-clone
+run of the same design with 30 minutes for the dc bench failed when its ss point ran out of time
+(38.0 minutes of wall time, 251 minutes of CPU). The whole-circuit benches were not timed apart; at
+about 50 s of one core a frame they take an estimated 130 CPU-minutes, over the 2 CPU-hours allowed
+(``cpu_frame`` in ``signoff/pending``). No sine segment and no dc point needed its second try.

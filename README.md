@@ -29,6 +29,28 @@ core's gain also on its extracted layout (`signoff/nssar_bf1.toml`); model rows 
 from block runs at the same corner.
 
 <!-- begin performance -->
+| Row | Limit | typ_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | Source | Status |
+|---|---|---|---|---|---|---|
+| bf1_gain | at least 0.9 V/V | 0.9787 | 0.9815 | 0.9592 | extracted layout and schematic | met |
+| bf1_gain_matching | at most 0.00667 | 0.0001667 |  |  | schematic | met |
+| bf1_supply_step | at most 0.3 % | 0.01984 | 0.0539 | 0.466 | schematic | missed (pending) |
+| bf1_settling | at most 60 ns |  | 32.37 |  | schematic | met |
+| bf1_stability | at least 45 deg | 64.54 | 69.58 | 63.19 | schematic | met |
+| bf2_stability | at least 45 deg | 55.48 | 73.69 | 47.91 | schematic | met |
+| bias_startup | at most 2 us | 1.028 | 0.9495 | 1.073 | schematic | met |
+| dc_gain | at most 0.5 % | 0.1953 | 0.3008 | 0.1602 | schematic | met |
+| dc_codes | at most 3 LSB | 0.1667 | 0.2407 | 0.1402 | schematic | met |
+| sine_typical | at most 3 LSB | 1.913 |  |  | schematic | met |
+| power | at most 150 uW | 73.59 |  |  | schematic | met |
+| model_gain_agreement | at most 0.3 % | 0.2218 | 0.2873 | 0.2074 | model (block runs on the schematic) | met |
+| calibrated_weights | at most 0.1 LSB | 0.02643 |  |  | model (block runs on the schematic) | met |
+| sndr | at least 72 dB | 76.59 | 75.76 | 73.91 | model (block runs on the schematic) | met |
+| sndr_stretch | at least 78 dB | 76.59 | 75.76 | 73.91 | model (block runs on the schematic) | missed (stretch) |
+| logic_bench | at most 0 | 0 |  |  | RTL and flow | met |
+| logic_reset | at most 0 | 0 |  |  | RTL and flow | met |
+| flow_routing | at most 0 | 0 |  |  | RTL and flow | met |
+| flow_setup | at least 0 ns | 2.904 |  |  | RTL and flow | met |
+| flow_hold | at least 0 ns | 0.1021 |  |  | RTL and flow | met |
 <!-- end performance -->
 
 The rows and parts that are not met or not built yet stand in [signoff/pending](signoff/pending)
