@@ -20,7 +20,8 @@ Performance
 The table holds every row of the specification at the three locked corners, as the last clean-clone
 CI run (``bash .ci/run``) measured it, with the worst value at each corner. A row judged at fewer
 corners leaves the others empty. Transistor rows come from the schematic (the drawn BF1 core's gain
-also from its extracted layout, in ``signoff/nssar_bf1.toml``), model rows from the numpy model
+also from its extracted layout, in ``signoff/nssar_bf1.toml``, run again on the core's mirrored
+routing after that CI run), model rows from the numpy model
 with its parameters from block runs on the schematic at the same corner, and the logic rows from the
 RTL and the OpenROAD flow. ``tools/performance.py`` writes the table from signoff's ``values.csv``
 files.
