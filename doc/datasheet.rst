@@ -20,8 +20,7 @@ Performance
 The table holds every row of the specification at the three locked corners, as the last clean-clone
 CI run (``bash .ci/run``) measured it, with the worst value at each corner. A row judged at fewer
 corners leaves the others empty. Transistor rows come from the schematic (the drawn BF1 core's gain
-also from its extracted layout, in ``signoff/nssar_bf1.toml``, run again on the core's mirrored
-routing after that CI run), model rows from the numpy model
+also from its extracted layout, in ``signoff/nssar_bf1.toml``), model rows from the numpy model
 with its parameters from block runs on the schematic at the same corner, and the logic rows from the
 RTL and the OpenROAD flow. ``tools/performance.py`` writes the table from signoff's ``values.csv``
 files.
@@ -1544,13 +1543,14 @@ points of the CI run below: 2,070 to 2,100 accepted and 660 to 685 rejected time
 to 106 s of analysis with eight to twelve simulations sharing the machine). That is about 50 s of one
 core at 4.7 ms an iteration, against the 30 s allowed, and stands in ``signoff/pending``.
 
-A clean-clone ``bash .ci/run`` of this design on the 8-core machine took 37.1 minutes of wall time
-and 246 minutes of CPU in all (``/usr/bin/time``), with every step of the test command: unit tests,
+A clean-clone ``bash .ci/run`` of this design on the 8-core machine took 32.0 minutes of wall time
+and 237 minutes of CPU in all (``/usr/bin/time``), with every step of the test command: unit tests,
 controller testbenches, logic bench, smoke run, the drawn core's configuration, and every bench of
 ``signoff/nssar.toml`` including the 36 model runs (30 mismatch seeds and three corners at two
 supplies), the flow and the three faults. The whole circuit ran at 150 to 178 s of analysis a frame
 (10,400 to 11,500 iterations), three times its cost alone, because up to 20 simulations shared the 8
-cores, so the benches now allow 75 minutes a bench and 70 minutes a simulation. An earlier clean-clone
+cores in the run before it (37.1 minutes, 246 CPU-minutes, the same figures), so the benches now
+allow 75 minutes a bench and 70 minutes a simulation. An earlier clean-clone
 run of the same design with 30 minutes for the dc bench failed when its ss point ran out of time
 (38.0 minutes of wall time, 251 minutes of CPU). The whole-circuit benches were not timed apart; at
 about 50 s of one core a frame they take an estimated 130 CPU-minutes, over the 2 CPU-hours allowed

@@ -25,8 +25,8 @@ each corner, from the last clean-clone `bash .ci/run` of this design (reports in
 `build/signoff/*/report.json`, values in `build/signoff/*/spec/values.csv`).
 `tools/performance.py` writes it, and the same table with the curves is in
 [doc/datasheet.rst](doc/datasheet.rst). Transistor rows simulate the schematic, with the drawn BF1
-core's gain also on its extracted layout (`signoff/nssar_bf1.toml`, run again on the core's mirrored
-routing after that CI run); model rows take their parameters from block runs at the same corner.
+core's gain also on its extracted layout (`signoff/nssar_bf1.toml`); model rows take their parameters
+from block runs at the same corner.
 
 <!-- begin performance -->
 | Row | Limit | typ_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | Source | Status |
