@@ -1547,11 +1547,11 @@ A clean-clone ``bash .ci/run`` of this design on the 8-core machine took 32.0 mi
 and 237 minutes of CPU in all (``/usr/bin/time``), with every step of the test command: unit tests,
 controller testbenches, logic bench, smoke run, the drawn core's configuration, and every bench of
 ``signoff/nssar.toml`` including the 36 model runs (30 mismatch seeds and three corners at two
-supplies), the flow and the three faults. The whole circuit ran at 150 to 178 s of analysis a frame
-(10,400 to 11,500 iterations), three times its cost alone, because up to 20 simulations shared the 8
-cores in the run before it (37.1 minutes, 246 CPU-minutes, the same figures), so the benches now
-allow 75 minutes a bench and 70 minutes a simulation. An earlier clean-clone
-run of the same design with 30 minutes for the dc bench failed when its ss point ran out of time
-(38.0 minutes of wall time, 251 minutes of CPU). The whole-circuit benches were not timed apart; at
+supplies), the flow and the three faults. In the clean-clone run before it (37.1 minutes, 246
+CPU-minutes, the same figures) the whole circuit ran at 150 to 178 s of analysis a frame (10,400 to
+11,500 iterations), three times its cost alone, because up to 20 simulations shared the 8 cores. An
+earlier run with 30 minutes for the dc bench failed when its ss point ran out of time (38.0 minutes
+of wall time, 251 minutes of CPU), so the benches now allow 75 minutes a bench and 70 minutes a
+simulation. The whole-circuit benches were not timed apart; at
 about 50 s of one core a frame they take an estimated 130 CPU-minutes, over the 2 CPU-hours allowed
 (``cpu_frame`` in ``signoff/pending``). No sine segment and no dc point needed its second try.
