@@ -21,14 +21,14 @@ CORNER = "typ_1p20V_27C"
 SAMPLES = 30
 
 # log, figures and signoff cores of each bench
-# A flip sample runs FLIP_WORKERS simulations itself, so signoff runs one sample at a time.
+# A flip sample runs FLIP_WORKERS simulations itself, so signoff runs two samples at a time on 8 cores.
 BENCHES = {
-    "comparator": {"log": "run.log", "figures": [("offset_mv", "mV")], "jobs": 2},
-    "flip": {"log": "command.log", "jobs": 1,
+    "comparator": {"log": "run.log", "figures": [("offset_mv", "mV")], "jobs": 8},
+    "flip": {"log": "command.log", "jobs": 2,
              "figures": [("threshold_diff_lsb", "LSB"), ("int1_error_diff_lsb", "LSB"),
                          ("int2_error_diff_lsb", "LSB")]},
 }
-FLIP_WORKERS = "2"
+FLIP_WORKERS = "4"
 
 
 def cpu_minutes():

@@ -99,5 +99,5 @@ bash .ci/run
 | `make model` | the numpy model with its block runs at the three corners and both supplies |
 | `make sndr128` | 128 words of the whole circuit at typical on transistors and their SNDR, into the datasheet (about 2 hours of one core) |
 | `make flow` | the controller through the stock OpenROAD flow, timed at the slow and fast cell libraries with a 5% derate, and its power from the routed netlist's simulated activity (about 5 minutes on 2 cores) |
-| `make mismatch` | comparator offset and flip differences over 30 mismatch seeds at typical (about 6 hours on 2 cores), their spread into the datasheet |
+| `make mismatch` | comparator offset and flip differences over 30 mismatch seeds at typical (about 80 minutes on 8 cores), their spread into the datasheet |
 | `make test` | tables, controller, layout, unit tests, controller testbench, smoke test and signoff: the test command of CI |
