@@ -1298,10 +1298,10 @@ changes, to within 10 uV, at the bench's common mode of vdd/2 - 0.2 V. Under mis
 1 mV decides the bench's 1 mV pattern one way, so such a sample prints wrong decisions and no
 resolution time, and the bench lists those measures in ``may_fail``.
 
-A flip sample runs its four simulations two at a time (``FLIP_WORKERS=2``). In a first
-``signoff sim`` of three samples (schematic) each took 11 minutes of wall time and 22 minutes of CPU,
-so the 30 samples take about 5.5 hours. The flip figures are
-magnitudes, so their mean is above zero even where the difference itself averages out.
+A flip sample runs its four simulations side by side (``FLIP_WORKERS=4``), and signoff runs two
+samples at a time, so the sweep fills 8 cores: the 30 comparator samples took 1.8 minutes of wall
+time and a flip sample about 3 minutes. The flip figures are magnitudes, so their mean is above zero
+even where the difference itself averages out.
 
 .. begin mismatch
 
@@ -1319,38 +1319,35 @@ magnitudes, so their mean is above zero even where the difference itself average
      - 6.554 mV
      - 14.678 mV
    * - ``flip.threshold_diff_lsb``
-     - 5
-     - 0.283 LSB
-     - 0.075 LSB
-     - 0.365 LSB
+     - 16
+     - 0.140 LSB
+     - 0.046 LSB
+     - 0.239 LSB
    * - ``flip.int1_error_diff_lsb``
-     - 5
-     - 0.772 LSB
-     - 0.195 LSB
-     - 1.004 LSB
+     - 16
+     - 2.006 LSB
+     - 0.489 LSB
+     - 2.436 LSB
    * - ``flip.int2_error_diff_lsb``
-     - 5
-     - 0.198 LSB
-     - 0.256 LSB
-     - 0.632 LSB
+     - 16
+     - 2.236 LSB
+     - 0.368 LSB
+     - 2.801 LSB
 
 .. end mismatch
 
-The comparator figures come from ``make mismatch`` on the schematic of the same earlier cells (the
-comparator cell and its bench have not changed since), whose 30
-comparator samples took 5.9 minutes of wall time and 11.8 minutes of CPU. The offset's standard
-deviation of 6.55 mV is 0.70 LSB at 1.2 V, and the worst sample reached 14.7 mV. The search agrees
-with the bench's own decisions: the four samples with an offset under 1 mV decided the 1 mV pattern
-right and resolved it in 0.79 to 0.82 ns, and every other sample decided 3 or 4 of its 7 decisions
-wrong. Without mismatch the search gives +/-0.01 mV at every crossing, which is its resolution.
+The table comes from ``make mismatch`` on the schematic of this design, stopped after the first 16
+flip samples (seeds 1 to 16) for want of time and read back with ``tools/mismatch.py --collect``; the
+comparator row holds all 30 seeds. The offset's standard deviation of 6.55 mV is 0.70 LSB at 1.2 V,
+and the worst sample reached 14.7 mV. The search agrees with the bench's own decisions: samples with
+an offset under 1 mV decide the 1 mV pattern right, and every other sample decides some of its 7
+decisions wrong. Without mismatch the search gives +/-0.01 mV at every crossing, which is its
+resolution.
 
-The flip rows hold the first five samples (seeds 1 to 5) of the same ``make mismatch`` run on the
-earlier cells, which needs about 6 hours for all 30 on a shared machine. Seeds 1 to 3 gave the same
-figures to the last digit as the first ``signoff sim`` of three samples. Against the goals of 0.2,
-0.3 and 0.4 LSB, the threshold difference spread from 0.16 to 0.37 LSB, integrator 1's from 0.57 to
-1.00 LSB and integrator 2's from 0.01 to 0.63 LSB, around the 0.28, 0.83 and 0.35 LSB of the
-design bench without mismatch. Mismatch therefore moves integrator 2's difference most, and no
-sample met integrator 1's goal.
+Against the goals of 0.2, 0.3 and 0.4 LSB, the threshold difference reached 0.24 LSB in the worst of
+the 16 flip samples (0.12 LSB without mismatch), and the integrator differences stayed near their
+values without mismatch (2.11 and 2.20 LSB), which the common-mode error of the stacking sets (see
+the failure notes). The model takes these spreads for its flip differences.
 
 Whole-circuit SNDR over 128 words
 ---------------------------------
