@@ -1339,15 +1339,16 @@ even where the difference itself averages out.
 The table comes from ``make mismatch`` on the schematic of this design, stopped after the first 16
 flip samples (seeds 1 to 16) for want of time and read back with ``tools/mismatch.py --collect``; the
 comparator row holds all 30 seeds. The offset's standard deviation of 6.55 mV is 0.70 LSB at 1.2 V,
-and the worst sample reached 14.7 mV. The search agrees with the bench's own decisions: samples with
-an offset under 1 mV decide the 1 mV pattern right, and every other sample decides some of its 7
-decisions wrong. Without mismatch the search gives +/-0.01 mV at every crossing, which is its
+and the worst sample reached 14.7 mV, the same figures as the sweep on the earlier cells (the
+comparator has not changed). In that sweep the four samples with an offset under 1 mV decided the
+1 mV pattern right, and every other sample decided 3 or 4 of its 7 decisions wrong. Without mismatch the search gives +/-0.01 mV at every crossing, which is its
 resolution.
 
 Against the goals of 0.2, 0.3 and 0.4 LSB, the threshold difference reached 0.24 LSB in the worst of
 the 16 flip samples (0.12 LSB without mismatch), and the integrator differences stayed near their
 values without mismatch (2.11 and 2.20 LSB), which the common-mode error of the stacking sets (see
-the failure notes). The model takes these spreads for its flip differences.
+the failure notes). The model measures its own integrator differences at each seed in its block
+runs, and takes one comparator threshold for both states.
 
 Whole-circuit SNDR over 128 words
 ---------------------------------
