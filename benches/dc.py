@@ -24,6 +24,9 @@ COST = {"accepted": r"Accepted timepoints\s*=\s*(\d+)", "rejected": r"Rejected t
         "iterations": r"Transient iterations\s*=\s*(\d+)", "seconds": r"Total analysis time \(seconds\)\s*=\s*([\d.]+)"}
 
 
+post = runner.load_bench(ROOT, "sine_post")
+
+
 def probes():
     return " ".join(f"xdut.{name}" if name in INNER else name for name in WORD_NAMES)
 
@@ -131,7 +134,6 @@ def evaluate(folder, label, vdd, dvdd):
     applied = mean_word - float(errors.mean())
     print(f"{label}: words {' '.join(str(word) for word in words[:WORDS])}, mean {mean_word:+.3f} LSB, "
           f"input {applied:+.3f} LSB")
-    post = runner.load_bench(ROOT, "sine_post")
     levels, moves = post.last_decisions(columns, word_times[:WORDS], words[:WORDS], samples, vdd)
     return (mean_word, applied), (words[:WORDS], levels, moves)
 
