@@ -622,6 +622,14 @@ BF1 headroom and supply step at the crossings
 Tools
 -----
 
+dc bench ran out of time in CI
+   A clean-clone CI run failed because the dc bench's ss point had not finished after its 30 minutes.
+   With the model's 36 runs in the same ``signoff run`` up to 20 simulations shared the 8 cores, a
+   whole-circuit frame took 150 to 178 s of analysis instead of about 50 s, and the dc bench then ran
+   the model's block runs after its points. The block runs now go beside the points, and the
+   whole-circuit benches allow 75 minutes a bench and 70 minutes a simulation (the next clean-clone
+   run took 32.0 minutes in all). The frame cost itself stays open as ``cpu_frame``.
+
 Meas results and shell redirection
    Inside ``.control``, ``>`` in a ``let`` or ``if`` is read as output redirection. The comparisons use
    ``gt`` and ``lt``.
