@@ -29,6 +29,10 @@ XG1 wr_e_ba en pp chopb avdd avss bf2_nand3
 XG2 wr_o_ab en ppb chop avdd avss bf2_nand3
 XG3 wr_o_ba en ppb chopb avdd avss bf2_nand3
 
+* release dummy enables, high while a plate is written
+XG11 wd_e wr_e_ab wr_e_ba avdd avss bf2_nand2
+XG12 wd_o wr_o_ab wr_o_ba avdd avss bf2_nand2
+
 * stack enables, early on the comparator side and late on the DAC side, as in BF1
 XG4 stk_ob pp stk avdd avss bf2_nand2
 XG5 stk_eb ppb stk avdd avss bf2_nand2
@@ -71,6 +75,15 @@ XW4 o_b wr_o_ab oa avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28
 XW5 o_a wr_o_ab ob avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
 XW6 o_b wr_o_ba ob avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
 XW7 o_a wr_o_ba oa avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
+
+* write release dummies
+* W/L 3/0.13, half the write switch, source and drain on the plate. Each turns on as its plate's write switch
+* opens and takes back the channel charge that the switch leaves on the plate, which follows the
+* output level and would act as a gain error that moves with the supply.
+XWD0 e_a wd_e e_a avdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XWD1 e_b wd_e e_b avdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XWD2 o_a wd_o o_a avdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XWD3 o_b wd_o o_b avdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * stack switches, C_o on the N side and C_e on the P side
 * DAC side W/L 4/1: long channel, the top plates swing to VCM + 0.45 V and still conduct at ss
