@@ -70,6 +70,7 @@ CL4 w4 0 10f
 set num_threads=1
 save xdut.e_a xdut.e_b p_cmp n_top avdd vcm xdut.xha.raw xl1.raw xd1 xl1.sink
 let gains = vector(2)
+let held = vector(2)
 let ks = 1
 if vdd < 1.1
   let ks = 1.1
@@ -84,6 +85,7 @@ while k < 2
     alterparam ks = $&ks
   end
   let vo = vector(2)
+  let vb = vector(2)
   let vi = vector(2)
   let s = 0
   while s < 2
@@ -97,8 +99,10 @@ while k < 2
     let dvout = v(xdut.e_b)-v(xdut.e_a)
     let dvin = v(p_cmp)-v(n_top)
     meas tran vout find dvout at=155n
+    meas tran vheld find dvout at=143n
     meas tran vin find dvin at=143n
     let vo[s] = vout
+    let vb[s] = vheld
     let vi[s] = vin
     if k = 0
       if s = 0
@@ -112,11 +116,19 @@ while k < 2
     let s = s + 1
   end
   let gains[k] = (vo[0]-vo[1])/(vi[0]-vi[1])
+  let held[k] = (vb[0]-vb[1])/(vi[0]-vi[1])
   let k = k + 1
 end
 let g0 = gains[0]
 let g1 = gains[1]
 let shift = 100*abs(g1/g0-1)
+
+* split of the supply shift: written level before the write switches open, and after
+let h0 = held[0]
+let h1 = held[1]
+let shift_held = 100*abs(h1/h0-1)
+echo "gain_before_release = $&h0"
+echo "supply_shift_before_release_pct = $&shift_held"
 echo "gain = $&g0"
 echo "gain_stepped = $&g1"
 echo "supply_shift_pct = $&shift"
