@@ -41,6 +41,9 @@ Vch chop 0 {vs}
 
 XDUT avdd 0 p_top n_top p_cmp n_cmp ibias1 vhold vcm ten en fast pp chop clr avdd avdd 0 bf1
 
+* BF2 on the same enables, its inputs at VCM, so that four halves load the hold line as in the macro
+XBF2 avdd 0 vcm vcm vcm vcm ibias2 vhold vcm ten en pp chop clr avdd avdd bf2
+
 * loop break: fast and resistor phases, differential (2 pF a side) and common-mode loads
 * The break is closed for the transients and opened by alter before the ac run.
 Vac acin 0 dc 0 ac 1

@@ -38,6 +38,9 @@ Rpp pp_s pp 200
 Rch ch_s chop 200
 XDUT avdd 0 p_top n_top p_cmp n_cmp ibias1 vhold vcm ten en fast pp chop clr avdd avdd 0 bf1
 
+* BF2 on the same enables, its inputs at VCM, so that four halves load the hold line as in the macro
+XBF2 avdd 0 vcm vcm vcm vcm ibias2 vhold vcm ten en pp chop clr avdd avdd bf2
+
 .control
 set num_threads=1
 set noinit

@@ -8,21 +8,10 @@ Iref vref iref 10u
 Rref vref iref 10meg
 
 XDUT avdd 0 iref vcm vhold ibias1 ibias2 avdd bias
-* tails of BF1 and BF2 as the gate-line load
-XT1 t1 ibias1 0 0 sg13_lv_nmos w=32u l=2u ng=8 as=5.44p ad=5.44p ps=38.72u pd=38.72u
-XT2 t2 ibias2 0 0 sg13_lv_nmos w=24u l=2u ng=6 as=4.08p ad=4.08p ps=29.36u pd=29.36u
-Rt1 avdd t1 10k
-Rt2 avdd t2 10k
-
-* hold switches of the four disabled follower halves, on, with their source and output nodes
-XH1 h1 0 vhold avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XH2 h2 0 vhold avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XH3 h3 0 vhold avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XH4 h4 0 vhold avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-CH1 h1 0 150f
-CH2 h2 0 150f
-CH3 h3 0 120f
-CH4 h4 0 120f
+* BF1 and BF2 held, as the load on the gate lines and the hold line
+* Their four follower halves sit on vhold through the hold switches and leak into it.
+XBF1 avdd 0 vcm vcm vcm vcm ibias1 vhold vcm 0 0 0 avdd avdd 0 0 0 0 bf1
+XBF2 avdd 0 vcm vcm vcm vcm ibias2 vhold vcm 0 0 avdd avdd 0 0 0 bf2
 
 * VCM load: two top-plate reset switches, off
 CV vcm 0 50f

@@ -132,8 +132,9 @@ XM1 xd in raw raw sg13_lv_pmos w=24u l=0.5u ng=8 as=5.1p ad=4.08p ps=33.4u pd=26
 XM2 raw xg avdd avdd sg13_lv_pmos w=2u l=0.13u ng=8 as=0.425p ad=0.34p ps=5.9u pd=4.72u
 * W/L 16/2: four times the reference diode, 40 uA
 XM3 sink ibias avss avss sg13_lv_nmos w=16u l=2u ng=4 as=2.72p ad=2.72p ps=19.36u pd=19.36u
-* W/L 2/0.13: enable, turns the tail off outside the integration phase
-XM4 xd en sink avss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* W/L 4/0.13: enable, turns the tail off outside the integration phase; at 2 um its drop left the
+* tail 12 mV short of its VDSsat plus 50 mV at ss
+XM4 xd en sink avss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * W/L 4/2 gate capacitor, about 0.1 pF in inversion: sets the loop's dominant pole, because the common mode has no
 * other load. A cap_cmim here made ngspice stop with a timestep too small at every enable edge.
 XC0 avdd xd avdd avdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u

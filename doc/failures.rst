@@ -539,7 +539,23 @@ Held follower halves leaked into vhold
    replica's feedback device then carried less current and the loop set VSD too low (feedback margin
    -0.017 V at ff). A transmission gate in the input device's drain with the feedback gate pulled to
    avdd removed the leak, but the feedback gate then slewed 0.8 V at every enable and settling at ss
-   grew to 73.6 ns, so it was taken back.
+   grew to 73.6 ns, so it was taken back. The leak is now left alone and taken by a hold follower of
+   its own in the bias tree (two fingers of each follower device at 10 uA), outside the VCM loop, so
+   the replica inside the loop carries no load from the hold line. With all four halves of BF1 and
+   BF2 on the hold line, VCM at ff is 0.566 V as without them (bias bench), and the feedback margin is
+   +0.032 V at ff, +0.024 V at typ and +0.015 V at ss (bf1 bench, schematic).
+
+Supply step of 0.47% at ff came from the write release
+   At ff, 1.32 V, 85 C the bf1 bench gave a supply shift of 0.47%, which looked like the feedback
+   device's missing headroom. Measured before and after the write switches open, the written level
+   moved by 0.005% and 0.47%. The 8/0.13 PMOS write switches leave their channel charge on the plates
+   as they open, 1.46% of the signal at 1.32 V and 1.00% at 1.188 V, because that charge follows the
+   output level. A half-size PMOS dummy on each plate, source and drain on the plate, turns on as its
+   plate's write switch opens and takes the charge back. With the dummies in BF1 and BF2 the bf1
+   bench at ff gives 0.0048% before and 0.0066% after the release, gain 0.972, and BF1 settles at ss
+   in 32.37 ns as before (bf1 and bf1_settle benches, schematic, without the hold follower). Moving
+   VCM or the hold level could not have cured it, and the earlier attempts on the replica (see
+   below) are recorded for that reason.
 
 Replica latch-up and tail current error
    An always-on NMOS switch in the replica saturated at avdd - VTn and gave the replica a second
