@@ -562,7 +562,7 @@ pass, with a grounded column between every two. The follower gates ga and gb, wh
 in place, span the centre line symmetrically and cross the write-switch row there. The other nets keep
 the channel router, and xa, xb, ibias and vhold keep a track and a spine column of their own with a
 free one beside it, because charge coupled into them at the enable or at the end of the fast phase
-must settle again through the rppd. The core measures 96.8 x 147.1 um, about three times the area
+must settle again through the rppd. The core measures 103.8 x 152.1 um, about three times the area
 that the plan allows, because the routing channels take about 100 tracks, 28 of them the twins' rows
 and the grounded rows between them.
 
@@ -612,7 +612,7 @@ alone comes from ``signoff run signoff/nssar_bf1.toml`` on the mirrored core.
      - 63.2 deg
    * - bf1_drawn gain, core alone (``signoff/nssar_bf1.toml``)
      - typ, ss, ff
-     - 0.981, 0.984, 0.966
+     - 0.980, 0.984, 0.965
      -
 
 The phase margin comes from the bench's loop-break halves, which are schematic in both columns. At

@@ -18,7 +18,7 @@ ROWS = [
         "xg4.xn0", "xg4.xn1", "xg5.xn0", "xg5.xn1", "xg6.xn0", "xg6.xn1", "xg7.xn0", "xg7.xn1",
         "xi5.xn", "xi6.xn", "xi7.xn", "xi8.xn", "xi14.xn", "xi15.xn", "xi16.xn", "xi17.xn",
         "xg8.xn0", "xg8.xn1", "xg8.xn2", "xg9.xn0", "xg9.xn1", "xg9.xn2", "xi18.xn", "xi19.xn",
-        "xg10.xn0", "xg10.xn1"])],
+        "xg10.xn0", "xg10.xn1", "xg11.xn0", "xg11.xn1", "xg12.xn0", "xg12.xn1"])],
     [("p", "avdd", [
         "xi0.xp", "xi1.xp", "xi2.xp", "xi3.xp", "xi4.xp", "xi10.xp", "xi11.xp", "xi12.xp", "xi13.xp",
         "xg0.xp0", "xg0.xp1", "xg0.xp2", "xg1.xp0", "xg1.xp1", "xg1.xp2",
@@ -26,13 +26,13 @@ ROWS = [
         "xg4.xp0", "xg4.xp1", "xg5.xp0", "xg5.xp1", "xg6.xp0", "xg6.xp1", "xg7.xp0", "xg7.xp1",
         "xi5.xp", "xi6.xp", "xi7.xp", "xi8.xp", "xi14.xp", "xi15.xp", "xi16.xp", "xi17.xp",
         "xg8.xp0", "xg8.xp1", "xg8.xp2", "xg9.xp0", "xg9.xp1", "xg9.xp2", "xi18.xp", "xi19.xp",
-        "xg10.xp0", "xg10.xp1"])],
+        "xg10.xp0", "xg10.xp1", "xg11.xp0", "xg11.xp1", "xg12.xp0", "xg12.xp1"])],
     [("n", "avss", [
         "xha.xm3", "xha.xm4", "xk0", "xs0", "xs1", "xr1", "xd5", "xn3", "xn0", "xq0",
         "xq1~", "xn2~", "xn1~", "xd6", "xr2~", "xs3~", "xs2~", "xk2", "xhb.xm4~", "xhb.xm3"])],
     [("p", "avdd", [
-        "xha.xc0", "xha.xm2", "xha.xp0", "xha.xh0", "xha.xh1", "xk1", "xw7", "xw6", "xw5", "xw4",
-        "xw3", "xw2", "xw1", "xw0", "xk3", "xhb.xh1", "xhb.xh0", "xhb.xp0", "xhb.xm2", "xhb.xc0"])],
+        "xha.xc0", "xha.xm2", "xha.xp0", "xha.xh0", "xha.xh1", "xk1", "xwd2", "xwd3", "xw7", "xw6",
+        "xw5", "xw4", "xw3", "xw2", "xw1", "xw0", "xwd0", "xwd1", "xk3", "xhb.xh1", "xhb.xh0", "xhb.xp0", "xhb.xm2", "xhb.xc0"])],
     [("p", "xha/raw", ["xha.xm1/0-3"]), ("p", "xhb/raw", ["xhb.xm1/0-3"]),
      ("p", "xhb/raw", ["xhb.xm1/4-7"]), ("p", "xha/raw", ["xha.xm1/4-7"])],
     [("res", "avss", ["xha.xr0", "xhb.xr0"])],
