@@ -11,22 +11,27 @@ all: tables rtl layout
 tables:
 	$(PYTHON) tools/tables.py --out build/tables
 
-# drawn BF1 core
-layout: build/gds/bf1.gds
+# drawn BF1 and BF2 cores
+layout: build/gds/bf1.gds build/gds/bf2.gds
 
-build/gds/bf1.gds: layout/bf1.py cells/bf1.spice
+build/gds/bf1.gds: layout/buffer.py cells/bf1.spice
 	mkdir -p build/gds
-	$(PYTHON) layout/bf1.py --schematic cells/bf1.spice --out $@
+	$(PYTHON) layout/buffer.py bf1 --schematic cells/bf1.spice --out $@
+
+build/gds/bf2.gds: layout/buffer.py cells/bf2.spice
+	mkdir -p build/gds
+	$(PYTHON) layout/buffer.py bf2 --schematic cells/bf2.spice --out $@
 
 # couplings of the flip nets in the drawn core's extraction
 couplings: layout
 	signoff extract signoff/nssar_bf1.toml bf1
 	$(PYTHON) tools/couplings.py build/extracted/bf1.spice
 
-# pictures for the datasheet: the drawn core in the kit's layer colours, BF1 settling and the model's curves
+# pictures for the datasheet: the drawn cores in the kit's layer colours, BF1 settling and the model's curves
 PYTHON_EXE ?= python3
 pictures: layout
 	$(PYTHON_EXE) tools/render_layout.py build/gds/bf1.gds doc/bf1_layout.png
+	$(PYTHON_EXE) tools/render_layout.py build/gds/bf2.gds doc/bf2_layout.png
 	$(PYTHON) tools/plots.py --out build/plots
 
 # controller sources, with the simulation model of the kit's clock gate

@@ -99,14 +99,6 @@ XK0 o_a clr o_b avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XK1 o_a clrb o_b avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XK2 e_a clr e_b avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XK3 e_a clrb e_b avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* estimated wire load
-Cw0 oa avss 10f
-Cw1 ob avss 10f
-Cw2 o_a avss 5f
-Cw3 o_b avss 5f
-Cw4 e_a avss 5f
-Cw5 e_b avss 5f
 .ends bf2
 
 .subckt bf2_half avdd avss in out xd xg ibias vhold en
@@ -125,10 +117,6 @@ XC0 avdd xd avdd avdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * hold at the operating level while disabled
 * W/L 0.5/0.13: on only with the follower off, as in BF1
 XH1 out en vhold avdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* estimated wire load
-Cw0 out avss 5f
-Cw1 xd avss 3f
 .ends bf2_half
 
 .subckt bf2_inv y a avdd avss

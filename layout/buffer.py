@@ -1,4 +1,4 @@
-# BF1 drawn core
+# BF1 and BF2 drawn cores
 import argparse
 import os
 import re
@@ -6,37 +6,55 @@ from collections import defaultdict
 
 import gdstk
 
-# Rows from the bottom up. Each group gets its own guard ring (and n-well for p):
-# (kind, bulk net, [flat device names]). NAME/j-k draws fingers j to k of NAME alone, and NAME~
+# Rows from the bottom up, one table for each core. Each group gets its own guard ring (and n-well
+# for p): (kind, bulk net, [flat device names]). NAME/j-k draws fingers j to k of NAME alone, and NAME~
 # swaps its source and drain strips. Every row is centred on the core's centre line, and rows 2 and 3
-# place each device of the P side and C_o opposite its flip twin.
-ROWS = [
-    [("n", "avss", [
-        "xi0.xn", "xi1.xn", "xi2.xn", "xi3.xn", "xi4.xn", "xi10.xn", "xi11.xn", "xi12.xn", "xi13.xn",
-        "xg0.xn0", "xg0.xn1", "xg0.xn2", "xg1.xn0", "xg1.xn1", "xg1.xn2",
-        "xg2.xn0", "xg2.xn1", "xg2.xn2", "xg3.xn0", "xg3.xn1", "xg3.xn2",
-        "xg4.xn0", "xg4.xn1", "xg5.xn0", "xg5.xn1", "xg6.xn0", "xg6.xn1", "xg7.xn0", "xg7.xn1",
-        "xi5.xn", "xi6.xn", "xi7.xn", "xi8.xn", "xi14.xn", "xi15.xn", "xi16.xn", "xi17.xn",
-        "xg8.xn0", "xg8.xn1", "xg8.xn2", "xg9.xn0", "xg9.xn1", "xg9.xn2", "xi18.xn", "xi19.xn",
-        "xg10.xn0", "xg10.xn1", "xg11.xn0", "xg11.xn1", "xg12.xn0", "xg12.xn1"])],
-    [("p", "avdd", [
-        "xi0.xp", "xi1.xp", "xi2.xp", "xi3.xp", "xi4.xp", "xi10.xp", "xi11.xp", "xi12.xp", "xi13.xp",
-        "xg0.xp0", "xg0.xp1", "xg0.xp2", "xg1.xp0", "xg1.xp1", "xg1.xp2",
-        "xg2.xp0", "xg2.xp1", "xg2.xp2", "xg3.xp0", "xg3.xp1", "xg3.xp2",
-        "xg4.xp0", "xg4.xp1", "xg5.xp0", "xg5.xp1", "xg6.xp0", "xg6.xp1", "xg7.xp0", "xg7.xp1",
-        "xi5.xp", "xi6.xp", "xi7.xp", "xi8.xp", "xi14.xp", "xi15.xp", "xi16.xp", "xi17.xp",
-        "xg8.xp0", "xg8.xp1", "xg8.xp2", "xg9.xp0", "xg9.xp1", "xg9.xp2", "xi18.xp", "xi19.xp",
-        "xg10.xp0", "xg10.xp1", "xg11.xp0", "xg11.xp1", "xg12.xp0", "xg12.xp1"])],
-    [("n", "avss", [
-        "xha.xm3", "xha.xm4", "xk0", "xs0", "xs1", "xr1", "xd5", "xn3", "xn0", "xq0",
-        "xq1~", "xn2~", "xn1~", "xd6", "xr2~", "xs3~", "xs2~", "xk2", "xhb.xm4~", "xhb.xm3"])],
-    [("p", "avdd", [
-        "xha.xc0", "xha.xm2", "xha.xp0", "xha.xh0", "xha.xh1", "xk1", "xwd2", "xwd3", "xw7", "xw6",
-        "xw5", "xw4", "xw3", "xw2", "xw1", "xw0", "xwd0", "xwd1", "xk3", "xhb.xh1", "xhb.xh0", "xhb.xp0", "xhb.xm2", "xhb.xc0"])],
-    [("p", "xha/raw", ["xha.xm1/0-3"]), ("p", "xhb/raw", ["xhb.xm1/0-3"]),
-     ("p", "xhb/raw", ["xhb.xm1/4-7"]), ("p", "xha/raw", ["xha.xm1/4-7"])],
-    [("res", "avss", ["xha.xr0", "xhb.xr0"])],
-]
+# place each device of the left twins opposite its flip twin.
+LOGIC = [
+    "xi0.xn", "xi1.xn", "xi2.xn", "xi3.xn", "xi4.xn", "xi10.xn", "xi11.xn", "xi12.xn", "xi13.xn",
+    "xg0.xn0", "xg0.xn1", "xg0.xn2", "xg1.xn0", "xg1.xn1", "xg1.xn2",
+    "xg2.xn0", "xg2.xn1", "xg2.xn2", "xg3.xn0", "xg3.xn1", "xg3.xn2",
+    "xg4.xn0", "xg4.xn1", "xg5.xn0", "xg5.xn1", "xg6.xn0", "xg6.xn1", "xg7.xn0", "xg7.xn1",
+    "xi5.xn", "xi6.xn", "xi7.xn", "xi8.xn", "xi14.xn", "xi15.xn", "xi16.xn", "xi17.xn",
+    "xg8.xn0", "xg8.xn1", "xg8.xn2", "xg9.xn0", "xg9.xn1", "xg9.xn2", "xi18.xn", "xi19.xn",
+    "xg10.xn0", "xg10.xn1", "xg11.xn0", "xg11.xn1", "xg12.xn0", "xg12.xn1"]
+
+
+# Logic rows: the NMOS list, or its PMOS twin, without the gates that a core lacks
+def logic_row(kind, bulk, absent=()):
+    return [(kind, bulk, [name.replace(".xn", ".x" + kind) for name in LOGIC if name.split(".")[0] not in absent])]
+
+
+ROWS = {
+    "bf1": [
+        logic_row("n", "avss"),
+        logic_row("p", "avdd"),
+        [("n", "avss", [
+            "xha.xm3", "xha.xm4", "xk0", "xs0", "xs1", "xr1", "xd5", "xn3", "xn0", "xq0",
+            "xq1~", "xn2~", "xn1~", "xd6", "xr2~", "xs3~", "xs2~", "xk2", "xhb.xm4~", "xhb.xm3"])],
+        [("p", "avdd", [
+            "xha.xc0", "xha.xm2", "xha.xp0", "xha.xh0", "xha.xh1", "xk1", "xwd2", "xwd3", "xw7", "xw6",
+            "xw5", "xw4", "xw3", "xw2", "xw1", "xw0", "xwd0", "xwd1", "xk3", "xhb.xh1", "xhb.xh0", "xhb.xp0",
+            "xhb.xm2", "xhb.xc0"])],
+        [("p", "xha/raw", ["xha.xm1/0-3"]), ("p", "xhb/raw", ["xhb.xm1/0-3"]),
+         ("p", "xhb/raw", ["xhb.xm1/4-7"]), ("p", "xha/raw", ["xha.xm1/4-7"])],
+        [("res", "avss", ["xha.xr0", "xhb.xr0"])],
+    ],
+    # BF2 puts C_o on the N side, so n_top and n_cmp stand on the left beside C_o. It has no rppd row,
+    # and its input devices' wells are tied to the follower outputs.
+    "bf2": [
+        logic_row("n", "avss", ("xi2", "xi4")),
+        logic_row("p", "avdd", ("xi2", "xi4")),
+        [("n", "avss", [
+            "xha.xm3", "xha.xm4", "xk0", "xs0", "xs1", "xn1", "xn2", "xq0",
+            "xq1~", "xn0~", "xn3~", "xs3~", "xs2~", "xk2", "xhb.xm4~", "xhb.xm3"])],
+        [("p", "avdd", [
+            "xha.xc0", "xha.xm2", "xha.xh1", "xk1", "xwd2", "xwd3", "xw7", "xw6", "xw5", "xw4",
+            "xw3", "xw2", "xw1", "xw0", "xwd0", "xwd1", "xk3", "xhb.xh1", "xhb.xm2", "xhb.xc0"])],
+        [("p", "oa", ["xha.xm1/0-1"]), ("p", "ob", ["xhb.xm1/0-1"]),
+         ("p", "ob", ["xhb.xm1/2-3"]), ("p", "oa", ["xha.xm1/2-3"])],
+    ],
+}
 
 # Rows drawn upside down, so that their gates face the channel above
 FLIPPED = {0}
@@ -48,14 +66,18 @@ ALIGNED = {0, 1}
 # Capacitor array above the rows: (name, column, row) of each MIM, None for a dummy
 CAPS = [("xco", 0, 0), ("xce", 1, 0), (None, 0, 1), (None, 1, 1)]
 
-# Flip twins, drawn as mirror images about the centre line, first the P side or C_o, then the N side or
-# C_e. A net that the flip leaves in place is its own twin and gets a spine on either side.
-# The twins run in shared rows of the channels, the P net left of the centre line and the N net right of
-# it, with a grounded row between every two and a grounded spine column between every two spines, so
-# that each plate and input node sees the same neighbours in both flip states.
-TWINS = [("o_a", "e_b"), ("o_b", "e_a"), ("p_top", "n_top"), ("p_cmp", "n_cmp"), ("ga", "ga"), ("gb", "gb")]
+# Flip twins, drawn as mirror images about the centre line, first the left net (C_o's side), then the
+# right one. A net that the flip leaves in place is its own twin and gets a spine on either side.
+# The twins run in shared rows of the channels, the left net left of the centre line and the right net
+# right of it, with a grounded row between every two and a grounded spine column between every two
+# spines, so that each plate and input node sees the same neighbours in both flip states.
+PLATES = [("o_a", "e_b"), ("o_b", "e_a")]
+GATES = [("ga", "ga"), ("gb", "gb")]
+TWINS = {
+    "bf1": PLATES + [("p_top", "n_top"), ("p_cmp", "n_cmp")] + GATES,
+    "bf2": PLATES + [("n_top", "p_top"), ("n_cmp", "p_cmp")] + GATES,
+}
 SHIELD = "avss"
-FLIP_NETS = {net for pair in TWINS for net in pair} | {SHIELD}
 
 # Nets on a track and a spine column of their own, with a free track above and free columns beside
 # Charge coupled into a follower drain or the bias at the enable or the fast-phase edge must settle
@@ -116,7 +138,7 @@ class Drawing:
 
 
 # Read the schematic
-def read_netlist(path, top="bf1"):
+def read_netlist(path, top):
     subckts, current = {}, None
     for raw in open(path):
         line = raw.split(";")[0].strip().lower()
@@ -365,25 +387,27 @@ def assign_tracks(segments):
 
 
 # Rows of the flip twins in one channel, from the rows' side outward; None is a grounded row
-def twin_rows(nets, has_shield):
+def twin_rows(twins, nets, has_shield):
     rows = [None]
-    for pair in TWINS:
+    for pair in twins:
         if pair[0] in nets or pair[1] in nets:
             rows += [pair, None]
     return rows if len(rows) > 1 or has_shield else []
 
 
-def build(schematic, out):
-    ports, devices = read_netlist(schematic)
+def build(core, schematic, out):
+    ports, devices = read_netlist(schematic, core)
+    rows, twins = ROWS[core], TWINS[core]
+    flip_nets = {net for pair in twins for net in pair} | {SHIELD}
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    top = library.new_cell("bf1")
+    top = library.new_cell(core)
     draw = Drawing(top)
     used = set()
 
     # place rows in their own cells, centred on one line, then stack them with channels between
     row_cells, row_pins, row_extent, row_x = [], [], [], []
-    for index, groups in enumerate(ROWS):
-        cell = gdstk.Cell(f"bf1_row{index}")
+    for index, groups in enumerate(rows):
+        cell = gdstk.Cell(f"{core}_row{index}")
         pins, low, high, width = place_row(cell, devices, groups, used)
         if index in FLIPPED:
             pins = [(net, x, -y, "down" if way == "up" else "up") for net, x, y, way in pins]
@@ -407,11 +431,11 @@ def build(schematic, out):
     free_ports = [port for port in ports if not any(port == pin[0] for pins in row_pins for pin in pins)]
 
     # draw the capacitors now, for their pins join the top channel; the alley lies on the centre line
-    cap_cell = gdstk.Cell("bf1_caps")
+    cap_cell = gdstk.Cell(f"{core}_caps")
     cap_pins = place_caps(cap_cell, devices, used)
     cap_x = middle - MIM_SIDE - ALLEY / 2
     for net, x, y, way in cap_pins:
-        channel_pins[len(ROWS)].append((net, x + cap_x, y, way, "caps"))
+        channel_pins[len(rows)].append((net, x + cap_x, y, way, "caps"))
     # give a port that no device uses a labelled stub, so that LVS still finds it
     channel_pins[0] += [(port, 0.6 * index, None, "stub", None) for index, port in enumerate(free_ports)]
     missing = sorted(set(devices) - used)
@@ -428,7 +452,7 @@ def build(schematic, out):
     spine_x, shield_x = defaultdict(list), [column_x("left", 0), column_x("right", 0)]
 
     # twin spines beside the rows that they pass, with grounded columns between them, mirrored
-    twin_spines = [pair for pair in TWINS if pair[0] != pair[1] and len(channels_of[pair[0]] | channels_of[pair[1]]) > 1]
+    twin_spines = [pair for pair in twins if pair[0] != pair[1] and len(channels_of[pair[0]] | channels_of[pair[1]]) > 1]
     twin_channels = set().union(*(channels_of[net] for pair in twin_spines for net in pair))
     passed = max(width for index, width in enumerate(widths) if min(twin_channels) <= index < max(twin_channels))
     inner_x = []
@@ -445,7 +469,7 @@ def build(schematic, out):
 
     # other nets share a column with spines whose channels lie wholly below; a quiet spine has free columns beside it
     blocked = float("inf")
-    spine_nets = sorted((net for net in channels_of if net not in FLIP_NETS), key=lambda net: (min(channels_of[net]), net))
+    spine_nets = sorted((net for net in channels_of if net not in flip_nets), key=lambda net: (min(channels_of[net]), net))
     columns = {"left": [], "right": []}
     for net in spine_nets:
         if len(channels_of[net]) < 2:
@@ -468,32 +492,32 @@ def build(schematic, out):
     # assign tracks: the twins' rows beside the row that holds most of their pins, the other nets apart
     track_index, spans, channel_height = {}, {}, {}
     shield_low, shield_high = min(shield_x) - 0.3, max(shield_x) + 0.3
-    for channel in range(len(ROWS) + 1):
+    for channel in range(len(rows) + 1):
         xs_of = defaultdict(list)
         for net, x, *_ in channel_pins[channel]:
             xs_of[net].append(x)
             xs_of[net] += spine_x.get(net, [])
         for net, xs in xs_of.items():
             spans[(channel, net)] = (min(xs) - 0.3, max(xs) + 0.3)
-        generic = [(net, *spans[(channel, net)]) for net in xs_of if net not in FLIP_NETS]
+        generic = [(net, *spans[(channel, net)]) for net in xs_of if net not in flip_nets]
         placed, count = assign_tracks(generic)
-        rows = twin_rows(set(xs_of), SHIELD in xs_of)
-        from_above = sum(1 for net, _, _, _, owner in channel_pins[channel] if net in FLIP_NETS and owner in ("caps", channel))
-        above = from_above > sum(1 for pin in channel_pins[channel] if pin[0] in FLIP_NETS) / 2
+        pairs = twin_rows(twins, set(xs_of), SHIELD in xs_of)
+        from_above = sum(1 for net, _, _, _, owner in channel_pins[channel] if net in flip_nets and owner in ("caps", channel))
+        above = from_above > sum(1 for pin in channel_pins[channel] if pin[0] in flip_nets) / 2
         for net, index in placed.items():
-            track_index[(channel, net)] = index + (0 if above else len(rows))
-        for place, pair in enumerate(rows):
-            index = count + len(rows) - 1 - place if above else place
+            track_index[(channel, net)] = index + (0 if above else len(pairs))
+        for place, pair in enumerate(pairs):
+            index = count + len(pairs) - 1 - place if above else place
             if pair is None:
                 track_index.setdefault((channel, SHIELD), []).append(index)
             else:
                 for net in pair:
                     track_index[(channel, net)] = index
-        channel_height[channel] = (count + len(rows)) * TRACK + 0.6
+        channel_height[channel] = (count + len(pairs)) * TRACK + 0.6
 
     # keep each twin on its own side of the centre line
     for (channel, net), (low, high) in spans.items():
-        for left, right in TWINS:
+        for left, right in twins:
             if left != right and net == left:
                 assert high < middle - 0.2, f"{net} crosses the centre line in channel {channel}"
             if left != right and net == right:
@@ -502,10 +526,10 @@ def build(schematic, out):
     # stack channels and rows
     y = 0.0
     channel_y, row_y = {}, []
-    for index in range(len(ROWS) + 1):
+    for index in range(len(rows) + 1):
         channel_y[index] = y + 0.3
         y += channel_height[index]
-        if index < len(ROWS):
+        if index < len(rows):
             low, high = row_extent[index]
             row_y.append(y - low)
             y += high - low
@@ -577,12 +601,14 @@ def build(schematic, out):
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     library.write_gds(out)
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"bf1: {len(devices)} devices, {x1 - x0:.1f} x {y1 - y0:.1f} um, written to {out}")
+    print(f"{core}: {len(devices)} devices, {x1 - x0:.1f} x {y1 - y0:.1f} um, written to {out}")
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(description="Draw the BF1 core")
-    parser.add_argument("--schematic", default="cells/bf1.spice")
-    parser.add_argument("--out", default="build/gds/bf1.gds")
+    parser = argparse.ArgumentParser(description="Draw the BF1 or BF2 core")
+    parser.add_argument("core", nargs="?", choices=sorted(ROWS), default="bf1")
+    parser.add_argument("--schematic", help="default cells/CORE.spice")
+    parser.add_argument("--out", help="default build/gds/CORE.gds")
     arguments = parser.parse_args()
-    build(arguments.schematic, arguments.out)
+    core = arguments.core
+    build(core, arguments.schematic or f"cells/{core}.spice", arguments.out or f"build/gds/{core}.gds")
