@@ -1,18 +1,14 @@
 BF1 drawn core gain
 .param vd=0.02
 
-* VCM and hold level at each corner, chosen by its supply
-* Both are the bias tree's outputs on its schematic, as its bias bench printed them with no mismatch
-* draw (vcm_v and vhold_v at ss 1.08 V, typ 1.2 V and ff 1.32 V).
-.param vcm_level={vdd < 1.14 ? 0.24671 : (vdd < 1.26 ? 0.39831 : 0.5658)}
-.param vhold_level={vdd < 1.14 ? 0.81175 : (vdd < 1.26 ? 0.90039 : 0.99509)}
-
-* supplies, levels and the tail reference
+* supplies, and VCM, the hold level and the tail bias from the bias tree
+* The bias tree is not drawn, so the deck includes its schematic. Listed as a cell of the
+* configuration without a layout, it would hold the row to the schematic.
 Vdd avdd 0 {vdd}
-Vcm vcm 0 {vcm_level}
-Vhd vhold 0 {vhold_level}
-Iref avdd ibias 10u
-XREF ibias ibias 0 0 sg13_lv_nmos w=4u l=2u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Iref avdd iref 10u
+Rref avdd iref 10meg
+.include cells/bias.spice
+XB avdd 0 iref vcm vhold ibias1 ibias2 avdd bias
 
 * DAC top plates: 1.62 pF each, reset to VCM, then stepped from their bottom plates
 XTP p_top tp_reset vcm 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -42,7 +38,7 @@ Rfa fa_s fast 200
 Vpp pp 0 {vdd}
 Vch chop 0 {vdd}
 
-XDUT avdd 0 p_top n_top p_cmp n_cmp ibias vhold vcm ten en fast pp chop clr avdd avdd 0 bf1
+XDUT avdd 0 p_top n_top p_cmp n_cmp ibias1 vhold vcm ten en fast pp chop clr avdd avdd 0 bf1
 
 .control
 set num_threads=1

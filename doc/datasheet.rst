@@ -572,8 +572,10 @@ equals its image to within 0.02 fF.
 
 ``signoff/nssar_bf1.toml`` checks DRC and LVS of the drawn core and holds ``bf1_gain`` on its
 extracted netlist (capacitance only) at the three corners with ``benches/bf1_drawn.sp``, which
-places the core alone with the bias from bench sources at the levels that the bias cell gives at
-each corner. ``signoff/nssar.toml`` still simulates the BF1 schematic, because with the extracted
+places the core alone and takes VCM, the hold level and the tail bias from the bias tree's
+schematic. The bias tree is not drawn, so the deck includes ``cells/bias.spice`` itself. Listed
+in the configuration's ``[library] cells`` with no layout, it would make signoff hold the row to
+the schematic and fail it ("bias has no layout yet"). ``signoff/nssar.toml`` still simulates the BF1 schematic, because with the extracted
 core in the whole circuit the two flip states differ by more than the flip goals allow (see the
 failure notes). It can take the core by giving bf1 its layout in a ``[[cell]]`` entry, with ``bf1_half``
 taken from the schematic for the loop-break halves of the bf1 bench, and the figures below were made
@@ -612,7 +614,7 @@ alone comes from ``signoff run signoff/nssar_bf1.toml`` on the mirrored core.
      - 63.2 deg
    * - bf1_drawn gain, core alone (``signoff/nssar_bf1.toml``)
      - typ, ss, ff
-     - 0.980, 0.984, 0.965
+     - 0.980, 0.982, 0.973
      -
 
 The phase margin comes from the bench's loop-break halves, which are schematic in both columns. At
