@@ -22,10 +22,12 @@ build/gds/bf2.gds: layout/buffer.py cells/bf2.spice
 	mkdir -p build/gds
 	$(PYTHON) layout/buffer.py bf2 --schematic cells/bf2.spice --out $@
 
-# couplings of the flip nets in the drawn core's extraction
+# couplings of the flip nets in the drawn cores' extractions
 couplings: layout
 	signoff extract signoff/nssar_bf1.toml bf1
 	$(PYTHON) tools/couplings.py build/extracted/bf1.spice
+	signoff extract signoff/nssar_bf2.toml bf2
+	$(PYTHON) tools/couplings.py build/extracted/bf2.spice
 
 # pictures for the datasheet: the drawn cores in the kit's layer colours, BF1 settling and the model's curves
 PYTHON_EXE ?= python3
@@ -89,9 +91,9 @@ pytest:
 # the project's test command
 test: all pytest rtl-test smoke signoff
 
-# every configuration in signoff/, each run whole, the drawn core first
+# every configuration in signoff/, each run whole, the drawn cores first
 signoff: rtl layout
-	@status=0; for config in signoff/nssar_bf1.toml $(CONFIG); do \
+	@status=0; for config in signoff/nssar_bf1.toml signoff/nssar_bf2.toml $(CONFIG); do \
 	  echo "signoff: $$config"; signoff run $$config || status=1; \
 	done; exit $$status
 

@@ -517,7 +517,7 @@ Blocks
        followers start one cycle ahead of the write, on ``bias_en``; drawn (see below)
    * - bf2
      - the same without the resistors, 20 uA each at the same current densities, C_o2 and C_e2 (1 pF,
-       equal to C1), with the same parked gates and early start
+       equal to C1), with the same parked gates and early start; drawn (see below)
    * - bias
      - cascoded reference and mirrors from iref, gated tail bias lines, and a replica follower half at
        1/8 of BF1 in a loop that sets VCM so that the replica's feedback device keeps its VDSsat plus
@@ -526,16 +526,18 @@ Blocks
      - clock receiver, break-before-make delays, the swap window (``stk``, ``stkn``, ``cres``) and
        switch drivers
 
-Drawn core
-----------
+Drawn cores
+-----------
 
-BF1 with its two integration capacitors is drawn by ``layout/bf1.py``, a short gdstk script that
-reads the device sizes from ``cells/bf1.spice`` and places every device by a table of rows.
-``make layout`` writes ``build/gds/bf1.gds``. The follower input devices are split into single
-fingers placed A B B A in common centroid, each group in its own n-well tied to its source. C_o1 and
-C_e1 (25.8 x 25.8 um) sit side by side in the lower row of a 2 x 2 array, with two dummy capacitors
-whose plates are tied to avss above them. Each device group has its own guard ring, and every port is
-labelled on Metal3 in the top cell.
+BF1 and BF2, each with its two integration capacitors, are drawn by ``layout/buffer.py``, a short
+gdstk script that reads the device sizes from the cell's schematic and places every device by the
+core's table of rows (``python3 layout/buffer.py bf2``). ``make layout`` writes
+``build/gds/bf1.gds`` and ``build/gds/bf2.gds``. The rest of this section describes BF1, and BF2
+follows at its end. The follower input devices are split into single fingers placed A B B A in
+common centroid, each group in its own n-well tied to its source. C_o1 and C_e1 (25.8 x 25.8 um) sit
+side by side in the lower row of a 2 x 2 array, with two dummy capacitors whose plates are tied to
+avss above them. Each device group has its own guard ring, and every port is labelled on Metal3 in
+the top cell.
 
 The core is drawn as a mirror image about its centre line, so that the two flip states see the same
 parasitics. Each net that the flip exchanges has a twin on the other side of that line:
@@ -573,13 +575,14 @@ equals its image to within 0.02 fF.
 ``signoff/nssar_bf1.toml`` checks DRC and LVS of the drawn core and holds ``bf1_gain`` on its
 extracted netlist (capacitance only) at the three corners with ``benches/bf1_drawn.sp``, which
 places the core alone and takes VCM, the hold level and the tail bias from the bias tree's
-schematic. The bias tree is not drawn, so the deck includes ``cells/bias.spice`` itself. Listed
-in the configuration's ``[library] cells`` with no layout, it would make signoff hold the row to
-the schematic and fail it ("bias has no layout yet"). ``signoff/nssar.toml`` still simulates the BF1 schematic, because with the extracted
-core in the whole circuit the two flip states differ by more than the flip goals allow (see the
-failure notes). It can take the core by giving bf1 its layout in a ``[[cell]]`` entry, with ``bf1_half``
-taken from the schematic for the loop-break halves of the bf1 bench, and the figures below were made
-that way. ``make pictures`` renders the picture below with the kit's layer colours.
+schematic. The bias tree is not drawn, so the deck includes ``cells/bias.spice`` itself. Listed in
+the configuration's ``[library] cells`` with no layout, it would make signoff hold the row to the
+schematic and fail it ("bias has no layout yet"). ``signoff/nssar.toml`` still simulates the BF1
+schematic, because with the extracted core in the whole circuit the two flip states differ by more
+than the flip goals allow (see the failure notes). It can take the core by giving bf1 its layout in
+a ``[[cell]]`` entry, with ``bf1_half`` taken from the schematic for the loop-break halves of the
+bf1 bench, and the figures below were made that way. ``make pictures`` renders the picture below
+with the kit's layer colours.
 
 .. image:: bf1_layout.png
    :width: 240
@@ -621,6 +624,60 @@ The phase margin comes from the bench's loop-break halves, which are schematic i
 ff the supply step misses the row on the schematic, while the extracted core meets it; the cause of
 the difference has not been traced. The flip bench on the extracted core is described in the
 failure notes.
+
+BF2 drawn core
+~~~~~~~~~~~~~~
+
+BF2 is drawn as BF1's twin: the same capacitor array with its dummies, the same switch rows, guard
+rings and mirrored routing, without BF1's rppd row, its comparator-node reset (XR1, XR2, XD5, XD6) and
+the inverters that only BF1 has. Its stack switches put C_o on the N side, so n_top and n_cmp are the
+left twins beside C_o, and each capacitor keeps its top plate on the net that the schematic gives it
+(o_b for C_o2, e_a for C_e2). The input devices' n-wells are tied to the follower outputs, as the
+schematic's bulk connection asks. The core measures 98.9 x 145.3 um, and every coupling between its
+flip nets equals its flip image to within 0.01 fF.
+
+.. image:: bf2_layout.png
+   :width: 240
+
+``signoff/nssar_bf2.toml`` checks DRC and LVS and holds ``bf2_stability`` on the extracted core at
+the three corners. A loop break cannot be placed in an extracted netlist, so ``benches/bf2_drawn.sp``
+takes the phase margin from the closed loop. With the followers on and writing, it steps the read
+nodes by 10 mV, differentially and in common mode, in both write states, and reads the first
+overshoot of the written plates. The damping ratio of a two-pole loop with that overshoot gives the
+phase margin, and the least of the four steps is the figure. A step without overshoot counts as
+critically damped (76.3 deg). The deck runs unchanged on the schematic (``signoff sim
+signoff/nssar_bf2.toml bf2 --schematic``), which checks the method against the loop break of
+``benches/bf2.sp`` (``signoff sim signoff/nssar.toml bf2 --schematic``). The extracted column comes
+from ``signoff run signoff/nssar_bf2.toml``. Differential and common-mode figures are given as
+DM / CM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop break, schematic (bf2)
+     - Closed-loop step, schematic
+     - Closed-loop step, extracted core
+   * - typ_1p20V_27C
+     - 55.8 / 75.6 deg
+     - 46.9 / 63.8 deg
+     - 45.5 / 52.0 deg
+   * - ss_1p08V_m40C
+     - 74.2 / 79.0 deg
+     - 62.8 / 64.6 deg
+     - 60.8 / 53.7 deg
+   * - ff_1p32V_85C
+     - 48.1 / 73.3 deg
+     - 39.8 / 63.2 deg
+     - 39.0 / 51.0 deg
+
+On the schematic the closed-loop figure lies 8.3 to 11.4 deg below the loop break. The two benches
+do not hold the same loop: the loop break drives the follower gate from an ideal source and loads
+the output with one write switch and 2 pF, while the closed-loop bench runs the whole cell, with the
+gate fed through its chopper switch and the output loaded by every switch on it. The extracted core
+loses another 1 to 2 deg differentially and 11 to 12 deg in common mode, where the plates' and
+outputs' wiring is the follower's only load. At ff the row is missed on the extracted core and on
+the schematic alike (see ``signoff/pending``).
 
 Controller implementation
 -------------------------

@@ -1,4 +1,4 @@
-"""Couplings of BF1's flip nets in an extracted netlist."""
+"""Couplings of a drawn core's flip nets in an extracted netlist."""
 import argparse
 import itertools
 import re
@@ -73,7 +73,7 @@ def flip_differences(couplings, totals, nets=NETS):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Report the couplings of BF1's flip nets")
+    parser = argparse.ArgumentParser(description="Report the couplings of a drawn core's flip nets")
     parser.add_argument("netlist")
     parser.add_argument("--least", type=float, default=0.05, help="smallest coupling listed, fF")
     arguments = parser.parse_args()

@@ -89,10 +89,10 @@ bash .ci/run
 | `make rtl-baseline` | the controller with `cal_skip` high against its version before the calibration, cycle for cycle |
 | `make rtl-synth` | generic yosys synthesis of the controller and its cell count |
 | `make pytest` | unit tests of the measurement code |
-| `make layout` | draws the BF1 core into `build/gds/bf1.gds` |
-| `make couplings` | extracts the drawn core and lists the couplings of its flip nets beside their images under the flip |
-| `make pictures` | renders `doc/bf1_layout.png` from the drawn core, and the datasheet's curves (BF1 settling at ss, the model's spectrum and SNDR against input; needs matplotlib) |
-| `make signoff` | `signoff run` on `signoff/nssar_bf1.toml` (the drawn core) and `signoff/nssar.toml` |
+| `make layout` | draws the BF1 and BF2 cores into `build/gds/bf1.gds` and `build/gds/bf2.gds` |
+| `make couplings` | extracts the drawn cores and lists the couplings of their flip nets beside their images under the flip |
+| `make pictures` | renders `doc/bf1_layout.png` and `doc/bf2_layout.png` from the drawn cores, and the datasheet's curves (BF1 settling at ss, the model's spectrum and SNDR against input; needs matplotlib) |
+| `make signoff` | `signoff run` on `signoff/nssar_bf1.toml` and `signoff/nssar_bf2.toml` (the drawn cores) and `signoff/nssar.toml` |
 | `make tolerance-check` | a frame with forced decisions and a free-running five-word sine segment, each at the benches' tolerances and at the reference ones |
 | `make design-benches` | the benches that gate no row, at the three corners |
 | `make crossings` | each block's shortest bench at the crossed corners (about 8 minutes on 2 cores), its table into the datasheet |
