@@ -45,6 +45,8 @@ XDUT avdd 0 p_top n_top p_cmp n_cmp ibias1 vhold vcm ten en fast pp chop clr avd
 XBF2 avdd 0 vcm vcm vcm vcm ibias2 vhold vcm ten en pp chop clr avdd avdd bf2
 
 * loop break: fast and resistor phases, differential (2 pF a side) and common-mode loads
+* The halves are bf1_half, the cell's schematic half by its own name, because a loop break cannot be
+* placed inside the extracted core that stands in for the cell.
 * The break is closed for the transients and opened by alter before the ac run.
 Vac acin 0 dc 0 ac 1
 XL1 avdd 0 vcm o1 xd1 xg1 ibias1 vhold avdd 0 bf1_half

@@ -11,6 +11,8 @@ XB avdd 0 iref vcm vhold ibias1 ibias2 avdd bias
 XDUT avdd 0 vcm vcm vcm vcm ibias2 vhold vcm avdd avdd avdd avdd 0 avdd avdd bf2
 
 * loop break: differential (2 pF a side) and common-mode loads
+* The halves are bf2_half, the cell's schematic half by its own name, because a loop break cannot be
+* placed inside the extracted core that stands in for the cell.
 Vac acin 0 dc 0 ac 1
 XL1 avdd 0 vcm o1 xd1 xg1 ibias2 vhold avdd bf2_half
 XL2 avdd 0 vcm o2 xd2 xg2 ibias2 vhold avdd bf2_half
@@ -19,8 +21,8 @@ Lb2 xd2 xg2 1e12
 Cb1 acin xg1 1
 Cb2 acin xg2 1
 * write switch on, as in the cell
-XW1 w1 0 o1 avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
-XW2 w2 0 o2 avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
+XW1 w1 0 o1 avdd sg13_lv_pmos w=3u l=0.13u ng=2 as=0.57p ad=0.51p ps=5.28u pd=3.76u
+XW2 w2 0 o2 avdd sg13_lv_pmos w=3u l=0.13u ng=2 as=0.57p ad=0.51p ps=5.28u pd=3.76u
 CL1 w1 vcm 2p
 CL2 w2 0 10f
 

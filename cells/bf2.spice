@@ -66,24 +66,25 @@ XCO o_b o_a cap_cmim w=25.8u l=25.8u
 XCE e_a e_b cap_cmim w=25.8u l=25.8u
 
 * write switches
-* W/L 6/0.13: about 0.4 kohm, part of the series resistance that keeps the follower loop stable with 1 pF a side
-XW0 e_b wr_e_ab oa avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
-XW1 e_a wr_e_ab ob avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
-XW2 e_b wr_e_ba ob avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
-XW3 e_a wr_e_ba oa avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
-XW4 o_b wr_o_ab oa avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
-XW5 o_a wr_o_ab ob avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
-XW6 o_b wr_o_ba ob avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
-XW7 o_a wr_o_ba oa avdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.28u pd=6.76u
+* W/L 3/0.13: about 0.8 kohm, part of the series resistance that keeps the follower loop stable with
+* 1 pF a side. At 6/0.13 the closed-loop step of the drawn core gave 39 deg at ff.
+XW0 e_b wr_e_ab oa avdd sg13_lv_pmos w=3u l=0.13u ng=2 as=0.57p ad=0.51p ps=5.28u pd=3.76u
+XW1 e_a wr_e_ab ob avdd sg13_lv_pmos w=3u l=0.13u ng=2 as=0.57p ad=0.51p ps=5.28u pd=3.76u
+XW2 e_b wr_e_ba ob avdd sg13_lv_pmos w=3u l=0.13u ng=2 as=0.57p ad=0.51p ps=5.28u pd=3.76u
+XW3 e_a wr_e_ba oa avdd sg13_lv_pmos w=3u l=0.13u ng=2 as=0.57p ad=0.51p ps=5.28u pd=3.76u
+XW4 o_b wr_o_ab oa avdd sg13_lv_pmos w=3u l=0.13u ng=2 as=0.57p ad=0.51p ps=5.28u pd=3.76u
+XW5 o_a wr_o_ab ob avdd sg13_lv_pmos w=3u l=0.13u ng=2 as=0.57p ad=0.51p ps=5.28u pd=3.76u
+XW6 o_b wr_o_ba ob avdd sg13_lv_pmos w=3u l=0.13u ng=2 as=0.57p ad=0.51p ps=5.28u pd=3.76u
+XW7 o_a wr_o_ba oa avdd sg13_lv_pmos w=3u l=0.13u ng=2 as=0.57p ad=0.51p ps=5.28u pd=3.76u
 
 * write release dummies
-* W/L 3/0.13, half the write switch, source and drain on the plate. Each turns on as its plate's write switch
+* W/L 1.5/0.13, half the write switch, source and drain on the plate. Each turns on as its plate's write switch
 * opens and takes back the channel charge that the switch leaves on the plate, which follows the
 * output level and would act as a gain error that moves with the supply.
-XWD0 e_a wd_e e_a avdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XWD1 e_b wd_e e_b avdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XWD2 o_a wd_o o_a avdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XWD3 o_b wd_o o_b avdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XWD0 e_a wd_e e_a avdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XWD1 e_b wd_e e_b avdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XWD2 o_a wd_o o_a avdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XWD3 o_b wd_o o_b avdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * stack switches, C_o on the N side and C_e on the P side
 * DAC side W/L 4/1: long channel, the top plates swing to VCM + 0.45 V and still conduct at ss
