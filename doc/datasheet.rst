@@ -659,25 +659,30 @@ DM / CM.
      - Closed-loop step, schematic
      - Closed-loop step, extracted core
    * - typ_1p20V_27C
-     - 55.8 / 75.6 deg
-     - 46.9 / 63.8 deg
-     - 45.5 / 52.0 deg
+     - 70.9 / 76.8 deg
+     - 61.8 / 69.6 deg
+     - 59.7 / 54.1 deg
    * - ss_1p08V_m40C
-     - 74.2 / 79.0 deg
-     - 62.8 / 64.6 deg
-     - 60.8 / 53.7 deg
+     - 88.3 / 80.2 deg
+     - 76.3 / 70.5 deg
+     - 76.3 / 56.3 deg
    * - ff_1p32V_85C
-     - 48.1 / 73.3 deg
-     - 39.8 / 63.2 deg
-     - 39.0 / 51.0 deg
+     - 59.6 / 74.5 deg
+     - 51.1 / 68.0 deg
+     - 49.4 / 52.9 deg
 
-On the schematic the closed-loop figure lies 8.3 to 11.4 deg below the loop break. The two benches
+On the schematic the closed-loop figure lies 8.5 to 12 deg below the loop break. The two benches
 do not hold the same loop: the loop break drives the follower gate from an ideal source and loads
 the output with one write switch and 2 pF, while the closed-loop bench runs the whole cell, with the
-gate fed through its chopper switch and the output loaded by every switch on it. The extracted core
-loses another 1 to 2 deg differentially and 11 to 12 deg in common mode, where the plates' and
-outputs' wiring is the follower's only load. At ff the row is missed on the extracted core and on
-the schematic alike (see ``signoff/pending``).
+gate fed through its chopper switch and the output loaded by every switch on it. A loop broken
+inside a copy of the cell agreed with the closed-loop step to within 1 to 4 deg, so the closed-loop
+figure is the one to trust, and the drawn core's row holds it. The extracted core loses another 0 to
+2 deg differentially and 14 to 16 deg in common mode, where the plates' and outputs' wiring is the
+follower's only load. The first drawn core, with 6/0.13 write switches, gave 39.0 deg at ff (see the
+design failures). Every figure above comes from the cells with 3/0.13 write switches: the loop break
+from ``signoff sim`` of the bf2 bench in ``signoff/nssar.toml``, the closed-loop step from
+``signoff sim signoff/nssar_bf2.toml bf2 --schematic`` and, extracted, from ``signoff run
+signoff/nssar_bf2.toml``.
 
 Controller implementation
 -------------------------

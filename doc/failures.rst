@@ -545,6 +545,18 @@ Held follower halves leaked into vhold
    BF2 on the hold line, VCM at ff is 0.566 V as without them (bias bench), and the feedback margin is
    +0.032 V at ff, +0.024 V at typ and +0.015 V at ss (bf1 bench, schematic).
 
+BF2 phase margin of 39 deg on its drawn core
+   The closed-loop step of the drawn BF2 core gave 39.0 deg at ff, 1.32 V, 85 C, and the same deck on
+   the schematic 39.8 deg, while the loop break of the bf2 bench gave 48.1 deg. A loop broken inside a
+   copy of the cell gave 40.9 deg, so the bf2 bench reads high: its halves see an ideal gate source and
+   one write switch. A larger compensation capacitor (8/2) lowered the margin to 38.8 deg and a
+   smaller one (2/2) raised it only to 43.3 deg, because the output pole and not the compensated node
+   sets the crossover. More series resistance in the write path moves the zero of the 2 pF load below
+   the crossover: 4/0.13 write switches gave 45.8 deg and 3/0.13 gave 51.1 deg at ff on the schematic
+   (closed-loop step). With 3/0.13 switches and 1.5/0.13 release dummies the extracted core gives 59.7,
+   76.3 and 49.4 deg differentially and 54.1, 56.3 and 52.9 deg in common mode (typ, ss, ff, signoff
+   run of the BF2 configuration).
+
 Supply step of 0.47% at ff came from the write release
    At ff, 1.32 V, 85 C the bf1 bench gave a supply shift of 0.47%, which looked like the feedback
    device's missing headroom. Measured before and after the write switches open, the written level
