@@ -113,9 +113,16 @@ tolerance-check: rtl
 # benches that gate no row, at the three corners
 DESIGN_BENCHES := comparator dac_track stack_step bf1_hold flip cal_window
 CORNERS := typ_1p20V_27C ss_1p08V_m40C ff_1p32V_85C
+# Each run writes a log before its figures are shown, because a pipe into grep would take grep's
+# status and pass a failed bench.
 design-benches:
 	@for bench in $(DESIGN_BENCHES); do for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --out build/design/$$bench/$$corner | grep "^$$bench " || exit 1; \
+	  run=build/design/$$bench/$$corner; mkdir -p build/design/$$bench; \
+	  echo "design-benches: $$bench at $$corner"; \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --out $$run > $$run.log 2>&1; status=$$?; \
+	  grep "^$$bench " $$run.log; \
+	  if [ $$status -ne 0 ]; then tail -n 20 $$run.log; echo "design-benches: $$bench failed at $$corner (exit $$status)"; exit 1; fi; \
+	  grep -q "^$$bench " $$run.log || { echo "design-benches: $$bench printed no figures at $$corner"; exit 1; }; \
 	done; done
 
 # numpy model from block runs at the three corners, both supplies, nominal seed
