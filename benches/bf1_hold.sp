@@ -47,7 +47,8 @@ let dv = v(xdut.e_b)-v(xdut.e_a)
 meas tran v0 find dv at=160n
 meas tran v1 find dv at=650n
 let droop = abs(v1-v0)/(2*vdd/256)
-echo "written_mv = $&v0"
+let written = v0*1000
+echo "written_mv = $&written"
 echo "droop_lsb = $&droop"
 .endc
 .end
