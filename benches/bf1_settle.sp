@@ -51,8 +51,10 @@ let err = abs(dv - vfinal)
 let outside = (err gt 50u) * (time lt 143.5n)
 let tl = maximum(time*outside)
 let settle = (tl - 50n)*1e9
-echo "step_mv = $&step"
-echo "final_mv = $&vfinal"
+let step_mv = step*1000
+let final_mv = vfinal*1000
+echo "step_mv = $&step_mv"
+echo "final_mv = $&final_mv"
 echo "settle_ns = $&settle"
 .endc
 .end
