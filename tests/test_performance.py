@@ -1,6 +1,7 @@
 """Row table of the datasheet."""
 import importlib.util
 import os
+import subprocess
 
 import pytest
 
@@ -69,3 +70,42 @@ def test_markdown_block_is_replaced_once_and_refused_without_markers(tmp_path):
     readme.write_text("no markers\n")
     with pytest.raises(tool.MeasureError):
         tool.write_markdown_block(readme, "performance", "x\n")
+
+
+def test_run_time_comes_from_the_report_beside_the_values(tmp_path):
+    tool = load_tool()
+    spec = tmp_path / "signoff" / "nssar" / "spec"
+    spec.mkdir(parents=True)
+    values = spec / "values.csv"
+    values.write_text(VALUES)
+    report = tmp_path / "signoff" / "nssar" / "report.json"
+    report.write_text("{}")
+    os.utime(values, (1798000000, 1798000000))
+    os.utime(report, (1798146000, 1798146000))
+    date, source = tool.run_time([str(values)])
+    assert date == "2026-12-24 21:00 UTC"
+    assert source.endswith(os.path.join("signoff", "nssar", "report.json"))
+    report.unlink()
+    date, source = tool.run_time([str(values)])
+    assert date == "2026-12-23 04:26 UTC" and source.endswith("values.csv")
+
+
+def test_run_line_heads_both_tables_and_names_the_commit(tmp_path):
+    tool = load_tool()
+    line = tool.run_line("abc1234", "2026-12-20 20:58 UTC", "build/signoff/nssar/report.json", code="`")
+    assert line == ("From the run of commit `abc1234` that ended 2026-12-20 20:58 UTC "
+                    "(the time of `build/signoff/nssar/report.json`).\n\n")
+    readme = tmp_path / "README.md"
+    readme.write_text("<!-- begin performance -->\n<!-- end performance -->\n")
+    tool.write_markdown_block(readme, "performance", line + tool.markdown(["Row"], [["gain"]]))
+    assert readme.read_text().splitlines()[1].startswith("From the run of commit `abc1234`")
+    assert tool.run_line("abc1234", "2026-12-20").startswith("From the run of commit ``abc1234`` that ended 2026-12-20.")
+    assert "``abc1234`` with local changes that ended" in tool.run_line("abc1234", "2026-12-20", changed=True)
+
+
+def test_head_commit_is_the_clone_head():
+    tool = load_tool()
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                          check=True).stdout.strip()
+    commit, changed = tool.head_commit()
+    assert commit == head and changed in (True, False)

@@ -1,7 +1,9 @@
 """Row table of the datasheet from signoff's values."""
 import argparse
 import csv
+import datetime
 import os
+import subprocess
 import sys
 import tomllib
 
@@ -83,6 +85,40 @@ def write_markdown_block(path, name, block):
         handle.write(text[:start] + block + text[stop:])
 
 
+def head_commit(root=ROOT):
+    """Short hash of the clone's HEAD, and whether tracked files differ from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise MeasureError(f"cannot read the commit of {root}: {error}") from error
+    return commit, bool(changes)
+
+
+def run_time(values_paths):
+    """End of the run: the newest report.json beside the values, or the newest values.csv without one."""
+    stamps = []
+    for path in values_paths:
+        report = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(path))), "report.json")
+        source = report if os.path.exists(report) else path
+        try:
+            stamps.append((os.path.getmtime(source), source))
+        except OSError as error:
+            raise MeasureError(f"cannot read the time of {source}: {error}") from error
+    stamp, source = max(stamps)
+    moment = datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc)
+    return moment.strftime("%Y-%m-%d %H:%M UTC"), os.path.relpath(source, ROOT)
+
+
+def run_line(commit, date, source=None, changed=False, code="``"):
+    """The sentence that names the run above a table."""
+    state = " with local changes" if changed else ""
+    origin = f" (the time of {code}{source}{code})" if source else ""
+    return f"From the run of commit {code}{commit}{code}{state} that ended {date}{origin}.\n\n"
+
+
 def table(limits, corners, values, pending, render=figures.list_table):
     rows = []
     for limit in limits:
@@ -107,6 +143,8 @@ def main():
     parser.add_argument("--pending", default=os.path.join(ROOT, "signoff/pending"))
     parser.add_argument("--datasheet", help="document whose performance block takes the table")
     parser.add_argument("--readme", help="Markdown file whose performance block takes the table")
+    parser.add_argument("--commit", help="commit of the run, when it is not this clone's HEAD")
+    parser.add_argument("--date", help="end of the run, when the files' times do not give it")
     arguments = parser.parse_args()
 
     # Read the limits, the values and the pending rows
@@ -117,15 +155,21 @@ def main():
     with open(arguments.pending) as handle:
         pending = {line.split()[0].split(":")[-1] for line in handle if line.startswith("nssar:spec:")}
 
+    # Name the run
+    commit, changed = (arguments.commit, False) if arguments.commit else head_commit()
+    date, source = (arguments.date, None) if arguments.date else run_time(arguments.values)
+    print(f"performance: run of commit {commit}{' with local changes' if changed else ''}, ended {date}", flush=True)
+
     # Write the table
-    text = table(lock["spec"], corners, values, pending)
+    text = run_line(commit, date, source, changed) + table(lock["spec"], corners, values, pending)
     print(text)
     if arguments.datasheet:
         figures.write_block(os.path.join(ROOT, arguments.datasheet), "performance", text)
         print(f"performance: table written into {arguments.datasheet}", flush=True)
     if arguments.readme:
         write_markdown_block(os.path.join(ROOT, arguments.readme), "performance",
-                             table(lock["spec"], corners, values, pending, render=markdown))
+                             run_line(commit, date, source, changed, code="`")
+                             + table(lock["spec"], corners, values, pending, render=markdown))
         print(f"performance: table written into {arguments.readme}", flush=True)
     return 0
 

@@ -23,12 +23,17 @@ buffers, so no closed-loop amplifier sets the noise transfer function. The desig
 The table holds every row of the specification at the three locked corners, with the worst value at
 each corner, from the last clean-clone `bash .ci/run` of this design (reports in
 `build/signoff/*/report.json`, values in `build/signoff/*/spec/values.csv`).
-`tools/performance.py` writes it, and the same table with the curves is in
-[doc/datasheet.rst](doc/datasheet.rst). Transistor rows simulate the schematic, with the drawn BF1
-core's gain also on its extracted layout (`signoff/nssar_bf1.toml`); model rows take their parameters
-from block runs at the same corner.
+`tools/performance.py` writes it, headed by the commit and end time of the run, and the same table
+with the curves is in [doc/datasheet.rst](doc/datasheet.rst). Transistor rows simulate the schematic,
+with the drawn BF1 core's gain also on its extracted layout (`signoff/nssar_bf1.toml`); model rows
+take their parameters from block runs at the same corner. The run below came before the write release
+dummies of BF1 and BF2 (commit `e8f76bc`), with which the bf1 bench gives `bf1_supply_step` 0.0066%
+at ff_1p32V_85C (`signoff sim`, schematic).
 
 <!-- begin performance -->
+From the clean-clone CI run of 20 December 2026 (32.0 minutes of wall time) on a commit between
+`3ec3fb6` and `7e42f3b`, which that run did not record.
+
 | Row | Limit | typ_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | Source | Status |
 |---|---|---|---|---|---|---|
 | bf1_gain | at least 0.9 V/V | 0.9787 | 0.9815 | 0.9592 | extracted layout and schematic | met |
@@ -72,7 +77,8 @@ make typical
 ```
 
 Pass the tests (installs the packages it uses, then runs the unit tests, the controller testbench,
-the co-simulation smoke test and `signoff run` on every configuration in `signoff/`):
+the co-simulation smoke test and `signoff run` on every configuration in `signoff/`, and prints its
+wall and CPU time at the end):
 
 ```
 bash .ci/run
@@ -94,7 +100,7 @@ bash .ci/run
 | `make pictures` | renders `doc/bf1_layout.png` from the drawn core, and the datasheet's curves (BF1 settling at ss, the model's spectrum and SNDR against input; needs matplotlib) |
 | `make signoff` | `signoff run` on `signoff/nssar_bf1.toml` (the drawn core) and `signoff/nssar.toml` |
 | `make tolerance-check` | a frame with forced decisions and a free-running five-word sine segment, each at the benches' tolerances and at the reference ones |
-| `make design-benches` | the benches that gate no row, at the three corners |
+| `make design-benches` | the design benches (comparator, dac_track, stack_step, bf1_hold, flip and cal_window) at the three corners; stops at the first that fails |
 | `make crossings` | each block's shortest bench at the crossed corners (about 8 minutes on 2 cores), its table into the datasheet |
 | `make model` | the numpy model with its block runs at the three corners and both supplies |
 | `make sndr128` | 128 words of the whole circuit at typical on transistors and their SNDR, into the datasheet (about 2 hours of one core) |
