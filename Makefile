@@ -110,7 +110,7 @@ tolerance-check: rtl
 	signoff sim $(CONFIG) sine --corner $(TYPICAL) --samples 0 --at words=5 --at strict=0,1 --out build/tolerance_sine
 	$(PYTHON) benches/segment_compare.py $(SEGMENT_RUN)*strict_0*/run0 $(SEGMENT_RUN)*strict_1*/run0
 
-# benches that gate no row, at the three corners
+# design benches at the three corners
 DESIGN_BENCHES := comparator dac_track stack_step bf1_hold flip cal_window
 CORNERS := typ_1p20V_27C ss_1p08V_m40C ff_1p32V_85C
 # Each run writes a log before its figures are shown, because a pipe into grep would take grep's

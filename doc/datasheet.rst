@@ -23,9 +23,15 @@ corners leaves the others empty. Transistor rows come from the schematic (the dr
 also from its extracted layout, in ``signoff/nssar_bf1.toml``), model rows from the numpy model
 with its parameters from block runs on the schematic at the same corner, and the logic rows from the
 RTL and the OpenROAD flow. ``tools/performance.py`` writes the table from signoff's ``values.csv``
-files.
+files, headed by the commit and the end time of the run. That run came before the write release
+dummies of BF1 and BF2 (commit ``e8f76bc``), with which the bf1 bench gives ``bf1_supply_step``
+0.00036%, 0.056% and 0.0066% at typ_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C (``signoff sim``,
+schematic).
 
 .. begin performance
+
+From the clean-clone CI run of 20 December 2026 (32.0 minutes of wall time) on a commit between
+``3ec3fb6`` and ``7e42f3b``, which that run did not record.
 
 .. list-table::
    :header-rows: 1
@@ -218,9 +224,10 @@ The analog blocks draw their supply charge from separate pins in the whole-circu
 sine bench splits the power row by block. The figures are averages over the counted frames of its
 four segments at typ_1p20V_27C (schematic, -1 dBFS at 62.5 kHz), from the clean-clone CI run of
 this design. BF1 draws 97 uA from its pin while ``bf_en`` is high, two followers of 40 uA
-and the tail bias line. The controller's figure comes from the OpenROAD flow's power report (see
-Controller implementation) and is not part of the power row, which holds the transistors of the
-analog macro.
+and the tail bias line. The power row holds the whole macro, but its figure, ``sine.power_uw``, still
+adds only the analog pins. The controller's share comes from the OpenROAD flow's power report (see
+Controller implementation), and with it the macro draws about 230 uW against the row's 150 uW
+(``power_controller_share`` in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -249,9 +256,16 @@ analog macro.
    * - reference current (10 uA at the iref pin)
      - 4.0
      -
-   * - analog total, the power row (limit 150)
+   * - analog total, the power row's figure today
      - 73.6
      - 87
+   * - controller at 32 MHz in normal operation (``make flow``, routed netlist with its simulated
+       activity)
+     - 156.3
+     - 50
+   * - whole macro, the power row (limit 150)
+     - about 230
+     - 137
 
 Ports
 -----
@@ -583,9 +597,10 @@ that way. ``make pictures`` renders the picture below with the kit's layer colou
    :width: 240
 
 BF1 on its extracted core and on its schematic (``signoff sim`` with BF1 given its layout, and the
-clean-clone CI run for the schematic column). The extracted column was made on the previous routing
-of the core, before the mirror, and has not been run again on the mirrored one. The gain of the core
-alone comes from ``signoff run signoff/nssar_bf1.toml`` on the mirrored core.
+clean-clone CI run for the schematic column). Both columns were made before the write release
+dummies. The extracted column was made on the previous routing of the core, before the mirror, and
+has not been run again on the mirrored one. The gain of the core alone comes from
+``signoff run signoff/nssar_bf1.toml`` on the mirrored core.
 
 .. list-table::
    :header-rows: 1
@@ -615,10 +630,11 @@ alone comes from ``signoff run signoff/nssar_bf1.toml`` on the mirrored core.
      - 0.981, 0.984, 0.966
      -
 
-The phase margin comes from the bench's loop-break halves, which are schematic in both columns. At
-ff the supply step misses the row on the schematic, while the extracted core meets it; the cause of
-the difference has not been traced. The flip bench on the extracted core is described in the
-failure notes.
+The phase margin comes from the bench's loop-break halves, which are schematic in both columns. The
+schematic's supply step at ff was the write switches' release charge (see the failure notes), and
+the half-size dummies brought it to 0.0066% (bf1 bench, schematic, ``signoff sim`` on commit
+``e8f76bc``). The extracted figure of 0.0065% comes from a routing that no longer exists and says
+nothing about the headroom. The flip bench on the extracted core is described in the failure notes.
 
 Controller implementation
 -------------------------
@@ -779,7 +795,8 @@ Routed controller (``make flow`` on this commit, routed layout with the flow's e
      - 514.9 uW
 
 The design has 1524 cells: 181 registers, 11 clock gates, 56 clock buffers, 137 port and repair
-buffers (11 of them for hold) and the logic. They take 21239 um^2 at 38% core utilization, against
+buffers (11 of them for hold) and the logic. They take 21239 um^2 at 38% core utilization after
+routing (the floorplan is set for 35% before the repair buffers), against
 about 15000 um^2 planned, in a die of 273.3 x 273.3 um that includes the flow's 17.5 um margin for
 the supply rings. The registers alone take 8867 um^2, because the kit has no flip-flop smaller than
 ``sg13g2_dfrbpq_1`` (49 um^2). The run took 255 s of wall time and 401 s of CPU on a shared machine. A ``signoff sim`` of the ``flow`` bench on the same source printed the
@@ -796,15 +813,21 @@ clock tree and gates 27.8 uW. The accumulator, the cycle count and ``dp`` were t
 groups in the run before the early release (24.8, 11.2 and 9.5 uW). The default figure gives every net 0.1 toggles a cycle,
 the static inputs none and ``cmp`` 0.25, and OpenSTA then clocks every gated register on every edge,
 so it bounds the power from above. The controller is therefore about three times its budget of
-50 uW in normal operation, and it comes on top of the analog power row.
+50 uW in normal operation, and the power row, which holds the whole macro, is missed once it is
+counted.
 
 Design benches
 --------------
 
-These benches gate no row. ``signoff run`` runs only the benches that a row uses, so it leaves them
-out, and their own goals in ``signoff/nssar.toml`` stand in the pending list with a reason that
-begins with "tool:". ``make design-benches`` runs them at the three corners with ``signoff sim``. The
-figures below are from such runs of the schematic on this commit, except where a row says otherwise.
+These benches gate no locked row. The flip, bf1_hold and cal_window benches hold the configuration's
+own goals. Each of their figures has a stretch row in ``signoff/nssar.toml`` (``flip_threshold``,
+``flip_integrator1``, ``flip_integrator2`` and ``c1_droop`` at the three corners, ``cal_window`` at
+typical), so ``signoff run`` runs these benches, and each goal bounds its row's figure as
+``spec.ROW``. A goal that is not met stands in ``signoff/pending``. The comparator, dac_track and
+stack_step benches gate nothing. ``make design-benches`` runs all six at the three corners with
+``signoff sim`` and stops at the first bench that fails. The flip and bf1_hold figures below come from
+``signoff sim`` of the schematic on commit ``e8f76bc``, with the write release dummies, and the others
+from the runs that each row names.
 
 .. list-table::
    :header-rows: 1
@@ -816,31 +839,38 @@ figures below are from such runs of the schematic on this commit, except where a
      - ff_1p32V_85C
    * - flip
      - difference between the flip states of the comparator threshold (goal 0.2 LSB)
-     - 0.12 LSB
-     - 0.09 LSB
-     - 0.17 LSB
+     - 0.087 LSB
+     - 0.032 LSB
+     - 0.054 LSB
    * - flip
      - the same of integrator 1's error (goal 0.3 LSB)
-     - 2.11 LSB
-     - 2.30 LSB
-     - 1.79 LSB
+     - 1.84 LSB
+     - 2.20 LSB
+     - 1.29 LSB
    * - flip
      - the same of integrator 2's error (goal 0.4 LSB)
-     - 2.20 LSB
-     - 2.44 LSB
-     - 1.86 LSB
+     - 1.95 LSB
+     - 2.34 LSB
+     - 1.40 LSB
    * - flip
      - gain of each integrator to the comparator (buffer gain times stacking loss), a1 and a2
+     - 0.89, 0.89
      - 0.90, 0.90
-     - 0.91, 0.91
-     - 0.88, 0.88
+     - 0.87, 0.87
    * - bf1_hold
      - droop of a held C1 in 0.5 us, stacked on the N side (goal 0.01 LSB)
-     - 0.0052 LSB
-     - 0.0010 LSB
-     - 0.022 LSB
+     - 0.0051 LSB
+     - 0.00095 LSB
+     - 0.023 LSB
+   * - cal_window
+     - worst difference between the comparator input at a calibration window's first trial and the
+       model's sampled charge (goal 0.1 LSB), typical only
+     - 0.054 LSB
+     -
+     -
    * - stack_step
-     - error at the comparator node 15.6 ns after an MSB step through C_o1, and its settling to 0.1 LSB
+     - error at the comparator node 15.6 ns after an MSB step through C_o1, and its settling to 0.1 LSB,
+       ``make design-benches`` before the write release dummies
      - 0.0007 LSB, 4.8 ns
      - 0.0006 LSB, 7.6 ns
      - 0.011 LSB, 8.9 ns
@@ -866,7 +896,9 @@ step at stacking: each stacked capacitor keeps an error of about 1 LSB in its ow
 cancels at the comparator, where the two capacitors sit on opposite sides, but which the bench counts
 for each integrator on its own. Opposite stack orders on the two sides met every goal of the bench
 (0.15, 0.20 and 0.20 LSB at typical) but doubled the worst sine word error, so the words, not the
-bench, decided the design (see the failure notes).
+bench, decided the design (see the failure notes). Before the write release dummies the same bench
+gave threshold differences of 0.12, 0.09 and 0.17 LSB and integrator 1 differences of 2.11, 2.30 and
+1.79 LSB at typ, ss and ff (``make design-benches``).
 
 Model
 -----
@@ -1032,8 +1064,10 @@ where the sum of the noise terms alone would allow about 76 dB.
 
 The calibrated weights lie within 0.003 to 0.008 LSB of the capacitor ratios at the nominal seed
 (``model.cal_error_lsb``), and within 0.0056 to 0.0095 LSB in three mismatch samples at typical
-(``signoff sim`` with ``--samples 3``, seeds 1 to 3). The 30 samples of the row were not run here. The ratio is taken on the mean of both DAC sides, because the calibration
-windows weigh each bit by the sum of its P and N capacitors.
+(``signoff sim`` with ``--samples 3``, seeds 1 to 3). The row's 30 samples (seeds 1 to 30) ran in the
+clean-clone CI run of the performance table and gave at most 0.026 LSB. The ratio is taken on the mean
+of both DAC sides, because the calibration windows weigh each bit by the sum of its P and N
+capacitors.
 
 The model also serves the dc bench. ``model.dc_run`` returns the words and end residues of the dc
 stimulus, and ``model.dc_gain`` forms the gain from the +0.5 and -0.5 points corrected by those
@@ -1265,12 +1299,13 @@ reported beside them.
 
 .. end crossings
 
-The table comes from ``make crossings`` on the schematic of this design, which took 9.3 minutes of
-wall time while two other simulations shared the machine. Every row of the specification held at
-the crossings except the supply step of BF1 with fast devices: 0.40% against 0.3% at 1.32 V with
-worst-case passives and 0.31% at 1.08 V, as the 0.47% that is already pending at the locked fast
-corner. BF1 settled in 32.4 to 47.3 ns at every case, 41.7 ns with slow devices and best-case
-passives, where the cells before the parked follower gates took 81.0 ns.
+The table comes from ``make crossings`` on the schematic of the design before the write release
+dummies, which took 9.3 minutes of wall time while two other simulations shared the machine, and has
+not been made again with them. Every row of the specification held at the crossings except the
+supply step of BF1 with fast devices: 0.40% against 0.3% at 1.32 V with worst-case passives and
+0.31% at 1.08 V, as the 0.47% that the same cells gave at the locked fast corner, where the dummies
+brought it to 0.0066%. BF1 settled in 32.4 to 47.3 ns at every case, 41.7 ns with slow devices and
+best-case passives, where the cells before the parked follower gates took 81.0 ns.
 
 Among the design's own figures, the stack path settles to 0.1 LSB in 6.4 to 10.2 ns against the 5 ns
 of the plan at every case, and is within 0.02 LSB half a cycle after the MSB step everywhere. The
@@ -1379,7 +1414,8 @@ sine or a dc level, set by parameters), and the controller in d_cosim behind bri
 100 ps edges. Both decks report their progress every two frames with ngspice's timepoint and
 iteration counts, so the cost of one frame is read from a single run, away from the reset, and does
 not depend on how busy the machine is. The analysis seconds do: one Newton iteration of the 550 PSP
-transistors costs 4.7 ms on a quiet machine and 5 to 6.5 ms while other simulations run.
+transistors costs 4.7 ms on a quiet machine and 5 to 6.5 ms while a few other simulations run, and
+up to twice that on a loaded machine (see the end of this section).
 
 Cost of one frame at typical (schematic, -1 dBFS sine or dc input, frames after the second):
 
@@ -1411,7 +1447,7 @@ Cost of one frame at typical (schematic, -1 dBFS sine or dc input, frames after 
      - 400
      - 7450
      - 33 to 48 s
-   * - the same with reltol 1e-3 (the benches now), dc bench
+   * - the same with reltol 1e-3, dc bench
      - 1200
      - 268
      - 6170
@@ -1498,7 +1534,8 @@ source, ahead of the 200 ohm resistors, because at the macro pins it carries a k
 edge that the relaxed run resolved 0.06 LSB differently. The sine bench was not run at the reference
 settings, which would take about an hour.
 
-Run times at typical (``signoff sim``, schematic, the settings of the benches now):
+Run times at typical (``signoff sim``, schematic, reltol 1e-3, on the cells before the flip was made
+symmetric):
 
 .. list-table::
    :header-rows: 1
@@ -1524,10 +1561,11 @@ Run times at typical (``signoff sim``, schematic, the settings of the benches no
      - 17.9 min
      - 52.8 min
 
-The rows above were measured on the cells before the flip was made symmetric, with reltol 1e-3.
-On the present cells one sine run in four and none of nine dc runs stopped at reltol 1e-3 with a time
-step too small, in comparator regeneration, so the benches now take reltol 5e-4 (about 20% more
-iterations), and a run that stops anyway is repeated once at 2e-4. Under the load of a whole
+On the symmetric cells one sine run in four and none of nine dc runs stopped at reltol 1e-3 with a
+time step too small, in comparator regeneration, so the benches moved to reltol 5e-4 (about 20% more
+iterations), and then to 2e-4 for right decisions (see the tolerance table above). The benches take
+reltol 2e-4 with ``xtrtol=7`` and a 5 ns step cap (``benches/nssar_tb.inc``), and a run that stops
+anyway is repeated once at reltol 1e-4. Under the load of a whole
 ``signoff run`` on 8 cores a continuous 32-word sine run reached only 9 us of its 17 us in
 15 minutes, so the sine bench now runs four segments side by side, each a reset, two settling words
 and eight counted words, with the input a quarter period later in each. The loop fit takes every
@@ -1550,6 +1588,64 @@ CPU-minutes, the same figures) the whole circuit ran at 150 to 178 s of analysis
 11,500 iterations), three times its cost alone, because up to 20 simulations shared the 8 cores. An
 earlier run with 30 minutes for the dc bench failed when its ss point ran out of time (38.0 minutes
 of wall time, 251 minutes of CPU), so the benches now allow 75 minutes a bench and 70 minutes a
-simulation. The whole-circuit benches were not timed apart; at
-about 50 s of one core a frame they take an estimated 130 CPU-minutes, over the 2 CPU-hours allowed
-(``cpu_frame`` in ``signoff/pending``). No sine segment and no dc point needed its second try.
+simulation. No sine segment and no dc point needed its second try. ``bash .ci/run`` now prints its
+own wall time and the CPU time of everything that it waited for at its end.
+
+The whole-circuit benches were not timed apart in that run. They simulate 13 resets and about 112
+frames: nine dc points of 5.05 us and four sine segments of 6.05 us, each with a reset of 1.06 us.
+A reset costs about 10,450 Newton iterations (a two-word sine run at typ_1p20V_27C, ``signoff sim``
+on commit ``e8f76bc``, schematic) and a frame about 10,600, so the whole-circuit simulations of the
+dc and sine benches take about 1.32 million iterations, an estimated 105 CPU-minutes at 4.7 ms an
+iteration. The runs for this note shared the machine with other simulations (load average 5 to 8.5)
+and cost 9.2 to 9.6 ms an iteration, so the same work can take twice that CPU time on a loaded
+machine.
+
+The configuration's own goals add the flip, bf1_hold and cal_window benches to ``signoff run`` (see
+Design benches). Each was run once for its cost with ``signoff sim`` of the schematic on commit
+``e8f76bc``, on the shared machine, with at most two simulations at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Newton iterations
+     - Wall time
+     - CPU time
+   * - flip at typ_1p20V_27C, four decks, two at a time
+     - 252,500
+     - 20.8 min
+     - 40.5 min
+   * - flip at ss_1p08V_m40C
+     - 258,000
+     - 23.3 min
+     - 46.0 min
+   * - flip at ff_1p32V_85C
+     - 245,100
+     - 20.4 min
+     - 40.1 min
+   * - cal_window at typ_1p20V_27C, the window deck, then the model's block runs
+     - 90,400 and 59,100
+     - 16.0 min
+     - 16.7 min
+   * - bf1_hold at ff_1p32V_85C
+     -
+     - 0.5 min
+     - 0.5 min
+   * - sine at typ_1p20V_27C, reset and two words
+     - 32,300
+     - 5.0 min
+     - 5.0 min
+
+In CI the flip bench runs its four decks side by side and cal_window its window deck beside the block
+runs, so their wall time is shorter, but the CPU time is the same. The loop fit rows add no run,
+because they read the sine run that ``sine_typical`` and ``power`` already make at typical.
+
+With the flip bench at the three corners, which its goals need, and cal_window at typical, the
+whole-circuit benches take about 2.17 million iterations, an estimated 170 CPU-minutes at 4.7 ms an
+iteration, against the 2 CPU-hours allowed (``cpu_frame`` in ``signoff/pending``). cal_window and
+the loop fit therefore run at typical only, as a budget choice: cal_window at ss and ff would add
+about 25 CPU-minutes, and a loop fit there would need two more sine runs of about 44 frames each,
+about 75 CPU-minutes. The new benches add about 70 CPU-minutes at 4.7 ms an iteration, and 145 at
+the rate measured here, to a CI run that took 32.0 minutes and 237 CPU-minutes on 8 cores, so CI is
+estimated at 41 to 52 minutes of wall time against the 45 allowed. The next CI run prints the
+measured figures.

@@ -32,11 +32,26 @@ Slow start after clamping the follower outputs
    node undershot to 0.1 V and settling grew to 70 ns at ss. The clamp also opened a static path
    through the input device. The change was taken back, and the droop stays open (see below).
 
-C1 droop of 0.64 LSB at ff, 1.32 V, 85 C (open)
-   While the followers are off their outputs float near avdd, so the 8 um write PMOS switches of a
-   held capacitor see a VSG near zero and leak at 85 C (bf1_hold bench). The design rule is 0.01 LSB.
-   The fix must keep the switches reverse-biased without starting the follower from a cold output.
-   It is listed in ``signoff/pending``.
+C1 droop at ff, 1.32 V, 85 C (open)
+   In the first cut the disabled followers' outputs floated near avdd, so the 8 um write PMOS
+   switches of a held capacitor saw a VSG near zero and leaked at 85 C: 0.64 LSB in 0.5 us (bf1_hold
+   bench) against the 0.01 LSB goal. A disabled follower's source and output are now held at vhold
+   through 0.5/0.13 um PMOS switches, so an off write switch sees a reverse VSG. The droop was
+   0.317 LSB while dummy follower gates sat on vhold, 0.022 LSB once they were removed, and
+   0.023 LSB with the write release dummies (bf1_hold bench at ff_1p32V_85C, schematic,
+   ``signoff sim`` on commit ``e8f76bc``), so the goal is still missed at ff. It stands in
+   ``signoff/pending`` under the goal on ``c1_droop``.
+
+Supply step of BF1 at ff from the write switches' release charge
+   ``bf1_supply_step`` gave 0.466% at ff_1p32V_85C against 0.3% (CI run, schematic) after the
+   replica loop had moved VCM. A review run of the bf1 bench at that corner (schematic) showed that
+   the written voltage moved by only 0.005% between 1.32 and 1.188 V before the write switches
+   opened and by 0.466% after, because the 8/0.13 um PMOS switches left
+   1.46% and 1.00% of the signal on the capacitor as they opened, so no level of VCM or vhold could
+   cure it. A half-size PMOS dummy on each plate of BF1 and BF2, driven by the complement of its write
+   enable, cancels that charge: the bf1 bench gives 0.0066% at ff, 0.056% at ss and 0.00036% at
+   typical with a gain of 0.972 at ff, and bf1_settle at ss stays at 32.37 ns (``signoff sim``,
+   schematic, commit ``e8f76bc``).
 
 Whole circuit
 -------------
@@ -616,8 +631,10 @@ BF1 headroom and supply step at the crossings
    bench, feedback_margin_v -0.018), as it is 17 mV short at the locked fast corner, and the supply
    step gives 0.31% against 0.3%. With fast devices at 1.32 V and worst-case passives the supply step
    gives 0.40%. The tail's margin is 12 mV short at ss with either set of passives (``make crossings``,
-   schematic, this design). These widen the items ``bf1_supply_step`` and ``bf1_headroom`` of
-   ``signoff/pending`` and share their fix. On the extracted core the supply step at ff is 0.0065%.
+   schematic, the design before the write release dummies). The margins widen the item
+   ``bf1_headroom`` of ``signoff/pending``. The supply step at the crossings was not run again with the
+   dummies, which brought it to 0.0066% at the locked fast corner. The extracted core's 0.0065% at ff
+   came from its routing before the mirror.
 
 Tools
 -----
