@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each row below is a fault
-that they showed with a failing case, the change made for it, and the test or run that covers it. A
-second review of the plan added the rows S1 and S2, and a review of the revised plan the rows R12 to R16. Where the covering part is not built yet, the row
-names that part, and the part stands in ``signoff/pending``.
+The plan was reviewed before design work. Each row below is a fault found with a failing case, its
+severity, the change made for it or the reason for none, and the test or run that covers it. A second
+review of the plan added the rows S1 and S2, a review of the revised plan the rows R12 to R16, and a
+review of the design after the model milestone the rows R17 to R29. Where the covering part is not
+built yet, the row says whether it is being built or belongs to the next milestone, and names the
+pending row where there is one. A row that names the CI run means the clean-clone CI run whose
+figures the README's results table holds.
 
 .. list-table::
    :header-rows: 1
@@ -49,59 +52,66 @@ names that part, and the part stands in ``signoff/pending``.
      - Calibration read at the end of the sub-converter's range clips, and the offset enters 4 times.
      - High
      - Two complementary windows a weight, each converted across the bit-k carry.
-     - ``calibrated_weights`` over 30 seeds (model, pending) and the logic bench (pending).
+     - ``calibrated_weights`` over 30 seeds (model, at most 0.026 LSB in the CI run) and the logic bench
+       against the controller reference (``logic_bench``, no failure in the CI run).
    * - R6
      - MSB weight errors of 0.03 LSB give 67.5 dB with a 23 kHz tone, and a 1/64 LSB weight step alone
        gives 74.6 dB.
      - Medium
      - Weights are held with 10 fraction bits and the word is rounded once (``rtl/nssar_ctrl.sv``).
-     - ``sndr`` at both supplies with the 23 kHz tone (model, pending). The controller testbench checks the
-       rounding.
+     - ``sndr`` at both supplies with the 23 kHz tone (model, at least 73.9 dB in the CI run). The
+       controller testbench checks the rounding.
    * - R7
      - The DAC mismatch line of the budget was 11 times low, and the unit size inconsistent.
      - Medium
      - 2 x 2 um units, 1.62 pF a side, 256 distinct instances so that each unit has its own mismatch draw.
-     - The model prints the DAC term alone (pending).
+     - The model bench prints the DAC term alone (``inband_dac_dbfs``) at every corner and supply, in
+       the datasheet's noise table.
    * - R8
      - C1 droop is unshaped and follows the signal.
      - Medium
      - Switches on floating integration nodes are minimum length or see a reverse VGS when off.
-     - A C1 droop bench at ff is a pending design bench.
+     - The bf1_hold bench at the three corners, held by the stretch row ``c1_droop`` and its goal of
+       0.01 LSB (see R13).
    * - R9
      - An 8-word mean carries up to 0.71 LSB of quantization error against a 0.3% agreement.
      - Medium
      - The 8 words right after the clear are used. The agreement compares gains corrected by the end
        residues.
-     - The dc bench uses the 8 words after reset. ``model_gain_agreement`` waits for the model (pending).
+     - The dc bench uses the 8 words after reset. ``model_gain_agreement`` (at most 0.29% in the CI
+       run).
    * - R10
      - The 78 dB stretch is out of reach at 1.32 V with an 8-bit quantizer.
      - Low
      - None, the stretch row is printed only.
-     - ``sndr_stretch`` (model, pending).
+     - ``sndr_stretch`` (model, printed, 73.9 to 76.6 dB in the CI run).
    * - R11
      - 30 s of CPU a whole-circuit frame holds only below about 5,000 timepoints a frame.
      - Medium
      - Measured (see the simulation cost section of the datasheet). The whole-circuit decks give trtol
-       back to 7 (``xtrtol``), cap the step at 5 ns and relax reltol to 1e-3, each held against a
-       reference run on a frame with forced decisions.
-     - Run times of the dc and sine benches are recorded in the datasheet.
+       back to 7 (``xtrtol``), cap the step at 5 ns and take reltol 2e-4, each held against a reference
+       run on a frame with forced decisions and on a free-running sine segment.
+     - Run times of the dc and sine benches are recorded in the datasheet, and ``make tolerance-check``
+       repeats both comparisons. The frame cost stands in ``signoff/pending`` (``cpu_frame``).
    * - S1
      - Calibration window B must sample the terminating unit high, but the DAC had no control for it, so
        W_5 would come out 1 LSB high and SNDR near 50 dB.
      - High
      - The DAC has a ``term`` input that drives the terminating unit like a bit. The controller holds
        ``tp`` and ``tn`` low until calibration drives them.
-     - One frame of each calibration window on transistors against the model's sampled charge (pending
-       with calibration).
+     - The cal_window bench runs one frame of each calibration window on transistors against the
+       model's sampled charge, held at typical by the stretch row ``cal_window`` and its goal of
+       0.1 LSB.
    * - S2
      - No gating transistor run could tell second-order shaping from first-order (BF2 always cleared
        passes every row).
      - High
      - The sine bench reads the comparator-input residue of every word and fits the word errors to the
        second-order loop, with a constant and an fs/2 term.
-     - Goals on ``sine.ntf_zero_min`` (at least 0.8) and ``sine.ns_residual_lsb`` (at most 0.3 LSB). The
-       check found a real fault in its first run: the bench wired the controls in the wrong order and
-       cleared the integrators every other frame, while sine_typical still passed.
+     - The stretch rows ``loop_zero`` (``sine.ntf_zero_min``) and ``loop_residual``
+       (``sine.ns_residual_lsb``) at typical, with goals of at least 0.8 and at most 0.3 LSB. The check
+       found a real fault in its first run: the bench wired the controls in the wrong order and cleared
+       the integrators every other frame, while sine_typical still passed.
    * - R12
      - The revised headroom rule did not move the feedback device's VSD at ff, 1.32 V, 85 C, because
        VSD(feedback) = avdd - VCM - VSG(input), which the feedback device's size does not enter.
@@ -110,15 +120,19 @@ names that part, and the part stands in ``signoff/pending``.
        holds the replica feedback device's VSD at its VDSsat plus about 50 mV. The feedback device runs
        at 20 uA/um, the input device at 1.7 uA/um in weak inversion. The bias mirrors are cascoded.
      - The bf1 bench prints ``feedback_margin_v``, ``input_margin_v`` and ``tail_margin_v`` beside
-       ``gain`` and ``supply_shift_pct`` at every corner. ``bf1_supply_step`` is met at ff.
+       ``gain`` and ``supply_shift_pct`` at every corner. ``bf1_supply_step`` was still missed at ff after
+       this fix (0.466% in the CI run), because the shift there came from the write switches' release
+       charge (R18). The feedback device stays 17 mV short of its VDSsat at ff (``bf1_headroom`` in
+       ``signoff/pending``, and R22).
    * - R13
      - Neither hold cure worked as written: a T-switch to the floating output still left the droop at
        0.64 LSB.
      - High
      - A disabled follower's source and output are held at vhold, the replica's source level, through
        0.5/0.13 um PMOS switches. The write switches open before the followers turn off.
-     - ``bf1_hold`` at ff against the own goal of 0.01 LSB (still open, see the pending list); the flip
-       bench's integrator errors include the droop of one frame.
+     - The bf1_hold bench at the three corners against the own goal of 0.01 LSB (stretch row
+       ``c1_droop``), unmet at ff with 0.023 LSB (see the pending list). The flip bench's integrator
+       errors include the droop of one frame.
    * - R14
      - The first cut's fs/2 swing was twice what its threshold shift explained.
      - High
@@ -127,7 +141,8 @@ names that part, and the part stands in ``signoff/pending``.
        short comparator-side switches, smaller write switches and a late follower enable followed.
        The followers' gates are parked at VCM until the write and the followers start a cycle early,
        so no gate charge reaches a floating node (this replaced dummy gates on the unread nodes).
-     - The flip bench at every corner with goals of 0.2, 0.3 and 0.4 LSB. The sine bench's loop fit.
+     - The flip bench at every corner in CI (stretch rows ``flip_threshold``, ``flip_integrator1`` and
+       ``flip_integrator2``) with goals of 0.2, 0.3 and 0.4 LSB. The sine bench's loop fit.
    * - R15
      - The three flip budgets together exceeded the word-error row.
      - Medium
@@ -141,3 +156,137 @@ names that part, and the part stands in ``signoff/pending``.
        each block's share and BF1's current during integration.
      - ``tests/test_sine_power.py`` runs a known load through the sine bench and its post script;
        ``power``.
+   * - R17
+     - The power row left out the controller. ``sine.power_uw`` adds only the analog pins, 73.6 uW at
+       typical, while the controller draws 156.3 uW in normal operation, so the macro draws about
+       230 uW against 150 uW.
+     - High
+     - The row holds the whole macro (the locked limits' about text). The controller is to come down to
+       its 50 uW line by clocking only the registers that act in a cycle, forming the word once a frame
+       and keeping the calibration logic still in normal operation, and the sine bench is to add the
+       controller's power from the kit's typical cell library, with the words of the same run as its
+       activity.
+     - The next milestone: ``power`` with both shares printed, and the flow's power report by group.
+       Until then ``power_controller_share`` in ``signoff/pending``.
+   * - R18
+     - ``bf1_supply_step`` at ff is the write switches' release charge, not headroom. At ff, 1.32 V,
+       85 C the written voltage moves by 0.005% between 1.32 and 1.188 V before the release and by
+       0.466% after it, because the 8/0.13 um PMOS write switches take 1.46% and 1.00% of the signal
+       as they open. Moving VCM or the hold level cannot cure it.
+     - High
+     - A half-size PMOS dummy on each plate, driven by the complement of its write enable, in BF1 and
+       BF2, so the flip states stay equal. The dummies' junctions count in the hold budget.
+     - Schematic runs with the dummies (``signoff sim``): the bf1 bench at ff_1p32V_85C gave
+       ``supply_shift_pct`` 0.0066% (0.466% before) and gain 0.972, bf1_settle at ss is unchanged at
+       32.37 ns, and bf1_hold gave 0.023 LSB of droop at ff (0.022 before). ``bf1_supply_step`` on the
+       extracted cores at every corner comes with R19.
+   * - R19
+     - BF1's rows that must be extracted ran on a schematic without wire loads. ``signoff/nssar.toml``
+       gives bf1 no layout, and BF1's estimated wire loads were removed when it was drawn, so
+       ``bf1_settling`` (32.4 ns, against 51.9 ns on an earlier extraction), ``bf1_gain_matching``,
+       ``bf1_supply_step`` and every whole-circuit bench simulate a BF1 without plate parasitics.
+     - High
+     - bf1 and bf2, once drawn, get their layout keys in ``signoff/nssar.toml``, so every BF row and
+       every whole-circuit bench simulates the extracted cores.
+     - Being built: every bf1 and bf2 row, and the dc, sine, flip and model benches, on the extracted
+       cores at the three corners in ``signoff run signoff/nssar.toml``.
+   * - R20
+     - BF1's plate parasitics have no twin on BF2, and the difference follows the flip. Extracted BF1
+       plates carry about 55 fF to ground and BF2's schematic plates 5 fF, so the flip bench's
+       threshold difference is 0.12 LSB on the schematics, 0.96 LSB with BF1 extracted and 0.20 LSB
+       with those plate capacitances removed. 0.96 LSB becomes about 1.8 LSB of fs/2 tone in the words.
+     - High
+     - BF2 is drawn by the same script as BF1's twin, without the rppd resistors, and both cores are
+       extracted in the whole circuit.
+     - Being built: the flip bench at the three corners with both cores extracted (``flip_threshold``),
+       ``sine_typical``, and ``bf2_stability`` on the drawn BF2 core in its own analog configuration.
+   * - R21
+     - The drawn core's gain bench feeds ideal levels copied from another run. ``benches/bf1_drawn.sp``
+       sets VCM and the hold level from ideal sources at values that the bias bench printed, chosen by
+       supply rather than corner, and feeds the tail from an ideal 10 uA into one diode. In the macro VCM
+       sits 48 to 59 mV higher at ff while the halves are held.
+     - Medium
+     - The drawn cores run the same benches as the schematics, with the bias tree's schematic supplying
+       VCM, the hold level and the tail bias.
+     - Being built: ``bf1_gain`` in ``signoff/nssar_bf1.toml`` and every bf1 row in
+       ``signoff/nssar.toml`` on the extracted core, one deck each.
+   * - R22
+     - Held follower halves pull VCM up through the hold line. Each held BF1 half leaks about 1 uA into
+       vhold at ff, 1.32 V, 85 C, so with both buffers held the replica's current falls from 6.5 to
+       4.0 uA, VCM rises from 0.566 to 0.625 V and the feedback margin falls from +42 to -19 mV. Neither
+       the bias nor the bf1 bench loads vhold with BF2's halves.
+     - High
+     - The hold level comes from its own scaled replica half outside the VCM loop, which sinks more than
+       the four halves' leak (about 4 uA at ff hot). The bias, bf1 and bf2 leaves gain a vhold port.
+     - Being built: the bias and bf1 benches with the hold line loaded by all four halves, with the bf1
+       margins at every corner and at the crossings (``make crossings``).
+   * - R23
+     - The buffers' turn-on lands on the DAC reference during the last decision. The tails turn on at
+       cycle 11, a step of about 140 uA on avdd during the bit-0 decision, and avdd is the DAC
+       reference. Every whole-circuit bench feeds avdd from an ideal source, so none can show it.
+     - Medium
+     - The whole-circuit benches feed avdd and dvdd through 1 nH and 0.5 ohm a pin with the macro's own
+       decoupling, and the tails turn on as late as BF1's settling allows.
+     - Being built: the dc and sine benches with the package model, and the turn-on time in the
+       datasheet's frame table.
+   * - R24
+     - The comparator bench runs at the wrong common mode. It sets its inputs at vdd/2 - 0.2 V through
+       1 kohm, while in the macro they sit at VCM (0.25 V at ss up to 0.63 V at ff) on floating stacked
+       nodes of about 0.6 pF that take the kickback, and the model takes its comparator offset and
+       noise from this bench.
+     - Medium
+     - The comparator bench drives its inputs at each corner's VCM through the DAC and stack
+       capacitors.
+     - Being built: the comparator bench at VCM at the three corners, and the model's comparator
+       parameters from it.
+   * - R25
+     - The calibration misses its own 0.01 LSB budget, and the reported weight error is not that of
+       the SNDR runs. At ff, 1.32 V, with the bench's seed and 23 kHz tone, the calibrated weights give a
+       -78.6 dBc third harmonic and 73.9 dB, and the exact capacitor ratios with the same codes
+       -88.3 dBc and 75.6 dB. A 0.05 LSB error on the bit-7 weight alone gives 71.5 dB. The bench
+       calibrates once for ``cal_error_lsb`` and again for each tone with other noise draws.
+     - High
+     - Each seed is calibrated once, and its weights serve both tones and ``cal_error_lsb``. The
+       weights' target follows R28.
+     - The next milestone (calibration to its budget): ``calibrated_weights`` and ``sndr`` from the same
+       calibration, and a pytest case on the estimator's noise.
+   * - R26
+     - The model has no bound on its states or its sampled input. Beyond full scale its second
+       integrator winds up to hundreds of LSB and, once the input returns, gives words of the wrong sign
+       with steps of up to 255 LSB, which the circuit, bounded by its supply, cannot do.
+     - Medium
+     - The model bounds its integrator states and its sampled input as the circuit's supply does, and
+       the circuit's own behaviour beyond full scale is recorded from a whole-circuit run outside CI.
+     - The next milestone (a bounded model): a pytest case beyond full scale with no word of the wrong
+       sign, and a recorded whole-circuit overload run.
+   * - R27
+     - The plate that joins the stack last meets the common-mode step with its parasitic. That plate
+       falls by about 0.6 V when stacked (0.55 V at ff, 0.68 V at ss), so with the extracted 55 fF a
+       plate 32 fC stays on the capacitor, about 3 LSB a stack and ten times the 0.3 LSB budget. A
+       4/0.13 um write dummy's gate alone adds about 0.4 LSB. Drawing BF2 as the twin equalises the
+       threshold but gives C2 the same error.
+     - High
+     - The plate that joins last has at most about 4 fF to fixed potentials (2.5 fC a stack at
+       1.08 V). It is shielded by metal tied to the other plate of its capacitor, and its switch
+       junctions and dummy gates count against that charge.
+     - Being built: the flip bench with both cores extracted at the three corners, with both integrator
+       differences (``flip_integrator1`` and ``flip_integrator2``), and ``sine_typical``.
+   * - R28
+     - Weights within 0.01 LSB are out of reach within 256 conversions. With 126 uV of thermal noise a
+       frame (0.012 LSB at 1.32 V) the estimator leaves the chained W_7 error (e7 + e6 + 2 e5) at 0.016
+       to 0.025 LSB in the worst of 30 seeds, with 6 to 11 seeds over 0.01 LSB. About 1,500 frames
+       would be needed.
+     - Medium
+     - The calibration is held to its SNDR cost: at most 0.5 dB against the exact ratios with the same
+       codes, at every corner, supply and seed. The noise budget books 1.4e-9 V^2 for it.
+     - The next milestone (calibration to its budget): the model bench's SNDR with the calibrated
+       against the exact weights at every seed, and ``calibrated_weights``.
+   * - R29
+     - The comparator's own charge moves the DAC reference at every decision. About 0.3 pC a decision
+       on 100 pF of decoupling is 3 mV, 0.3 LSB, five times the effect of the tails' turn-on step of
+       about 140 uA.
+     - Medium
+     - The macro's decoupling is sized for under 0.1 LSB at each decision edge (about 300 pF, counted in
+       the area), or the rows are shown with less. The package model is in every whole-circuit bench.
+     - Being built: the dc and sine benches with the package model, and the reference's excursion at
+       each decision edge at ss and ff.
