@@ -120,10 +120,10 @@ figures the README's results table holds.
        holds the replica feedback device's VSD at its VDSsat plus about 50 mV. The feedback device runs
        at 20 uA/um, the input device at 1.7 uA/um in weak inversion. The bias mirrors are cascoded.
      - The bf1 bench prints ``feedback_margin_v``, ``input_margin_v`` and ``tail_margin_v`` beside
-       ``gain`` and ``supply_shift_pct`` at every corner. ``bf1_supply_step`` was still missed at ff after
-       this fix (0.466% in the CI run), because the shift there came from the write switches' release
-       charge (R18). The feedback device stays 17 mV short of its VDSsat at ff (``bf1_headroom`` in
-       ``signoff/pending``, and R22).
+       ``gain`` and ``supply_shift_pct`` at every corner. ``bf1_supply_step`` was still missed at ff
+       after this fix (0.466% in the CI run), because the shift there came from the write switches'
+       release charge (R18). The feedback device stays 17 mV short of its VDSsat at ff
+       (``bf1_headroom`` in ``signoff/pending``, and R22).
    * - R13
      - Neither hold cure worked as written: a T-switch to the floating output still left the droop at
        0.64 LSB.
