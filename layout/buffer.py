@@ -71,6 +71,8 @@ CAPS = [("xco", 0, 0), ("xce", 1, 0), (None, 0, 1), (None, 1, 1)]
 # The twins run in shared rows of the channels, the left net left of the centre line and the right net
 # right of it, with a grounded row between every two and a grounded spine column between every two
 # spines, so that each plate and input node sees the same neighbours in both flip states.
+# The MIM top plates join the stack last and keep the charge of whatever fixed potential they face, so
+# their rows and spine run between rows and columns of the other plates of the same capacitors instead.
 PLATES = [("o_a", "e_b"), ("o_b", "e_a")]
 GATES = [("ga", "ga"), ("gb", "gb")]
 TWINS = {
@@ -387,17 +389,27 @@ def assign_tracks(segments):
 
 
 # Rows of the flip twins in one channel, from the rows' side outward; None is a grounded row
-def twin_rows(twins, nets, has_shield):
+def twin_rows(twins, nets, has_shield, last, cover):
     rows = [None]
     for pair in twins:
-        if pair[0] in nets or pair[1] in nets:
+        if pair == cover or not (pair[0] in nets or pair[1] in nets):
+            continue
+        if pair == last:
+            rows[-1:] = [cover, last, cover, None]
+        else:
             rows += [pair, None]
     return rows if len(rows) > 1 or has_shield else []
 
 
 def build(core, schematic, out):
     ports, devices = read_netlist(schematic, core)
-    rows, twins = ROWS[core], TWINS[core]
+    rows = ROWS[core]
+
+    # the plates that join last, and the plates of the same capacitors that cover them
+    last = tuple(devices[name]["nodes"][0] for name in ("xco", "xce"))
+    cover = tuple(devices[name]["nodes"][1] for name in ("xco", "xce"))
+    assert {last, cover} == set(PLATES), f"{core}: capacitor plates {last} and {cover} are no flip twins"
+    twins = [last, cover] + [pair for pair in TWINS[core] if pair not in PLATES]
     flip_nets = {net for pair in twins for net in pair} | {SHIELD}
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell(core)
@@ -444,6 +456,8 @@ def build(core, schematic, out):
     for channel, pins in channel_pins.items():
         for pin in pins:
             channels_of[pin[0]].add(channel)
+    for inside, outside in zip(last, cover):
+        assert channels_of[inside] == channels_of[outside], f"{outside} does not reach every channel of {inside}"
 
     # grounded columns at the core's edges, which join every grounded row
     def column_x(side, column, edge=right_edge):
@@ -451,16 +465,19 @@ def build(core, schematic, out):
 
     spine_x, shield_x = defaultdict(list), [column_x("left", 0), column_x("right", 0)]
 
-    # twin spines beside the rows that they pass, with grounded columns between them, mirrored
+    # twin spines beside the rows that they pass, with grounded columns between them, mirrored; the two
+    # columns either side of the last plates' spine are covers
     twin_spines = [pair for pair in twins if pair[0] != pair[1] and len(channels_of[pair[0]] | channels_of[pair[1]]) > 1]
+    assert twin_spines[:2] == [last, cover], f"{core}: the capacitor plates need spines"
     twin_channels = set().union(*(channels_of[net] for pair in twin_spines for net in pair))
     passed = max(width for index, width in enumerate(widths) if min(twin_channels) <= index < max(twin_channels))
-    inner_x = []
+    inner = []
     for place, (left, right) in enumerate(twin_spines):
         spine_x[left].append(column_x("left", 2 * place + 1, passed))
         spine_x[right].append(column_x("right", 2 * place + 1, passed))
     for column in range(0, 2 * len(twin_spines) + 1, 2):
-        inner_x += [column_x("left", column, passed), column_x("right", column, passed)]
+        left, right = cover if column < 4 else (SHIELD, SHIELD)
+        inner += [(column_x("left", column, passed), left), (column_x("right", column, passed), right)]
 
     # The follower gates join their two channels on the centre line, through the write-switch row,
     # which keeps them short and loads the P and N nodes alike.
@@ -499,20 +516,30 @@ def build(core, schematic, out):
             xs_of[net] += spine_x.get(net, [])
         for net, xs in xs_of.items():
             spans[(channel, net)] = (min(xs) - 0.3, max(xs) + 0.3)
+
+        # give each twin the mirror image of its twin's span, because a p row's well puts its pins 0.15 um off centre
+        for left, right in twins:
+            if left != right and (channel, left) in spans and (channel, right) in spans:
+                (left_low, left_high), (right_low, right_high) = spans[(channel, left)], spans[(channel, right)]
+                low, high = min(left_low, 2 * middle - right_high), max(left_high, 2 * middle - right_low)
+                spans[(channel, left)], spans[(channel, right)] = (low, high), (2 * middle - high, 2 * middle - low)
+
+        # stretch the cover rows over the rows that they cover
+        for inside, outside in zip(last, cover):
+            if (channel, inside) in spans:
+                (low, high), (own_low, own_high) = spans[(channel, inside)], spans[(channel, outside)]
+                spans[(channel, outside)] = (min(own_low, low), max(own_high, high))
         generic = [(net, *spans[(channel, net)]) for net in xs_of if net not in flip_nets]
         placed, count = assign_tracks(generic)
-        pairs = twin_rows(twins, set(xs_of), SHIELD in xs_of)
+        pairs = twin_rows(twins, set(xs_of), SHIELD in xs_of, last, cover)
         from_above = sum(1 for net, _, _, _, owner in channel_pins[channel] if net in flip_nets and owner in ("caps", channel))
         above = from_above > sum(1 for pin in channel_pins[channel] if pin[0] in flip_nets) / 2
         for net, index in placed.items():
-            track_index[(channel, net)] = index + (0 if above else len(pairs))
+            track_index[(channel, net)] = [index + (0 if above else len(pairs))]
         for place, pair in enumerate(pairs):
             index = count + len(pairs) - 1 - place if above else place
-            if pair is None:
-                track_index.setdefault((channel, SHIELD), []).append(index)
-            else:
-                for net in pair:
-                    track_index[(channel, net)] = index
+            for net in set(pair or [SHIELD]):
+                track_index.setdefault((channel, net), []).append(index)
         channel_height[channel] = (count + len(pairs)) * TRACK + 0.6
 
     # keep each twin on its own side of the centre line
@@ -545,25 +572,23 @@ def build(core, schematic, out):
         return channel_y[channel] + 0.3 + index * TRACK
 
     track_y, pads = {}, defaultdict(list)
-    for (channel, net), index in track_index.items():
-        if net == SHIELD:
-            track_y[(channel, net)] = [level(channel, row) for row in index]
-            for row in index:
+    for (channel, net), indices in track_index.items():
+        track_y[(channel, net)] = [level(channel, row) for row in indices]
+        for row in indices:
+            if net == SHIELD:
                 draw.hline(3, level(channel, row), shield_low, shield_high)
                 for x in shield_x:
                     draw.via(3, x, level(channel, row))
-        else:
-            track_y[(channel, net)] = level(channel, index)
-            draw.hline(3, level(channel, index), *spans[(channel, net)])
+            else:
+                draw.hline(3, level(channel, row), *spans[(channel, net)])
     for channel, pins in channel_pins.items():
         for net, x, y0, way, owner in pins:
             if way == "stub":
                 continue
             start = y0 + (cap_y if owner == "caps" else row_y[owner])
-            target = track_y[(channel, net)]
-            # a ground pin joins the grounded row nearest to it
-            if net == SHIELD:
-                target = max(target) if owner in ("caps", channel) else min(target)
+            # a pin joins the row of its net nearest to it
+            levels = track_y[(channel, net)]
+            target = max(levels) if owner in ("caps", channel) else min(levels)
             pads[target].append(x)
             # source and drain pins rise on Metal2, gate and capacitor pins on Metal4
             if (way == "up") != (owner in FLIPPED):
@@ -573,7 +598,7 @@ def build(core, schematic, out):
                 draw.vline(4, x, start, target)
                 draw.via(3, x, target)
     for net, xs in spine_x.items():
-        levels = sorted(track_y[(channel, net)] for channel in channels_of[net])
+        levels = sorted(y for channel in channels_of[net] for y in track_y[(channel, net)])
         for x in xs:
             draw.vline(4, x, levels[0], levels[-1])
             for level_y in levels:
@@ -581,9 +606,9 @@ def build(core, schematic, out):
     shield_levels = sorted(y for (channel, net), ys in track_y.items() if net == SHIELD for y in ys)
     for x in shield_x:
         draw.vline(4, x, shield_levels[0], shield_levels[-1])
-    inner_levels = sorted(y for (channel, net), ys in track_y.items()
-                          if net == SHIELD and min(twin_channels) <= channel <= max(twin_channels) for y in ys)
-    for x in inner_x:
+    for x, column_net in inner:
+        inner_levels = sorted(y for (channel, net), ys in track_y.items()
+                              if net == column_net and min(twin_channels) <= channel <= max(twin_channels) for y in ys)
         draw.vline(4, x, inner_levels[0], inner_levels[-1])
         # leave out a via beside a pin's pad on the same row; the row is joined at the other columns
         for level_y in inner_levels:
@@ -594,8 +619,7 @@ def build(core, schematic, out):
     for port in ports:
         channel = min(channels_of[port])
         low, high = (shield_low, shield_high) if port == SHIELD else spans[(channel, port)]
-        level_y = track_y[(channel, port)]
-        level_y = level_y[0] if port == SHIELD else level_y
+        level_y = track_y[(channel, port)][0]
         top.add(gdstk.Label(port, ((low + high) / 2, level_y), layer=LABEL3[0], texttype=LABEL3[1]))
 
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)

@@ -72,3 +72,21 @@ def test_missing_file_exits_with_an_error(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "worst_pair_difference_ff" not in result.stdout
+
+
+def test_top_plates_join_last():
+    assert couplings.top_plates(CASE) == ["o_a", "e_b"]
+
+
+def test_fixed_capacitance_leaves_out_the_stack():
+    found, _ = couplings.read_couplings(CASE)
+    assert couplings.fixed_capacitance(found, "o_a") == pytest.approx((1.4, 1.0))
+    assert couplings.fixed_capacitance(found, "o_b") == pytest.approx((0.0, 0.0))
+    assert couplings.fixed_capacitance(found, "p_cmp") == pytest.approx((8.4, 6.0))
+
+
+def test_report_gives_the_worst_last_plate():
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "couplings.py"), CASE],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "last_plate_fixed_ff = 1.400" in result.stdout
