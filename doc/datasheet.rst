@@ -564,13 +564,84 @@ pass, with a grounded column between every two. The follower gates ga and gb, wh
 in place, span the centre line symmetrically and cross the write-switch row there. The other nets keep
 the channel router, and xa, xb, ibias and vhold keep a track and a spine column of their own with a
 free one beside it, because charge coupled into them at the enable or at the end of the fast phase
-must settle again through the rppd. The core measures 103.8 x 152.1 um, about three times the area
-that the plan allows, because the routing channels take about 100 tracks, 28 of them the twins' rows
-and the grounded rows between them.
+must settle again through the rppd. The core measures 103.8 x 150.6 um, about three times the area
+that the plan allows, because the routing channels take about 100 tracks, 25 of them the twins' rows
+and the grounded and covering rows between them.
+
+The DAC plates o_a and e_b are the MIM top plates and join the stack last. When a plate joins, it
+falls by about 0.6 V, and every fF that it faces at a fixed potential leaves about 0.6 fC on its
+capacitor. Their rows therefore lie between two rows of the comparator plate of the same capacitor
+(o_b on the left, e_a on the right) instead of grounded rows, and the two columns beside their spines
+are tied to those plates too. Their wiring capacitance then lies mostly across their own capacitors,
+which only adds to the capacitor's value. Each twin's row is drawn as the mirror image of its twin's,
+because the well of a PMOS row puts its devices 0.15 um off the centre line.
 
 ``make couplings`` extracts the core (``signoff extract``) and lists the wiring capacitance between
 every two of these nets, ga and gb included, beside the same pair after the flip. On this drawing every pair
-equals its image to within 0.02 fF.
+equals its image to within 0.005 fF. It also lists each plate's wiring capacitance to the nets that
+the stack leaves fixed, among them the supplies, the switch gates, the follower outputs held at vhold
+and the follower gates parked at VCM. Only the comparator and top-plate nodes and the four plates
+count as moving.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plate that joins last
+     - To fixed nets
+     - To the supplies
+     - In all
+   * - BF1 o_a, e_b
+     - 12.6 fF
+     - 7.3 fF
+     - 55.7 fF
+   * - BF2 o_b, e_a
+     - 13.7 fF
+     - 7.1 fF
+     - 51.2 fF
+
+With grounded rows and columns beside them, the same plates had 49.7 fF (BF1) and 47.9 fF (BF2) to
+fixed nets, 44.4 and 40.4 fF of it to the supplies. Of BF1's 12.6 fF, 3.7 fF is the top plate's own
+area, which Magic gives to the substrate although the MIM's bottom plate lies beneath it. About
+5 fF lies beside the write switches, between their drain and source strips (oa, ob) and on the PMOS
+row's n-well ring, and 0.8 fF faces the dummy MIM above the capacitor. The devices on each plate add
+18 to 21 fF that no wiring can shield.
+
+The flip bench was run at typical with both cores extracted (``signoff sim`` with bf1 and bf2 given
+their layouts in ``[[cell]]`` entries), before and after the covers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Goal
+     - Grounded rows
+     - Covered plates
+     - Schematics
+   * - ``flip.a1``
+     -
+     - 0.829
+     - 0.841
+     - 0.891
+   * - ``flip.a2``
+     -
+     - 0.838
+     - 0.846
+     - 0.896
+   * - ``flip.threshold_diff_lsb``
+     - 0.2 LSB
+     - 0.121 LSB
+     - 0.143 LSB
+     - 0.12 LSB
+   * - ``flip.int1_error_diff_lsb``
+     - 0.3 LSB
+     - 1.452 LSB
+     - 0.484 LSB
+     - 2.11 LSB
+   * - ``flip.int2_error_diff_lsb``
+     - 0.4 LSB
+     - 0.324 LSB
+     - 0.049 LSB
+     - 2.20 LSB
 
 ``signoff/nssar_bf1.toml`` checks DRC and LVS of the drawn core and holds ``bf1_gain`` on its
 extracted netlist (capacitance only) at the three corners with ``benches/bf1_drawn.sp``, which
@@ -617,7 +688,7 @@ alone comes from ``signoff run signoff/nssar_bf1.toml`` on the mirrored core.
      - 63.2 deg
    * - bf1_drawn gain, core alone (``signoff/nssar_bf1.toml``)
      - typ, ss, ff
-     - 0.980, 0.982, 0.973
+     - 0.979, 0.981, 0.966
      -
 
 The phase margin comes from the bench's loop-break halves, which are schematic in both columns. At
@@ -632,9 +703,10 @@ BF2 is drawn as BF1's twin: the same capacitor array with its dummies, the same 
 rings and mirrored routing, without BF1's rppd row, its comparator-node reset (XR1, XR2, XD5, XD6) and
 the inverters that only BF1 has. Its stack switches put C_o on the N side, so n_top and n_cmp are the
 left twins beside C_o, and each capacitor keeps its top plate on the net that the schematic gives it
-(o_b for C_o2, e_a for C_e2). The input devices' n-wells are tied to the follower outputs, as the
-schematic's bulk connection asks. The core measures 98.9 x 145.3 um, and every coupling between its
-flip nets equals its flip image to within 0.01 fF.
+(o_b for C_o2, e_a for C_e2). These top plates are covered by o_a and e_b as BF1's are by o_b and
+e_a. The input devices' n-wells are tied to the follower outputs, as the schematic's bulk connection
+asks. The core measures 98.9 x 143.8 um, and every coupling between its flip nets equals its flip
+image to within 0.005 fF.
 
 .. image:: bf2_layout.png
    :width: 240
