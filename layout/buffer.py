@@ -388,7 +388,8 @@ def assign_tracks(segments):
     return placed, len(tracks)
 
 
-# Rows of the flip twins in one channel, from the rows' side outward; None is a grounded row
+# Rows of the flip twins in one channel, from the rows' side outward; None is a grounded row, and the
+# last plates' row lies between two rows of their cover
 def twin_rows(twins, nets, has_shield, last, cover):
     rows = [None]
     for pair in twins:
