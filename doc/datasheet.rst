@@ -526,16 +526,19 @@ Blocks
    * - bf1
      - two PMOS flipped voltage followers (40 uA each, bulk tied to source, input 24/0.5 um at
        1.7 uA/um, feedback 2/0.13 um at 20 uA/um), switched 5 kohm rppd series resistors, C_o1 and C_e1
-       (1 pF), write, stack, chopper, reset and clear switches, hold switches that keep a disabled
-       follower at vhold, and park switches that hold the follower gates at VCM until the write; the
-       followers start one cycle ahead of the write, on ``bias_en``; drawn (see below)
+       (1 pF), write, stack, chopper, reset and clear switches, half-size release dummies on every
+       plate, hold switches that keep a disabled follower at vhold, and park switches that hold the
+       follower gates at VCM until the write; the followers start one cycle ahead of the write, on
+       ``bias_en``; drawn (see below)
    * - bf2
      - the same without the resistors, 20 uA each at the same current densities, C_o2 and C_e2 (1 pF,
-       equal to C1), with the same parked gates and early start; drawn (see below)
+       equal to C1), 3/0.13 um write switches whose resistance keeps the loop's phase margin, with the
+       same release dummies, parked gates and early start; drawn (see below)
    * - bias
      - cascoded reference and mirrors from iref, gated tail bias lines, and a replica follower half at
        1/8 of BF1 in a loop that sets VCM so that the replica's feedback device keeps its VDSsat plus
-       about 50 mV; the replica's source is the hold level vhold
+       about 50 mV; a second follower half at 10 uA, outside the loop, sets the hold level vhold and
+       sinks the leak of the four held halves
    * - phases
      - clock receiver, break-before-make delays, the swap window (``stk``, ``stkn``, ``cres``) and
        switch drivers
