@@ -86,6 +86,14 @@ XWD1 e_b wd_e e_b avdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd
 XWD2 o_a wd_o o_a avdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XWD3 o_b wd_o o_b avdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
+* comparator-side plate balance
+* W/L 1/0.5 PMOS gate capacitor to avdd, about 8 fF in inversion at the plates' level. BF1's
+* comparator-side plates carry larger write switches and dummies and longer wiring than these, and
+* the plates meet on opposite comparator inputs in each flip state, so the difference reaches the
+* threshold as an fs/2 term.
+XBAL0 avdd o_a avdd avdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBAL1 avdd e_b avdd avdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * stack switches, C_o on the N side and C_e on the P side
 * DAC side W/L 4/1: long channel, the top plates swing to VCM + 0.45 V and still conduct at ss
 XS0 o_b stk_o n_top avss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u

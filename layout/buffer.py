@@ -49,8 +49,8 @@ ROWS = {
             "xha.xm3", "xha.xm4", "xk0", "xs0", "xs1", "xn1", "xn2", "xq0",
             "xq1~", "xn0~", "xn3~", "xs3~", "xs2~", "xk2", "xhb.xm4~", "xhb.xm3"])],
         [("p", "avdd", [
-            "xha.xc0", "xha.xm2", "xha.xh1", "xk1", "xwd2", "xwd3", "xw7", "xw6", "xw5", "xw4",
-            "xw3", "xw2", "xw1", "xw0", "xwd0", "xwd1", "xk3", "xhb.xh1", "xhb.xm2", "xhb.xc0"])],
+            "xha.xc0", "xha.xm2", "xha.xh1", "xk1", "xbal0", "xwd2", "xwd3", "xw7", "xw6", "xw5", "xw4",
+            "xw3", "xw2", "xw1", "xw0", "xwd0", "xwd1", "xbal1", "xk3", "xhb.xh1", "xhb.xm2", "xhb.xc0"])],
         [("p", "oa", ["xha.xm1/0-1"]), ("p", "ob", ["xhb.xm1/0-1"]),
          ("p", "ob", ["xhb.xm1/2-3"]), ("p", "oa", ["xha.xm1/2-3"])],
     ],
