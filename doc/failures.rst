@@ -560,6 +560,15 @@ Held follower halves leaked into vhold
    BF2 on the hold line, VCM at ff is 0.566 V as without them (bias bench), and the feedback margin is
    +0.032 V at ff, +0.024 V at typ and +0.015 V at ss (bf1 bench, schematic).
 
+Flip threshold difference of 0.21 LSB at ff with both cores drawn
+   With both cores extracted the flip bench gave a threshold difference of 0.12 LSB at typ and
+   0.21 LSB at ff, 1.32 V, 85 C, against 0.2 LSB. In each flip state one comparator input carries a
+   comparator-side plate of BF1 and the other one of BF2, and BF2's plates faced fixed nets with about
+   5 fF less wiring than BF1's (43.1 against 38.4 fF, make couplings) and smaller write switches and
+   dummies. A 1/0.5 PMOS gate capacitor to avdd on each of BF2's comparator-side plates, about 8 fF,
+   brought the difference at ff to 0.104 LSB, while the integrator 2 difference rose from 0.14 to
+   0.31 LSB, within its 0.4 LSB goal (flip bench at ff, both cores extracted).
+
 BF2 phase margin of 39 deg on its drawn core
    The closed-loop step of the drawn BF2 core gave 39.0 deg at ff, 1.32 V, 85 C, and the same deck on
    the schematic 39.8 deg, while the loop break of the bf2 bench gave 48.1 deg. A loop broken inside a
