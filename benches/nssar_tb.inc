@@ -12,16 +12,37 @@
 .option reltol=2e-4
 
 * Analog supply ramped from zero
-* The controller runs in d_cosim, so dvdd feeds only the bridges' levels here.
-Vavdd avdd 0 pwl(0 0 100n {vdd})
+Vavdd avdd_board 0 pwl(0 0 100n {vdd})
 
-* One ammeter a block supply pin
+* Package and bond, 1 nH and 0.5 ohm a pin
+* The inductance is a gyrator (g = 10 mS, L = C/g^2) rather than an inductor. ngspice holds an
+* inductor's flux to reltol of its own value, tens of nA of pin current, and traced the package
+* ringing at three points a nanosecond, which doubled the iterations of a frame. The gyrator's charge
+* stays below chgtol, which holds its current to about 1 uA. On a forced frame at ss the reference's
+* excursion at the decisions came out within 0.01 LSB of the inductor's.
+.subckt package_pin board die
+Rbond board bond 0.5
+Gbond bond die state 0 10m
+Gstate 0 state bond die 10m
+Cstate state 0 0.1p
+.ends package_pin
+
+* Supply pins
+* The decoupling current returns through avss, so avss gets a pin of its own. The controller runs in
+* d_cosim and draws nothing, and the bridges take their levels from the dvdd parameter, so dvdd has
+* no net to feed here.
+Xpin_avdd avdd_board avdd package_pin
+Xpin_avss 0 avss package_pin
+
+* One ammeter a block supply pin, the macro's decoupling included
 Vsup_dac avdd avdd_dac 0
 Vsup_cmp avdd avdd_cmp 0
 Vsup_bf1 avdd avdd_bf1 0
 Vsup_bf2 avdd avdd_bf2 0
 Vsup_bias avdd avdd_bias 0
 Vsup_ph avdd avdd_ph 0
+Vsup_dec avdd avdd_dec 0
+Xdecoupling avdd_dec avss nssar_decoupling
 
 * Reference current, 10 uA into iref, ramped with the supplies
 Vref vref 0 {vdd}
@@ -45,7 +66,7 @@ Vrst rst_n 0 pwl(0 0 {release_time} 0 {release_time+100p} {dvdd})
 Vcal cal_skip 0 {dvdd}
 
 * Macro core with its supply pins split
-XDUT avdd_dac avdd_cmp avdd_bf1 avdd_bf2 avdd_bias avdd_ph 0 vinp vinn iref clk clk_ctrl cmp
+XDUT avdd_dac avdd_cmp avdd_bf1 avdd_bf2 avdd_bias avdd_ph avss vinp vinn iref clk clk_ctrl cmp
 + sample_i conv_i bfen_i fast_i pp_i chop_i clr_i biasen_i cal_i
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 tp tn nssar_core
 

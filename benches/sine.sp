@@ -19,8 +19,9 @@ set num_threads=1
 set noinit
 save vip_s vin_s xdut.tp_reset xdut.p_cmp xdut.n_cmp xdut.clk_cmp bfen_i dvalid
 + dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-+ avdd_dac avdd_cmp avdd_bf1 avdd_bf2 avdd_bias avdd_ph iref
-+ vsup_dac#branch vsup_cmp#branch vsup_bf1#branch vsup_bf2#branch vsup_bias#branch vsup_ph#branch vsup_ref#branch
++ avdd_dac avdd_cmp avdd_bf1 avdd_bf2 avdd_bias avdd_ph avdd_dec iref
++ vsup_dac#branch vsup_cmp#branch vsup_bf1#branch vsup_bf2#branch vsup_bias#branch vsup_ph#branch vsup_dec#branch
++ vsup_ref#branch
 
 * Take the reference tolerances when strict is 1, and a tighter reltol for a second try when it is 2
 * The step is capped at 5 ns rather than the 1 ns print step, which had added about 15% of the
@@ -53,7 +54,7 @@ rusage all
 * Write the supply pins on the simulator's own timepoints
 * The supply current is integrated from these, because a resampled current would miss the charge of
 * its sub-nanosecond edges.
-wrdata sine_supply.txt bfen_i avdd_dac vsup_dac#branch avdd_cmp vsup_cmp#branch avdd_bf1 vsup_bf1#branch avdd_bf2 vsup_bf2#branch avdd_bias vsup_bias#branch avdd_ph vsup_ph#branch iref vsup_ref#branch
+wrdata sine_supply.txt bfen_i avdd_dac vsup_dac#branch avdd_cmp vsup_cmp#branch avdd_bf1 vsup_bf1#branch avdd_bf2 vsup_bf2#branch avdd_bias vsup_bias#branch avdd_ph vsup_ph#branch avdd_dec vsup_dec#branch iref vsup_ref#branch
 
 * Write the words and sampling edges
 * The input is read at the source, ahead of the 200 ohm, because the pins carry a kick at the

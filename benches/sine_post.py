@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from nssar import measure
 
-BLOCKS = ["dac", "cmp", "bf1", "bf2", "bias", "ph"]
+BLOCKS = ["dac", "cmp", "bf1", "bf2", "bias", "ph", "dec"]
 WORD_NAMES = ["vip_s", "vin_s", "tp_reset", "p_cmp", "n_cmp", "clk_cmp", "dvalid"] + [f"dout{bit}" for bit in range(13, -1, -1)]
 SUPPLY_NAMES = ["bfen_i"] + [name for block in BLOCKS for name in (f"avdd_{block}", f"i_{block}")] + ["iref", "i_ref"]
 

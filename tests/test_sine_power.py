@@ -67,7 +67,8 @@ def test_block_powers_of_a_known_load(tmp_path):
     # Compare with the loads
     duty = 3 / 16
     expected = {"dac": VDD ** 2 / 12e3, "cmp": VDD ** 2 / 24e3, "bf1": VDD ** 2 / 100e3 + VDD * BF1_TAIL * duty,
-                "bf2": VDD ** 2 / 48e3, "bias": VDD ** 2 / 96e3, "ph": VDD ** 2 / 120e3, "ref": 50e3 * 10e-6 ** 2}
+                "bf2": VDD ** 2 / 48e3, "bias": VDD ** 2 / 96e3, "ph": VDD ** 2 / 120e3, "dec": VDD ** 2 / 200e3,
+                "ref": 50e3 * 10e-6 ** 2}
     assert set(powers) == set(expected)
     for name, value in expected.items():
         assert powers[name] == pytest.approx(value, rel=0.005), name

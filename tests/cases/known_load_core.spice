@@ -26,3 +26,9 @@ Rp_load p_cmp avss 1meg
 Rn vinn n_cmp 1k
 Rn_load n_cmp avss 1meg
 .ends nssar_core
+
+* Decoupling load
+.subckt nssar_decoupling avdd avss
+Rdec avdd avss 200k
+Cdec avdd avss 300p
+.ends nssar_decoupling
