@@ -1292,9 +1292,12 @@ includes it through ``$SIGNOFF_HEADER`` and sees the seed in ``SIGNOFF_SEED``. `
 prints no figure.
 
 The comparator bench searches its offset after its other figures, by a bisection of 12 steps over
-+/-40 mV of differential input. Each step is a fresh run of two clock cycles at a dc input, and the
-second decision is read. ``offset_mv`` is the differential input (inp - inn) at which the decision
-changes, to within 10 uV, at the bench's common mode of vdd/2 - 0.2 V. Under mismatch an offset above
+about +/-40 mV of differential input. Each step is a fresh run of two clock cycles at a dc input, and
+the second decision is read. The inputs float as in the macro: each sits behind a 1 pF stacked
+capacitor and a 1.62 pF DAC top plate, both are tied to VCM from the bias tree's schematic until the
+run starts, and the input steps in through the bottom plates. ``offset_mv`` is the differential input
+(inp - inn), read at the comparator just before the deciding edge, at which the decision changes, to
+within 10 uV. Under mismatch an offset above
 1 mV decides the bench's 1 mV pattern one way, so such a sample prints wrong decisions and no
 resolution time, and the bench lists those measures in ``may_fail``.
 
