@@ -1,9 +1,13 @@
-comparator resolution, decisions and energy at 1 mV, inputs floating at VCM behind the DAC and stack
+comparator resolution, decisions and energy at 1 mV, floating inputs at VCM
 
 .csparam vdd={vdd}
 .param period=31.25n half=15.625n change=7.8n release=4n
 * Set by the control section: the bottom-plate step that gives 1 mV at the comparator, and the search level
 .param amplitude=0.5m level=0
+
+* Comparator, instantiated first so that a mismatch seed gives it the same draws whatever else the
+* bench holds
+xdut avdd 0 inp inn clk en outp outn comparator
 
 * Comparator supply
 vsupply avdd 0 {vdd}
@@ -32,7 +36,7 @@ xreset_n n_top reset vcm 0 sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=
 xtie_p inp reset p_top 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtie_n inn reset n_top 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* DAC and stacked capacitors with their wire loads
+* DAC side (1.62 pF), stacked capacitor (1 pF) and the wire loads of the DAC and the top level
 cdac_p p_top p_bottom 1.62p
 cdac_n n_top n_bottom 1.62p
 cstack_p inp p_top 1p
@@ -57,8 +61,6 @@ vdiff_p inp_pattern common pwl(0 0 {change} 0 {change+100p} {amplitude}
 evdiff_n inn_source common common inp_source 1
 rinp inp_source p_bottom 200
 rinn inn_source n_bottom 200
-
-xdut avdd 0 inp inn clk en outp outn comparator
 
 * Controller bridge inputs
 cload_p outp 0 5f
