@@ -122,8 +122,8 @@ figures the README's results table holds.
      - The bf1 bench prints ``feedback_margin_v``, ``input_margin_v`` and ``tail_margin_v`` beside
        ``gain`` and ``supply_shift_pct`` at every corner. ``bf1_supply_step`` was still missed at ff
        after this fix (0.466% in the CI run), because the shift there came from the write switches'
-       release charge (R18). The feedback device stays 17 mV short of its VDSsat at ff
-       (``bf1_headroom`` in ``signoff/pending``, and R22).
+       release charge (R18). The feedback device was 17 mV short of its VDSsat at ff until the hold
+       line got its own follower (R22), which gives it +32 mV there.
    * - R13
      - Neither hold cure worked as written: a T-switch to the floating output still left the droop at
        0.64 LSB.
@@ -178,8 +178,9 @@ figures the README's results table holds.
        BF2, so the flip states stay equal. The dummies' junctions count in the hold budget.
      - Schematic runs with the dummies (``signoff sim``): the bf1 bench at ff_1p32V_85C gave
        ``supply_shift_pct`` 0.0066% (0.466% before) and gain 0.972, bf1_settle at ss is unchanged at
-       32.37 ns, and bf1_hold gave 0.023 LSB of droop at ff (0.022 before). ``bf1_supply_step`` on the
-       extracted cores at every corner comes with R19.
+       32.37 ns, and bf1_hold gave 0.023 LSB of droop at ff (0.022 before). With both cores extracted
+       and the hold follower of R22 the bf1 bench gave 0.071% at ff (``signoff sim``), and
+       ``bf1_supply_step`` runs on the extracted cores at every corner in the CI run.
    * - R19
      - BF1's rows that must be extracted ran on a schematic without wire loads. ``signoff/nssar.toml``
        gives bf1 no layout, and BF1's estimated wire loads were removed when it was drawn, so
@@ -188,8 +189,9 @@ figures the README's results table holds.
      - High
      - bf1 and bf2, once drawn, get their layout keys in ``signoff/nssar.toml``, so every BF row and
        every whole-circuit bench simulates the extracted cores.
-     - Being built: every bf1 and bf2 row, and the dc, sine, flip and model benches, on the extracted
-       cores at the three corners in ``signoff run signoff/nssar.toml``.
+     - Every bf1 and bf2 row and the dc, sine, flip, cal_window and model benches run on both extracted
+       cores at the three corners in ``signoff run signoff/nssar.toml`` (the CI run). The loop-break
+       halves of the bf1 and bf2 benches stay schematic halves by their own names.
    * - R20
      - BF1's plate parasitics have no twin on BF2, and the difference follows the flip. Extracted BF1
        plates carry about 55 fF to ground and BF2's schematic plates 5 fF, so the flip bench's
@@ -198,8 +200,10 @@ figures the README's results table holds.
      - High
      - BF2 is drawn by the same script as BF1's twin, without the rppd resistors, and both cores are
        extracted in the whole circuit.
-     - Being built: the flip bench at the three corners with both cores extracted (``flip_threshold``),
-       ``sine_typical``, and ``bf2_stability`` on the drawn BF2 core in its own analog configuration.
+     - The flip bench at the three corners with both cores extracted (``flip_threshold``, 0.121 LSB at
+       typ before the cover of R27 and 0.104 LSB at ff with BF2's plates balanced, ``signoff sim``),
+       ``sine_typical`` on both extracted cores (1.51 LSB at typ, ``signoff sim``), and
+       ``bf2_stability`` on the drawn BF2 core in ``signoff/nssar_bf2.toml``.
    * - R21
      - The drawn core's gain bench feeds ideal levels copied from another run. ``benches/bf1_drawn.sp``
        sets VCM and the hold level from ideal sources at values that the bias bench printed, chosen by
@@ -208,8 +212,10 @@ figures the README's results table holds.
      - Medium
      - The drawn cores run the same benches as the schematics, with the bias tree's schematic supplying
        VCM, the hold level and the tail bias.
-     - Being built: ``bf1_gain`` in ``signoff/nssar_bf1.toml`` and every bf1 row in
-       ``signoff/nssar.toml`` on the extracted core, one deck each.
+     - ``bf1_gain`` in ``signoff/nssar_bf1.toml`` and ``bf2_stability`` in ``signoff/nssar_bf2.toml``
+       take the bias tree's schematic by ``.include``, since an analog configuration would hold an
+       undrawn listed cell to its layout. The drawn cores run their own one-row decks, because the
+       bf1 and bf2 benches need schematic halves for their loop breaks.
    * - R22
      - Held follower halves pull VCM up through the hold line. Each held BF1 half leaks about 1 uA into
        vhold at ff, 1.32 V, 85 C, so with both buffers held the replica's current falls from 6.5 to
@@ -218,8 +224,10 @@ figures the README's results table holds.
      - High
      - The hold level comes from its own scaled replica half outside the VCM loop, which sinks more than
        the four halves' leak (about 4 uA at ff hot). The bias, bf1 and bf2 leaves gain a vhold port.
-     - Being built: the bias and bf1 benches with the hold line loaded by all four halves, with the bf1
-       margins at every corner and at the crossings (``make crossings``).
+     - The bias and bf1 benches with the hold line loaded by all four halves: VCM 0.566 V at ff as
+       without them, feedback margin +0.024, +0.014 and +0.032 V and tail margin +0.172, +0.011 and
+       +0.359 V at typ, ss and ff (``signoff sim``, schematic, the tail enable widened to 4/0.13), and
+       the same margins at the crossings (``make crossings``).
    * - R23
      - The buffers' turn-on lands on the DAC reference during the last decision. The tails turn on at
        cycle 11, a step of about 140 uA on avdd during the bit-0 decision, and avdd is the DAC
@@ -227,8 +235,9 @@ figures the README's results table holds.
      - Medium
      - The whole-circuit benches feed avdd and dvdd through 1 nH and 0.5 ohm a pin with the macro's own
        decoupling, and the tails turn on as late as BF1's settling allows.
-     - Being built: the dc and sine benches with the package model, and the turn-on time in the
-       datasheet's frame table.
+     - The dc and sine benches with the package model, and the forced frame's reference excursion:
+       0.061, 0.058 and 0.063 LSB at typ, ss and ff with the tails turning on at cycle 11, so their
+       step is not moved (``signoff sim`` of forced_frame).
    * - R24
      - The comparator bench runs at the wrong common mode. It sets its inputs at vdd/2 - 0.2 V through
        1 kohm, while in the macro they sit at VCM (0.25 V at ss up to 0.63 V at ff) on floating stacked
@@ -237,8 +246,8 @@ figures the README's results table holds.
      - Medium
      - The comparator bench drives its inputs at each corner's VCM through the DAC and stack
        capacitors.
-     - Being built: the comparator bench at VCM at the three corners, and the model's comparator
-       parameters from it.
+     - The comparator bench drives floating inputs at each corner's VCM through the DAC and stack
+       capacitors, and the model takes its offset and noise from it at every corner.
    * - R25
      - The calibration misses its own 0.01 LSB budget, and the reported weight error is not that of
        the SNDR runs. At ff, 1.32 V, with the bench's seed and 23 kHz tone, the calibrated weights give a
@@ -269,8 +278,11 @@ figures the README's results table holds.
      - The plate that joins last has at most about 4 fF to fixed potentials (2.5 fC a stack at
        1.08 V). It is shielded by metal tied to the other plate of its capacitor, and its switch
        junctions and dummy gates count against that charge.
-     - Being built: the flip bench with both cores extracted at the three corners, with both integrator
-       differences (``flip_integrator1`` and ``flip_integrator2``), and ``sine_typical``.
+     - The cover drawn in both cores: 12.6 fF (BF1) and 14.2 fF (BF2) of wiring to fixed nets against
+       about 49 fF before (``make couplings``), and the flip bench with both cores extracted:
+       integrator 1 0.484 LSB and integrator 2 0.049 LSB at typ (1.452 and 0.324 before). Integrator 1
+       stays over 0.3 LSB (``flip_integrator1`` in ``signoff/pending``) because the plate's devices
+       alone carry about 21 fF.
    * - R28
      - Weights within 0.01 LSB are out of reach within 256 conversions. With 126 uV of thermal noise a
        frame (0.012 LSB at 1.32 V) the estimator leaves the chained W_7 error (e7 + e6 + 2 e5) at 0.016
@@ -288,5 +300,6 @@ figures the README's results table holds.
      - Medium
      - The macro's decoupling is sized for under 0.1 LSB at each decision edge (about 300 pF, counted in
        the area), or the rows are shown with less. The package model is in every whole-circuit bench.
-     - Being built: the dc and sine benches with the package model, and the reference's excursion at
-       each decision edge at ss and ff.
+     - Four 3000/2 um PMOS gate capacitors, 290 to 298 pF, in the macro; the forced frame prints the
+       reference's excursion at each decision edge (0.058 LSB at ss, 0.063 LSB at ff), and the dc and
+       sine benches run with the package model.
