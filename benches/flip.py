@@ -242,7 +242,7 @@ def simulate(folder, path):
     with open(os.path.join(folder, f"{label}.log"), "w") as log:
         # Interactive mode, because a batch run ignores the breakpoints of the threshold search.
         result = subprocess.run(["ngspice", path], cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment, timeout=1500)
+                                stderr=subprocess.STDOUT, env=environment, timeout=5400)
     if result.returncode != 0:
         raise measure.MeasureError(f"ngspice failed on {label}")
     print(f"finished {label}", flush=True)

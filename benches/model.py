@@ -336,7 +336,7 @@ def simulate(folder, path):
     log_path = os.path.join(folder, f"{label}.log")
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment, timeout=600)
+                                stderr=subprocess.STDOUT, env=environment, timeout=1200)
     with open(log_path) as log:
         text = log.read()
     if result.returncode != 0 or "simulation aborted" in text or "no such vector" in text:

@@ -8,7 +8,7 @@ from nssar.measure import MeasureError
 RETRY = 2
 
 
-def run_with_retry(folder, deck_for, log_path, error_path, strict, label, timeout=4200):
+def run_with_retry(folder, deck_for, log_path, error_path, strict, label, timeout=6300):
     """Run ngspice on deck_for(level) in folder, and once more at level RETRY if the simulator gives up.
 
     strict 0 takes the benches' tolerances with one retry at a tighter reltol, and any other level runs
