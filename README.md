@@ -21,14 +21,19 @@ buffers, so no closed-loop amplifier sets the noise transfer function. The desig
 ## Results
 
 The table holds every row of the specification at the three locked corners, with the worst value at
-each corner, from the last clean-clone `bash .ci/run` of this design (reports in
+each corner, from the last clean-clone `bash .ci/run` that finished (reports in
 `build/signoff/*/report.json`, values in `build/signoff/*/spec/values.csv`).
 `tools/performance.py` writes it, headed by the commit and end time of the run, and the same table
 with the curves is in [doc/datasheet.rst](doc/datasheet.rst). Transistor rows simulate the schematic,
 with the drawn BF1 core's gain also on its extracted layout (`signoff/nssar_bf1.toml`); model rows
-take their parameters from block runs at the same corner. The run below came before the write release
-dummies of BF1 and BF2 (commit `e8f76bc`), with which the bf1 bench gives `bf1_supply_step` 0.0066%
-at ff_1p32V_85C (`signoff sim`, schematic).
+take their parameters from block runs at the same corner. That run came before the milestone that drew
+BF2 as BF1's twin and moved every BF row and whole-circuit bench onto both extracted cores, and no CI
+run of the present design has finished yet (see `cpu_frame` in the pending list). Single-corner runs
+of the present design on both extracted cores (`signoff sim`) gave bf1_gain 0.966 and
+bf1_supply_step 0.071% at ff_1p32V_85C, bf2_stability 49.4 deg at ff on the drawn BF2 core
+(`signoff run signoff/nssar_bf2.toml`), and, before the package model and the plate cover,
+sine_typical 1.51 LSB at typical and sndr 74.8 dB at ff_1p32V_85C and 1.32 V; the datasheet names
+each run.
 
 <!-- begin performance -->
 From the clean-clone CI run of 20 December 2026 (32.0 minutes of wall time) on a commit between
