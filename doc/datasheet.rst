@@ -1791,3 +1791,16 @@ about 75 CPU-minutes. The new benches add about 70 CPU-minutes at 4.7 ms an iter
 the rate measured here, to a CI run that took 32.0 minutes and 237 CPU-minutes on 8 cores, so CI is
 estimated at 41 to 52 minutes of wall time against the 45 allowed. The next CI run prints the
 measured figures.
+
+With both cores extracted the whole circuit got more expensive. A sine run at typ_1p20V_27C on both
+extracted cores, before the package model, took about 11,090 Newton iterations a frame (``signoff
+sim``), and the dc points of a clean-clone CI run on commit ``a0d8b6b``, with the package model and
+the macro's decoupling, took about 11,700. That CI run ran eight to twenty simulations at a time
+(load average 18 to 21) and two more whole-circuit simulations of other work beside it for its first
+40 minutes, and an iteration cost about 33 ms there. Its dc points reached 56% of their frames in
+50 minutes and would have run past their 70 minutes a simulation, so the run was stopped after 62
+minutes, before the flip and cal_window benches had started. The whole-circuit simulations now get
+105 minutes (110 a bench), the flip and cal_window benches 100, the model's block runs 20 minutes
+each, and the flip rows run at ff_1p32V_85C only, as a budget choice, because that corner gave the
+largest threshold and integrator 1 differences. No CI run of the final design finished in this
+session, so its wall and CPU time are not measured yet; ``bash .ci/run`` prints both at its end.
