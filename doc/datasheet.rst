@@ -960,13 +960,19 @@ Design benches
 
 These benches gate no locked row. The flip, bf1_hold and cal_window benches hold the configuration's
 own goals. Each of their figures has a stretch row in ``signoff/nssar.toml`` (``flip_threshold``,
-``flip_integrator1``, ``flip_integrator2`` and ``c1_droop`` at the three corners, ``cal_window`` at
-typical), so ``signoff run`` runs these benches, and each goal bounds its row's figure as
+``flip_integrator1`` and ``flip_integrator2`` at ff_1p32V_85C, ``c1_droop`` at the three corners,
+``cal_window`` at typical), so ``signoff run`` runs these benches, and each goal bounds its row's figure as
 ``spec.ROW``. A goal that is not met stands in ``signoff/pending``. The comparator, dac_track and
 stack_step benches gate nothing. ``make design-benches`` runs all six at the three corners with
 ``signoff sim`` and stops at the first bench that fails. The flip and bf1_hold figures below come from
 ``signoff sim`` of the schematic on commit ``e8f76bc``, with the write release dummies, and the others
 from the runs that each row names.
+
+With both cores extracted, the plates that join the stack last covered and BF2's comparator-side
+plates balanced, the flip bench gave a threshold difference of 0.104 LSB, integrator differences of
+0.516 and 0.315 LSB and a1, a2 of 0.807 and 0.810 at ff_1p32V_85C (``signoff sim``). At typical,
+before the balance, it gave 0.143, 0.484 and 0.049 LSB with a1, a2 of 0.841 and 0.846. The flip
+bench was not run at ss_1p08V_m40C on the final cores.
 
 .. list-table::
    :header-rows: 1
