@@ -685,6 +685,17 @@ BF1 headroom and supply step at the crossings
 Tools
 -----
 
+Whole-circuit runs too slow for their limits on the extracted cores
+   The first clean-clone CI run with both cores extracted, the package model and the macro's
+   decoupling (commit ``a0d8b6b``) passed both drawn-core configurations, but its dc points had done
+   only 56% of their frames after 50 minutes, at about 33 ms a Newton iteration with eight to twenty
+   simulations at a time and two whole-circuit simulations of other work beside them. They would have
+   run past their 70 minutes a simulation, and the flip bench, due to start after them at three
+   corners with 25 minutes a deck, could not have finished either, so the run was stopped after 62
+   minutes. The whole-circuit simulations now get 105 minutes, the flip and cal_window benches 100,
+   and the flip rows run at ff only. This is open in ``cpu_frame`` until a CI run of the final design
+   has finished.
+
 dc bench ran out of time in CI
    A clean-clone CI run failed because the dc bench's ss point had not finished after its 30 minutes.
    With the model's 36 runs in the same ``signoff run`` up to 20 simulations shared the 8 cores, a
