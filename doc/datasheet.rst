@@ -1809,4 +1809,8 @@ minutes, before the flip and cal_window benches had started. The whole-circuit s
 105 minutes (110 a bench), the flip and cal_window benches 100, the model's block runs 20 minutes
 each, and the flip rows run at ff_1p32V_85C only, as a budget choice, because that corner gave the
 largest threshold and integrator 1 differences. No CI run of the final design finished in this
-session, so its wall and CPU time are not measured yet; ``bash .ci/run`` prints both at its end.
+session, so its wall and CPU time are not measured yet; ``bash .ci/run`` prints both at its end. The
+package model and the decoupling cost 23% more Newton iterations and 18% more time an iteration over
+the first 400 ns of a sine run at typ_1p20V_27C on both extracted cores (5,090 against 4,145
+iterations, 111 s against 77 s, two runs side by side), and BF1 settles at ss_1p08V_m40C in 56.6 ns
+on the final extracted cores against 32.4 ns on its schematic (``signoff sim`` of bf1_settle).

@@ -180,7 +180,7 @@ figures the README's results table holds.
        ``supply_shift_pct`` 0.0066% (0.466% before) and gain 0.972, bf1_settle at ss is unchanged at
        32.37 ns, and bf1_hold gave 0.023 LSB of droop at ff (0.022 before). With both cores extracted
        and the hold follower of R22 the bf1 bench gave 0.071% at ff (``signoff sim``), and
-       ``bf1_supply_step`` runs on the extracted cores at every corner in the CI run.
+       ``bf1_supply_step`` runs on the extracted cores at every corner in ``signoff run``.
    * - R19
      - BF1's rows that must be extracted ran on a schematic without wire loads. ``signoff/nssar.toml``
        gives bf1 no layout, and BF1's estimated wire loads were removed when it was drawn, so
@@ -190,8 +190,10 @@ figures the README's results table holds.
      - bf1 and bf2, once drawn, get their layout keys in ``signoff/nssar.toml``, so every BF row and
        every whole-circuit bench simulates the extracted cores.
      - Every bf1 and bf2 row and the dc, sine, flip, cal_window and model benches run on both extracted
-       cores at the three corners in ``signoff run signoff/nssar.toml`` (the CI run). The loop-break
-       halves of the bf1 and bf2 benches stay schematic halves by their own names.
+       cores at the three corners in ``signoff run signoff/nssar.toml``. The loop-break halves of the
+       bf1 and bf2 benches stay schematic halves by their own names. On the final extracted cores BF1
+       settles in 56.6 ns at ss (``signoff sim`` of bf1_settle), against 32.4 ns on its schematic. No
+       CI run of the final design has finished yet (``cpu_frame``).
    * - R20
      - BF1's plate parasitics have no twin on BF2, and the difference follows the flip. Extracted BF1
        plates carry about 55 fF to ground and BF2's schematic plates 5 fF, so the flip bench's

@@ -30,7 +30,7 @@ take their parameters from block runs at the same corner. That run came before t
 BF2 as BF1's twin and moved every BF row and whole-circuit bench onto both extracted cores, and no CI
 run of the present design has finished yet (see `cpu_frame` in the pending list). Single-corner runs
 of the present design on both extracted cores (`signoff sim`) gave bf1_gain 0.966 and
-bf1_supply_step 0.071% at ff_1p32V_85C, bf2_stability 49.4 deg at ff on the drawn BF2 core
+bf1_supply_step 0.071% at ff_1p32V_85C, bf1_settling 56.6 ns at ss_1p08V_m40C, bf2_stability 49.4 deg at ff on the drawn BF2 core
 (`signoff run signoff/nssar_bf2.toml`), and, before the package model and the plate cover,
 sine_typical 1.51 LSB at typical and sndr 74.8 dB at ff_1p32V_85C and 1.32 V; the datasheet names
 each run.
