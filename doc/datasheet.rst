@@ -267,6 +267,23 @@ Controller implementation), and with it the macro draws about 230 uW against the
      - about 230
      - 137
 
+On the final cells, with both cores extracted, a sine run at typ_1p20V_27C before the package model
+(``signoff sim``, four segments of ten words) drew 92.5 uW on the analog pins: DAC 10.1, comparator
+3.9, BF1 29.3, BF2 15.9, bias tree 25.4, phases 3.9 and the reference pin 4.0 uW. The bias tree's
+rise comes from the hold follower (10 uA, 12 uW) and BF1's and BF2's from the extracted plates and
+the release dummies. The macro's decoupling adds about 2.3 uW of gate leakage at typical (the sine
+bench's ``power_dec_uw``, schematic).
+
+Supply
+------
+
+The DAC references avdd, so the macro carries its own decoupling: four 3000/2 um PMOS gate capacitors
+from avdd to avss, 290 to 298 pF from ss to ff, about 0.03 mm^2 with their source and drain strips.
+The whole-circuit benches feed avdd and avss each through 0.5 ohm and 1 nH, a package and bond model.
+With it the reference moves by at most 0.058, 0.061 and 0.063 LSB at any decision edge at ss, typ and
+ff (``forced_frame``, schematic), and the buffer tails' turn-on at cycle 11 adds about 0.01 LSB at the
+bit-0 decision. Without the decoupling the same frame moved it by about 1 LSB at every decision.
+
 Ports
 -----
 
