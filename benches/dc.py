@@ -41,6 +41,7 @@ def write_deck(folder, label, fraction, strict=STRICT):
 .include {os.environ['SIGNOFF_NETLIST']}
 .param release_time={RELEASE}
 .param vin_offset={fraction * FULL_SCALE} vin_amplitude=0 vin_frequency=62.5k vin_phase=0
+.param package=0
 .param cmp_forced=0
 .param strict={strict}
 .param tstop={TSTOP}

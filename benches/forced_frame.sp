@@ -1,6 +1,7 @@
 Whole circuit, three frames with forced decisions: simulator tolerances and reference excursion
 .param release_time=984.375n
 .param vin_offset=0 vin_amplitude=0 vin_frequency=62.5k vin_phase=0
+.param package=1
 .param cmp_forced=1
 .param strict=0
 

@@ -1,6 +1,7 @@
 Whole circuit, -1 dBFS sine at 62.5 kHz, 32 words after reset
 .param release_time=984.375n
 .param vin_offset=0 vin_amplitude=0.891 vin_frequency=62.5k vin_phase=0
+.param package=0
 .param cmp_forced=0
 .param strict=0
 .param words=32

@@ -282,7 +282,10 @@ from avdd to avss, 290 to 298 pF from ss to ff, about 0.03 mm^2 with their sourc
 The whole-circuit benches feed avdd and avss each through 0.5 ohm and 1 nH, a package and bond model.
 With it the reference moves by at most 0.058, 0.061 and 0.063 LSB at any decision edge at ss, typ and
 ff (``forced_frame``, schematic), and the buffer tails' turn-on at cycle 11 adds about 0.01 LSB at the
-bit-0 decision. Without the decoupling the same frame moved it by about 1 LSB at every decision.
+bit-0 decision. Without the decoupling the same frame moved it by about 1 LSB at every decision. The
+dc and sine benches set ``package = 0`` and feed the die straight from the board, because one sine
+segment at typical on the final extracted cores stopped with the package at the benches' tolerances
+(``package_whole_circuit`` in ``signoff/pending``).
 
 Ports
 -----

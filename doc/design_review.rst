@@ -237,7 +237,8 @@ figures the README's results table holds.
      - Medium
      - The whole-circuit benches feed avdd and dvdd through 1 nH and 0.5 ohm a pin with the macro's own
        decoupling, and the tails turn on as late as BF1's settling allows.
-     - The dc and sine benches with the package model, and the forced frame's reference excursion:
+     - The forced frame with the package model, and its reference excursion (the dc and sine benches
+       feed the die from the board for now, ``package_whole_circuit`` in ``signoff/pending``):
        0.061, 0.058 and 0.063 LSB at typ, ss and ff with the tails turning on at cycle 11, so their
        step is not moved (``signoff sim`` of forced_frame).
    * - R24
@@ -303,5 +304,5 @@ figures the README's results table holds.
      - The macro's decoupling is sized for under 0.1 LSB at each decision edge (about 300 pF, counted in
        the area), or the rows are shown with less. The package model is in every whole-circuit bench.
      - Four 3000/2 um PMOS gate capacitors, 290 to 298 pF, in the macro; the forced frame prints the
-       reference's excursion at each decision edge (0.058 LSB at ss, 0.063 LSB at ff), and the dc and
-       sine benches run with the package model.
+       reference's excursion at each decision edge (0.058 LSB at ss, 0.063 LSB at ff); the dc and sine
+       benches run without the package for now (``package_whole_circuit``).
