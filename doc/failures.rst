@@ -696,6 +696,15 @@ Whole-circuit runs too slow for their limits on the extracted cores
    and the flip rows run at ff only. This is open in ``cpu_frame`` until a CI run of the final design
    has finished.
 
+Sine segment stopped with the package model
+   On the final extracted cores with the package model in the whole-circuit testbench, the sine
+   segment at 270 deg stopped at the benches' tolerances (``simulation aborted`` in its log) and
+   went to its retry at the tighter reltol, while the other three segments finished (``signoff sim``
+   at typ, 11,700 to 11,900 iterations and 840 to 870 rejected timepoints a frame, against 660 before
+   the package). The retry would not fit in CI under the load of a whole run, so the dc and sine
+   benches now feed the die from the board and the forced frame alone keeps the package. Open in
+   ``package_whole_circuit``.
+
 dc bench ran out of time in CI
    A clean-clone CI run failed because the dc bench's ss point had not finished after its 30 minutes.
    With the model's 36 runs in the same ``signoff run`` up to 20 simulations shared the 8 cores, a
