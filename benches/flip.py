@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from nssar import flip, measure
+from nssar import flip, measure, runner
 
 PERIOD = 31.25e-9
 START = 48 * PERIOD
@@ -238,12 +238,10 @@ def write(folder, label, deck):
 def simulate(folder, path):
     label = os.path.basename(path)[:-3]
     print(f"running {label}", flush=True)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
     with open(os.path.join(folder, f"{label}.log"), "w") as log:
         # Interactive mode, because a batch run ignores the breakpoints of the threshold search.
-        result = subprocess.run(["ngspice", path], cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment, timeout=5400)
-    if result.returncode != 0:
+        returncode = runner.ngspice([path], folder, log, subprocess.STDOUT, 5400)
+    if returncode != 0:
         raise measure.MeasureError(f"ngspice failed on {label}")
     print(f"finished {label}", flush=True)
     return os.path.join(folder, f"{label}.log")

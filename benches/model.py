@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from nssar import measure, model, parameters
+from nssar import measure, model, parameters, runner
 
 PERIOD = 31.25e-9
 DELAY = 0.3e-9
@@ -332,14 +332,12 @@ def simulate(folder, path):
     label = os.path.basename(path)[:-3]
     print(f"running {label}", flush=True)
     started = time.time()
-    environment = dict(os.environ, PDK="ihp-sg13g2")
     log_path = os.path.join(folder, f"{label}.log")
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment, timeout=1200)
+        returncode = runner.ngspice(["-b", path], folder, log, subprocess.STDOUT, 1200)
     with open(log_path) as log:
         text = log.read()
-    if result.returncode != 0 or "simulation aborted" in text or "no such vector" in text:
+    if returncode != 0 or "simulation aborted" in text or "no such vector" in text:
         raise measure.MeasureError(f"ngspice failed on {label}, see {log_path}")
     print(f"finished {label} in {time.time() - started:.1f} s", flush=True)
     return log_path

@@ -991,8 +991,11 @@ from the runs that each row names.
 With both cores extracted, the plates that join the stack last covered and BF2's comparator-side
 plates balanced, the flip bench gave a threshold difference of 0.104 LSB, integrator differences of
 0.516 and 0.315 LSB and a1, a2 of 0.807 and 0.810 at ff_1p32V_85C (``signoff sim``). At typical,
-before the balance, it gave 0.143, 0.484 and 0.049 LSB with a1, a2 of 0.841 and 0.846. At
-ss_1p08V_m40C on the final cores it gave 0.089, 1.049 and 0.710 LSB with a1, a2 of 0.848 and 0.867.
+before the balance, it gave 0.143, 0.484 and 0.049 LSB with a1, a2 of 0.841 and 0.846, and on the
+final cores 0.131, 0.495 and 0.285 LSB with a1, a2 of 0.840 and 0.843 (``signoff sim`` on the
+working tree after commit 498ad58, cells unchanged since). At ss_1p08V_m40C on the final cores it
+gave 0.089, 1.049 and 0.710 LSB with a1, a2 of 0.848 and 0.867. The threshold difference is within
+its 0.2 LSB at the three corners with both cores extracted.
 
 .. list-table::
    :header-rows: 1

@@ -630,6 +630,28 @@ Calibration windows sampled while the top plates were still closing
    0.05 LSB of the model (the same bench). The input frame reads -38.3 LSB against -40.7 LSB in the
    model, so the 0.4 V input reaches the comparator only in a normal frame.
 
+Transistor dc gain that the model does not have, with both cores extracted (open)
+   The first clean-clone CI run with both cores extracted (commit 498ad58) missed
+   model_gain_agreement: 0.398% at ss_1p08V_m40C against 0.3%, and a second corner also over 0.3%
+   (values from 0.269% to 0.398%). A ``signoff sim`` of the dc bench at ss on the final cells gives a
+   corrected gain of 1.0040 for the transistors and 1.0000 for the model. The transistors' corrected
+   8-word means lie -0.14 LSB from the input at +0.5 FS, -0.45 LSB at 0 and -0.61 LSB at -0.5 FS. The
+   same bench with the schematic cores gives 1.0024 (0.2485%, met), with means +0.17, +0.04 and
+   -0.12 LSB from the input, so the extracted cores add about 0.16% of gain and an offset of
+   -0.45 LSB, with the positive point off the line through the other two.
+   Three runs of the positive and negative points, each from the same deck with one change, ruled
+   out three causes. With reltol 1e-4 the gain came out at 1.00392, so it is not the simulator's
+   tolerance. With a 20 ohm source in place of 200 ohm it came out at 1.00399, so it is not the
+   input's settling. With both inputs a quarter LSB further out it came out at 1.00418, with the
+   same errors at each point, so it is not the quantization that the 8-word means keep after the
+   end-residue correction. The model with the same block runs gives errors within 0.01 LSB of
+   -0.10 LSB over the same quarter-LSB steps.
+   The comparator nodes fall to 0.05 V at the MSB trial of the +-0.5 FS points at ss, and drift
+   down together by about 10 mV during sampling. The model is linear, and every capacitance that
+   returns to its voltage returns its charge, so a gain error needs charge lost or gained while
+   the nodes swing. That charge has not been found. The model has no term for it, and no design
+   change has been tried yet. The row stays in ``signoff/pending``.
+
 Controller
 ----------
 
@@ -695,6 +717,22 @@ Whole-circuit runs too slow for their limits on the extracted cores
    minutes. The whole-circuit simulations now get 105 minutes, the flip and cal_window benches 100,
    and the flip rows run at ff only. This is open in ``cpu_frame`` until a CI run of the final design
    has finished.
+
+First CI run of the final design: planted faults and the flow
+   The clean-clone CI run on commit 498ad58 finished after 106 minutes of wall time and 679
+   CPU-minutes, with three failures besides model_gain_agreement. Two planted faults no longer
+   worked, because each changed only a schematic, while the benches now simulate the extracted
+   cores. The crossed BF2 chopper's patch no longer applied after BF2's write switches became
+   3/0.13. The patch of BF1's input bulk still applied, but the drawn core no longer matched it,
+   and the bf1 bench gave no value. Both patches now change the schematic and are rebuilt with
+   ``make layout``. The BF1 patch also moves the input devices' wells to the avdd ring in the
+   layout script. With these, the bf1 bench on the faulted extracted core gives a gain of 0.840
+   at typ_1p20V_27C, and the model bench 65.2 to 67.4 dB at typ (``signoff sim`` in a copy).
+   The flow had not finished after its 10 minutes, because some twenty simulations shared the
+   8 cores. It now gets 45. The whole-circuit benches now run at most one ngspice simulation a
+   core at a time (``nssar/runner.py``), so that an iteration costs about what it costs on a
+   quiet machine. In that run it cost about 33 ms, against 7 ms with four or five simulations
+   at a time.
 
 Sine segment stopped with the package model
    On the final extracted cores with the package model in the whole-circuit testbench, the sine
