@@ -30,8 +30,7 @@ schematic).
 
 .. begin performance
 
-From the clean-clone CI run of 20 December 2026 (32.0 minutes of wall time) on a commit between
-``3ec3fb6`` and ``7e42f3b``, which that run did not record.
+From the run of commit ``6ff5110`` that ended 2026-12-21 07:59 UTC, a clean-clone CI run of 51.2 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -46,107 +45,107 @@ From the clean-clone CI run of 20 December 2026 (32.0 minutes of wall time) on a
    * - bf1_gain
      - at least 0.9 V/V
      - 0.9787
-     - 0.9815
-     - 0.9592
-     - extracted layout and schematic
+     - 0.981
+     - 0.9658
+     - extracted cores and extracted layout
      - met
    * - bf1_gain_matching
      - at most 0.00667
-     - 0.0001667
+     - 0.0003193
      - 
      - 
-     - schematic
+     - extracted cores
      - met
    * - bf1_supply_step
      - at most 0.3 %
-     - 0.01984
-     - 0.0539
-     - 0.466
-     - schematic
-     - missed (pending)
+     - 0.01271
+     - 0.0576
+     - 0.0624
+     - extracted cores
+     - met
    * - bf1_settling
      - at most 60 ns
      - 
-     - 32.37
+     - 56.58
      - 
-     - schematic
+     - extracted cores
      - met
    * - bf1_stability
      - at least 45 deg
-     - 64.54
-     - 69.58
-     - 63.19
+     - 66.14
+     - 70.85
+     - 63.21
      - schematic
      - met
    * - bf2_stability
      - at least 45 deg
-     - 55.48
-     - 73.69
-     - 47.91
-     - schematic
+     - 56.51
+     - 58.01
+     - 49.67
+     - extracted layout and schematic
      - met
    * - bias_startup
      - at most 2 us
-     - 1.028
-     - 0.9495
-     - 1.073
+     - 0.9712
+     - 0.8635
+     - 1.081
      - schematic
      - met
    * - dc_gain
      - at most 0.5 %
-     - 0.1953
-     - 0.3008
-     - 0.1602
-     - schematic
+     - 0.3125
+     - 0.4063
+     - 0.2891
+     - extracted cores
      - met
    * - dc_codes
      - at most 3 LSB
-     - 0.1667
-     - 0.2407
-     - 0.1402
-     - schematic
+     - 0.4167
+     - 0.6157
+     - 0.2652
+     - extracted cores
      - met
    * - sine_typical
      - at most 3 LSB
-     - 1.913
+     - 2.625
      - 
      - 
-     - schematic
+     - extracted cores
      - met
    * - power
      - at most 150 uW
-     - 73.59
+     - 94.7
      - 
      - 
-     - schematic
+     - extracted cores
      - met
    * - model_gain_agreement
      - at most 0.3 %
-     - 0.2218
-     - 0.2873
-     - 0.2074
-     - model (block runs on the schematic)
-     - met
+     - 0.3407
+     - 0.3982
+     - 0.2689
+     - model (block runs on the extracted cores)
+     - missed (pending)
    * - calibrated_weights
      - at most 0.1 LSB
-     - 0.02643
+     - 0.01957
      - 
      - 
-     - model (block runs on the schematic)
+     - model (block runs on the extracted cores)
      - met
    * - sndr
      - at least 72 dB
-     - 76.59
-     - 75.76
-     - 73.91
-     - model (block runs on the schematic)
+     - 76.18
+     - 76.16
+     - 74.88
+     - model (block runs on the extracted cores)
      - met
    * - sndr_stretch
      - at least 78 dB
-     - 76.59
-     - 75.76
-     - 73.91
-     - model (block runs on the schematic)
+     - 76.18
+     - 76.16
+     - 74.88
+     - model (block runs on the extracted cores)
      - missed (stretch)
    * - logic_bench
      - at most 0
@@ -685,11 +684,10 @@ extracted netlist (capacitance only) at the three corners with ``benches/bf1_dra
 places the core alone and takes VCM, the hold level and the tail bias from the bias tree's
 schematic. The bias tree is not drawn, so the deck includes ``cells/bias.spice`` itself. Listed in
 the configuration's ``[library] cells`` with no layout, it would make signoff hold the row to the
-schematic and fail it ("bias has no layout yet"). ``signoff/nssar.toml`` still simulates the BF1
-schematic, because with the extracted core in the whole circuit the two flip states differ by more
-than the flip goals allow (see the failure notes). It can take the core by giving bf1 its layout in
-a ``[[cell]]`` entry, with ``bf1_half`` taken from the schematic for the loop-break halves of the
-bf1 bench, and the figures below were made that way. ``make pictures`` renders the picture below
+schematic and fail it ("bias has no layout yet"). ``signoff/nssar.toml`` gives bf1 and bf2 their
+layouts in ``[[cell]]`` entries, so every BF row, the whole-circuit benches and the model's block
+runs simulate both extracted cores, with ``bf1_half`` and ``bf2_half`` taken from the schematics
+for the loop-break halves of the bf1 and bf2 benches. ``make pictures`` renders the picture below
 with the kit's layer colours.
 
 .. image:: bf1_layout.png
@@ -1818,7 +1816,7 @@ the loop fit therefore run at typical only, as a budget choice: cal_window at ss
 about 25 CPU-minutes, and a loop fit there would need two more sine runs of about 44 frames each,
 about 75 CPU-minutes. The new benches add about 70 CPU-minutes at 4.7 ms an iteration, and 145 at
 the rate measured here, to a CI run that took 32.0 minutes and 237 CPU-minutes on 8 cores, so CI is
-estimated at 41 to 52 minutes of wall time against the 45 allowed. The next CI run prints the
+estimated at 41 to 52 minutes of wall time against the 45 allowed. The CI runs of the final design below give the
 measured figures.
 
 With both cores extracted the whole circuit got more expensive. A sine run at typ_1p20V_27C on both
@@ -1831,9 +1829,43 @@ the macro's decoupling, took about 11,700. That CI run ran eight to twenty simul
 minutes, before the flip and cal_window benches had started. The whole-circuit simulations now get
 105 minutes (110 a bench), the flip and cal_window benches 100, the model's block runs 20 minutes
 each, and the flip rows run at ff_1p32V_85C only, as a budget choice, because that corner gave the
-largest threshold and integrator 1 differences. No CI run of the final design finished in this
-session, so its wall and CPU time are not measured yet; ``bash .ci/run`` prints both at its end. The
+largest threshold and integrator 1 differences. The
 package model and the decoupling cost 23% more Newton iterations and 18% more time an iteration over
 the first 400 ns of a sine run at typ_1p20V_27C on both extracted cores (5,090 against 4,145
 iterations, 111 s against 77 s, two runs side by side), and BF1 settles at ss_1p08V_m40C in 56.6 ns
 on the final extracted cores against 32.4 ns on its schematic (``signoff sim`` of bf1_settle).
+
+Two clean-clone runs of ``bash .ci/run`` on the final design finished, each with every step of
+the test command: unit tests, controller testbenches, logic bench, smoke run, both drawn cores'
+configurations, and every bench of ``signoff/nssar.toml`` with the 36 model runs, the flow and the
+three faults. Wall and CPU times below are as ``.ci/run`` printed them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall time
+     - CPU time
+     - Whole-circuit iteration
+     - Result
+   * - ``498ad58``
+     - 106.1 min
+     - 682 min
+     - not recorded (about 33 ms at a load average of 18 to 21 in the stopped run on ``a0d8b6b``)
+     - failed: two faults no longer planted, the flow out of its 10 minutes, model_gain_agreement
+   * - ``6ff5110``
+     - 51.2 min
+     - 352.6 min
+     - 8.6 ms, load average about 8
+     - SIGNOFF OPEN, every failure pending
+
+Without a cap each bench and corner starts its simulations at once, and in the stopped run on
+``a0d8b6b`` some twenty shared the 8 cores. An iteration of the whole circuit then cost seven
+times what it costs alone, and the CPU time grew with it. The whole-circuit benches now take a
+core slot for each ngspice run (``nssar/runner.py``, one lock file a core under
+``build/slots``), so at most eight of their simulations run at a time. signoff's own deck benches
+run beside them. In the second run the whole-circuit benches took 12,610 s of analysis (210
+CPU-minutes) for 1.97 million Newton iterations: the nine dc points with their block runs
+7,246 s, the four sine segments 3,058 s, the flip bench at ff 1,668 s and cal_window 635 s. That
+is over the 2 CPU-hours allowed, and the run is over the 45 minutes that CI may take. Both stand
+in ``cpu_frame`` in ``signoff/pending``.

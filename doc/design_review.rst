@@ -78,8 +78,11 @@ figures the README's results table holds.
      - Medium
      - The 8 words right after the clear are used. The agreement compares gains corrected by the end
        residues.
-     - The dc bench uses the 8 words after reset. ``model_gain_agreement`` (at most 0.29% in the CI
-       run).
+     - The dc bench uses the 8 words after reset. ``model_gain_agreement`` was at most 0.29% on the
+       schematics (CI run of 20 December 2026). With both cores extracted it is 0.398% at
+       ss_1p08V_m40C (CI run on commit 498ad58), and stands in ``signoff/pending``. A quarter-LSB
+       shift of the input moved the transistors' corrected gain by 0.02%, so the residue correction
+       holds and the rest is a gain of the circuit (design failures).
    * - R10
      - The 78 dB stretch is out of reach at 1.32 V with an 8-bit quantizer.
      - Low
@@ -192,8 +195,9 @@ figures the README's results table holds.
      - Every bf1 and bf2 row and the dc, sine, flip, cal_window and model benches run on both extracted
        cores at the three corners in ``signoff run signoff/nssar.toml``. The loop-break halves of the
        bf1 and bf2 benches stay schematic halves by their own names. On the final extracted cores BF1
-       settles in 56.6 ns at ss (``signoff sim`` of bf1_settle), against 32.4 ns on its schematic. No
-       CI run of the final design has finished yet (``cpu_frame``).
+       settles in 56.6 ns at ss (``signoff sim`` of bf1_settle), against 32.4 ns on its schematic. The
+       clean-clone CI run on commit 6ff5110 met every row there but ``model_gain_agreement`` (0.341%
+       at typ and 0.398% at ss, pending), in 51.2 minutes against 45 (``cpu_frame``).
    * - R20
      - BF1's plate parasitics have no twin on BF2, and the difference follows the flip. Extracted BF1
        plates carry about 55 fF to ground and BF2's schematic plates 5 fF, so the flip bench's

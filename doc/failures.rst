@@ -632,8 +632,8 @@ Calibration windows sampled while the top plates were still closing
 
 Transistor dc gain that the model does not have, with both cores extracted (open)
    The first clean-clone CI run with both cores extracted (commit 498ad58) missed
-   model_gain_agreement: 0.398% at ss_1p08V_m40C against 0.3%, and a second corner also over 0.3%
-   (values from 0.269% to 0.398%). A ``signoff sim`` of the dc bench at ss on the final cells gives a
+   model_gain_agreement: 0.341% at typ_1p20V_27C and 0.398% at ss_1p08V_m40C against 0.3%, with
+   0.269% at ff_1p32V_85C. The next run (commit 6ff5110) gave the same figures. A ``signoff sim`` of the dc bench at ss on the final cells gives a
    corrected gain of 1.0040 for the transistors and 1.0000 for the model. The transistors' corrected
    8-word means lie -0.14 LSB from the input at +0.5 FS, -0.45 LSB at 0 and -0.61 LSB at -0.5 FS. The
    same bench with the schematic cores gives 1.0024 (0.2485%, met), with means +0.17, +0.04 and
@@ -646,11 +646,22 @@ Transistor dc gain that the model does not have, with both cores extracted (open
    same errors at each point, so it is not the quantization that the 8-word means keep after the
    end-residue correction. The model with the same block runs gives errors within 0.01 LSB of
    -0.10 LSB over the same quarter-LSB steps.
-   The comparator nodes fall to 0.05 V at the MSB trial of the +-0.5 FS points at ss, and drift
-   down together by about 10 mV during sampling. The model is linear, and every capacitance that
-   returns to its voltage returns its charge, so a gain error needs charge lost or gained while
-   the nodes swing. That charge has not been found. The model has no term for it, and no design
-   change has been tried yet. The row stays in ``signoff/pending``.
+   The transistors' codes of the three points were replayed through the model with the same block
+   runs. The end residues agree within 0.08 LSB in the first frame after the clear, where the
+   integrators are empty, so the DAC and the sampling match the model. From the second frame on
+   they lie 0.2 to 1.4 LSB apart, so the difference lies in the integrators' path. A linear fit of
+   the integrators' sum at the comparator, frame to frame, over the seven runs at ss (49 frame
+   pairs, two earlier frames and a constant a flip state) leaves 0.34 LSB rms. With a term in the
+   input added, it leaves 0.16 LSB rms, at about -0.8% of the input a frame. Four of the seven runs
+   are near-copies of the positive and negative points, so this is a lead and not a finding. A two-frame run
+   of the positive point with the top plates saved showed three more things. VCM is 0.25 V at ss.
+   It moves by 20 to 40 mV when the tails turn on and in the swap window, and it is still settling
+   when the top plates are sampled. The P top plate falls to 0.03 V at the MSB trial. After that
+   trial both comparator nodes stay about 5.3 mV above their top plates, with the same shift on
+   both sides, so it cancels in the difference. The model is linear, and every capacitance
+   returns its charge when it returns to its voltage, so a gain error needs charge lost or gained
+   while the nodes swing. That charge has not been found. The model has no term for it, and no
+   design change has been tried yet. The row stays in ``signoff/pending``.
 
 Controller
 ----------
@@ -715,8 +726,9 @@ Whole-circuit runs too slow for their limits on the extracted cores
    run past their 70 minutes a simulation, and the flip bench, due to start after them at three
    corners with 25 minutes a deck, could not have finished either, so the run was stopped after 62
    minutes. The whole-circuit simulations now get 105 minutes, the flip and cal_window benches 100,
-   and the flip rows run at ff only. This is open in ``cpu_frame`` until a CI run of the final design
-   has finished.
+   and the flip rows run at ff only. Two CI runs of the final design have finished since (next
+   entry and the datasheet's simulation cost): 106 minutes without a cap on the simulations at a
+   time and 51.2 minutes with it, still over the 45 allowed and open in ``cpu_frame``.
 
 First CI run of the final design: planted faults and the flow
    The clean-clone CI run on commit 498ad58 finished after 106 minutes of wall time and 679

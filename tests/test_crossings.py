@@ -51,9 +51,17 @@ def test_judge_marks_a_missing_figure_or_an_error_as_a_failed_run():
     assert len(broken) == 2
 
 
-def test_deck_body_refuses_a_deck_with_its_own_includes(tmp_path, monkeypatch):
-    deck = tmp_path / "whole.sp"
-    deck.write_text("title\n.include cells/nssar.spice\n.end\n")
-    monkeypatch.setattr(crossings, "ROOT", str(tmp_path))
+def test_deck_body_refuses_a_deck_with_its_own_includes(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* header\n.include cells.spice\n.include cells/nssar.spice\n.end\n")
     with pytest.raises(MeasureError):
-        crossings.deck_body("whole", {"bench": [{"name": "whole", "deck": "whole.sp"}]})
+        crossings.deck_body(str(deck))
+    deck.write_text("* header\n.lib models.lib mos_tt\n.end\n")
+    with pytest.raises(MeasureError):
+        crossings.deck_body(str(deck))
+
+
+def test_deck_body_keeps_signoff_probe_names(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* header\n.lib models.lib mos_tt\n.include cells.spice\nlet v = v(xdut.xha_raw)\n.end\n")
+    assert crossings.deck_body(str(deck)) == "let v = v(xdut.xha_raw)\n.end\n"

@@ -39,6 +39,21 @@ def test_table_takes_the_worst_value_a_corner_and_judges_every_value(tmp_path):
     assert "not run" in rows[4]
 
 
+def test_rows_on_drawn_cells_name_the_extracted_cores(tmp_path):
+    tool = load_tool()
+    config = {"cell": [{"name": "core", "layout": "core.gds"}, {"name": "half", "schematic": "half.spice"}],
+              "bench": [{"name": "amp", "cell": "core"}, {"name": "whole", "cell": ["dac", "core"]},
+                        {"name": "tree", "cell": "bias"}]}
+    limits = [{"name": "gain", "figure": "amp.gain"}, {"name": "sndr", "figure": "whole.sndr"},
+              {"name": "start", "figure": "tree.start"}]
+    drawn = tool.drawn_rows(limits, config)
+    assert drawn == {"gain", "sndr"}
+    assert tool.source("gain", {"schematic", "layout"}, drawn) == "extracted cores and extracted layout"
+    assert tool.source("sndr", {"schematic"}, drawn) == "model (block runs on the extracted cores)"
+    assert tool.source("start", {"schematic"}, drawn) == "schematic"
+    assert tool.source("bf2_stability", {"schematic", "layout"}, {"bf2_stability"}) == "extracted layout and schematic"
+
+
 def test_worst_follows_the_bound_in_both_orders():
     tool = load_tool()
     assert tool.worst({"min": 1}, [3.0, 2.0]) == 2.0

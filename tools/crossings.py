@@ -126,15 +126,23 @@ def header(case, corners, options):
     ])
 
 
-def deck_body(bench, configuration):
-    """The bench deck without its title line; a block bench carries no models or cells of its own."""
-    entry = next(item for item in configuration["bench"] if item["name"] == bench)
-    with open(os.path.join(ROOT, entry["deck"])) as handle:
-        lines = handle.read().splitlines()[1:]
-    own = [line for line in lines if line.lower().startswith((".lib", ".include", ".inc "))]
+def deck_body(run_deck):
+    """The bench deck as signoff ran it, after its header's include of the cells.
+
+    signoff's deck is taken rather than the project's, because signoff renames the probes of an
+    extracted cell (xdut.xha.raw becomes xdut.xha_raw); a block bench carries no models or cells of
+    its own.
+    """
+    with open(run_deck) as handle:
+        lines = handle.read().splitlines()
+    marks = [index for index, line in enumerate(lines) if line.strip().lower() == ".include cells.spice"]
+    if len(marks) != 1:
+        raise MeasureError(f"{run_deck} has {len(marks)} includes of cells.spice, not one")
+    body = lines[marks[0] + 1:]
+    own = [line for line in body if line.lower().startswith((".lib", ".include", ".inc "))]
     if own:
-        raise MeasureError(f"{bench}: the deck includes {own[0]!r}, which a direct run cannot replace")
-    return "\n".join(lines) + "\n"
+        raise MeasureError(f"{run_deck}: the deck includes {own[0]!r}, which a direct run cannot replace")
+    return "\n".join(body) + "\n"
 
 
 def run_direct(case, bench, corners, configuration, reference_logs, init, out):
@@ -145,7 +153,8 @@ def run_direct(case, bench, corners, configuration, reference_logs, init, out):
     shutil.copy(os.path.join(os.path.dirname(reference_logs[bench]), "cells.spice"), folder)
     shutil.copy(init, os.path.join(folder, ".spiceinit"))
     with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(header(case, corners, configuration["spice"]["options"]) + deck_body(bench, configuration))
+        handle.write(header(case, corners, configuration["spice"]["options"])
+                     + deck_body(os.path.join(os.path.dirname(reference_logs[bench]), "run.sp")))
     print(f"crossings: {case.name}: running {bench}", flush=True)
     environment = dict(os.environ, PDK="ihp-sg13g2")
     log_path = os.path.join(folder, "run.log")

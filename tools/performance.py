@@ -13,9 +13,15 @@ from nssar import figures
 from nssar.measure import MeasureError
 
 LIMITS = os.path.join(ROOT, "signoff/nssar.limits.toml")
+CONFIG = os.path.join(ROOT, "signoff/nssar.toml")
 MODEL_ROWS = {"calibrated_weights", "sndr", "sndr_stretch", "model_gain_agreement"}
 LOGIC_ROWS = {"logic_bench", "logic_reset", "flow_routing", "flow_setup", "flow_hold"}
 SOURCES = {"schematic": "schematic", "layout": "extracted layout"}
+# signoff calls a row's netlist the schematic when any of its cells has no layout, so a row whose bench
+# also takes a drawn cell simulates the extracted cores beside the schematics of the other blocks.
+MIXED = "extracted cores"
+# The stability rows break the loop inside the schematic halves, which an extracted core does not have.
+HALVES = {"bf1_stability", "bf2_stability"}
 
 
 def read_values(path):
@@ -59,10 +65,22 @@ def bound(limit):
     return ", ".join(parts)
 
 
-def source(name, netlists):
+def drawn_rows(limits, config):
+    """Rows whose bench simulates a cell that the configuration gives a layout."""
+    drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+    cells = {}
+    for bench in config.get("bench", []):
+        listed = bench.get("cell", [])
+        cells[bench["name"]] = {listed} if isinstance(listed, str) else set(listed)
+    return {limit["name"] for limit in limits if cells.get(limit["figure"].split(".")[0], set()) & drawn}
+
+
+def source(name, netlists, drawn=()):
     if name in LOGIC_ROWS:
         return "RTL and flow"
-    kind = " and ".join(sorted({SOURCES.get(netlist, netlist) for netlist in netlists}))
+    drawn = set(drawn) - HALVES
+    labels = {MIXED if netlist == "schematic" and name in drawn else SOURCES.get(netlist, netlist) for netlist in netlists}
+    kind = " and ".join(sorted(labels))
     return f"model (block runs on the {kind})" if name in MODEL_ROWS else kind
 
 
@@ -119,7 +137,7 @@ def run_line(commit, date, source=None, changed=False, code="``"):
     return f"From the run of commit {code}{commit}{code}{state} that ended {date}{origin}.\n\n"
 
 
-def table(limits, corners, values, pending, render=figures.list_table):
+def table(limits, corners, values, pending, render=figures.list_table, drawn=()):
     rows = []
     for limit in limits:
         name = limit["name"]
@@ -133,7 +151,7 @@ def table(limits, corners, values, pending, render=figures.list_table):
             status += " (stretch)"
         elif name in pending:
             status += " (pending)"
-        rows.append([name, bound(limit)] + cells + [source(name, {entry[4] for entry in found}) if found else "", status])
+        rows.append([name, bound(limit)] + cells + [source(name, {entry[4] for entry in found}, drawn) if found else "", status])
     return render(["Row", "Limit"] + corners + ["Source", "Status"], rows)
 
 
@@ -151,6 +169,8 @@ def main():
     with open(LIMITS, "rb") as handle:
         lock = tomllib.load(handle)
     corners = [corner["name"] for corner in lock["corner"]]
+    with open(CONFIG, "rb") as handle:
+        drawn = drawn_rows(lock["spec"], tomllib.load(handle))
     values = [entry for path in arguments.values for entry in read_values(path)]
     with open(arguments.pending) as handle:
         pending = {line.split()[0].split(":")[-1] for line in handle if line.startswith("nssar:spec:")}
@@ -161,7 +181,7 @@ def main():
     print(f"performance: run of commit {commit}{' with local changes' if changed else ''}, ended {date}", flush=True)
 
     # Write the table
-    text = run_line(commit, date, source, changed) + table(lock["spec"], corners, values, pending)
+    text = run_line(commit, date, source, changed) + table(lock["spec"], corners, values, pending, drawn=drawn)
     print(text)
     if arguments.datasheet:
         figures.write_block(os.path.join(ROOT, arguments.datasheet), "performance", text)
@@ -169,7 +189,7 @@ def main():
     if arguments.readme:
         write_markdown_block(os.path.join(ROOT, arguments.readme), "performance",
                              run_line(commit, date, source, changed, code="`")
-                             + table(lock["spec"], corners, values, pending, render=markdown))
+                             + table(lock["spec"], corners, values, pending, render=markdown, drawn=drawn))
         print(f"performance: table written into {arguments.readme}", flush=True)
     return 0
 

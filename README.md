@@ -24,44 +24,44 @@ The table holds every row of the specification at the three locked corners, with
 each corner, from the last clean-clone `bash .ci/run` that finished (reports in
 `build/signoff/*/report.json`, values in `build/signoff/*/spec/values.csv`).
 `tools/performance.py` writes it, headed by the commit and end time of the run, and the same table
-with the curves is in [doc/datasheet.rst](doc/datasheet.rst). Transistor rows simulate the schematic,
-with the drawn BF1 core's gain also on its extracted layout (`signoff/nssar_bf1.toml`); model rows
-take their parameters from block runs at the same corner. That run came before the milestone that drew
-BF2 as BF1's twin and moved every BF row and whole-circuit bench onto both extracted cores, and no CI
-run of the present design has finished yet (see `cpu_frame` in the pending list). Single-corner runs
-of the present design on both extracted cores (`signoff sim`) gave bf1_gain 0.966 and
-bf1_supply_step 0.071% at ff_1p32V_85C, bf1_settling 56.6 ns at ss_1p08V_m40C, bf2_stability 49.4 deg at ff on the drawn BF2 core
-(`signoff run signoff/nssar_bf2.toml`), and, before the package model and the plate cover,
-sine_typical 1.51 LSB at typical and sndr 74.8 dB at ff_1p32V_85C and 1.32 V; the datasheet names
-each run.
+with the curves is in [doc/datasheet.rst](doc/datasheet.rst). In `signoff/nssar.toml` every BF row,
+the whole-circuit benches and the model's block runs simulate both drawn cores, BF1 and BF2, from
+their extracted layouts, beside the schematics of the DAC, the comparator, the bias tree and the
+phases ("extracted cores"). The stability rows break the loop in the schematic halves, and the drawn
+cores' own configurations (`signoff/nssar_bf1.toml`, `signoff/nssar_bf2.toml`) simulate each core
+alone from its layout ("extracted layout"). Model rows take their parameters from block runs at the
+same corner.
 
 <!-- begin performance -->
-From the clean-clone CI run of 20 December 2026 (32.0 minutes of wall time) on a commit between
-`3ec3fb6` and `7e42f3b`, which that run did not record.
+From the run of commit `6ff5110` that ended 2026-12-21 07:59 UTC, a clean-clone CI run of 51.2 minutes.
 
 | Row | Limit | typ_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | Source | Status |
 |---|---|---|---|---|---|---|
-| bf1_gain | at least 0.9 V/V | 0.9787 | 0.9815 | 0.9592 | extracted layout and schematic | met |
-| bf1_gain_matching | at most 0.00667 | 0.0001667 |  |  | schematic | met |
-| bf1_supply_step | at most 0.3 % | 0.01984 | 0.0539 | 0.466 | schematic | missed (pending) |
-| bf1_settling | at most 60 ns |  | 32.37 |  | schematic | met |
-| bf1_stability | at least 45 deg | 64.54 | 69.58 | 63.19 | schematic | met |
-| bf2_stability | at least 45 deg | 55.48 | 73.69 | 47.91 | schematic | met |
-| bias_startup | at most 2 us | 1.028 | 0.9495 | 1.073 | schematic | met |
-| dc_gain | at most 0.5 % | 0.1953 | 0.3008 | 0.1602 | schematic | met |
-| dc_codes | at most 3 LSB | 0.1667 | 0.2407 | 0.1402 | schematic | met |
-| sine_typical | at most 3 LSB | 1.913 |  |  | schematic | met |
-| power | at most 150 uW | 73.59 |  |  | schematic | met |
-| model_gain_agreement | at most 0.3 % | 0.2218 | 0.2873 | 0.2074 | model (block runs on the schematic) | met |
-| calibrated_weights | at most 0.1 LSB | 0.02643 |  |  | model (block runs on the schematic) | met |
-| sndr | at least 72 dB | 76.59 | 75.76 | 73.91 | model (block runs on the schematic) | met |
-| sndr_stretch | at least 78 dB | 76.59 | 75.76 | 73.91 | model (block runs on the schematic) | missed (stretch) |
+| bf1_gain | at least 0.9 V/V | 0.9787 | 0.981 | 0.9658 | extracted cores and extracted layout | met |
+| bf1_gain_matching | at most 0.00667 | 0.0003193 |  |  | extracted cores | met |
+| bf1_supply_step | at most 0.3 % | 0.01271 | 0.0576 | 0.0624 | extracted cores | met |
+| bf1_settling | at most 60 ns |  | 56.58 |  | extracted cores | met |
+| bf1_stability | at least 45 deg | 66.14 | 70.85 | 63.21 | schematic | met |
+| bf2_stability | at least 45 deg | 56.51 | 58.01 | 49.67 | extracted layout and schematic | met |
+| bias_startup | at most 2 us | 0.9712 | 0.8635 | 1.081 | schematic | met |
+| dc_gain | at most 0.5 % | 0.3125 | 0.4063 | 0.2891 | extracted cores | met |
+| dc_codes | at most 3 LSB | 0.4167 | 0.6157 | 0.2652 | extracted cores | met |
+| sine_typical | at most 3 LSB | 2.625 |  |  | extracted cores | met |
+| power | at most 150 uW | 94.7 |  |  | extracted cores | met |
+| model_gain_agreement | at most 0.3 % | 0.3407 | 0.3982 | 0.2689 | model (block runs on the extracted cores) | missed (pending) |
+| calibrated_weights | at most 0.1 LSB | 0.01957 |  |  | model (block runs on the extracted cores) | met |
+| sndr | at least 72 dB | 76.18 | 76.16 | 74.88 | model (block runs on the extracted cores) | met |
+| sndr_stretch | at least 78 dB | 76.18 | 76.16 | 74.88 | model (block runs on the extracted cores) | missed (stretch) |
 | logic_bench | at most 0 | 0 |  |  | RTL and flow | met |
 | logic_reset | at most 0 | 0 |  |  | RTL and flow | met |
 | flow_routing | at most 0 | 0 |  |  | RTL and flow | met |
 | flow_setup | at least 0 ns | 2.904 |  |  | RTL and flow | met |
 | flow_hold | at least 0 ns | 0.1021 |  |  | RTL and flow | met |
 <!-- end performance -->
+
+The power row holds the whole macro, but its figure, sine.power_uw, still adds only the analog pins:
+94.7 uW in that run. With the controller's 156.3 uW in normal operation at typical (`make flow`) the
+macro draws about 250 uW against 150 uW, which `power_controller_share` in the pending list records.
 
 The rows and parts that are not met or not built yet stand in [signoff/pending](signoff/pending)
 with their reasons, and the design failures and the attempts behind them in
