@@ -1299,7 +1299,9 @@ cases ``tools/crossings.py`` therefore writes a header of the same form with the
 capacitor sections swapped (the bipolar section follows them, and the design has no bipolar device),
 includes the cell netlists that signoff wrote for the reference case, and runs the unchanged bench
 decks with ngspice. The script also runs this direct path at the reference case, where it must give
-signoff's figures to 1 ppm, or the target fails. On this commit all 59 figures of the seven benches
+signoff's figures to 1 ppm, or the target fails. The direct path takes the bench decks as signoff
+wrote them for the reference case, because signoff renames the probes of an extracted cell
+(``xdut.xha.raw`` becomes ``xdut.xha_raw``), and in the run below every figure of the seven benches
 came out identical.
 
 A figure is judged against the row of ``signoff/nssar.limits.toml`` that holds it. ``bf1_settling``
@@ -1324,74 +1326,74 @@ reported beside them.
      - ss, 1.08 V, -40 C, res and cap bcs
    * - ``gain`` (bf1), row bf1_gain
      - at least 0.9 V/V
-     - 0.9815
-     - 0.9666
-     - 0.9821
-     - 0.9614
-     - 0.9812
+     - 0.981
+     - 0.9669
+     - 0.982
+     - 0.9672
+     - 0.9808
    * - ``supply_shift_pct`` (bf1), row bf1_supply_step
      - at most 0.3 %
-     - 0.0539
-     - 0.3075 (missed)
-     - 0.01398
-     - 0.3981 (missed)
-     - 0.04559
+     - 0.0576
+     - 0.05452
+     - 0.03863
+     - 0.05488
+     - 0.05184
    * - ``settle_ns`` (bf1_settle), row bf1_settling
      - at most 60 ns
-     - 32.37
-     - 38.89
-     - 47.34
-     - 43.32
-     - 41.69
+     - 56.58
+     - 48.74
+     - 37.72
+     - 49.22
+     - 39.86
    * - ``phase_margin_deg`` (bf1), row bf1_stability
      - at least 45 deg
-     - 69.58
-     - 64.11
-     - 66.81
-     - 63.1
-     - 69.6
+     - 70.85
+     - 64.3
+     - 68.4
+     - 64.28
+     - 70.87
    * - ``phase_margin_deg`` (bf2), row bf2_stability
      - at least 45 deg
-     - 73.69
-     - 56.05
-     - 56.25
-     - 47.62
-     - 73.94
+     - 80.14
+     - 71.1
+     - 71.51
+     - 70.94
+     - 80.21
    * - ``startup_us`` (bias), row bias_startup
      - at most 2 us
-     - 0.9495
-     - 0.9265
-     - 1.175
-     - 1.272
-     - 0.8145
+     - 0.8635
+     - 0.9205
+     - 1.113
+     - 1.075
+     - 0.7315
    * - ``feedback_margin_v`` (bf1), feedback device VSD over VDSsat
      - at least 0 V
-     - 0.01546
-     - -0.01829 (missed)
-     - 0.02194
-     - -0.01681 (missed)
-     - 0.01546
+     - 0.01357
+     - 0.02288
+     - 0.02039
+     - 0.02288
+     - 0.01357
    * - ``input_margin_v`` (bf1), input device VSD over VDSsat
      - at least 0 V
-     - 0.4245
-     - 0.1377
-     - 0.4173
-     - 0.1367
-     - 0.4245
+     - 0.4265
+     - 0.09324
+     - 0.4189
+     - 0.09324
+     - 0.4265
    * - ``tail_margin_v`` (bf1), tail VDS over VDSsat and 50 mV
      - at least 0 V
-     - -0.01152 (missed)
-     - 0.1337
-     - 0.2129
-     - 0.3558
-     - -0.01152 (missed)
+     - 0.01105
+     - 0.1742
+     - 0.2397
+     - 0.1742
+     - 0.01105
    * - ``resolve_ns`` (comparator), 1 mV resolved within the half-cycle budget
      - at most 10 ns
-     - 1.567
-     - 0.7136
-     - 0.8292
-     - 0.5131
-     - 1.506
+     - 1.391
+     - 0.7019
+     - 0.8195
+     - 0.7262
+     - 1.357
    * - ``wrong_decisions`` (comparator), decisions at 1 mV
      - at most 0
      - 0
@@ -1411,73 +1413,72 @@ reported beside them.
      - 905.4
      - 290.5
      - 320.1
-     - 204.4
+     - 296.1
      - 889.2
    * - ``msb_settle_ns`` (dac_track), MSB step at the top plate to 0.1 LSB
      - at most 5 ns
      - 1.632
      - 1.003
      - 1.165
-     - 0.8321
+     - 1.133
      - 1.446
    * - ``settle_ns`` (stack_step), MSB step at the comparator node to 0.1 LSB
      - at most 5 ns
-     - 7.628 (missed)
-     - 8.081 (missed)
-     - 7.331 (missed)
-     - 10.24 (missed)
-     - 6.408 (missed)
+     - 9.917 (missed)
+     - 7.131 (missed)
+     - 9.532 (missed)
+     - 8.001 (missed)
+     - 8.247 (missed)
    * - ``vcm_v`` (bf1)
      - reported, V
-     - 0.2412
-     - 0.3514
-     - 0.4623
-     - 0.5797
-     - 0.2409
+     - 0.2369
+     - 0.328
+     - 0.4582
+     - 0.3294
+     - 0.2361
    * - ``offset_mv`` (comparator)
      - reported, mV
-     - 0.009766
-     - -0.009766
-     - -0.009766
-     - -0.009766
-     - 0.009766
+     - 0.009292
+     - -0.009297
+     - -0.00931
+     - -0.009298
+     - 0.009291
    * - ``sample_error_lsb`` (dac_track)
      - reported, LSB
      - 0.0008423
      - 0.001416
      - 0.0003302
-     - 0.001114
+     - 0.001518
      - 0.001
    * - ``error_at_half_cycle_lsb`` (stack_step)
      - reported, LSB
-     - 0.0006401
-     - 0.007633
-     - 0.000637
-     - 0.02142
-     - 7.274e-05
+     - 0.005725
+     - 0.003787
+     - 0.005347
+     - 0.001721
+     - 0.001699
    * - Case
      - 
-     - missed ``bf1.tail_margin_v``, ``stack_step.settle_ns``
-     - missed ``bf1.supply_shift_pct``, ``bf1.feedback_margin_v``, ``stack_step.settle_ns``
      - missed ``stack_step.settle_ns``
-     - missed ``bf1.supply_shift_pct``, ``bf1.feedback_margin_v``, ``stack_step.settle_ns``
-     - missed ``bf1.tail_margin_v``, ``stack_step.settle_ns``
+     - missed ``stack_step.settle_ns``
+     - missed ``stack_step.settle_ns``
+     - missed ``stack_step.settle_ns``
+     - missed ``stack_step.settle_ns``
 
 .. end crossings
 
-The table comes from ``make crossings`` on the schematic of the design before the write release
-dummies, which took 9.3 minutes of wall time while two other simulations shared the machine, and has
-not been made again with them. Every row of the specification held at the crossings except the
-supply step of BF1 with fast devices: 0.40% against 0.3% at 1.32 V with worst-case passives and
-0.31% at 1.08 V, as the 0.47% that the same cells gave at the locked fast corner, where the dummies
-brought it to 0.0066%. BF1 settled in 32.4 to 47.3 ns at every case, 41.7 ns with slow devices and
-best-case passives, where the cells before the parked follower gates took 81.0 ns.
+The table comes from ``make crossings`` on commit c48cb0e, the final design with both BF cores
+extracted, as ``signoff/nssar.toml`` simulates them. It took 12.4 minutes of wall time on 2 cores,
+while four dc simulations of other work shared the machine. Every row of the specification held
+at every crossing. BF1's supply step stays within 0.039% to 0.058%, where the design before the
+write release dummies gave 0.40% with fast devices at 1.32 V and worst-case passives. BF1 settles
+in 37.7 to 56.6 ns, slowest at the locked slow corner. Its feedback, input and tail margins are
+positive at every case, the least being the tail's 11 mV with slow devices at 1.08 V. The earlier
+run missed the feedback margin by 17 to 18 mV with fast devices and the tail margin by 12 mV.
 
-Among the design's own figures, the stack path settles to 0.1 LSB in 6.4 to 10.2 ns against the 5 ns
-of the plan at every case, and is within 0.02 LSB half a cycle after the MSB step everywhere. The
-feedback device of BF1 lacks 17 to 18 mV of VDSsat with fast devices, and the tail lacks 12 mV of
-its margin with slow devices at 1.08 V, whatever the passives. Each of these stands in
-``signoff/pending``.
+Among the design's own figures, only the stack path misses. It settles to 0.1 LSB in 7.1 to 9.9 ns
+against the 5 ns of the plan at every case, and is within 0.006 LSB half a cycle after the MSB step
+everywhere. That figure stands in ``signoff/pending`` (``crossings_stack_step``).
 
 Mismatch
 --------

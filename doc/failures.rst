@@ -653,7 +653,21 @@ Transistor dc gain that the model does not have, with both cores extracted (open
    the integrators' sum at the comparator, frame to frame, over the seven runs at ss (49 frame
    pairs, two earlier frames and a constant a flip state) leaves 0.34 LSB rms. With a term in the
    input added, it leaves 0.16 LSB rms, at about -0.8% of the input a frame. Four of the seven runs
-   are near-copies of the positive and negative points, so this is a lead and not a finding. A two-frame run
+   are near-copies of the positive and negative points, so this is a lead and not a finding.
+   Four more dc points at ss on the same cells (the positive point's deck with the input changed)
+   give the transistors' corrected error against the input:
+
+   ==========  ======  ======  ======  ======  ======  ======  ======
+   input, FS   -0.5    -0.25   -0.125  0       +0.125  +0.25   +0.5
+   error, LSB  -0.608  -0.490  -0.473  -0.454  -0.283  -0.215  -0.138
+   ==========  ======  ======  ======  ======  ======  ======  ======
+
+   The error rises by 0.17 LSB between 0 and +0.125 FS, where the MSB is set, and otherwise by about
+   0.3% of the input. The schematics gave no such step (+0.17, +0.04 and -0.12 LSB at +0.5, 0 and
+   -0.5 FS). So with both cores extracted, a code with the MSB set reads about 0.17 LSB high. It is
+   not the MSB capacitor itself: the first frame's end residues agree with the model within 0.08 LSB
+   at +0.5 and at -0.5 FS alike. The next lead is what the MSB trial's swing of the top plates
+   (down to 0.03 V at ss) leaves in the integrators on the extracted cores. A two-frame run
    of the positive point with the top plates saved showed three more things. VCM is 0.25 V at ss.
    It moves by 20 to 40 mV when the tails turn on and in the swap window, and it is still settling
    when the top plates are sampled. The P top plate falls to 0.03 V at the MSB trial. After that
@@ -703,7 +717,8 @@ Stack path slower than 5 ns at every crossing (open)
    the 2/0.5 um comparator-side switch kept only 0.37 V of gate drive above its node there. Without
    the follower gates on the comparator nodes the same bench now settles in 6.4 to 10.2 ns and is
    within 0.02 LSB half a cycle after the step at every case (``make crossings``, schematic), so the
-   conversion is not affected, but the plan's 5 ns is still missed.
+   conversion is not affected, but the plan's 5 ns is still missed. With both BF cores extracted
+   (commit c48cb0e) it settles in 7.1 to 9.9 ns and is within 0.006 LSB half a cycle later.
 
 BF1 headroom and supply step at the crossings
    With fast devices at 1.08 V and 85 C the feedback device of BF1 is 18 mV short of its VDSsat (bf1

@@ -106,7 +106,7 @@ bash .ci/run
 | `make signoff` | `signoff run` on `signoff/nssar_bf1.toml` and `signoff/nssar_bf2.toml` (the drawn cores) and `signoff/nssar.toml` |
 | `make tolerance-check` | a frame with forced decisions and a free-running five-word sine segment, each at the benches' tolerances and at the reference ones |
 | `make design-benches` | the design benches (comparator, dac_track, stack_step, bf1_hold, flip and cal_window) at the three corners; stops at the first that fails |
-| `make crossings` | each block's shortest bench at the crossed corners (about 8 minutes on 2 cores), its table into the datasheet |
+| `make crossings` | each block's shortest bench at the crossed corners (about 12 minutes on 2 cores), its table into the datasheet |
 | `make model` | the numpy model with its block runs at the three corners and both supplies |
 | `make sndr128` | 128 words of the whole circuit at typical on transistors and their SNDR, into the datasheet (about 2 hours of one core) |
 | `make flow` | the controller through the stock OpenROAD flow, timed at the slow and fast cell libraries with a 5% derate, and its power from the routed netlist's simulated activity (about 5 minutes on 2 cores) |
