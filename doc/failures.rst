@@ -666,8 +666,21 @@ Transistor dc gain that the model does not have, with both cores extracted (open
    0.3% of the input. The schematics gave no such step (+0.17, +0.04 and -0.12 LSB at +0.5, 0 and
    -0.5 FS). So with both cores extracted, a code with the MSB set reads about 0.17 LSB high. It is
    not the MSB capacitor itself: the first frame's end residues agree with the model within 0.08 LSB
-   at +0.5 and at -0.5 FS alike. The next lead is what the MSB trial's swing of the top plates
-   (down to 0.03 V at ss) leaves in the integrators on the extracted cores. A two-frame run
+   at +0.5 and at -0.5 FS alike. VCM is held by 2 pF and a 1.25 uA loop amplifier, and it is still
+   settling from the swap when the top plates are sampled. With 20 pF more on VCM, a diagnostic
+   capacitor in a copy of the macro's netlist, the +-0.125 FS points moved by +0.21 and +0.20 LSB
+   (-0.074 and -0.270 LSB), so VCM's settling sets part of the offset but not the step between them
+   (0.196 LSB against 0.190). The next lead is what the MSB trial's swing of the top plates (down
+   to 0.03 V at ss) leaves in the integrators on the extracted cores.
+   The loops also differ in a way that does not bear on gain. At the same points the model's codes
+   move by up to 6 codes from one frame to the next, and the transistors' by up to 4, with 142 in
+   all eight frames at +0.125 FS. The model's integrator block runs give stacking offsets of about
+   +-2.4 LSB in each flip state on the extracted cores (+-1.2 and +-0.7 LSB on the schematics). They
+   cancel at the comparator within a frame, but integrator 1 carries its own into the next write.
+   The block runs drive the stack, reset and tie switches from sources of the model's own timing
+   (``benches/model.py``), while the whole circuit takes them from the phases leaf. Their top plates
+   sit on one 1.62 pF capacitor, where the whole circuit has the DAC. Whether those offsets exist in
+   the whole circuit is not known yet. The model is linear, so they cannot give it a gain either. A two-frame run
    of the positive point with the top plates saved showed three more things. VCM is 0.25 V at ss.
    It moves by 20 to 40 mV when the tails turn on and in the swap window, and it is still settling
    when the top plates are sampled. The P top plate falls to 0.03 V at the MSB trial. After that
