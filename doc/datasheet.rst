@@ -1836,7 +1836,7 @@ the first 400 ns of a sine run at typ_1p20V_27C on both extracted cores (5,090 a
 iterations, 111 s against 77 s, two runs side by side), and BF1 settles at ss_1p08V_m40C in 56.6 ns
 on the final extracted cores against 32.4 ns on its schematic (``signoff sim`` of bf1_settle).
 
-Two clean-clone runs of ``bash .ci/run`` on the final design finished, each with every step of
+Three clean-clone runs of ``bash .ci/run`` on the final design finished, each with every step of
 the test command: unit tests, controller testbenches, logic bench, smoke run, both drawn cores'
 configurations, and every bench of ``signoff/nssar.toml`` with the 36 model runs, the flow and the
 three faults. Wall and CPU times below are as ``.ci/run`` printed them.
@@ -1859,6 +1859,11 @@ three faults. Wall and CPU times below are as ``.ci/run`` printed them.
      - 352.6 min
      - 8.6 ms, load average about 8
      - SIGNOFF OPEN, every failure pending
+   * - ``3b5bd0b``
+     - 60.4 min
+     - 390.6 min
+     - not recorded; two dc simulations of other work shared the machine for about 15 minutes
+     - SIGNOFF OPEN, the same failures and figures
 
 Without a cap each bench and corner starts its simulations at once, and in the stopped run on
 ``a0d8b6b`` some twenty shared the 8 cores. An iteration of the whole circuit then cost seven

@@ -670,8 +670,12 @@ Transistor dc gain that the model does not have, with both cores extracted (open
    settling from the swap when the top plates are sampled. With 20 pF more on VCM, a diagnostic
    capacitor in a copy of the macro's netlist, the +-0.125 FS points moved by +0.21 and +0.20 LSB
    (-0.074 and -0.270 LSB), so VCM's settling sets part of the offset but not the step between them
-   (0.196 LSB against 0.190). The next lead is what the MSB trial's swing of the top plates (down
-   to 0.03 V at ss) leaves in the integrators on the extracted cores.
+   (0.196 LSB against 0.190). Two-frame runs of the +-0.125 FS points with every stacked plate
+   saved show the conversion itself keeping the differential charge. From the end of sampling to
+   the last decision each stacked capacitor gains about 5.5 mV, in the same sense on both sides.
+   The difference between the sides changes by -0.07 to -0.58 mV, which is what the stacking
+   loss makes of the top plates' own moves. So the step enters in the integration or the swap, and
+   that is the next place to look.
    The loops also differ in a way that does not bear on gain. At the same points the model's codes
    move by up to 6 codes from one frame to the next, and the transistors' by up to 4, with 142 in
    all eight frames at +0.125 FS. The model's integrator block runs give stacking offsets of about
