@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from nssar import figures
+from nssar import figures, runner
 from nssar.measure import MeasureError
 
 CONFIG = "signoff/nssar.toml"
@@ -150,19 +150,18 @@ def run_direct(case, bench, corners, configuration, reference_logs, init, out):
     folder = os.path.join(out, bench)
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
-    shutil.copy(os.path.join(os.path.dirname(reference_logs[bench]), "cells.spice"), folder)
+    reference = os.path.dirname(reference_logs[bench])
+    shutil.copy(os.path.join(reference, "cells.spice"), folder)
     shutil.copy(init, os.path.join(folder, ".spiceinit"))
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(header(case, corners, configuration["spice"]["options"])
-                     + deck_body(os.path.join(os.path.dirname(reference_logs[bench]), "run.sp")))
+                     + deck_body(os.path.join(reference, "run.sp")))
     print(f"crossings: {case.name}: running {bench}", flush=True)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
     log_path = os.path.join(folder, "run.log")
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env=environment)
-    if result.returncode != 0:
-        raise MeasureError(f"{case.name}: ngspice exit {result.returncode} on {bench}, see {log_path}")
+        returncode = runner.ngspice(["-b", "run.sp"], folder, log, subprocess.STDOUT, None)
+    if returncode != 0:
+        raise MeasureError(f"{case.name}: ngspice exit {returncode} on {bench}, see {log_path}")
     print(f"crossings: {case.name}: finished {bench}", flush=True)
     return log_path
 
