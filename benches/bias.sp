@@ -13,8 +13,14 @@ XDUT avdd 0 iref vcm vhold ibias1 ibias2 avdd bias
 XBF1 avdd 0 vcm vcm vcm vcm ibias1 vhold vcm 0 0 0 avdd avdd 0 0 0 0 bf1
 XBF2 avdd 0 vcm vcm vcm vcm ibias2 vhold vcm 0 0 avdd avdd 0 0 0 bf2
 
-* VCM load: two top-plate reset switches, off
-CV vcm 0 50f
+* VCM load as in reset
+* The controller holds sample high while rst_n is low, so both DAC top plates sit on VCM through
+* their reset switches, and their bottom plates track the input, at avdd/2 through 200 ohm a side.
+Vin vin_s 0 pwl(0 0 200n {vdd/2})
+Rip vin_s vinp 200
+Rin vin_s vinn 200
+XDP avdd 0 vinp p_top vcm avdd avdd 0 avdd 0 0 0 0 0 0 0 dac
+XDN avdd 0 vinn n_top vcm avdd avdd 0 0 avdd avdd avdd avdd avdd avdd avdd dac
 
 .control
 set num_threads=1

@@ -203,9 +203,12 @@ after a 100 mV step at ss_1p08V_m40C on the schematic.
 Using the macro
 ---------------
 
-You hold ``rst_n`` low while the supply and ``iref`` come up and until the bias tree has settled
-(bias_startup in the table, 1.1 us at worst). After the release the controller starts
-its first frame on the third clock edge. With ``cal_skip`` low it then measures weights 5, 6 and 7
+You hold ``rst_n`` low while the supply and ``iref`` come up and until the bias tree has settled,
+1.5 us after the supply starts to rise at worst (bias_startup in the table). In reset the controller
+holds ``sample`` high, so both DAC top plates load VCM through their reset switches, and the bias
+bench settles with that load. Apply the input, at about avdd/2, while the supply and iref come up.
+With the input held at 0 V the bias tree takes longer than the bias_startup row's 2 us to settle.
+After the release the controller starts its first frame on the third clock edge. With ``cal_skip`` low it then measures weights 5, 6 and 7
 for 252 frames (126 us) and raises ``ready``; the words before ``ready`` carry partial codes and must
 be ignored. With ``cal_skip`` high it keeps the nominal weights and raises ``ready`` at once. Each
 frame then gives one word on ``dout``, valid while ``dvalid`` is high, 2 MS/s at a 32 MHz clock. You
@@ -1579,9 +1582,12 @@ Simulation cost
 The sine and dc benches share one testbench include, ``benches/nssar_tb.inc``, which holds the whole
 wiring around the macro core: the supply ramped from zero, a 0 V ammeter on each block's supply pin
 and on ``iref``, the 32 MHz clock with 100 ps edges through 100 ohm, the reset released at
-``release_time`` (0.984 us, after the bias tree has settled), the input through 200 ohm a side (a
-sine or a dc level, set by parameters), and the controller in d_cosim behind bridges with 10 ps and
-100 ps edges. Both decks report their progress every two frames with ngspice's timepoint and
+``release_time`` (0.984 us), the input through 200 ohm a side (a sine or a dc level, set by
+parameters), and the controller in d_cosim behind bridges with 10 ps and 100 ps edges. The release
+comes earlier than the hold time that Using the macro asks for. In the bias bench with the reset load
+(``signoff sim``, schematic), VCM at 0.984 us still lies 11 mV above its final value at
+ss_1p08V_m40C and 21 mV below it at ff_1p32V_85C, and it settles within the first frame. The benches
+have not been run with a later release. Both decks report their progress every two frames with ngspice's timepoint and
 iteration counts, so the cost of one frame is read from a single run, away from the reset, and does
 not depend on how busy the machine is. The analysis seconds do: one Newton iteration of the 550 PSP
 transistors costs 4.7 ms on a quiet machine and 5 to 6.5 ms while a few other simulations run, and

@@ -61,7 +61,10 @@ Wrong MSB in the first frame after reset
    top plates started near 1.1 V. The minimum-length top-plate reset cannot pull them down against a
    VCM at 0.78 V, and the comparator saw both inputs near 1.17 V, where it does not decide. The first
    word was 12 LSB low. Fixed in the benches by ramping the supplies from zero in 100 ns and releasing
-   the reset after 1 us, as the bias tree starts in 0.7 us.
+   the reset after 1 us, as the bias tree then started in 0.7 us. That start-up came from a bias
+   bench that loaded VCM with 50 fF. In reset both DAC top plates sit on VCM, and with them the bias
+   tree takes up to 1.5 us at ss (bias bench), so the benches' release comes before VCM has settled
+   at ss and ff (see Simulation cost in the datasheet).
 
 Controls of the macro wired in the wrong order
    The first whole-circuit sine run met its word-error row (2.2 LSB), but the loop check of the same
