@@ -6,6 +6,8 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 from nssar import measure, model, runner
@@ -19,6 +21,9 @@ TSTOP = "5.05u"
 STRICT = int(float(os.environ.get("SIGNOFF_STRICT", "0")))
 WORD_NAMES = ["vip_s", "vin_s", "tp_reset", "p_cmp", "n_cmp", "clk_cmp", "dvalid"] + [f"dout{bit}" for bit in range(13, -1, -1)]
 INNER = {"tp_reset", "p_cmp", "n_cmp", "clk_cmp"}
+SUPPLY_NAMES = ["conv_i", "i_bf1", "i_bf2", "i_bias"]
+SUPPLY_VECTORS = "conv_i vsup_bf1#branch vsup_bf2#branch vsup_bias#branch"
+PERIOD = 31.25e-9
 INIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 COST = {"accepted": r"Accepted timepoints\s*=\s*(\d+)", "rejected": r"Rejected timepoints\s*=\s*(\d+)",
         "iterations": r"Transient iterations\s*=\s*(\d+)", "seconds": r"Total analysis time \(seconds\)\s*=\s*([\d.]+)"}
@@ -61,7 +66,7 @@ end
 if strict eq 2
   option reltol=1e-4
 end
-save {probes()}
+save {probes()} {SUPPLY_VECTORS}
 let mark = frame_start
 stop when time > $&mark
 tran 1n $&tstop 0 $&step_cap
@@ -76,6 +81,7 @@ while mark lt tstop
   resume
 end
 rusage all
+wrdata dc_{label}_supply.txt {SUPPLY_VECTORS}
 linearize
 wrdata dc_{label}.txt {probes()}
 .endc
@@ -139,6 +145,17 @@ def evaluate(folder, label, vdd, dvdd):
     return (mean_word, applied), (words[:WORDS], levels, moves)
 
 
+def idle_currents(folder, label, dvdd):
+    """Excess current of the BF1, BF2 and bias pins in each conversion cycle of a point, frames by cycles (A).
+
+    The supply file holds the simulator's own timepoints, because a resampled current would miss the
+    charge of its edges.
+    """
+    columns = measure.read_wrdata(os.path.join(folder, f"dc_{label}_supply.txt"), SUPPLY_NAMES)
+    pins = {name: columns[name] for name in SUPPLY_NAMES[1:]}
+    return measure.cycle_currents(columns["time"], pins, columns["conv_i"], dvdd / 2, PERIOD)
+
+
 def model_gain_difference(path, values, vdd, records, points):
     """The model's dc gain against the transistors', both corrected by their end residues (percent).
 
@@ -194,6 +211,19 @@ def main():
     # Compare the model's gain on the same stimulus
     records = {label: record for label, (_, record) in evaluated.items()}
     print(f"model_gain_diff_pct = {model_gain_difference(path, values, vdd, records, points):.4f}")
+
+    # Buffer current outside the integration phase
+    # The BF1 and BF2 pins carry the followers and their tails. The gated tail lines take their charge from
+    # the reference diode and starve the bias tree's mirrors meanwhile, so they show on the bias pin. The
+    # pins' excesses add as magnitudes, so that a dip on one cannot hide a rise on another.
+    excess = {label: idle_currents(folder, label, dvdd) for label in POINTS}
+    print("excess current over sampling cycles 0 and 1, mean of every frame of the three points, in uA:")
+    print("cycle " + " ".join(f"{cycle:>7}" for cycle in range(4, 12)))
+    for name in SUPPLY_NAMES[1:]:
+        means = np.concatenate([excess[label][name] for label in POINTS]).mean(axis=0)
+        print(f"{name[2:]:5} " + " ".join(f"{value * 1e6:7.2f}" for value in means))
+    totals = np.concatenate([sum(np.abs(excess[label][name]) for name in SUPPLY_NAMES[1:]) for label in POINTS])
+    print(f"buffer_idle_ua = {measure.worst(totals) * 1e6:.4f}")
 
 
 if __name__ == "__main__":

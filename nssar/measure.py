@@ -328,3 +328,37 @@ def largest_difference(instants, first, second):
             raise MeasureError("an instant lies outside a run's simulated time")
         values.append(np.interp(instants, time, np.asarray(signal, dtype=float)))
     return worst(values[0] - values[1])
+
+
+def cycle_currents(time, currents, conv, threshold, period, conversion_cycles=8):
+    """Mean current of each conversion cycle less the same frame's mean over sampling cycles 0 and 1.
+
+    conv is high over the conversion cycles 4 to 11, so each of its whole pulses marks a frame, and the
+    sampling cycles 0 and 1 span four to two periods before its rising edge. Frames whose sampling
+    cycles lie before the first timepoint or whose pulse has not ended are left out. Returns, for each
+    named current, an array of frames by conversion cycles.
+    """
+    time = np.asarray(time, dtype=float)
+    conv = np.asarray(conv, dtype=float)
+    rises = edges(time, conv, threshold, rising=True)
+    falls = edges(time, conv, threshold, rising=False)
+    starts = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later) == 0 or rise - 4 * period < time[0]:
+            continue
+        if abs(later[0] - rise - conversion_cycles * period) > 0.1 * period:
+            raise MeasureError(f"the conversion from {rise:.4e} s lasts {(later[0] - rise) / period:.2f} cycles, "
+                               f"not {conversion_cycles}")
+        starts.append(rise)
+    if not starts:
+        raise MeasureError("no whole conversion with its sampling cycles")
+    excess = {}
+    for name, current in currents.items():
+        rows = []
+        for start in starts:
+            idle = window_average(time, current, start - 4 * period, start - 2 * period)
+            rows.append([window_average(time, current, start + index * period, start + (index + 1) * period) - idle
+                         for index in range(conversion_cycles)])
+        excess[name] = np.array(rows)
+    return excess

@@ -404,3 +404,40 @@ def test_inband_sndr_refuses_a_tone_outside_the_band_or_garbled_words():
         measure.inband_sndr(words, 3, 8)
     with pytest.raises(measure.MeasureError):
         measure.inband_sndr(np.sin(2 * np.pi * 3 * index / 128), 3, 8)
+
+
+def frame_currents(frames=3, period=31.25e-9, step=0.25e-9, early=0.0, late=60e-6, conversion=8):
+    """conv high in cycles 4 to 11 of each frame, and a current of 5 uA with extra in cycles 4 and 11."""
+    time = np.arange(-period / 2, 16 * period * frames + period, step)
+    cycle = np.floor(time / period + 1e-9).astype(int) % 16
+    conv = np.where((cycle >= 4) & (cycle < 4 + conversion), VDD, 0.0)
+    current = 5e-6 + np.where(cycle == 4, early, 0.0) + np.where(cycle == 11, late, 0.0)
+    current += np.where((cycle >= 12) & (cycle <= 14), 140e-6, 0.0)
+    return time, conv, current
+
+
+def test_cycle_currents_of_a_known_frame_in_both_orders():
+    time, conv, current = frame_currents(early=30e-6, late=60e-6)
+    excess = measure.cycle_currents(time, {"pin": current}, conv, VDD / 2, 31.25e-9)["pin"]
+    assert excess.shape == (3, 8)
+    assert excess[:, 0] == pytest.approx([30e-6] * 3, abs=1e-6)
+    assert excess[:, 7] == pytest.approx([60e-6] * 3, abs=1e-6)
+    assert np.max(np.abs(excess[:, 1:7])) < 1e-6
+    time, conv, current = frame_currents(early=60e-6, late=30e-6)
+    excess = measure.cycle_currents(time, {"pin": current}, conv, VDD / 2, 31.25e-9)["pin"]
+    assert excess[0, 0] == pytest.approx(60e-6, abs=1e-6) and excess[0, 7] == pytest.approx(30e-6, abs=1e-6)
+
+
+def test_cycle_currents_skips_frames_without_sampling_cycles():
+    time, conv, current = frame_currents()
+    late = time >= 0.1e-9
+    excess = measure.cycle_currents(time[late], {"pin": current[late]}, conv[late], VDD / 2, 31.25e-9)["pin"]
+    assert excess.shape == (2, 8)
+
+
+def test_cycle_currents_refuses_a_wrong_conversion_or_none():
+    time, conv, current = frame_currents(conversion=7)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_currents(time, {"pin": current}, conv, VDD / 2, 31.25e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_currents(time, {"pin": current}, np.zeros_like(time), VDD / 2, 31.25e-9)
