@@ -29,12 +29,12 @@ Vtr tr_s 0 pwl(0 {vs} 20n {vs} 20.1n 0)
 Rtr tr_s tp_reset 200
 Vclr clr_s 0 pwl(0 {vs} 20n {vs} 20.1n 0)
 Rclr clr_s clr 200
-* followers start one cycle ahead of the write, with their gates parked
-Vten ten_s 0 pwl(0 0 18.75n 0 18.85n {vs} 143.75n {vs} 143.85n 0)
+* followers start with the integration phase, one cycle ahead of the write, with their gates parked
+Vten ten_s 0 pwl(0 0 50n 0 50.1n {vs} 143.75n {vs} 143.85n 0)
 Rten ten_s ten 200
-Ven en_s 0 pwl(0 0 50n 0 50.1n {vs} 143.75n {vs} 143.85n 0)
+Ven en_s 0 pwl(0 0 81.25n 0 81.35n {vs} 143.75n {vs} 143.85n 0)
 Ren en_s en 200
-Vfa fa_s 0 pwl(0 0 50n 0 50.1n {vs} 81.25n {vs} 81.35n 0)
+Vfa fa_s 0 pwl(0 0 81.25n 0 81.35n {vs} 112.5n {vs} 112.6n 0)
 Rfa fa_s fast 200
 Vpp pp 0 {vs}
 Vch chop 0 {vs}

@@ -24,12 +24,12 @@ Vtr tr_s 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 Rtr tr_s tp_reset 200
 Vclr clr_s 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 Rclr clr_s clr 200
-* followers start one cycle ahead of the write, with their gates parked
-Vten ten_s 0 pwl(0 0 18.75n 0 18.85n {vdd} 143.75n {vdd} 143.85n 0)
+* followers start with the integration phase, one cycle ahead of the write, with their gates parked
+Vten ten_s 0 pwl(0 0 50n 0 50.1n {vdd} 143.75n {vdd} 143.85n 0)
 Rten ten_s ten 200
-Ven en_s 0 pwl(0 0 50n 0 50.1n {vdd} 143.75n {vdd} 143.85n 0)
+Ven en_s 0 pwl(0 0 81.25n 0 81.35n {vdd} 143.75n {vdd} 143.85n 0)
 Ren en_s en 200
-Vfa fa_s 0 pwl(0 0 50n 0 50.1n {vdd} 81.25n {vdd} 81.35n 0)
+Vfa fa_s 0 pwl(0 0 81.25n 0 81.35n {vdd} 112.5n {vdd} 112.6n 0)
 Rfa fa_s fast 200
 * the written capacitor is stacked on the N side for the rest of the run
 Vpp pp_s 0 pwl(0 {vdd} 145.5n {vdd} 145.6n 0)

@@ -27,12 +27,12 @@ Vtr tr_s 0 pwl(0 {vs} 20n {vs} 20.1n 0)
 Rtr tr_s tp_reset 200
 Vclr clr_s 0 pwl(0 {vs} 20n {vs} 20.1n 0)
 Rclr clr_s clr 200
-* followers start one cycle ahead of the write, with their gates parked
-Vten ten_s 0 pwl(0 0 18.75n 0 18.85n {vs} 143.75n {vs} 143.85n 0)
+* followers start with the integration phase, one cycle ahead of the write, with their gates parked
+Vten ten_s 0 pwl(0 0 50n 0 50.1n {vs} 143.75n {vs} 143.85n 0)
 Rten ten_s ten 200
-Ven en_s 0 pwl(0 0 50n 0 50.1n {vs} 143.75n {vs} 143.85n 0)
+Ven en_s 0 pwl(0 0 81.25n 0 81.35n {vs} 143.75n {vs} 143.85n 0)
 Ren en_s en 200
-Vfa fa_s 0 pwl(0 0 50n 0 50.1n {vs} 81.25n {vs} 81.35n 0)
+Vfa fa_s 0 pwl(0 0 81.25n 0 81.35n {vs} 112.5n {vs} 112.6n 0)
 Rfa fa_s fast 200
 Vpp pp 0 {vs}
 Vch chop 0 {vs}
@@ -45,12 +45,12 @@ save xdut.e_a xdut.e_b
 tran 0.02n 160n
 let dv = v(xdut.e_b)-v(xdut.e_a)
 meas tran vfinal find dv at=143.5n
-meas tran vstart find dv at=49n
+meas tran vstart find dv at=80n
 let step = abs(vfinal - vstart)
 let err = abs(dv - vfinal)
 let outside = (err gt 50u) * (time lt 143.5n)
 let tl = maximum(time*outside)
-let settle = (tl - 50n)*1e9
+let settle = (tl - 81.25n)*1e9
 let step_mv = step*1000
 let final_mv = vfinal*1000
 echo "step_mv = $&step_mv"

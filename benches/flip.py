@@ -38,15 +38,15 @@ class Frame:
         """Control levels during a cycle (15, 0, 1, ..., 14) of this frame."""
         sample = cycle == 15 or cycle <= 3
         convert = 4 <= cycle <= 11
-        integrate = self.integrate and 12 <= cycle <= 14
+        integrate = self.integrate and 13 <= cycle <= 14
         clear = self.clear_until is not None and (cycle == 15 or cycle < self.clear_until)
         code = CODE if 4 <= cycle <= 14 else 0b1000_0000
         levels = {
             "sample_i": sample,
             "conv_i": convert,
             "bfen_i": integrate,
-            "fast_i": self.integrate and cycle == 12,
-            "biasen_i": self.integrate and 11 <= cycle <= 14,
+            "fast_i": self.integrate and cycle == 13,
+            "biasen_i": self.integrate and 12 <= cycle <= 14,
             "pp_i": self.state,
             "chop_i": self.state,
             "clr_i": clear,

@@ -110,9 +110,9 @@ class Frame:
         clear_until = {"write": 12, "stack": None, "swap": 16}[self.kind]
         return {
             "tp_reset": cycle == 15 or cycle <= 3,
-            "ten": integrate and 11 <= cycle <= 14,
-            "en": integrate and 12 <= cycle <= 14,
-            "fast": integrate and cycle == 12,
+            "ten": integrate and 12 <= cycle <= 14,
+            "en": integrate and 13 <= cycle <= 14,
+            "fast": integrate and cycle == 13,
             "clr": clear_until is not None and (cycle == 15 or cycle < clear_until),
         }
 

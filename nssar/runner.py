@@ -1,4 +1,4 @@
-"""Whole-circuit runs with one retry, and the machine's cores shared between the benches' simulations."""
+"""Whole-circuit runs with retries, and the machine's cores shared between the benches' simulations."""
 import contextlib
 import fcntl
 import importlib.util
@@ -8,7 +8,10 @@ import time
 
 from nssar.measure import MeasureError
 
-RETRY = 2
+# Retries: a tighter reltol, then the reference tolerances. The zero point of the dc bench at ff stopped
+# with a time step too small at a decision edge at both reltols with xtrtol 7, and went through that
+# edge at the reference tolerances.
+RETRIES = [2, 1]
 
 # One ngspice run a core. A whole signoff run starts every bench and corner at once, and each bench
 # starts several decks, so without a cap some twenty simulations shared eight cores, and an iteration
@@ -51,13 +54,13 @@ def ngspice(arguments, folder, stdout, stderr, timeout):
 
 
 def run_with_retry(folder, deck_for, log_path, error_path, strict, label, timeout=6300):
-    """Run ngspice on deck_for(level) in folder, and once more at level RETRY if the simulator gives up.
+    """Run ngspice on deck_for(level) in folder, and again at each level of RETRIES while the simulator gives up.
 
-    strict 0 takes the benches' tolerances with one retry at a tighter reltol, and any other level runs
-    once at that level. The simulator's messages go to error_path, because among the progress report
-    they would split its rusage lines. Returns the level that finished.
+    strict 0 takes the benches' tolerances with the retries, and any other level runs once at that
+    level. The simulator's messages go to error_path, because among the progress report they would
+    split its rusage lines. Returns the level that finished.
     """
-    for level in ([strict] if strict else [0, RETRY]):
+    for level in ([strict] if strict else [0, *RETRIES]):
         deck = deck_for(level)
         print(f"running {label} (strict={level})", flush=True)
         with open(log_path, "w") as log, open(error_path, "w") as messages:

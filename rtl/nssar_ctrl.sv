@@ -141,7 +141,7 @@ module nssar_ctrl (
                             || multiplier != '0;
   assign word_enable = count == 4'd12;
   assign bits_enable = load || (next == 4'd4 && cal) || resolving;
-  assign phase_enable = count == 4'd2 || count == 4'd3 || (count >= 4'd10 && count <= 4'd14);
+  assign phase_enable = count == 4'd2 || count == 4'd3 || (count >= 4'd11 && count <= 4'd14);
 
   sg13g2_lgcp_1 calibration_gate (.CLK(clk), .GATE(calibration_enable), .GCLK(calibration_clk));
   sg13g2_lgcp_1 step_gate (.CLK(calibration_clk), .GATE(step_enable), .GCLK(step_clk));
@@ -174,8 +174,10 @@ module nssar_ctrl (
   end
 
   // Sequence the frame
-  // Every phase output changes only at the edges that end cycles 2, 3 and 10 to 14. sample falls a
+  // Every phase output changes only at the edges that end cycles 2, 3 and 11 to 14. sample falls a
   // cycle early in calibration frames, so that the top plates open before the window's pattern moves.
+  // The integration phase is cycles 12 to 14: the followers start in cycle 12 with their gates parked,
+  // and write in cycles 13 (fast) and 14, so that they draw nothing while the converter decides.
   always_ff @(posedge phase_clk or negedge reset_n) begin
     if (!reset_n) begin
       sample  <= 1'b1;
@@ -190,9 +192,9 @@ module nssar_ctrl (
     end else begin
       sample  <= next == 4'd15 || next <= 4'd2 || (next == 4'd3 && !cal);
       conv    <= next >= 4'd4 && next <= 4'd11;
-      bias_en <= next >= 4'd11 && next <= 4'd14 && !clearing;
-      bf_en   <= next >= 4'd12 && next <= 4'd14 && !clearing;
-      fast    <= next == 4'd12 && !clearing;
+      bias_en <= next >= 4'd12 && next <= 4'd14 && !clearing;
+      bf_en   <= next >= 4'd13 && next <= 4'd14 && !clearing;
+      fast    <= next == 4'd13 && !clearing;
       dvalid  <= next == 4'd13;
       if (next == 4'd12) clr <= clearing;
       if (next == 4'd15) begin

@@ -65,14 +65,14 @@ def test_block_powers_of_a_known_load(tmp_path):
     print("powers in uW: " + " ".join(f"{name} {value * 1e6:.3f}" for name, value in powers.items()))
 
     # Compare with the loads
-    duty = 3 / 16
+    duty = 2 / 16
     expected = {"dac": VDD ** 2 / 12e3, "cmp": VDD ** 2 / 24e3, "bf1": VDD ** 2 / 100e3 + VDD * BF1_TAIL * duty,
                 "bf2": VDD ** 2 / 48e3, "bias": VDD ** 2 / 96e3, "ph": VDD ** 2 / 120e3, "dec": VDD ** 2 / 200e3,
                 "ref": 50e3 * 10e-6 ** 2}
     assert set(powers) == set(expected)
     for name, value in expected.items():
         assert powers[name] == pytest.approx(value, rel=0.005), name
-    # bf_en is high in cycles 12 to 14, and the sampling edge ends cycle 3
+    # bf_en is high in cycles 13 and 14, and the sampling edge ends cycle 3
     first_close = start + 11 * CYCLE
     assert windows == int((columns["time"][-1] - first_close) // FRAME) + 1
     assert bf1_current == pytest.approx(VDD / 100e3 + BF1_TAIL, rel=0.005)

@@ -38,15 +38,31 @@ module nssar_ctrl_baseline_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
+  // Move the baseline's buffer controls
+  // The buffers start a cycle later than in the baseline and write in cycles 13 and 14 only, so bias_en
+  // follows the baseline's bf_en, bf_en is high where the baseline's was high in this cycle and the one
+  // before, and fast is the baseline's a cycle later.
+  logic [OUTPUT_BITS-1:0] expected;
+  logic [OUTPUT_BITS-1:0] earlier [2] = '{'0, '0};
+
+  always_comb begin
+    expected = baseline_outputs;
+    expected[39] = baseline_outputs[38];
+    expected[38] = baseline_outputs[38] && earlier[1][38];
+    expected[37] = earlier[1][37];
+  end
+
   // Compare after every clock edge
   always @(clk) begin
     #1;
     samples++;
-    if (outputs !== baseline_outputs || cal !== 1'b0) begin
+    if (outputs !== expected || cal !== 1'b0) begin
       mismatches++;
       if (mismatches <= 20)
-        $display("MISMATCH at %0.2f ns: now %b cal %b, baseline %b", $realtime, outputs, cal, baseline_outputs);
+        $display("MISMATCH at %0.2f ns: now %b cal %b, expected %b", $realtime, outputs, cal, expected);
     end
+    earlier[1] = earlier[0];
+    earlier[0] = baseline_outputs;
   end
 
   // Draw pseudo-random comparator decisions

@@ -175,9 +175,9 @@ module nssar_ctrl_logic_tb;
     at = $sformatf(" in sequence %0d frame %0d cycle %0d", s, f, c);
     check(sample === (c == 15 || c <= 2 || (c == 3 && !vector_cal[frame])), {"sample", at});
     check(conv === (c >= 4 && c <= 11), {"conv", at});
-    check(bias_en === (c >= 11 && c <= 14 && !vector_clr_tail[frame]), {"bias_en", at});
-    check(bf_en === (c >= 12 && c <= 14 && !vector_clr_tail[frame]), {"bf_en", at});
-    check(fast === (c == 12 && !vector_clr_tail[frame]), {"fast", at});
+    check(bias_en === (c >= 12 && c <= 14 && !vector_clr_tail[frame]), {"bias_en", at});
+    check(bf_en === (c >= 13 && c <= 14 && !vector_clr_tail[frame]), {"bf_en", at});
+    check(fast === (c == 13 && !vector_clr_tail[frame]), {"fast", at});
     check(dvalid === (c == 13), {"dvalid", at});
     check(clr === 1'(c < 12 ? vector_clr_head[frame] : vector_clr_tail[frame]), {"clr", at});
 

@@ -125,9 +125,9 @@ module nssar_ctrl_tb;
 
     check(sample === (c == 15 || c <= 2 || (c == 3 && !(frame >= 0 && calibrating))), {"sample", at});
     check(conv === (c >= 4 && c <= 11), {"conv", at});
-    check(bias_en === (c >= 11 && c <= 14 && !(calibrating && frame == 0)), {"bias_en", at});
-    check(bf_en === (c >= 12 && c <= 14 && !(calibrating && frame == 0)), {"bf_en", at});
-    check(fast === (c == 12 && !(calibrating && frame == 0)), {"fast", at});
+    check(bias_en === (c >= 12 && c <= 14 && !(calibrating && frame == 0)), {"bias_en", at});
+    check(bf_en === (c >= 13 && c <= 14 && !(calibrating && frame == 0)), {"bf_en", at});
+    check(fast === (c == 13 && !(calibrating && frame == 0)), {"fast", at});
     check(dvalid === (c == 13), {"dvalid", at});
     check(pp === 1'((frame + int'(c == 15)) % 2), {"pp", at});
     check(chop === pp, {"chop", at});
