@@ -124,3 +124,30 @@ def test_head_commit_is_the_clone_head():
                           check=True).stdout.strip()
     commit, changed = tool.head_commit()
     assert commit == head and changed in (True, False)
+
+
+def test_a_row_whose_figure_leaves_out_a_pending_share_is_missed(tmp_path):
+    tool = load_tool()
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\npower,typ,94.7,uW,schematic\n")
+    limits = [{"name": "power", "max": 150, "unit": "uW"}]
+    rows = tool.table(limits, ["typ"], tool.read_values(path), {"power_controller_share"}).split("   * - ")[1:]
+    assert "94.7 (analog pins only)" in rows[1] and "missed (pending)" in rows[1]
+    rows = tool.table(limits, ["typ"], tool.read_values(path), set()).split("   * - ")[1:]
+    assert "(analog pins only)" not in rows[1] and rows[1].rstrip().endswith("met")
+
+
+def test_pending_keys_of_both_kinds_are_read(tmp_path, monkeypatch):
+    tool = load_tool()
+    pending = tmp_path / "pending"
+    pending.write_text("# heading\npower_controller_share the controller is left out\n\n"
+                       "nssar:spec:gain  below its limit\nnssar:goals:spec.flip  over its goal\n")
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\npower,typ_1p20V_27C,94.7,uW,schematic\n")
+    monkeypatch.setattr("sys.argv", ["performance.py", str(values), "--pending", str(pending), "--commit", "abc1234",
+                                     "--date", "2026-01-01 00:00 UTC"])
+    printed = []
+    monkeypatch.setattr("builtins.print", lambda *args, **kwargs: printed.append(" ".join(map(str, args))))
+    assert tool.main() == 0
+    text = "\n".join(printed)
+    assert "94.7 (analog pins only)" in text and "missed (pending)" in text

@@ -22,6 +22,9 @@ SOURCES = {"schematic": "schematic", "layout": "extracted layout"}
 MIXED = "extracted cores"
 # The stability rows break the loop inside the schematic halves, which an extracted core does not have.
 HALVES = {"bf1_stability", "bf2_stability"}
+# Rows whose figure still leaves out a share that an own row of the pending list holds: while that row
+# stands, the row is missed and its figures say what they hold.
+PARTIAL = {"power": ("power_controller_share", "analog pins only")}
 
 
 def read_values(path):
@@ -147,9 +150,14 @@ def table(limits, corners, values, pending, render=figures.list_table, drawn=())
             at_corner = [value for row, where, value, _, _ in found if where == corner]
             cells.append(f"{worst(limit, at_corner):.4g}" if at_corner else "")
         status = "not run" if not found else judge(limit, [entry[2] for entry in found])
+        share, held = PARTIAL.get(name, (None, None))
+        partial = bool(found) and share in pending
+        if partial:
+            cells = [f"{cell} ({held})" if cell else cell for cell in cells]
+            status = "missed"
         if limit.get("stretch"):
             status += " (stretch)"
-        elif name in pending:
+        elif name in pending or partial:
             status += " (pending)"
         rows.append([name, bound(limit)] + cells + [source(name, {entry[4] for entry in found}, drawn) if found else "", status])
     return render(["Row", "Limit"] + corners + ["Source", "Status"], rows)
@@ -173,7 +181,9 @@ def main():
         drawn = drawn_rows(lock["spec"], tomllib.load(handle))
     values = [entry for path in arguments.values for entry in read_values(path)]
     with open(arguments.pending) as handle:
-        pending = {line.split()[0].split(":")[-1] for line in handle if line.startswith("nssar:spec:")}
+        lines = [line for line in handle if line.strip() and not line.startswith("#")]
+    pending = {line.split()[0].split(":")[-1] for line in lines if line.startswith("nssar:spec:")}
+    pending |= {line.split()[0] for line in lines if ":" not in line.split()[0]}
 
     # Name the run
     commit, changed = (arguments.commit, False) if arguments.commit else head_commit()
