@@ -283,8 +283,9 @@ The DAC references avdd, so the macro carries its own decoupling: four 3000/2 um
 from avdd to avss, 290 to 298 pF from ss to ff, about 0.03 mm^2 with their source and drain strips.
 The whole-circuit benches feed avdd and avss each through 0.5 ohm and 1 nH, a package and bond model.
 With it the reference moves by at most 0.058, 0.061 and 0.063 LSB at any decision edge at ss, typ and
-ff (``forced_frame``, schematic), and the buffer tails' turn-on at cycle 11 adds about 0.01 LSB at the
-bit-0 decision. Without the decoupling the same frame moved it by about 1 LSB at every decision. The
+ff (``forced_frame``, schematic). Those runs were made while the buffer tails turned on at cycle 11,
+where they added about 0.01 LSB at the bit-0 decision. They now turn on at cycle 12, after the last
+decision, and the forced frame has not been run again. Without the decoupling the same frame moved it by about 1 LSB at every decision. The
 dc and sine benches set ``package = 0`` and feed the die straight from the board, because one sine
 segment at typical on the final extracted cores stopped with the package at the benches' tolerances
 (``package_whole_circuit`` in ``signoff/pending``).
@@ -348,14 +349,15 @@ Frame
    * - 4 to 11
      - convert
      - one bit a cycle from the MSB, the comparator decides in the second half-cycle
-   * - 11
-     - convert, last bit
-     - the tail bias lines and the followers turn on (``bias_en``), their gates parked at VCM
    * - 12
+     - integrate, start
+     - the tail bias lines and the followers turn on (``bias_en``), their gates parked at VCM, while
+       the DAC settles the last bit
+   * - 13
      - integrate, fast
      - the follower gates join the nodes that they read and the write switches close, the rppd
        resistor of BF1 bypassed
-   * - 13 and 14
+   * - 14
      - integrate, slow
      - the rppd resistor in series with BF1 limits its noise bandwidth
    * - 15
@@ -470,7 +472,7 @@ Every output is registered on the rising edge of ``clk``, except ``dn``, which i
      - sampling (cycles 15 and 0 to 3) and conversion (cycles 4 to 11) phases
    * - bias_en, bf_en, fast
      - output
-     - tail bias lines (cycles 11 to 14), buffer write (12 to 14), rppd bypass (12)
+     - tail bias lines and followers (cycles 12 to 14), buffer write (13 and 14), rppd bypass (13)
    * - pp, chop
      - output
      - flip state and chopper, toggled at the start of cycle 15
@@ -843,7 +845,7 @@ stops as well and nothing in the calibration datapath toggles.
      - every edge
    * - phase
      - ``sample``, ``conv``, ``bias_en``, ``bf_en``, ``fast``, ``pp``, ``chop``, ``clr``, ``dvalid`` (9)
-     - 3 and 10 to 14
+     - 2, 3 and 11 to 14
    * - bits
      - ``dp``, ``tp``, ``tn`` (10)
      - 4 to 11 while a bit is resolved, 14, and 3 in a calibration frame
@@ -980,7 +982,7 @@ Design benches
 --------------
 
 These benches gate no locked row. The flip, bf1_hold and cal_window benches hold the configuration's
-own goals. Each of their figures has a stretch row in ``signoff/nssar.toml`` (``flip_threshold``,
+own goals, and so does the whole-circuit dc bench with ``buffer_idle`` (described after the table). Each of their figures has a stretch row in ``signoff/nssar.toml`` (``flip_threshold``,
 ``flip_integrator1`` and ``flip_integrator2`` at ff_1p32V_85C, ``c1_droop`` at the three corners,
 ``cal_window`` at typical), so ``signoff run`` runs these benches, and each goal bounds its row's figure as
 ``spec.ROW``. A goal that is not met stands in ``signoff/pending``. The comparator, dac_track and
@@ -1068,6 +1070,20 @@ for each integrator on its own. Opposite stack orders on the two sides met every
 bench, decided the design (see the failure notes). Before the write release dummies the same bench
 gave threshold differences of 0.12, 0.09 and 0.17 LSB and integrator 1 differences of 2.11, 2.30 and
 1.79 LSB at typ, ss and ff (``make design-benches``).
+
+The buffers draw current only in the integration phase, cycles 12 to 14. The dc bench holds this at
+the three corners. For every frame of its three points it takes the mean current of the BF1, BF2 and
+bias pins in each conversion cycle, less the same pin's mean over sampling cycles 0 and 1 of that
+frame, and ``buffer_idle`` is the largest magnitude of the three pins' sum in any conversion cycle
+(goal 4 uA, a tenth of one follower half's tail). The tails and followers draw from the BF pins. The
+gated tail lines take their charge from the reference diode, which starves the bias tree's mirrors
+while they charge, so they show on the bias pin. The pins add with their signs, because at ff, 85 C
+the held halves' leak into vhold, which the hold follower sinks from the bias pin, is about 1.2 uA
+higher in conversion than in sampling, so up to 0.8 uA more flows in BF1's pin and 1.2 uA less in
+the bias pin. With both cores extracted (``signoff sim``) the figure is 0.11 uA at typ_1p20V_27C,
+0.11 uA at ss_1p08V_m40C and 0.20 uA at ff_1p32V_85C. While the followers started in cycle 11, the
+same bench gave 77.1 uA at typical, with mean excesses of 53.3 uA on BF1, 28.8 uA on BF2 and
+-10.8 uA on the bias pin in that cycle.
 
 Model
 -----
@@ -1749,11 +1765,15 @@ segment from its cleared state, and the power is averaged over the counted frame
 ``make typical`` runs one continuous segment of 16 words.
 
 At reltol 5e-4 a frame of the cells before the follower gates were parked cost about 7,950 Newton
-iterations. The benches now take reltol 2e-4 for right decisions, and the followers run for four
-cycles a frame instead of three, so a frame costs about 10,600 iterations (the sine segments and dc
+iterations. The benches then took reltol 2e-4 for right decisions, and the followers ran for four
+cycles a frame instead of three, so a frame cost about 10,600 iterations (the sine segments and dc
 points of the CI run below: 2,070 to 2,100 accepted and 660 to 685 rejected timepoints a frame, 97
 to 106 s of analysis with eight to twelve simulations sharing the machine). That is about 50 s of one
-core at 4.7 ms an iteration, against the 30 s allowed, and stands in ``signoff/pending``.
+core at 4.7 ms an iteration, against the 30 s allowed, and stands in ``signoff/pending``. With both
+cores extracted and the followers on for three cycles a frame again (cycles 12 to 14), a frame at
+typ_1p20V_27C costs 10,670 to 11,110 iterations in the dc points and 10,810 to 10,900 in the sine
+segments (``signoff sim``), where the dc points of the design that started them in cycle 11 cost
+10,600 to 10,970 (``signoff sim`` of the same bench).
 
 A clean-clone ``bash .ci/run`` of this design on the 8-core machine took 32.0 minutes of wall time
 and 237 minutes of CPU in all (``/usr/bin/time``), with every step of the test command: unit tests,

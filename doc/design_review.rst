@@ -3,11 +3,11 @@ Design review
 
 The plan was reviewed before design work. Each row below is a fault found with a failing case, its
 severity, the change made for it or the reason for none, and the test or run that covers it. A second
-review of the plan added the rows S1 and S2, a review of the revised plan the rows R12 to R16, and a
-review of the design after the model milestone the rows R17 to R29. Where the covering part is not
-built yet, the row says whether it is being built or belongs to the next milestone, and names the
-pending row where there is one. A row that names the CI run means the clean-clone CI run whose
-figures the README's results table holds.
+review of the plan added the rows S1 and S2, a review of the revised plan the rows R12 to R16, a
+review of the design after the model milestone the rows R17 to R29, and a whole-circuit bench the
+row R30. Where the covering part is not built yet, the row says whether it is being built or belongs
+to the next milestone, and names the pending row where there is one. A row that names the CI run
+means the clean-clone CI run whose figures the README's results table holds.
 
 .. list-table::
    :header-rows: 1
@@ -243,8 +243,9 @@ figures the README's results table holds.
        decoupling, and the tails turn on as late as BF1's settling allows.
      - The forced frame with the package model, and its reference excursion (the dc and sine benches
        feed the die from the board for now, ``package_whole_circuit`` in ``signoff/pending``):
-       0.061, 0.058 and 0.063 LSB at typ, ss and ff with the tails turning on at cycle 11, so their
-       step is not moved (``signoff sim`` of forced_frame).
+       0.061, 0.058 and 0.063 LSB at typ, ss and ff with the tails turning on at cycle 11
+       (``signoff sim`` of forced_frame). The tails now turn on at cycle 12, after the last decision
+       (R30).
    * - R24
      - The comparator bench runs at the wrong common mode. It sets its inputs at vdd/2 - 0.2 V through
        1 kohm, while in the macro they sit at VCM (0.25 V at ss up to 0.63 V at ff) on floating stacked
@@ -310,3 +311,9 @@ figures the README's results table holds.
      - Four 3000/2 um PMOS gate capacitors, 290 to 298 pF, in the macro; the forced frame prints the
        reference's excursion at each decision edge (0.058 LSB at ss, 0.063 LSB at ff); the dc and sine
        benches run without the package for now (``package_whole_circuit``).
+   * - R30
+     - The buffers drew current in cycle 11, while bit 0 was decided: ``bias_en`` started them a cycle
+       before the write.
+     - Low
+     - The followers start at cycle 12 and write in cycles 13 and 14.
+     - ``buffer_idle`` (dc bench, three corners).

@@ -633,6 +633,41 @@ Calibration windows sampled while the top plates were still closing
    0.05 LSB of the model (the same bench). The input frame reads -38.3 LSB against -40.7 LSB in the
    model, so the 0.4 V input reaches the comparator only in a normal frame.
 
+Buffers on during the last conversion cycle
+   The followers started on ``bias_en`` at cycle 11, a cycle ahead of the write, so that their
+   start-up charge went to VCM through their parked gates. Cycle 11 is the bit-0 decision, and the
+   buffers may draw current only in the integration phase. The dc bench's ``buffer_idle`` gave
+   77.1 uA at typ_1p20V_27C, with mean excesses of 53.3 uA on BF1, 28.8 uA on BF2 and -10.8 uA on
+   the bias pin in cycle 11, where the gated tail lines take their charge from the reference diode and starve the
+   bias tree's mirrors (``signoff sim``, both cores extracted, commit 25608bf with the new bench).
+
+   A start inside cycle 12, a few nanoseconds or half a cycle ahead of the write, was tried first on
+   the bf1_settle bench at ss_1p08V_m40C, whose tail lines stay connected. As each tail leaves
+   triode at enable it kicks its gate line up by about 37 mV, and the reference diode pulls the line
+   back with a time constant of about 8 ns. With the start 1 to 5 ns ahead the written step moved by
+   up to 4.3 mV, with 15.6 ns ahead by 0.33 mV, and with the fast phase left at cycle 12 BF1 settled
+   in 71.7 ns against 60 ns. With the line gated as in the macro it starts from ground and takes about
+   a cycle.
+
+   The fix keeps the start-up cycle and moves the write. The followers start at cycle 12 with their
+   gates parked and write in cycles 13 (fast) and 14 (slow), so the slow phase is one cycle shorter.
+   On the extracted cores (``signoff sim``): bf1_settle at ss 48.8 ns (56.6 ns before) with the
+   written step 0.08 mV lower; ``buffer_idle`` 0.11, 0.11 and 0.20 uA at typ, ss and ff; power
+   83.7 uW (94.7 uW); sine_typical 2.245 LSB (2.625 LSB); dc_gain and dc_codes unchanged at the three
+   corners; model_gain_agreement 0.371, 0.419 and 0.271% (0.341, 0.398 and 0.269%); the flip bench at ff
+   0.104, 0.513 and 0.304 LSB (0.104, 0.516 and 0.315) and at ss 0.089, 1.023 and 0.681 LSB (0.089,
+   1.049 and 0.710); bf1_hold 0.0056, 0.0108 and 0.0133 LSB at typ, ss and ff (0.0069, 0.0120 and
+   0.0122 LSB in the same runs of the design before). The worst change to a listed miss is the droop
+   at ff, 9.3% up, within the tenth that the change was allowed.
+
+   The zero point of the dc bench at ff then stopped with a time step too small at 2.25 us, a
+   decision edge, both at the benches' tolerances and at reltol 1e-4, and it ran to its end at the
+   reference tolerances (reltol 1e-4, trtol 1, 1 ns step cap). The benches' runner now retries at
+   the reference tolerances after the tighter reltol. The first form of ``buffer_idle`` added the
+   three pins' magnitudes and gave 4.78 uA at ff, because there the held halves' leak into vhold
+   moves about 1.2 uA from the bias pin to the BF pins between sampling and conversion, so the pins
+   now add with their signs.
+
 Transistor dc gain that the model does not have, with both cores extracted (open)
    The first clean-clone CI run with both cores extracted (commit 498ad58) missed
    model_gain_agreement: 0.341% at typ_1p20V_27C and 0.398% at ss_1p08V_m40C against 0.3%, with
