@@ -440,8 +440,10 @@ is high. Every word delivered while ``ready`` is high uses all three measured we
 ``cal_skip`` is read at the first clock edge after the synchronised release. When it is high, the
 calibration is skipped, the preset weights are kept, ``cal`` stays low and ``ready`` follows
 ``cal_skip`` at every clock edge, so every output is the same, cycle for cycle, as in the controller
-before the calibration was added. You should hold ``cal_skip`` steady while ``rst_n`` is high,
-because raising it during the calibration raises ``ready`` at once with the weights measured so far.
+before the calibration was added, except the buffer controls, which now start a cycle later
+(``make rtl-baseline`` compares them with the earlier ones started the same way). You should hold
+``cal_skip`` steady while ``rst_n`` is high, because raising it during the calibration raises
+``ready`` at once with the weights measured so far.
 
 Controller ports
 ~~~~~~~~~~~~~~~~
@@ -1345,25 +1347,25 @@ reported beside them.
      - ss, 1.08 V, -40 C, res and cap bcs
    * - ``gain`` (bf1), row bf1_gain
      - at least 0.9 V/V
-     - 0.981
-     - 0.9669
+     - 0.9809
+     - 0.9671
      - 0.982
-     - 0.9672
+     - 0.9674
      - 0.9808
    * - ``supply_shift_pct`` (bf1), row bf1_supply_step
      - at most 0.3 %
-     - 0.0576
-     - 0.05452
-     - 0.03863
-     - 0.05488
-     - 0.05184
+     - 0.07302
+     - 0.05383
+     - 0.03966
+     - 0.05385
+     - 0.05445
    * - ``settle_ns`` (bf1_settle), row bf1_settling
      - at most 60 ns
-     - 56.58
-     - 48.74
-     - 37.72
-     - 49.22
-     - 39.86
+     - 48.76
+     - 35.86
+     - 34.58
+     - 35.92
+     - 37.12
    * - ``phase_margin_deg`` (bf1), row bf1_stability
      - at least 45 deg
      - 70.85
@@ -1380,11 +1382,11 @@ reported beside them.
      - 80.21
    * - ``startup_us`` (bias), row bias_startup
      - at most 2 us
-     - 0.8635
-     - 0.9205
-     - 1.113
-     - 1.075
-     - 0.7315
+     - 1.5
+     - 0.7365
+     - 1.073
+     - 0.8295
+     - 1.284
    * - ``feedback_margin_v`` (bf1), feedback device VSD over VDSsat
      - at least 0 V
      - 0.01357
@@ -1450,11 +1452,11 @@ reported beside them.
      - 8.247 (missed)
    * - ``vcm_v`` (bf1)
      - reported, V
-     - 0.2369
-     - 0.328
-     - 0.4582
-     - 0.3294
-     - 0.2361
+     - 0.2352
+     - 0.3261
+     - 0.456
+     - 0.3282
+     - 0.2337
    * - ``offset_mv`` (comparator)
      - reported, mV
      - 0.009292
@@ -1486,12 +1488,13 @@ reported beside them.
 
 .. end crossings
 
-The table comes from ``make crossings`` on commit c48cb0e, the final design with both BF cores
-extracted, as ``signoff/nssar.toml`` simulates them. It took 12.4 minutes of wall time on 2 cores,
-while four dc simulations of other work shared the machine. Every row of the specification held
-at every crossing. BF1's supply step stays within 0.039% to 0.058%, where the design before the
-write release dummies gave 0.40% with fast devices at 1.32 V and worst-case passives. BF1 settles
-in 37.7 to 56.6 ns, slowest at the locked slow corner. Its feedback, input and tail margins are
+The table comes from ``make crossings`` on the working tree after commit 7fb43dc, with both BF cores
+extracted as ``signoff/nssar.toml`` simulates them, the buffers writing in cycles 13 and 14 and the
+bias bench loading VCM with both DAC top plates. It took 21.7 minutes of wall time while other
+simulations shared the machine. Every row of the specification held at every crossing. BF1's supply
+step stays within 0.040% to 0.073%, where the design before the write release dummies gave 0.40%
+with fast devices at 1.32 V and worst-case passives. BF1 settles in 34.6 to 48.8 ns, slowest at the
+locked slow corner, and the bias tree in 0.74 to 1.50 us. BF1's feedback, input and tail margins are
 positive at every case, the least being the tail's 11 mV with slow devices at 1.08 V. The earlier
 run missed the feedback margin by 17 to 18 mV with fast devices and the tail margin by 12 mV.
 

@@ -97,7 +97,7 @@ bash .ci/run
 | `make smoke` | the controller in ngspice through d_cosim |
 | `make logic` | logic bench against the calibration vectors and the reset test, in Icarus |
 | `make logic-vectors` | rewrites the logic bench vectors from the controller reference |
-| `make rtl-baseline` | the controller with `cal_skip` high against its version before the calibration, cycle for cycle |
+| `make rtl-baseline` | the controller with `cal_skip` high against its version before the calibration, cycle for cycle, with that version's buffer controls started a cycle later |
 | `make rtl-synth` | generic yosys synthesis of the controller and its cell count |
 | `make pytest` | unit tests of the measurement code |
 | `make layout` | draws the BF1 and BF2 cores into `build/gds/bf1.gds` and `build/gds/bf2.gds` |
