@@ -19,14 +19,15 @@ Performance
 
 The table holds every row of the specification at the three locked corners, as the last clean-clone
 CI run (``bash .ci/run``) measured it, with the worst value at each corner. A row judged at fewer
-corners leaves the others empty. Transistor rows come from the schematic (the drawn BF1 core's gain
-also from its extracted layout, in ``signoff/nssar_bf1.toml``), model rows from the numpy model
-with its parameters from block runs on the schematic at the same corner, and the logic rows from the
-RTL and the OpenROAD flow. ``tools/performance.py`` writes the table from signoff's ``values.csv``
-files, headed by the commit and the end time of the run. That run came before the write release
-dummies of BF1 and BF2 (commit ``e8f76bc``), with which the bf1 bench gives ``bf1_supply_step``
-0.00036%, 0.056% and 0.0066% at typ_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C (``signoff sim``,
-schematic).
+corners leaves the others empty. In ``signoff/nssar.toml`` every BF row, the whole-circuit benches
+and the model's block runs simulate both drawn cores from their extracted layouts beside the
+schematics of the DAC, the comparator, the bias tree and the phases ("extracted cores"). The
+stability rows break the loop in the schematic halves, and the drawn cores' own configurations
+simulate each core alone from its layout ("extracted layout"). Model rows come from the numpy model
+with its parameters from block runs at the same corner, and the logic rows from the RTL and the
+OpenROAD flow. ``tools/performance.py`` writes the table from signoff's ``values.csv`` files, headed
+by the commit and the end time of the run. The power row's figure holds the analog pins only, so
+the row stays missed while ``power_controller_share`` stands in ``signoff/pending`` (see Power).
 
 .. begin performance
 
@@ -189,7 +190,9 @@ The noise-shaped SNDR is a model figure, because the 4096-point records that it 
 for transistor-level simulation. ``make sndr128`` records 128 words of the whole circuit on
 transistors instead (see below). The curves below come from ``make pictures``: the model's spectrum
 at -1 dBFS and its SNDR against input amplitude at typ_1p20V_27C and 1.2 V, and BF1's settling
-after a 100 mV step at ss_1p08V_m40C on the schematic.
+after a 100 mV step at ss_1p08V_m40C on the extracted cores. The settling curve was drawn again for
+the write in cycles 13 and 14 (its part of ``make pictures`` alone, on the working tree after
+commit ``7fb43dc``), and the model's curves come from an earlier run of the target.
 
 .. image:: model_spectrum.png
    :width: 400

@@ -105,15 +105,15 @@ def plot_sndr_sweep(values, path):
     print(f"plots: {path}", flush=True)
 
 
-def plot_settling(time, dv, path):
-    final = np.interp(143.5e-9, time, dv)
-    shown = (time > 50e-9) & (time < 143.5e-9)
+def plot_settling(time, dv, path, start=81.25e-9, end=143.5e-9):
+    final = np.interp(end, time, dv)
+    shown = (time > start) & (time < end)
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axis.semilogy((time[shown] - 50e-9) * 1e9, np.maximum(np.abs(dv[shown] - final), 1e-7), lw=1)
+    axis.semilogy((time[shown] - start) * 1e9, np.maximum(np.abs(dv[shown] - final), 1e-7), lw=1)
     axis.axhline(BAND, color="k", ls="--", lw=0.8)
     axis.set_xlabel("time after the write starts (ns)")
     axis.set_ylabel("|error| (V)")
-    axis.set_title("BF1, 100 mV step, ss 1.08 V -40 C, schematic", fontsize=9)
+    axis.set_title("BF1, 100 mV step, ss 1.08 V -40 C, extracted cores", fontsize=9)
     axis.grid(True, which="both", lw=0.3)
     figure.tight_layout()
     figure.savefig(path)
