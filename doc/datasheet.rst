@@ -31,7 +31,7 @@ the row stays missed while ``power_controller_share`` stands in ``signoff/pendin
 
 .. begin performance
 
-From the run of commit ``6ff5110`` that ended 2026-12-21 07:59 UTC, a clean-clone CI run of 51.2 minutes.
+From the run of commit ``eea9d74`` that ended 2026-12-21 22:59 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -45,29 +45,29 @@ From the run of commit ``6ff5110`` that ended 2026-12-21 07:59 UTC, a clean-clon
      - Status
    * - bf1_gain
      - at least 0.9 V/V
-     - 0.9787
-     - 0.981
+     - 0.9788
+     - 0.9809
      - 0.9658
      - extracted cores and extracted layout
      - met
    * - bf1_gain_matching
      - at most 0.00667
-     - 0.0003193
+     - 0.0003157
      - 
      - 
      - extracted cores
      - met
    * - bf1_supply_step
      - at most 0.3 %
-     - 0.01271
-     - 0.0576
-     - 0.0624
+     - 0.01441
+     - 0.07302
+     - 0.05716
      - extracted cores
      - met
    * - bf1_settling
      - at most 60 ns
      - 
-     - 56.58
+     - 48.76
      - 
      - extracted cores
      - met
@@ -87,9 +87,9 @@ From the run of commit ``6ff5110`` that ended 2026-12-21 07:59 UTC, a clean-clon
      - met
    * - bias_startup
      - at most 2 us
-     - 0.9712
-     - 0.8635
-     - 1.081
+     - 0.9165
+     - 1.5
+     - 1.423
      - schematic
      - met
    * - dc_gain
@@ -108,44 +108,44 @@ From the run of commit ``6ff5110`` that ended 2026-12-21 07:59 UTC, a clean-clon
      - met
    * - sine_typical
      - at most 3 LSB
-     - 2.625
+     - 2.245
      - 
      - 
      - extracted cores
      - met
    * - power
      - at most 150 uW
-     - 94.7
+     - 83.73 (analog pins only)
      - 
      - 
      - extracted cores
-     - met
+     - missed (pending)
    * - model_gain_agreement
      - at most 0.3 %
-     - 0.3407
-     - 0.3982
-     - 0.2689
+     - 0.3709
+     - 0.4188
+     - 0.2706
      - model (block runs on the extracted cores)
      - missed (pending)
    * - calibrated_weights
      - at most 0.1 LSB
-     - 0.01957
+     - 0.02435
      - 
      - 
      - model (block runs on the extracted cores)
      - met
    * - sndr
      - at least 72 dB
-     - 76.18
-     - 76.16
-     - 74.88
+     - 76.13
+     - 77.22
+     - 75.32
      - model (block runs on the extracted cores)
      - met
    * - sndr_stretch
      - at least 78 dB
-     - 76.18
-     - 76.16
-     - 74.88
+     - 76.13
+     - 77.22
+     - 75.32
      - model (block runs on the extracted cores)
      - missed (stretch)
    * - logic_bench
@@ -171,14 +171,14 @@ From the run of commit ``6ff5110`` that ended 2026-12-21 07:59 UTC, a clean-clon
      - met
    * - flow_setup
      - at least 0 ns
-     - 2.904
+     - 2.845
      - 
      - 
      - RTL and flow
      - met
    * - flow_hold
      - at least 0 ns
-     - 0.1021
+     - 0.1129
      - 
      - 
      - RTL and flow
@@ -226,13 +226,14 @@ Power
 -----
 
 The analog blocks draw their supply charge from separate pins in the whole-circuit benches, so the
-sine bench splits the power row by block. The figures are averages over the counted frames of its
-four segments at typ_1p20V_27C (schematic, -1 dBFS at 62.5 kHz), from the clean-clone CI run of
-this design. BF1 draws 97 uA from its pin while ``bf_en`` is high, two followers of 40 uA
-and the tail bias line. The power row holds the whole macro, but its figure, ``sine.power_uw``, still
-adds only the analog pins. The controller's share comes from the OpenROAD flow's power report (see
-Controller implementation), and with it the macro draws about 230 uW against the row's 150 uW
-(``power_controller_share`` in ``signoff/pending``).
+sine bench splits the power row by block. The figures below are averages over the counted frames of
+its four segments at typ_1p20V_27C (both BF cores extracted, -1 dBFS at 62.5 kHz), from the
+clean-clone CI run of commit ``eea9d74``. The followers run in cycles 12 to 14, and BF1 draws
+103 uA from its pin while ``bf_en`` is high: two followers of 40 uA and their share of the plates'
+and switches' charge. The power row holds the whole macro, but its figure, ``sine.power_uw``, still
+adds only the analog pins, so the row is shown as missed. The controller's share comes from the
+OpenROAD flow's power report of the same run (see Controller implementation), and with it the macro
+draws about 243 uW against the row's 150 uW (``power_controller_share`` in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -241,43 +242,43 @@ Controller implementation), and with it the macro draws about 230 uW against the
      - Power (uW)
      - Plan budget (uW)
    * - DAC switching, both sides
-     - 10.0
+     - 10.1
      - 12
    * - comparator and latch
-     - 4.0
+     - 3.9
      - 6
    * - BF1
-     - 26.3
+     - 21.9
      - 25
    * - BF2
-     - 13.4
+     - 12.3
      - 14
-   * - bias tree and VCM replica
-     - 12.4
+   * - bias tree, VCM replica and hold follower
+     - 25.4
      - 15
    * - clock receiver, phases and switch drivers
-     - 3.6
+     - 3.9
      - 15
+   * - supply decoupling, gate leakage
+     - 2.3
+     -
    * - reference current (10 uA at the iref pin)
      - 4.0
      -
-   * - analog total, the power row's figure today
-     - 73.6
+   * - analog pins, the power row's figure today
+     - 83.7
      - 87
    * - controller at 32 MHz in normal operation (``make flow``, routed netlist with its simulated
        activity)
-     - 156.3
+     - 158.9
      - 50
    * - whole macro, the power row (limit 150)
-     - about 230
+     - about 243
      - 137
 
-On the final cells, with both cores extracted, a sine run at typ_1p20V_27C before the package model
-(``signoff sim``, four segments of ten words) drew 92.5 uW on the analog pins: DAC 10.1, comparator
-3.9, BF1 29.3, BF2 15.9, bias tree 25.4, phases 3.9 and the reference pin 4.0 uW. The bias tree's
-rise comes from the hold follower (10 uA, 12 uW) and BF1's and BF2's from the extracted plates and
-the release dummies. The macro's decoupling adds about 2.3 uW of gate leakage at typical (the sine
-bench's ``power_dec_uw``, schematic).
+The bias tree is over its budget by the hold follower (10 uA, 12 uW), which R22 added. While the
+followers started in cycle 11, the same bench drew 94.7 uW on the analog pins (clean-clone CI run
+of commit ``6ff5110``).
 
 Supply
 ------
@@ -923,7 +924,8 @@ The clock is 32 MHz (31.25 ns) on ``clk``. The other ports are constrained as fo
      - switch drivers and DAC bits settle within 5 ns of the edge, so the DAC has settled before the
        comparator evaluates
 
-Routed controller (``make flow`` on this commit, routed layout with the flow's extraction):
+Routed controller (the ``flow`` bench of the clean-clone CI run of commit ``eea9d74``, routed layout
+with the flow's extraction):
 
 .. list-table::
    :header-rows: 1
@@ -933,13 +935,13 @@ Routed controller (``make flow`` on this commit, routed layout with the flow's e
      - Fast library
      - Typical library
    * - worst setup slack (row at least 0)
-     - 2.904 ns
-     - 4.117 ns
-     - 3.671 ns
+     - 2.845 ns
+     - 4.093 ns
+     - 3.635 ns
    * - worst hold slack (row at least 0)
-     - 0.255 ns
-     - 0.102 ns
-     - 0.156 ns
+     - 0.293 ns
+     - 0.113 ns
+     - 0.180 ns
    * - slew, capacitance and fanout violations
      - 0
      - 0
@@ -951,23 +953,23 @@ Routed controller (``make flow`` on this commit, routed layout with the flow's e
    * - power at 32 MHz in normal operation, simulated activity (budget 50 uW)
      -
      -
-     - 156.3 uW
+     - 158.9 uW
    * - power at 32 MHz in calibration, simulated activity
      -
      -
-     - 252.7 uW
+     - 253.1 uW
    * - power at 32 MHz, default toggle rates
      -
      -
-     - 514.9 uW
+     - 513.9 uW
 
-The design has 1524 cells: 181 registers, 11 clock gates, 56 clock buffers, 137 port and repair
-buffers (11 of them for hold) and the logic. They take 21239 um^2 at 38% core utilization after
-routing (the floorplan is set for 35% before the repair buffers), against
+The design has 1538 cells with 181 registers, 11 clock gates, the clock buffers, the port and repair
+buffers and the logic. They take 21539 um^2 at 38% core utilization after routing (the floorplan is set for 35% before the repair buffers), against
 about 15000 um^2 planned, in a die of 273.3 x 273.3 um that includes the flow's 17.5 um margin for
 the supply rings. The registers alone take 8867 um^2, because the kit has no flip-flop smaller than
-``sg13g2_dfrbpq_1`` (49 um^2). The run took 255 s of wall time and 401 s of CPU on a shared machine. A ``signoff sim`` of the ``flow`` bench on the same source printed the
-same figures and met the three flow rows.
+``sg13g2_dfrbpq_1`` (49 um^2). The flow took 695 s of wall time and 990 s of CPU in that CI run, on
+the machine that the other benches shared. The counts of clock and repair buffers come from an
+earlier run of 1524 cells (56 clock buffers, 137 port and repair buffers, 11 of them for hold).
 
 The power comes from OpenROAD's ``report_power`` at the typical library (1.2 V, 25 C) on the routed
 design with its extraction. For the two simulated figures, ``tools/flow.py`` simulates the routed
@@ -975,8 +977,8 @@ netlist (``6_final.v``) in Icarus with the flow's cell models, whose specify blo
 because Icarus cannot build their delayed signals, and ``flow/nssar_ctrl_activity_tb.sv`` drives it
 from reset with ``cal_skip`` low and a pseudo-random comparator. The VCD of the 252 calibration frames
 and the VCD of 64 frames after ``ready`` each give every pin its activity, so a gated clock runs only
-in its enabled cycles. In normal operation the registers take 65.6 uW, the logic 63.0 uW and the
-clock tree and gates 27.8 uW. The accumulator, the cycle count and ``dp`` were the largest register
+in its enabled cycles. In normal operation the registers take 63.9 uW, the logic 68.3 uW and the
+clock tree and gates 26.6 uW. The accumulator, the cycle count and ``dp`` were the largest register
 groups in the run before the early release (24.8, 11.2 and 9.5 uW). The default figure gives every net 0.1 toggles a cycle,
 the static inputs none and ``cmp`` 0.25, and OpenSTA then clocks every gated register on every edge,
 so it bounds the power from above. The controller is therefore about three times its budget of
@@ -996,14 +998,14 @@ stack_step benches gate nothing. ``make design-benches`` runs all six at the thr
 ``signoff sim`` of the schematic on commit ``e8f76bc``, with the write release dummies, and the others
 from the runs that each row names.
 
-With both cores extracted, the plates that join the stack last covered and BF2's comparator-side
-plates balanced, the flip bench gave a threshold difference of 0.104 LSB, integrator differences of
-0.516 and 0.315 LSB and a1, a2 of 0.807 and 0.810 at ff_1p32V_85C (``signoff sim``). At typical,
-before the balance, it gave 0.143, 0.484 and 0.049 LSB with a1, a2 of 0.841 and 0.846, and on the
-final cores 0.131, 0.495 and 0.285 LSB with a1, a2 of 0.840 and 0.843 (``signoff sim`` on the
-working tree after commit 498ad58, cells unchanged since). At ss_1p08V_m40C on the final cores it
-gave 0.089, 1.049 and 0.710 LSB with a1, a2 of 0.848 and 0.867. The threshold difference is within
-its 0.2 LSB at the three corners with both cores extracted.
+With both cores extracted, the plates that join the stack last covered, BF2's comparator-side
+plates balanced and the buffers writing in cycles 13 and 14, the flip bench gives a threshold
+difference of 0.104 LSB, integrator differences of 0.513 and 0.304 LSB and a1, a2 of 0.807 and
+0.810 at ff_1p32V_85C (clean-clone CI run of commit ``eea9d74``), 0.131, 0.492 and 0.276 LSB at
+typ_1p20V_27C and 0.089, 1.023 and 0.681 LSB at ss_1p08V_m40C (``signoff sim``). While the
+followers started in cycle 11 the same runs gave 0.104, 0.516 and 0.315 LSB at ff, 0.131, 0.495 and
+0.285 LSB at typ and 0.089, 1.049 and 0.710 LSB at ss, and at typical before the balance 0.143,
+0.484 and 0.049 LSB. The threshold difference is within its 0.2 LSB at the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -1868,7 +1870,8 @@ the first 400 ns of a sine run at typ_1p20V_27C on both extracted cores (5,090 a
 iterations, 111 s against 77 s, two runs side by side), and BF1 settles at ss_1p08V_m40C in 56.6 ns
 on the final extracted cores against 32.4 ns on its schematic (``signoff sim`` of bf1_settle).
 
-Three clean-clone runs of ``bash .ci/run`` on the final design finished, each with every step of
+Three clean-clone runs of ``bash .ci/run`` on the design that started the followers in cycle 11
+finished, and one on the design that starts them in cycle 12, each with every step of
 the test command: unit tests, controller testbenches, logic bench, smoke run, both drawn cores'
 configurations, and every bench of ``signoff/nssar.toml`` with the 36 model runs, the flow and the
 three faults. Wall and CPU times below are as ``.ci/run`` printed them.
@@ -1896,6 +1899,11 @@ three faults. Wall and CPU times below are as ``.ci/run`` printed them.
      - 390.6 min
      - not recorded; two dc simulations of other work shared the machine for about 15 minutes
      - SIGNOFF OPEN, the same failures and figures
+   * - ``eea9d74``
+     - 92.3 min
+     - 589.6 min
+     - about 9.8 ms, load average about 8
+     - SIGNOFF OPEN, every failure pending
 
 Without a cap each bench and corner starts its simulations at once, and in the stopped run on
 ``a0d8b6b`` some twenty shared the 8 cores. An iteration of the whole circuit then cost seven
@@ -1907,3 +1915,12 @@ CPU-minutes) for 1.97 million Newton iterations: the nine dc points with their b
 7,246 s, the four sine segments 3,058 s, the flip bench at ff 1,668 s and cal_window 635 s. That
 is over the 2 CPU-hours allowed, and the run is over the 45 minutes that CI may take. Both stand
 in ``cpu_frame`` in ``signoff/pending``.
+
+The run on ``eea9d74`` took longer for two reasons. The zero point of the dc bench at
+ff_1p32V_85C stops with a time step too small at 2.25 us, a decision edge, at the benches'
+tolerances and at reltol 1e-4, so the runner runs it a third time at the reference tolerances,
+where a frame costs 22,656 iterations. And an iteration cost about 9.8 ms across the whole-circuit
+benches, whose final runs took 20,216 s of analysis (337 CPU-minutes) for 2.06 million Newton
+iterations: dc with its block runs 11,079 s, sine 4,882 s, flip at ff 3,040 s and cal_window
+1,215 s. The two stopped attempts of the ff zero point are not in those sums, because each attempt
+overwrites the log of the one before.
