@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nssar.toml
 TYPICAL := typ_1p20V_27C
 
-.PHONY: all tables rtl rtl-test rtl-baseline rtl-synth logic logic-vectors smoke pytest test signoff typical tolerance-check design-benches model crossings mismatch layout couplings pictures flow sndr128 clean
+.PHONY: all tables rtl rtl-test rtl-baseline rtl-synth logic logic-vectors smoke pytest test signoff typical tolerance-check design-benches dc-windows model crossings mismatch layout couplings pictures flow sndr128 clean
 
 all: tables rtl layout
 
@@ -131,6 +131,22 @@ design-benches:
 	  if [ $$status -ne 0 ]; then tail -n 20 $$run.log; echo "design-benches: $$bench failed at $$corner (exit $$status)"; exit 1; fi; \
 	  grep -q "^$$bench " $$run.log || { echo "design-benches: $$bench printed no figures at $$corner"; exit 1; }; \
 	done; done
+
+# dc gain over every 8-word window of 16 words at the three corners, side by side (about 30 minutes on
+# eight cores); CI judges these windows at ss_1p08V_m40C only
+DC_WORDS := 16
+dc-windows: rtl layout
+	@mkdir -p build/dc_windows; pids=""; \
+	for corner in $(CORNERS); do \
+	  echo "dc-windows: dc bench at $$corner, $(DC_WORDS) words"; \
+	  signoff sim $(CONFIG) dc --corner $$corner --samples 0 --at words=$(DC_WORDS) --out build/dc_windows/$$corner \
+	    > build/dc_windows/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(CORNERS); do \
+	  echo "dc-windows: $$corner"; \
+	  grep -E "^row dc_gain|^row model_gain" build/dc_windows/$$corner.log || { echo "dc-windows: no rows at $$corner"; status=1; }; \
+	  grep -h "gain error of each" build/dc_windows/$$corner/spec/dc/*/command.log || { echo "dc-windows: no windows at $$corner"; status=1; }; \
+	done; exit $$status
 
 # numpy model from block runs at the three corners, both supplies, nominal seed
 model:

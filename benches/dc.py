@@ -1,4 +1,4 @@
-"""Whole-circuit dc bench: 8 words after reset at +0.5, -0.5 and 0 of full scale."""
+"""Whole-circuit dc bench: words after reset at +0.5, -0.5 and 0 of full scale, judged in windows of 8."""
 import os
 import re
 import shutil
@@ -15,8 +15,12 @@ from nssar import measure, model, runner
 POINTS = {"positive": 0.5, "negative": -0.5, "zero": 0.0}
 FULL_SCALE = 1.0
 WORDS = 8
-RELEASE = "984.375n"
-TSTOP = "5.05u"
+RELEASE = 984.375e-9
+# Record lengths in words
+# The gain's margin is least at the slow corner, so CI judges every 8-word window of 16 words there and the
+# first window elsewhere; --at words=N sets the positive and negative records at any corner (make dc-windows).
+RECORD = int(float(os.environ.get("SIGNOFF_WORDS", "16" if os.environ.get("SIGNOFF_PROCESS") == "ss" else str(WORDS))))
+RECORDS = {"positive": RECORD, "negative": RECORD, "zero": WORDS}
 # --at strict=1 runs at the reference tolerances (reltol=1e-4, trtol=1, 1 ns step cap)
 STRICT = int(float(os.environ.get("SIGNOFF_STRICT", "0")))
 WORD_NAMES = ["vip_s", "vin_s", "tp_reset", "p_cmp", "n_cmp", "clk_cmp", "dvalid"] + [f"dout{bit}" for bit in range(13, -1, -1)]
@@ -36,6 +40,11 @@ def probes():
     return " ".join(f"xdut.{name}" if name in INNER else name for name in WORD_NAMES)
 
 
+def stop_time(words):
+    """End of a run that holds the given number of words after the release (s)."""
+    return RELEASE + words * 16 * PERIOD + 65.625e-9
+
+
 def write_deck(folder, label, fraction, strict=STRICT):
     """A deck of the shared whole-circuit wiring with a dc input of the given fraction of full scale."""
     # Fill in the project root, as signoff does in its own decks, because this deck is not one of them.
@@ -44,12 +53,12 @@ def write_deck(folder, label, fraction, strict=STRICT):
     deck = f"""dc point {label}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
-.param release_time={RELEASE}
+.param release_time={RELEASE:.6g}
 .param vin_offset={fraction * FULL_SCALE} vin_amplitude=0 vin_frequency=62.5k vin_phase=0
 .param package=0
 .param cmp_forced=0
 .param strict={strict}
-.param tstop={TSTOP}
+.param tstop={stop_time(RECORDS[label]):.6g}
 .csparam tstop={{tstop}}
 .csparam strict={{strict}}
 .include {ROOT}/cells/nssar.spice
@@ -120,7 +129,7 @@ def cost(log_path):
 
 
 def evaluate(folder, label, vdd, dvdd):
-    """Mean word and applied input of a point in LSB, and its first words with their end residues.
+    """Words and sampled inputs of a point's record in LSB, and its first words with their end residues.
 
     The end residue is the comparator input p_cmp - n_cmp at the last decision, less the LSB step that a
     cleared last bit then takes off, in volts, as the model's state holds it; the step is applied later
@@ -130,19 +139,19 @@ def evaluate(folder, label, vdd, dvdd):
     time = columns["time"]
     bits = [columns[f"dout{bit}"] for bit in range(13, -1, -1)]
     word_times, words = measure.decode_words(time, bits, columns["dvalid"], dvdd / 2)
-    if len(words) < WORDS:
-        raise measure.MeasureError(f"{label}: only {len(words)} words, expected {WORDS}")
+    record = RECORDS[label]
+    if len(words) < record:
+        raise measure.MeasureError(f"{label}: only {len(words)} words, expected {record}")
     samples = measure.edges(time, columns["tp_reset"], vdd / 2, rising=False)
     # Read the input at the source, ahead of the 200 ohm, because the pins carry a kick at the sampling
     # edge whose value depends on the time step (0.06 LSB between the relaxed and reference runs).
     vin = columns["vip_s"] - columns["vin_s"]
-    errors = measure.word_errors(word_times[:WORDS], words[:WORDS], samples, time, vin, vdd)
-    mean_word = float(sum(words[:WORDS])) / WORDS / measure.WORD_SCALE
-    applied = mean_word - float(errors.mean())
-    print(f"{label}: words {' '.join(str(word) for word in words[:WORDS])}, mean {mean_word:+.3f} LSB, "
-          f"input {applied:+.3f} LSB")
+    values = np.array(words[:record], dtype=float) / measure.WORD_SCALE
+    inputs = values - measure.word_errors(word_times[:record], words[:record], samples, time, vin, vdd)
+    print(f"{label}: words {' '.join(str(word) for word in words[:record])}, first {WORDS} mean "
+          f"{values[:WORDS].mean():+.3f} LSB, input {inputs[:WORDS].mean():+.3f} LSB")
     levels, moves = post.last_decisions(columns, word_times[:WORDS], words[:WORDS], samples, vdd)
-    return (mean_word, applied), (words[:WORDS], levels, moves)
+    return (values, inputs), (words[:WORDS], levels, moves)
 
 
 def idle_currents(folder, label, dvdd):
@@ -201,15 +210,17 @@ def main():
                       f"timepoints, {figures['iterations']:.0f} iterations, {figures['seconds']:.1f} s of analysis")
         path, values = parameters.result()
 
-    # Judge the 8-word means
+    # Judge every 8-word window
     evaluated = {label: evaluate(folder, label, vdd, dvdd) for label in POINTS}
-    points = {label: point for label, (point, _) in evaluated.items()}
-    gain_error, code_error = measure.dc_figures(points)
+    gain_error, code_error, gains = measure.dc_window_figures({label: record for label, (record, _) in evaluated.items()},
+                                                              WORDS)
+    print(f"gain error of each {WORDS}-word window from the first word, %: " + " ".join(f"{gain:.3f}" for gain in gains))
     print(f"gain_error_pct = {gain_error:.4f}")
     print(f"code_error_lsb = {code_error:.4f}")
 
     # Compare the model's gain on the same stimulus
     records = {label: record for label, (_, record) in evaluated.items()}
+    points = {label: (words[:WORDS].mean(), inputs[:WORDS].mean()) for label, ((words, inputs), _) in evaluated.items()}
     print(f"model_gain_diff_pct = {model_gain_difference(path, values, vdd, records, points):.4f}")
 
     # Buffer current outside the integration phase

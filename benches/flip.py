@@ -40,7 +40,7 @@ class Frame:
         convert = 4 <= cycle <= 11
         integrate = self.integrate and 13 <= cycle <= 14
         clear = self.clear_until is not None and (cycle == 15 or cycle < self.clear_until)
-        code = CODE if 4 <= cycle <= 14 else 0b1000_0000
+        code = CODE if cycle == 15 or 4 <= cycle <= 14 else 0b1000_0000
         levels = {
             "sample_i": sample,
             "conv_i": convert,

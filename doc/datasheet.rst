@@ -27,7 +27,10 @@ simulate each core alone from its layout ("extracted layout"). Model rows come f
 with its parameters from block runs at the same corner, and the logic rows from the RTL and the
 OpenROAD flow. ``tools/performance.py`` writes the table from signoff's ``values.csv`` files, headed
 by the commit and the end time of the run. The power row's figure holds the analog pins only, so
-the row stays missed while ``power_controller_share`` stands in ``signoff/pending`` (see Power).
+the row stays missed while ``power_controller_share`` stands in ``signoff/pending`` (see Power). At
+ss_1p08V_m40C the dc bench converts 16 words at +0.5 and -0.5 of full scale, and dc_gain there is the
+worst of their nine 8-word windows. At typ and ff CI judges the first 8 words after reset, and
+``make dc-windows`` judges every window at all three corners (see DC gain over 16 words).
 
 .. begin performance
 
@@ -370,8 +373,12 @@ Frame
        6 ns every stack switch opens, the comparator nodes are tied to their top plates (held at VCM),
        each new capacitor joins its comparator node, the tie opens, and the DAC plates are stacked
 
-The top-plate reset opens about 1 ns before the input gates, and ``pp`` and ``chop`` change about
-1.5 ns after the buffers turn off. ``dout`` is updated at the start of cycle 13, when ``dvalid`` is high.
+The bit drivers keep the frame's code through cycle 15 and take the next pattern at the start of
+cycle 0. Until their write switches have opened, the written capacitors take up part of any move of
+the top plates, which the followers read, and a new code at the start of cycle 15 would move the top
+plates by an amount that follows the input. The top-plate reset opens about 1 ns before the input
+gates, and ``pp`` and ``chop`` change about 1.5 ns after the buffers turn off. ``dout`` is updated at
+the start of cycle 13, when ``dvalid`` is high.
 
 Calibration
 -----------
@@ -403,7 +410,8 @@ frame 253. Frames are counted from the first clock edge after the synchronised r
 ``cal`` is high from cycle 0 of frame 0 to cycle 14 of frame 251, and like ``pp`` it changes at the
 start of cycle 15, when the next frame's sampling begins. While it is high the phases hold the input
 gates open-circuit (the track line is the NOR of the delayed sampling pulse and ``cal``), so the bit
-drivers alone set the sampled charge. In a calibration frame ``sample`` falls one cycle early, at the
+drivers alone set the sampled charge, from the start of cycle 0, when they take the window's pattern.
+In a calibration frame ``sample`` falls one cycle early, at the
 end of cycle 2, so the top plates are open for a whole cycle before the bit drivers move from the
 window's pattern to the trial at the start of cycle 4. In window A the P-side bit k is
 high during sampling and every other P bit and the P terminating unit (``tp``) are low. In window B
@@ -490,7 +498,8 @@ Every output is registered on the rising edge of ``clk``, except ``dn``, which i
      - high in every calibration frame, input gates open-circuit
    * - dp[7:0], dn[7:0]
      - output
-     - P-side and N-side bit drivers
+     - P-side and N-side bit drivers, which keep the frame's code through cycle 15 and take the next
+       pattern at the start of cycle 0
    * - tp, tn
      - output
      - P-side and N-side terminating units, high only in the sampling phase of a calibration frame
@@ -1581,6 +1590,37 @@ the 16 flip samples (0.12 LSB without mismatch), and the integrator differences 
 values without mismatch (2.11 and 2.20 LSB), which the common-mode error of the stacking sets (see
 the failure notes). The model measures its own integrator differences at each seed in its block
 runs, and takes one comparator threshold for both states.
+
+DC gain over 16 words
+---------------------
+
+The mean of 8 words depends on where the record starts, because one word of 1 LSB in either mean moves
+the gain error by about 0.1%. ``make dc-windows`` therefore runs the dc bench with 16 words at +0.5
+and -0.5 of full scale at the three corners side by side (``--at words=16``, both cores extracted,
+about 28 minutes of wall time on 8 cores) and gives the gain error of each of the nine 8-word windows,
+counted from the first word after reset. dc_gain is the worst window, and CI judges these windows at
+ss_1p08V_m40C only. The record below comes from ``make dc-windows`` on the working tree after commit
+``e24c9a6``, with the circuit and controller of this datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain error of each window, %
+     - Worst, %
+     - Model agreement, %
+   * - typ_1p20V_27C
+     - 0.039 0.195 0.156 0.039 0.039 0.039 0.039 0.078 0.039
+     - 0.195
+     - 0.0055
+   * - ss_1p08V_m40C
+     - 0.016 0.016 0.016 0.121 0.016 0.016 0.016 0.016 0.016
+     - 0.121
+     - 0.014
+   * - ff_1p32V_85C
+     - 0.031 0.098 0.031 0.098 0.031 0.031 0.098 0.031 0.031
+     - 0.098
+     - 0.0047
 
 Whole-circuit SNDR over 128 words
 ---------------------------------

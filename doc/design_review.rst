@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work. Each row below is a fault found with a failing case, its
 severity, the change made for it or the reason for none, and the test or run that covers it. A second
 review of the plan added the rows S1 and S2, a review of the revised plan the rows R12 to R16, a
-review of the design after the model milestone the rows R17 to R29, and a whole-circuit bench the
-row R30. Where the covering part is not built yet, the row says whether it is being built or belongs
+review of the design after the model milestone the rows R17 to R29, and whole-circuit benches the
+rows R30 and R31. Where the covering part is not built yet, the row says whether it is being built or belongs
 to the next milestone, and names the pending row where there is one. A row that names the CI run
 means the clean-clone CI run whose figures the README's results table holds.
 
@@ -78,11 +78,11 @@ means the clean-clone CI run whose figures the README's results table holds.
      - Medium
      - The 8 words right after the clear are used. The agreement compares gains corrected by the end
        residues.
-     - The dc bench uses the 8 words after reset. ``model_gain_agreement`` was at most 0.29% on the
-       schematics (CI run of 20 December 2026). With both cores extracted it is 0.398% at
-       ss_1p08V_m40C (CI run on commit 498ad58), and stands in ``signoff/pending``. A quarter-LSB
-       shift of the input moved the transistors' corrected gain by 0.02%, so the residue correction
-       holds and the rest is a gain of the circuit (design failures).
+     - The dc bench judges 8-word windows from the first word after reset, all nine of 16 words at
+       ss_1p08V_m40C and in ``make dc-windows``. ``model_gain_agreement`` compares the first 8 words
+       and is 0.0055, 0.014 and 0.0047% at typ, ss and ff with both cores extracted
+       (``make dc-windows``). A quarter-LSB shift of the input moved the transistors' corrected gain
+       by 0.02%, so the residue correction holds.
    * - R10
      - The 78 dB stretch is out of reach at 1.32 V with an 8-bit quantizer.
      - Low
@@ -317,3 +317,9 @@ means the clean-clone CI run whose figures the README's results table holds.
      - Low
      - The followers start at cycle 12 and write in cycles 13 and 14.
      - ``buffer_idle`` (dc bench, three corners).
+   * - R31
+     - The next trial loaded as the write ended, so written capacitors took a code-following kick: dc
+       gain 0.46% high at ss.
+     - Low
+     - The bit drivers hold the code through cycle 15.
+     - ``dc_gain`` over every 8-word window of 16 words.

@@ -668,7 +668,7 @@ Buffers on during the last conversion cycle
    moves about 1.2 uA from the bias pin to the BF pins between sampling and conversion, so the pins
    now add with their signs.
 
-Transistor dc gain that the model does not have, with both cores extracted (open)
+Transistor dc gain that the model did not have, with both cores extracted
    The first clean-clone CI run with both cores extracted (commit 498ad58) missed
    model_gain_agreement: 0.341% at typ_1p20V_27C and 0.398% at ss_1p08V_m40C against 0.3%, with
    0.269% at ff_1p32V_85C. The next run (commit 6ff5110) gave the same figures. A ``signoff sim`` of the dc bench at ss on the final cells gives a
@@ -729,8 +729,42 @@ Transistor dc gain that the model does not have, with both cores extracted (open
    trial both comparator nodes stay about 5.3 mV above their top plates, with the same shift on
    both sides, so it cancels in the difference. The model is linear, and every capacitance
    returns its charge when it returns to its voltage, so a gain error needs charge lost or gained
-   while the nodes swing. That charge has not been found. The model has no term for it, and no
-   design change has been tried yet. The row stays in ``signoff/pending``.
+   while the nodes swing. That charge had not been found then.
+
+   The dc bench judged only the first 8 words after reset, which at ss gave 0.406%. Over a record of
+   16 words at ss the nine 8-word windows gave 0.406, 0.512, 0.512, 0.301, 0.617, 0.406, 0.301, 0.512
+   and 0.512% (``signoff sim`` of the dc bench with 16 words, commit e24c9a6), so five of nine missed
+   the 0.5% of dc_gain, because one word of 1 LSB in a mean moves the figure by 0.105% there. The
+   bench now converts 16 words at +-0.5 of full scale at ss in CI and takes the worst window, and
+   ``make dc-windows`` does so at all three corners.
+
+   The charge was found with a copy of the dc decks at ss that saved every integration plate over
+   four frames at +0.5 and -0.5 of full scale. The controller loaded the next frame's MSB trial into
+   the bit drivers at the edge that starts cycle 15, the edge on which ``bf_en`` falls and the
+   top-plate reset and the input gates close. The top plates moved by up to 0.2 V in the nanosecond
+   before the write switches opened, and the capacitor being written took up a share of that move
+   that follows the code: C1 gained +1.6 mV at +0.5 FS and -1.6 mV at -0.5 FS in the same frame, and
+   C2 +1.2 and -1.6 mV. An error that follows the input enters the integrators as the input does, so
+   it raised the converter's gain. The model's block runs move their bottom plates only by the residue
+   at the swap, so the model never had it. The flip bench converts the MSB trial as its fixed code,
+   so it never saw a code change at the swap either.
+
+   The fix is in the controller. The bit drivers keep the frame's code through cycle 15 and take the
+   next trial or calibration pattern at the edge that ends it. In a normal frame the input gates then
+   already hold the bottom plates at the input, and a calibration window's pattern is driven from cycle
+   0, for three cycles before its top plates open. The same plate run with the fix shows the written
+   capacitors moving by +0.2 mV (C1) and -0.07 mV (C2) at the end of the write at both inputs. At ss
+   the nine windows give at most 0.121%, and the corrected gain is 0.99983 for the transistors and
+   0.99997 for the model, 0.014% apart (``signoff sim`` of the dc bench, 16 words, on the working tree
+   after commit e24c9a6). The controller testbenches expect the held code in cycle 15, and the baseline
+   comparison takes the baseline's code of cycle 14 there.
+
+   A first form of the fix also held the swap back in the phases leaf, by 2.3 ns at typ and 3.0 ns at
+   ss, so that the top-plate reset, the input gates and the stack switches waited for the write
+   switches to open. It gave the same gain at ss (0.121%, model agreement 0.004%), but the flip
+   bench's integrator 2 difference rose from 0.681 to 0.760 LSB at ss and from 0.304 to 0.359 LSB at
+   ff (``signoff sim``), more than the tenth by which a listed miss may get worse, so it was left out
+   and the phases are as before.
 
 Controller
 ----------

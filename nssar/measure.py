@@ -97,6 +97,37 @@ def dc_figures(points):
     return gain_error, code_error
 
 
+def dc_window_figures(records, window):
+    """Worst gain error (%) and worst code error (LSB) over the sliding windows of dc records.
+
+    Each record maps a point's label to its words and the input sampled for each word, both in LSB.
+    Window k of the positive point is judged against window k of the negative one, so both need the
+    same length; every window of every point counts toward the code error. Returns the two worst
+    figures and the gain error of each window.
+    """
+    means = {}
+    for label, (words, inputs) in records.items():
+        words = np.asarray(words, dtype=float)
+        inputs = np.asarray(inputs, dtype=float)
+        if words.shape != inputs.shape or words.size < window or window < 1:
+            raise MeasureError(f"the {label} point needs one input a word and at least {window} words")
+        kernel = np.ones(window) / window
+        means[label] = (np.convolve(words, kernel, "valid"), np.convolve(inputs, kernel, "valid"))
+    for label in ("positive", "negative"):
+        if label not in means:
+            raise MeasureError(f"missing the {label} point")
+    if means["positive"][0].size != means["negative"][0].size:
+        raise MeasureError("the positive and negative records differ in length")
+
+    # Pair the windows
+    gains = []
+    for index in range(means["positive"][0].size):
+        pair = {label: (means[label][0][index], means[label][1][index]) for label in ("positive", "negative")}
+        gains.append(dc_figures(pair)[0])
+    codes = [mean - ideal for measured, applied in means.values() for mean, ideal in zip(measured, applied)]
+    return max(gains), worst(codes), gains
+
+
 def window_average(time, signal, start, stop):
     """Time average of a signal over [start, stop], trapezoidal on the signal's own timepoints."""
     time = np.asarray(time, dtype=float)

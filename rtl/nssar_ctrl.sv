@@ -78,7 +78,7 @@ module nssar_ctrl (
   logic [5:0] next_position;
   logic [2:0] next_window_index;
   logic next_cal;
-  logic load;
+  logic load, arm;
   logic window_b;
   logic [2:0] top;
   logic [2:0] next_top;
@@ -140,7 +140,7 @@ module nssar_ctrl (
   assign accumulator_enable = count >= 4'd5 && count <= 4'd11 || (count == 4'd12 || count == 4'd13) && collecting
                             || multiplier != '0;
   assign word_enable = count == 4'd12;
-  assign bits_enable = load || (next == 4'd4 && cal) || resolving;
+  assign bits_enable = arm || (next == 4'd4 && cal) || resolving;
   assign phase_enable = count == 4'd2 || count == 4'd3 || (count >= 4'd11 && count <= 4'd14);
 
   sg13g2_lgcp_1 calibration_gate (.CLK(clk), .GATE(calibration_enable), .GCLK(calibration_clk));
@@ -209,6 +209,11 @@ module nssar_ctrl (
   // move there, except for the first frame after reset, which starts at the first edge.
   assign load = next == 4'd15 || !started;
 
+  // The bit drivers keep the code through cycle 15 and take the next pattern at the edge that ends it,
+  // because the written capacitors are released in cycle 15 and a move of the bottom plates there
+  // reaches them through the top plates, which the buffers still read.
+  assign arm = next == 4'd0 || !started;
+
   always_comb begin
     next_position = position + 6'd1;
     next_window_index = window_index;
@@ -253,12 +258,16 @@ module nssar_ctrl (
       dp <= MSB_TRIAL;
       tp <= 1'b0;
       tn <= 1'b0;
-    end else if (load) begin
+    end else if (!started) begin
       dp <= !next_cal ? MSB_TRIAL
           : next_window_index[0] ? (8'd1 << next_top) - 8'd1
           : 8'd1 << next_top;
       tp <= next_cal && next_window_index[0];
       tn <= next_cal && !next_window_index[0];
+    end else if (arm) begin
+      dp <= !cal ? MSB_TRIAL : window_b ? (8'd1 << top) - 8'd1 : 8'd1 << top;
+      tp <= cal && window_b;
+      tn <= cal && !window_b;
     end else if (next == 4'd4 && cal) begin
       dp <= 8'd1 << top;
       tp <= 1'b0;

@@ -120,6 +120,36 @@ def test_dc_figures_need_both_points():
         measure.dc_figures({"positive": (1.0, 1.0), "zero": (0.0, 0.0)})
 
 
+def test_dc_windows_take_the_worst_window():
+    # the second half of the positive record reads 1 LSB high, so the last window's gain is (107 - (-53)) / 106
+    inputs = np.full(12, 53.0)
+    positive = np.concatenate([np.full(4, 53.0), np.full(8, 54.0)])
+    negative = np.full(12, -53.0)
+    records = {"positive": (positive, inputs), "negative": (negative, -inputs), "zero": (np.full(8, 0.25), np.zeros(8))}
+    gain, code, gains = measure.dc_window_figures(records, 8)
+    assert len(gains) == 5
+    assert gains[0] == pytest.approx(100 * 4 / 8 / 106)
+    assert gain == pytest.approx(100 / 106)
+    assert gains.index(gain) == 4
+    assert code == pytest.approx(1.0)
+    swapped = {"positive": (negative, -inputs), "negative": (positive, inputs)}
+    assert measure.dc_window_figures(swapped, 8)[0] == pytest.approx(gain)
+    low = {"positive": (positive - 2.0, inputs), "negative": (negative, -inputs)}
+    assert measure.dc_window_figures(low, 8)[1] == pytest.approx(1.5)
+
+
+def test_dc_windows_refuse_short_or_unequal_records():
+    words = np.zeros(8)
+    with pytest.raises(measure.MeasureError):
+        measure.dc_window_figures({"positive": (words[:7], words[:7]), "negative": (words[:7], words[:7])}, 8)
+    with pytest.raises(measure.MeasureError):
+        measure.dc_window_figures({"positive": (np.zeros(9), np.ones(9)), "negative": (words, -np.ones(8))}, 8)
+    with pytest.raises(measure.MeasureError):
+        measure.dc_window_figures({"positive": (words, words[:6]), "negative": (words, words)}, 8)
+    with pytest.raises(measure.MeasureError):
+        measure.dc_window_figures({"positive": (words, np.ones(8))}, 8)
+
+
 def test_window_average_of_a_known_ramp():
     time = np.array([0.0, 1e-9, 1.5e-9, 4e-9])
     ramp = 2e9 * time

@@ -38,10 +38,11 @@ module nssar_ctrl_baseline_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // Move the baseline's buffer controls
+  // Move the baseline's buffer controls and bit drivers
   // The buffers start a cycle later than in the baseline and write in cycles 13 and 14 only, so bias_en
   // follows the baseline's bf_en, bf_en is high where the baseline's was high in this cycle and the one
-  // before, and fast is the baseline's a cycle later.
+  // before, and fast is the baseline's a cycle later. The bit drivers keep the code in cycle 15, the
+  // cycle in which the baseline's sample rises after its buffers wrote.
   logic [OUTPUT_BITS-1:0] expected;
   logic [OUTPUT_BITS-1:0] earlier [2] = '{'0, '0};
 
@@ -50,6 +51,7 @@ module nssar_ctrl_baseline_tb;
     expected[39] = baseline_outputs[38];
     expected[38] = baseline_outputs[38] && earlier[1][38];
     expected[37] = earlier[1][37];
+    if (baseline_outputs[41] && !earlier[1][41] && earlier[1][38]) expected[33:18] = earlier[1][33:18];
   end
 
   // Compare after every clock edge

@@ -156,15 +156,14 @@ module nssar_ctrl_logic_tb;
     int code = vector_code[frame];
 
     if (c <= 3) return 8'(vector_dp_sample[frame]);
-    if (c == 15) return 8'(vector_dp_sample[frame + 1]);
     if (c >= 12) return 8'(code);
     if (tested > top) return 8'(1 << top);
     return 8'(((code >> (tested + 1)) << (tested + 1)) | (1 << tested));
   endfunction
 
   // Check one cycle of a frame
-  // Cycle 15 already belongs to the sampling of the next frame, so its frame controls and bit
-  // drivers are checked only where the vectors hold that frame.
+  // Cycle 15 already belongs to the sampling of the next frame, so its frame controls are checked
+  // only where the vectors hold that frame. The bit drivers keep the frame's code there.
   task automatic check_cycle(input int s, input int f, input int c);
     int frame = sequence_first[s] + f;
     bit has_next = f + 1 < sequence_frames[s];
@@ -188,9 +187,9 @@ module nssar_ctrl_logic_tb;
       dp_expected = expected_dp(frame, c);
       check(dp === dp_expected, $sformatf("dp %b, expected %b%s", dp, dp_expected, at));
       check(dn === ~dp_expected, {"dn", at});
-      if (c <= 3 || c == 15) begin
-        check(tp === 1'(vector_tp_sample[owner]), {"tp", at});
-        check(tn === 1'(vector_tn_sample[owner]), {"tn", at});
+      if (c <= 3) begin
+        check(tp === 1'(vector_tp_sample[frame]), {"tp", at});
+        check(tn === 1'(vector_tn_sample[frame]), {"tn", at});
       end else begin
         check(tp === 1'b0 && tn === 1'b0, {"tp tn", at});
       end

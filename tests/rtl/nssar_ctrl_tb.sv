@@ -114,10 +114,10 @@ module nssar_ctrl_tb;
 
     at = $sformatf(" in frame %0d cycle %0d", frame, c);
     tested = 11 - c;
-    sampling = frame >= 0 && (c <= 3 || c == 15);
+    sampling = frame >= 0 && c <= 3;
     if (c >= 4 && c <= 11 && tested > top_bit) dp_expected = 8'(1) << top_bit;
     else if (c >= 4 && c <= 11) dp_expected = 8'((code >> (tested + 1)) << (tested + 1)) | (8'd1 << tested);
-    else if (c >= 12 && c <= 14) dp_expected = 8'(code);
+    else if (c >= 12 && frame >= 0) dp_expected = 8'(code);
     else if (sampling) dp_expected = sample_pattern;
     else dp_expected = MSB_TRIAL;
     if (calibrating) clr_expected = frame <= 0 || (frame == 1 && c < 12);

@@ -107,6 +107,7 @@ bash .ci/run
 | `make signoff` | `signoff run` on `signoff/nssar_bf1.toml` and `signoff/nssar_bf2.toml` (the drawn cores) and `signoff/nssar.toml` |
 | `make tolerance-check` | a frame with forced decisions and a free-running five-word sine segment, each at the benches' tolerances and at the reference ones |
 | `make design-benches` | the design benches (comparator, dac_track, stack_step, bf1_hold, flip and cal_window) at the three corners; stops at the first that fails |
+| `make dc-windows` | the dc bench with 16 words at +0.5 and -0.5 of full scale at the three corners side by side, its gain error over every 8-word window (about 30 minutes on 8 cores); CI judges these windows at ss_1p08V_m40C only |
 | `make crossings` | each block's shortest bench at the crossed corners (about 12 minutes on 2 cores), its table into the datasheet |
 | `make model` | the numpy model with its block runs at the three corners and both supplies |
 | `make sndr128` | 128 words of the whole circuit at typical on transistors and their SNDR, into the datasheet (about 2 hours of one core) |
