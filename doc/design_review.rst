@@ -197,7 +197,7 @@ means the clean-clone CI run whose figures the README's results table holds.
        bf1 and bf2 benches stay schematic halves by their own names. On the final extracted cores BF1
        settles in 56.6 ns at ss (``signoff sim`` of bf1_settle), against 32.4 ns on its schematic. The
        clean-clone CI run on commit 6ff5110 met every row there but ``model_gain_agreement`` (0.341%
-       at typ and 0.398% at ss, pending), in 51.2 minutes against 45 (``cpu_frame``).
+       at typ and 0.398% at ss, met since R31), in 51.2 minutes against 45 (``cpu_frame``).
    * - R20
      - BF1's plate parasitics have no twin on BF2, and the difference follows the flip. Extracted BF1
        plates carry about 55 fF to ground and BF2's schematic plates 5 fF, so the flip bench's

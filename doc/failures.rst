@@ -757,7 +757,12 @@ Transistor dc gain that the model did not have, with both cores extracted
    the nine windows give at most 0.121%, and the corrected gain is 0.99983 for the transistors and
    0.99997 for the model, 0.014% apart (``signoff sim`` of the dc bench, 16 words, on the working tree
    after commit e24c9a6). The controller testbenches expect the held code in cycle 15, and the baseline
-   comparison takes the baseline's code of cycle 14 there.
+   comparison takes the baseline's code of cycle 14 there. The clean-clone CI run on commit 903e77c
+   met every row of the specification, with dc_gain 0.039, 0.121 and 0.031% and model_gain_agreement
+   0.0055, 0.014 and 0.0047% at typ, ss and ff. No listed miss got worse: sine_typical 1.736 LSB
+   (2.245 before), power 82.1 uW on the analog pins (83.7), the loop fit's residual 0.500 LSB
+   (0.837), the flip bench at ff unchanged at 0.104, 0.513 and 0.304 LSB, because its fixed code is
+   the MSB trial, and c1_droop 0.0133 LSB at ff, whose bench drives the cells from its own sources.
 
    A first form of the fix also held the swap back in the phases leaf, by 2.3 ns at typ and 3.0 ns at
    ss, so that the top-plate reset, the input gates and the stack switches waited for the write

@@ -33,7 +33,7 @@ alone from its layout ("extracted layout"). Model rows take their parameters fro
 same corner.
 
 <!-- begin performance -->
-From the run of commit `eea9d74` that ended 2026-12-21 22:59 UTC.
+From the run of commit `903e77c` that ended 2026-12-22 06:03 UTC.
 
 | Row | Limit | typ_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | Source | Status |
 |---|---|---|---|---|---|---|
@@ -44,24 +44,24 @@ From the run of commit `eea9d74` that ended 2026-12-21 22:59 UTC.
 | bf1_stability | at least 45 deg | 66.14 | 70.85 | 63.21 | schematic | met |
 | bf2_stability | at least 45 deg | 56.51 | 58.01 | 49.67 | extracted layout and schematic | met |
 | bias_startup | at most 2 us | 0.9165 | 1.5 | 1.423 | schematic | met |
-| dc_gain | at most 0.5 % | 0.3125 | 0.4063 | 0.2891 | extracted cores | met |
-| dc_codes | at most 3 LSB | 0.4167 | 0.6157 | 0.2652 | extracted cores | met |
-| sine_typical | at most 3 LSB | 2.245 |  |  | extracted cores | met |
-| power | at most 150 uW | 83.73 (analog pins only) |  |  | extracted cores | missed (pending) |
-| model_gain_agreement | at most 0.3 % | 0.3709 | 0.4188 | 0.2706 | model (block runs on the extracted cores) | missed (pending) |
+| dc_gain | at most 0.5 % | 0.0391 | 0.1211 | 0.0312 | extracted cores | met |
+| dc_codes | at most 3 LSB | 0.25 | 0.3843 | 0.1402 | extracted cores | met |
+| sine_typical | at most 3 LSB | 1.736 |  |  | extracted cores | met |
+| power | at most 150 uW | 82.06 (analog pins only) |  |  | extracted cores | missed (pending) |
+| model_gain_agreement | at most 0.3 % | 0.0055 | 0.014 | 0.0047 | model (block runs on the extracted cores) | met |
 | calibrated_weights | at most 0.1 LSB | 0.02435 |  |  | model (block runs on the extracted cores) | met |
 | sndr | at least 72 dB | 76.13 | 77.22 | 75.32 | model (block runs on the extracted cores) | met |
 | sndr_stretch | at least 78 dB | 76.13 | 77.22 | 75.32 | model (block runs on the extracted cores) | missed (stretch) |
 | logic_bench | at most 0 | 0 |  |  | RTL and flow | met |
 | logic_reset | at most 0 | 0 |  |  | RTL and flow | met |
 | flow_routing | at most 0 | 0 |  |  | RTL and flow | met |
-| flow_setup | at least 0 ns | 2.845 |  |  | RTL and flow | met |
-| flow_hold | at least 0 ns | 0.1129 |  |  | RTL and flow | met |
+| flow_setup | at least 0 ns | 2.837 |  |  | RTL and flow | met |
+| flow_hold | at least 0 ns | 0.0901 |  |  | RTL and flow | met |
 <!-- end performance -->
 
 The power row holds the whole macro, but its figure, sine.power_uw, still adds only the analog pins:
-83.7 uW in that run. With the controller's 158.9 uW in normal operation at typical (the flow bench of
-the same run) the macro draws about 243 uW against 150 uW, so the table shows the row as missed, and
+82.1 uW in that run. With the controller's 157.1 uW in normal operation at typical (the flow bench of
+the same run) the macro draws about 239 uW against 150 uW, so the table shows the row as missed, and
 `power_controller_share` in the pending list records it.
 
 The rows and parts that are not met or not built yet stand in [signoff/pending](signoff/pending)
