@@ -318,8 +318,8 @@ means the clean-clone CI run whose figures the README's results table holds.
      - The followers start at cycle 12 and write in cycles 13 and 14.
      - ``buffer_idle`` (dc bench, three corners).
    * - R31
-     - The next trial loaded as the write ended, so written capacitors took a code-following kick: dc
-       gain 0.46% high at ss.
+     - The next trial loaded as the write ended, so written capacitors took a code-following kick that
+       raised the dc gain at ss.
      - Low
      - The bit drivers hold the code through cycle 15.
      - ``dc_gain`` over every 8-word window of 16 words.
