@@ -1,5 +1,6 @@
 """Whole-circuit sine bench: four runs of eight words, a quarter period apart."""
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -8,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 from nssar import measure, runner
+from tools import flow
 
 SEGMENTS = 4
 SETTLE = 2
@@ -18,6 +20,9 @@ CONTINUOUS = os.environ.get("SIGNOFF_WORDS")
 FREQUENCY = os.environ.get("SIGNOFF_FREQUENCY", "62.5k")
 # --at strict=1 runs at the reference tolerances (reltol=1e-4, trtol=1, 1 ns step cap)
 STRICT = int(float(os.environ.get("SIGNOFF_STRICT", "0")))
+# The controller's share: the stock flow's routed netlist, replayed with each run's decisions
+WORDS_BENCH = os.path.join(ROOT, "flow", "nssar_ctrl_words_tb.sv")
+WORDS_SCOPE = "nssar_ctrl_words_tb/dut"
 INIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 
 
@@ -66,6 +71,58 @@ def simulate(folder, phase, words):
     return folder
 
 
+def release_time():
+    """The reset release of the sine deck in ns."""
+    with open(os.path.join(ROOT, "benches/sine.sp")) as handle:
+        match = re.search(r"^\.param release_time=(\S+)n$", handle.read(), re.MULTILINE)
+    if not match:
+        raise measure.MeasureError("the sine deck gives no release_time in ns")
+    return float(match.group(1))
+
+
+def build_controller(folder):
+    """Run the stock flow on the controller, as the flow bench does, in this bench's own folder."""
+    try:
+        return flow.build(os.path.join(folder, "controller"), os.path.join(ROOT, "rtl", "nssar_ctrl.sv"))
+    except flow.FlowError as error:
+        return error
+
+
+def controller_power(built, results, post):
+    """The controller's power in uW at the typical cell library, averaged over the runs' power windows.
+
+    Each run's words give its decisions, which the routed netlist converts again from the deck's reset
+    release in Icarus, and the activity of the same window as the analog pins gives the power report.
+    """
+    if isinstance(built, Exception):
+        raise measure.MeasureError(f"controller flow: {built}")
+    work, environment, log_dir, paths = built
+    release = release_time()
+    runs, windows = [], []
+    for index, result in enumerate(results):
+        record = result[7]
+        text, expected = post.controller_frames(record)
+        frames = os.path.join(work, f"frames{index}.txt")
+        with open(frames, "w") as handle:
+            handle.write(text)
+        vcd = os.path.join(work, f"words{index}.vcd")
+        runs.append([f"+frames={frames}", f"+release={release}", f"+start={record['start'] * 1e9:.4f}",
+                     f"+stop={record['stop'] * 1e9:.4f}", f"+expected={expected}", f"+vcd={vcd}"])
+        windows.append((vcd, record["stop"] - record["start"]))
+    try:
+        flow.simulate_netlist(work, WORDS_BENCH, paths["netlist"], paths["platform"], log_dir, runs, name="words")
+        powers = []
+        for index, (vcd, _) in enumerate(windows):
+            report = flow.run_report("typical", paths, environment, log_dir, power=True, vcd=vcd,
+                                     name=f"words{index}", scope=WORDS_SCOPE)
+            powers.append(flow.total_power_uw(report))
+    except flow.FlowError as error:
+        raise measure.MeasureError(f"controller power: {error}") from error
+    print("controller power of each run at the typical cell library, in uW: "
+          + " ".join(f"{value:.2f}" for value in powers))
+    return measure.mean_weighted(powers, [duration for _, duration in windows])
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -79,9 +136,11 @@ def main():
         plan = [(os.path.join(folder, f"run{index}"), 90 * index, SETTLE + WORDS, SETTLE)
                 for index in range(SEGMENTS)]
 
-    # Run them side by side
-    with ThreadPoolExecutor(max_workers=len(plan)) as pool:
+    # Run them side by side, with the controller's flow beside them
+    with ThreadPoolExecutor(max_workers=len(plan) + 1) as pool:
+        built = pool.submit(build_controller, folder)
         list(pool.map(lambda item: simulate(*item[:3]), plan))
+        built = built.result()
 
     # Measure each segment
     results = [post.read_segment(path, vdd, dvdd, words - skip, skip) for path, _, words, skip in plan]
@@ -96,9 +155,13 @@ def main():
     print(f"bf1 supply current with bf_en high, {windows} windows: {bf1_current * 1e6:.2f} uA")
     print(f"words = {len(errors)}")
     print(f"max_error_lsb = {measure.worst(errors):.4f}")
-    print(f"power_uw = {sum(powers.values()) * 1e6:.3f}")
-    for name, value in powers.items():
-        print(f"power_{name}_uw = {value * 1e6:.3f}")
+    # Add the controller's share
+    # Without it the power row has no figure and fails, and the figures above and below stand.
+    try:
+        for line in post.power_shares(powers, controller_power(built, results, post)):
+            print(line)
+    except measure.MeasureError as error:
+        print(f"sine: no power figure: {error}")
     print(f"bf1_integrate_ua = {bf1_current * 1e6:.3f}")
 
     # Fit the loop to the word errors and the last decisions of every segment from reset

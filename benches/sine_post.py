@@ -53,10 +53,7 @@ def last_decisions(columns, word_times, words, samples, vdd):
         if len(decisions) < 8:
             raise measure.MeasureError(f"{len(decisions)} comparator clocks before the word at {word_time:.3e} s")
         levels.append(np.interp(decisions[7] - 0.5e-9, time, columns["p_cmp"] - columns["n_cmp"]))
-        steps = word / (measure.WORD_SCALE / 2) + 255
-        if steps != round(steps) or round(steps) % 2:
-            raise measure.MeasureError(f"word {word} is not a code with preset weights")
-        moves.append(1 - (round(steps) // 2) % 2)
+        moves.append(1 - measure.preset_code(word) % 2)
     return np.array(levels), np.array(moves)
 
 
@@ -65,7 +62,8 @@ def read_segment(folder, vdd, dvdd, words, skip):
 
     Errors and last decisions cover the first skip + words words. The power is averaged over the frames
     from the sampling edge of word skip to the last one. Returns (errors, last-decision levels, last-bit
-    moves, powers in W, duration in s, BF1 current, its windows).
+    moves, powers in W, duration in s, BF1 current, its windows, and the run's words with their dvalid
+    times and the power's window).
     """
     columns, word_times, values, samples = read_words(folder, vdd, dvdd)
     time = columns["time"]
@@ -82,4 +80,24 @@ def read_segment(folder, vdd, dvdd, words, skip):
     start, stop = counted[-1], samples[-1]
     powers, bf1_current, windows = block_powers(folder, start, stop, dvdd)
     count = skip + words
-    return (errors[:count], levels[:count], moves[:count], powers, stop - start, bf1_current, windows)
+    record = {"times": word_times, "words": values, "start": start, "stop": stop}
+    return (errors[:count], levels[:count], moves[:count], powers, stop - start, bf1_current, windows, record)
+
+
+def controller_frames(record):
+    """The controller bench's input for one run: a line a word with its preset code and the word, and
+    the count of words whose dvalid comes before the power's window ends."""
+    lines = [f"{measure.preset_code(word)} {int(word)}" for word in record["words"]]
+    expected = int(sum(time < record["stop"] for time in record["times"]))
+    if expected == 0:
+        raise measure.MeasureError("no word before the end of the power's window")
+    return "\n".join(lines) + "\n", expected
+
+
+def power_shares(analog, controller_uw):
+    """The bench's power lines: the whole macro in uW, then the analog pins' and the controller's shares,
+    then each analog pin; analog maps each pin to its power in W."""
+    analog_uw = sum(analog.values()) * 1e6
+    lines = [f"power_uw = {analog_uw + controller_uw:.3f}", f"power_analog_uw = {analog_uw:.3f}",
+             f"power_controller_uw = {controller_uw:.3f}"]
+    return lines + [f"power_{name}_uw = {value * 1e6:.3f}" for name, value in analog.items()]

@@ -26,8 +26,8 @@ stability rows break the loop in the schematic halves, and the drawn cores' own 
 simulate each core alone from its layout ("extracted layout"). Model rows come from the numpy model
 with its parameters from block runs at the same corner, and the logic rows from the RTL and the
 OpenROAD flow. ``tools/performance.py`` writes the table from signoff's ``values.csv`` files, headed
-by the commit and the end time of the run. The power row's figure holds the analog pins only, so
-the row stays missed while ``power_controller_share`` stands in ``signoff/pending`` (see Power). At
+by the commit and the end time of the run. The power row's figure holds the analog pins and the
+controller (see Power). At
 ss_1p08V_m40C the dc bench converts 16 words at +0.5 and -0.5 of full scale, and dc_gain there is the
 worst of their nine 8-word windows. At typ and ff CI judges the first 8 words after reset, and
 ``make dc-windows`` judges every window at all three corners (see DC gain over 16 words).
@@ -229,14 +229,24 @@ Power
 -----
 
 The analog blocks draw their supply charge from separate pins in the whole-circuit benches, so the
-sine bench splits the power row by block. The figures below are averages over the counted frames of
-its four segments at typ_1p20V_27C (both BF cores extracted, -1 dBFS at 62.5 kHz), from the
-clean-clone CI run of commit ``903e77c``. The followers run in cycles 12 to 14, and BF1 draws
-103 uA from its pin while ``bf_en`` is high: two followers of 40 uA and their share of the plates'
-and switches' charge. The power row holds the whole macro, but its figure, ``sine.power_uw``, still
-adds only the analog pins, so the row is shown as missed. The controller's share comes from the
-OpenROAD flow's power report of the same run (see Controller implementation), and with it the macro
-draws about 239 uW against the row's 150 uW (``power_controller_share`` in ``signoff/pending``).
+sine bench splits the power row by block. The analog figures below are averages over the counted
+frames of its four segments at typ_1p20V_27C (both BF cores extracted, -1 dBFS at 62.5 kHz), from the
+clean-clone CI run of commit ``903e77c``; the controller has changed since and the analog cells have
+not. The followers run in cycles 12 to 14, and BF1 draws 103 uA from its pin while ``bf_en`` is
+high: two followers of 40 uA and their share of the plates' and switches' charge.
+
+The power row holds the whole macro, and the sine bench adds the controller to the analog pins
+(``power_uw``, with the shares ``power_analog_uw`` and ``power_controller_uw``). For the controller's
+share the bench runs the stock flow on the controller beside its simulations, as the flow bench does,
+and replays each segment's words through the routed netlist in Icarus
+(``flow/nssar_ctrl_words_tb.sv``): the deck runs with ``cal_skip`` high, so each word gives its eight
+decisions exactly, and the replay releases reset at the deck's time, gives each decision in the
+middle of the cycle that takes it, and fails unless the netlist converts the segment's words again.
+OpenSTA then reports the power at the kit's typical cell library (1.2 V, 25 C) from the routed
+netlist with its extraction and the activity of the same window as the analog pins, and the bench
+averages the segments by their windows. The share leaves out the comparator input's moves between
+decisions (the replay holds the last decision), the clock's wire from the pin and the glitches that a
+zero-delay simulation does not make. A failed flow or replay leaves the row without a figure.
 
 .. list-table::
    :header-rows: 1
@@ -268,15 +278,15 @@ draws about 239 uW against the row's 150 uW (``power_controller_share`` in ``sig
    * - reference current (10 uA at the iref pin)
      - 4.0
      -
-   * - analog pins, the power row's figure today
+   * - analog pins
      - 82.1
      - 87
-   * - controller at 32 MHz in normal operation (``make flow``, routed netlist with its simulated
-       activity)
-     - 157.1
+   * - controller at 32 MHz with the words of the sine run (``signoff sim`` of the sine bench with
+       3 words at typ_1p20V_27C on the working tree after commit ``07bda31``)
+     - 103.9
      - 50
-   * - whole macro, the power row (limit 150)
-     - about 239
+   * - whole macro, the power row (limit 150), same run, whose analog pins drew 81.6 uW
+     - 185.5
      - 137
 
 The bias tree is over its budget by the hold follower (10 uA, 12 uW), which R22 added.
@@ -814,11 +824,14 @@ signoff/nssar_bf2.toml``.
 Controller implementation
 -------------------------
 
-The controller adds the word one bit a cycle. A decided bit is added one cycle after its decision,
-so cycles 5 to 12 add (2 b_i - 1) W_i for bits 7 to 0 into a 25-bit accumulator through one adder,
-and ``dout`` takes the rounded and clipped adder output at the end of cycle 12. The accumulator
-starts from the rounding half (16), so rounding needs no adder of its own. Weights 0 to 4 are
-constants, so the weight multiplexer chooses only among W_5, W_6, W_7 and fixed bit patterns. In a
+The controller adds the measured bits one a cycle. A decided bit is added one cycle after its
+decision, so cycles 5 to 7 add (2 b_i - 1) W_i for bits 7 to 5 into a 25-bit accumulator through one
+adder. Weights 0 to 4 are the constants 2^i, so bits 4 to 0 add (2 b - 31) 2^10 with b their 5-bit
+value, whose two's complement is the wired pattern {~b_4, b_3..b_0, 1} extended by its sign; cycle 12
+adds it, and ``dout`` takes the rounded and clipped adder output at the end of that cycle. The
+accumulator starts from the rounding half (16), so rounding needs no adder of its own, and the weight
+multiplexer chooses only among W_5, W_6 and W_7. The adder's terms enter only in the cycles where the
+accumulator or ``dout`` takes its output, so it stays still in the rest of a normal frame. In a
 calibration frame the bits above k are low on the P side, so they enter the word as -W_i, as the
 reference has it.
 
@@ -840,8 +853,10 @@ and shifts the quotient bit in at the bottom. A quotient of 2^18 or more leaves 
 bit 18, which saturates the weight. The weight is written at the end of cycle 4, and both registers
 are cleared for the next weight.
 
-Every register group has a clock gate whose enable is exactly the group's update condition, so no
-register needs a hold multiplexer. The gates are instances of the kit's latch clock gate
+Every register group has a clock gate whose enable is the group's update condition, so that only
+the trial drivers ``tp`` and ``tn``, whose gate passes the bit drivers' edges while they may move,
+need a hold multiplexer. The cycle count alone runs on every edge, held in Gray code so that one of
+its registers toggles a cycle. The gates are instances of the kit's latch clock gate
 ``sg13g2_lgcp_1``, whose Liberty view the flow takes. Icarus takes ``rtl/sg13g2_lgcp_1.sv`` instead,
 a latch that is open while the clock is low and an AND gate, and every compile of the controller
 lists it. The calibration gates sit behind the calibration gate, so after ``ready`` their clock
@@ -854,20 +869,26 @@ stops as well and nothing in the calibration datapath toggles.
      - Registers
      - Clock edges passed (end of cycle)
    * - none
-     - reset synchroniser, cycle count, ``ready`` (7)
+     - cycle count (4)
      - every edge
+   * - sync
+     - reset synchroniser, ``ready`` (3)
+     - until the release has passed both stages, and where ``ready`` changes
    * - phase
      - ``sample``, ``conv``, ``bias_en``, ``bf_en``, ``fast``, ``pp``, ``chop``, ``clr``, ``dvalid`` (9)
      - 2, 3 and 11 to 14
-   * - bits
-     - ``dp``, ``tp``, ``tn`` (10)
-     - 4 to 11 while a bit is resolved, 14, and 3 in a calibration frame
-   * - accumulator
-     - accumulator (25)
-     - 5 to 11, and 12 to 4 around a window frame
-   * - word
+   * - word (behind phase)
      - ``dout`` (14)
      - 12
+   * - bits
+     - ``dp`` (8)
+     - 4 to 11 while a bit is resolved, 15, and 3 in a calibration frame
+   * - trial (behind bits)
+     - ``tp``, ``tn`` (2)
+     - the bit drivers' edges while ``cal``, ``tp`` or ``tn`` is high, and before the first frame
+   * - accumulator
+     - accumulator (25)
+     - 5 to 7, and 12 to 4 around a window frame
    * - calibration
      - triangle weight, k, divider phase, calibrated flag (11), and the clocks of the gates below
      - from the first edge until the last weight is written
@@ -888,7 +909,7 @@ The controller is placed and routed by the kit's stock OpenROAD flow for ihp-sg1
 runs ``tools/flow.py``, which takes ``rtl/nssar_ctrl.sv`` as it stands through every stage of the
 flow with ``flow/config.mk`` and ``flow/nssar_ctrl.sdc`` in ``build/flow``, on 2 cores. Synthesis
 maps with the area script and ripple-carry adders (``flow/lcu_ripple.v``), because the clock leaves
-ample slack. The clock tree takes only 2x and 4x buffers and no insertion delay, so the gated
+ample slack. The clock tree takes only 2x buffers and no insertion delay, so the gated
 registers see the clock later than the ungated ones and the hold repair covers the paths between
 them. The flow repairs timing at the slow and fast cell libraries together (1.08 V and 125 C,
 1.32 V and -40 C, the kit's standard-cell corners) with a hold margin of 0.1 ns. After routing, the
@@ -931,8 +952,8 @@ The clock is 32 MHz (31.25 ns) on ``clk``. The other ports are constrained as fo
      - switch drivers and DAC bits settle within 5 ns of the edge, so the DAC has settled before the
        comparator evaluates
 
-Routed controller (the ``flow`` bench of the clean-clone CI run of commit ``903e77c``, routed layout
-with the flow's extraction):
+Routed controller (``tools/flow.py`` on the working tree after commit ``07bda31``, the controller of
+this datasheet, routed layout with the flow's extraction):
 
 .. list-table::
    :header-rows: 1
@@ -942,13 +963,13 @@ with the flow's extraction):
      - Fast library
      - Typical library
    * - worst setup slack (row at least 0)
-     - 2.837 ns
-     - 4.089 ns
-     - 3.630 ns
+     - 2.909 ns
+     - 4.123 ns
+     - 3.671 ns
    * - worst hold slack (row at least 0)
-     - 0.231 ns
-     - 0.090 ns
-     - 0.140 ns
+     - 0.246 ns
+     - 0.111 ns
+     - 0.149 ns
    * - slew, capacitance and fanout violations
      - 0
      - 0
@@ -960,23 +981,22 @@ with the flow's extraction):
    * - power at 32 MHz in normal operation, simulated activity (budget 50 uW)
      -
      -
-     - 157.1 uW
+     - 97.0 uW
    * - power at 32 MHz in calibration, simulated activity
      -
      -
-     - 253.1 uW
+     - 200.1 uW
    * - power at 32 MHz, default toggle rates
      -
      -
-     - 514.7 uW
+     - 492.4 uW
 
-The design has 1539 cells with 181 registers, 11 clock gates, the clock buffers, the port and repair
-buffers and the logic. They take 21263 um^2 at 38% core utilization after routing (the floorplan is set for 35% before the repair buffers), against
+The design has 1576 cells with 181 registers, 13 clock gates, 58 clock buffers, the port and repair
+buffers and the logic. They take 21455 um^2 at 38% core utilization after routing (the floorplan is set for 35% before the repair buffers), against
 about 15000 um^2 planned, in a die of 273.3 x 273.3 um that includes the flow's 17.5 um margin for
 the supply rings. The registers alone take 8867 um^2, because the kit has no flip-flop smaller than
-``sg13g2_dfrbpq_1`` (49 um^2). The flow took 262 s of wall time and 339 s of CPU in that CI run, on
-the machine that the other benches shared. The counts of clock and repair buffers come from an
-earlier run of 1524 cells (56 clock buffers, 137 port and repair buffers, 11 of them for hold).
+``sg13g2_dfrbpq_1`` (49 um^2). The flow took 185 s of wall time and 281 s of CPU in that run, on
+a machine that other runs shared.
 
 The power comes from OpenROAD's ``report_power`` at the typical library (1.2 V, 25 C) on the routed
 design with its extraction. For the two simulated figures, ``tools/flow.py`` simulates the routed
@@ -984,13 +1004,64 @@ netlist (``6_final.v``) in Icarus with the flow's cell models, whose specify blo
 because Icarus cannot build their delayed signals, and ``flow/nssar_ctrl_activity_tb.sv`` drives it
 from reset with ``cal_skip`` low and a pseudo-random comparator. The VCD of the 252 calibration frames
 and the VCD of 64 frames after ``ready`` each give every pin its activity, so a gated clock runs only
-in its enabled cycles. In normal operation the registers take 64.0 uW, the logic 66.5 uW and the
-clock tree and gates 26.6 uW. The accumulator, the cycle count and ``dp`` were the largest register
-groups in the run before the early release (24.8, 11.2 and 9.5 uW). The default figure gives every net 0.1 toggles a cycle,
+in its enabled cycles. The default figure gives every net 0.1 toggles a cycle,
 the static inputs none and ``cmp`` 0.25, and OpenSTA then clocks every gated register on every edge,
-so it bounds the power from above. The controller is therefore about three times its budget of
-50 uW in normal operation, and the power row, which holds the whole macro, is missed once it is
-counted.
+so it bounds the power from above.
+
+The table below splits the normal-operation power by group: OpenSTA's report by instance with the
+normal-operation activity, each logic cell counted with the registers that it feeds
+(``tools/flow.py`` on the working tree after commit ``07bda31``, 97.0 uW in all, the controller of
+this datasheet).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Registers (uW)
+     - Logic before them (uW)
+     - Clock tree and gates (uW)
+   * - accumulator: 25 registers in cycles 5 to 7 and 12
+     - 11.9
+     - 20.5 (adder, weight multiplexer, rounding)
+     - 2.0
+   * - bit drivers ``dp``: 8 registers in cycles 15 and 4 to 11
+     - 9.6
+     - 4.2
+     - 2.7
+   * - cycle count: 4 registers in every cycle, Gray code
+     - 9.1
+     - 6.8 (decoding shared by every group)
+     -
+   * - phases: 9 registers at the edges ending cycles 2, 3 and 11 to 14
+     - 7.2
+     -
+     - 2.1
+   * - word ``dout``: 14 registers in cycle 12
+     - 2.6
+     -
+     - 0.3
+   * - calibration, synchroniser, ``ready``, trial drivers
+     - 0.2
+     - 0.7
+     -
+   * - output ports (``dp``, ``dn``, ``dout`` and the phases into 30 and 50 fF)
+     -
+     - 3.4
+     -
+   * - root clock tree and the clock gates
+     -
+     -
+     - 11.7
+   * - other cells (clock loads, and logic cells that OpenSTA counts outside the groups above)
+     -
+     - 1.6
+     - 0.5
+
+A register of the kit's smallest flip-flop costs about 1 uW at 32 MHz for its clock pin alone, and
+the four registers of the cycle count also drive the decoding of every group. The controller is
+therefore about twice its budget of 50 uW in normal operation, and the power row, which holds the
+whole macro, is missed (``controller_power`` and the power row in ``signoff/pending``; attempts in
+the design failures).
 
 Design benches
 --------------

@@ -164,13 +164,15 @@ means the clean-clone CI run whose figures the README's results table holds.
        typical, while the controller draws 156.3 uW in normal operation, so the macro draws about
        230 uW against 150 uW.
      - High
-     - The row holds the whole macro (the locked limits' about text). The controller is to come down to
-       its 50 uW line by clocking only the registers that act in a cycle, forming the word once a frame
-       and keeping the calibration logic still in normal operation, and the sine bench is to add the
-       controller's power from the kit's typical cell library, with the words of the same run as its
-       activity.
-     - The next milestone: ``power`` with both shares printed, and the flow's power report by group.
-       Until then ``power_controller_share`` in ``signoff/pending``.
+     - The row holds the whole macro (the locked limits' about text). The sine bench adds the
+       controller's power from the kit's typical cell library on the routed netlist, with the words of
+       the same run replayed through it as its activity, and prints both shares. The controller's word
+       takes the lower bits as one term, its adder moves only when a register takes its output, and its
+       cycle count is in Gray code: 97.0 uW in the flow bench's normal operation, from 157.1 uW.
+     - ``power`` with both shares (``power_analog_uw``, ``power_controller_uw``),
+       ``tests/test_sine_power.py`` for the sum and the replay, and the flow's power by group in the
+       datasheet. The row is still missed: ``nssar:spec:power`` and ``controller_power`` in
+       ``signoff/pending``.
    * - R18
      - ``bf1_supply_step`` at ff is the write switches' release charge, not headroom. At ff, 1.32 V,
        85 C the written voltage moves by 0.005% between 1.32 and 1.188 V before the release and by

@@ -788,6 +788,41 @@ Calibration made the controller twenty times larger (open)
    still about three times the plan's 50 uW and 1.4 times its area, because the 181 registers take
    66 uW and 8,867 um^2 in the kit's smallest flip-flop, and both stand in ``signoff/pending``.
 
+Controller power over its budget (open)
+   On commit 07bda31 the routed controller drew 157.1 uW in normal operation at typical and 32 MHz
+   (``tools/flow.py``, routed netlist with the activity bench's 64 frames after ``ready``). OpenSTA's
+   report by instance with the same activity, its cells grouped by the registers that they feed, put
+   24.8 uW in the accumulator's 25 registers and about 40 uW in the adder, weight multiplexer and
+   rounding before them, which took the eight bits one a cycle, 10.9 uW in the cycle count and 6 uW
+   in the reset synchroniser and ``ready``, clocked in every cycle. Three attempts, each kept, each
+   with the logic bench, the reset test and the baseline comparison passing bit for bit (figures from
+   ``tools/flow.py`` on the working tree):
+
+   1. The word takes the three measured weights in cycles 5 to 7 and the signed sum of bits 4 to 0,
+      whose weights are exact powers of two, as one wired term in cycle 12, so the accumulator is
+      clocked in four cycles of a normal frame rather than eight. The adder's terms enter only in the
+      cycles where a register takes them, and the synchroniser and ``ready`` have a gate that runs
+      until the release has passed and in a cycle where ``ready`` changes: 104.1 uW.
+   2. The trial drivers got a gate of their own behind the bit drivers' gate, the word's gate moved
+      behind the phases' gate, and the cycle count is held in Gray code: 101.9 uW. The two gate moves
+      gave nothing measurable alone (104.1 uW); the Gray count gave 2.2 uW.
+   3. The clock tree takes the 2x buffer alone: 97.0 uW, and 200.1 uW in calibration.
+
+   Tried and left out: the tree built on the root clock alone (``-clk_nets clk``) left the gated nets
+   unbuffered, 98.3 uW at the second step but 11 slew, capacitance and fanout violations; the stock
+   Kogge-Stone adders in place of ripple carries, 100.2 uW at the third step; a gate for the cycle
+   count, enabled after the release, to give it the gated registers' clock delay, 106.1 uW at the
+   second step, because the tree builder gave its four registers three buffers of their own. Of the
+   97.0 uW the
+   registers take 40.6 uW (accumulator 11.9, bit drivers 9.6, cycle count 9.1, phases 7.2, word 2.6),
+   the logic 37.2 uW (word path 20.5, the cycle count's decoding 6.8, bit drivers 4.2, port drivers
+   3.4) and the clock tree and gates 19.3 uW (root 7.1). A register of the kit's smallest flip-flop
+   costs about 1 uW at 32 MHz for its clock pin alone, so the four of the cycle count and the
+   accumulator's 25 in four cycles of sixteen take about 10 uW before any data moves. The sine bench
+   now adds the controller to the power row with the decisions of its own words: 185.5 uW in all,
+   103.9 uW of it controller, in a 3-word run (``signoff sim`` of the sine bench at typical). Open in
+   ``controller_power`` and in the power row.
+
 Flow stopped in synthesis
    The controller before the calibration did not elaborate in yosys: yosys-slang refused an
    ``always_ff`` block with an asynchronous reset and no ``else`` branch, and yosys's own reader the

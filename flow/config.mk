@@ -10,7 +10,8 @@ export SYNTH_HDL_FRONTEND = slang
 
 # Map for area
 # The 31.25 ns clock leaves ample slack, so the area script and ripple-carry adders are used. The speed
-# script's buffering and the stock flow's Kogge-Stone carries added about a quarter to the cell area.
+# script's buffering and the stock flow's Kogge-Stone carries added about a quarter to the cell area,
+# and the Kogge-Stone carries drew about 3 uW more in normal operation.
 export ABC_AREA = 1
 export SYNTH_OPERATIONS_ARGS = -extra-map $(NSSAR_ROOT)/flow/lcu_ripple.v
 
@@ -27,12 +28,13 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # Clock tree
 # Liberty limits every net to a fanout of 8, the clock tree included, so clusters hold 8 sinks at most.
-# Small buffers and no insertion delay keep the tree's power down, because balancing the clock gates'
+# The 2x buffer alone and no insertion delay keep the tree's power down: the 4x buffers that the tree
+# took as well drew about 5 uW more in normal operation. Balancing the clock gates'
 # subtrees against the ungated registers put a chain of 18 buffers in the root, which ran every cycle.
 # The gated registers then see the clock later than the ungated ones, and the flow repairs the hold
 # paths between them instead.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 -sink_clustering_size 8 \
-  -buf_list {sg13g2_buf_2 sg13g2_buf_4} -no_insertion_delay
+  -buf_list {sg13g2_buf_2} -no_insertion_delay
 
 # Routing grid
 # The platform's tracks miss the cells' grid, so Metal1 to Metal5 get their own pitches.

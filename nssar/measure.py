@@ -59,6 +59,22 @@ def decode_words(time, bits, dvalid, threshold):
     return middles, words
 
 
+def preset_code(word):
+    """The 8-bit code of a word formed with the preset weights, whose word is (2 code - 255) WORD_SCALE / 2."""
+    steps = word / (WORD_SCALE / 2) + 255
+    if steps != round(steps) or round(steps) % 2 or not 0 <= steps <= 510:
+        raise MeasureError(f"word {word} is not a code with preset weights")
+    return round(steps) // 2
+
+
+def mean_weighted(values, weights):
+    """Average of values, each counted with its weight, such as a power over runs of different length."""
+    total = sum(weights)
+    if len(values) != len(weights) or not values or total <= 0:
+        raise MeasureError(f"{len(values)} values with {len(weights)} weights of sum {total}")
+    return sum(value * weight for value, weight in zip(values, weights)) / total
+
+
 def word_errors(word_times, words, sample_times, vin_time, vin, vdd):
     """Error of each word against the input sampled before it, in 8-bit LSB (2 vdd / 256)."""
     errors = []

@@ -50,10 +50,12 @@ module nssar_ctrl (
   logic reset_n;
   logic started;
   logic [3:0] count;
+  logic [3:0] cycle_gray;
   logic [3:0] next;
   logic [2:0] bit_index;
   logic [WEIGHT_WIDTH-1:0] weight [8];
 
+  logic sync_clk;
   logic step_clk;
   logic calibration_clk;
   logic remainder_clk;
@@ -62,7 +64,10 @@ module nssar_ctrl (
   logic accumulator_clk;
   logic word_clk;
   logic bits_clk;
+  logic trial_clk;
   logic phase_clk;
+  logic sync_enable;
+  logic ready_next;
   logic step_enable;
   logic calibration_enable;
   logic remainder_enable;
@@ -71,6 +76,7 @@ module nssar_ctrl (
   logic accumulator_enable;
   logic word_enable;
   logic bits_enable;
+  logic trial_enable;
   logic phase_enable;
 
   logic [5:0] position;
@@ -90,6 +96,7 @@ module nssar_ctrl (
   logic word_step;
   logic [2:0] word_bit;
   logic [2:0] addend_index;
+  logic [ACCUMULATOR_WIDTH-1:0] lower_sum;
   logic [WEIGHT_WIDTH-1:0] selected;
   logic [ACCUMULATOR_WIDTH-1:0] accumulator;
   logic [ACCUMULATOR_WIDTH-1:0] augend;
@@ -115,7 +122,9 @@ module nssar_ctrl (
   logic fits;
 
   // Synchronise reset release
-  always_ff @(posedge clk or negedge rst_n) begin
+  // The synchroniser and ready share a gated clock that runs until the release has passed both stages
+  // and in a cycle where ready changes, so that they do not load the clock in every cycle after.
+  always_ff @(posedge sync_clk or negedge rst_n) begin
     if (!rst_n) reset_sync <= 2'b00;
     else reset_sync <= {reset_sync[0], 1'b1};
   end
@@ -123,6 +132,9 @@ module nssar_ctrl (
   assign reset_n = reset_sync[1];
 
   // Decode frame position
+  // The cycle is held in Gray code, so that one register and its loads toggle a cycle rather than
+  // two on average, and count is its binary value.
+  assign count = {cycle_gray[3], cycle_gray[3] ^ cycle_gray[2], ^cycle_gray[3:1], ^cycle_gray};
   assign next = count + 4'd1;
   assign bit_index = 3'(4'd11 - count);
 
@@ -130,26 +142,32 @@ module nssar_ctrl (
   // The kit's integrated gate is instantiated rather than a latch and an AND gate in RTL, because STA
   // traces a clock behind a plain AND gate through the enable's register as well, while the cell's
   // Liberty view marks it as a clock gate, so the tree builder and STA time its enable as a gating
-  // check against clk. Each group of registers has its own gate whose
-  // enable is exactly the group's update condition, so no register needs a hold multiplexer. The
-  // calibration groups sit behind one more gate, which stops their gates' clock as well after ready.
+  // check against clk. Each group of registers has its own gate whose enable is the group's update
+  // condition, so that only the trial drivers, which share the bit drivers' cycles, need a hold
+  // multiplexer. The calibration groups sit behind one more gate, which stops their gates' clock as
+  // well after ready, the trial drivers' gate sits behind the bit drivers' one, and the word's behind
+  // the phases' one, so that the root clock drives fewer gates.
+  assign ready_next = cal_skip || calibrated || finishing;
+  assign sync_enable = !reset_n || ready != ready_next;
   assign calibration_enable = !started || cal || division != IDLE;
   assign step_enable = load && (cal || !started);
   assign remainder_enable = adding || dividing || writing;
   assign denominator_enable = count == 4'd13 && collecting || writing;
-  assign accumulator_enable = count >= 4'd5 && count <= 4'd11 || (count == 4'd12 || count == 4'd13) && collecting
-                            || multiplier != '0;
+  assign accumulator_enable = word_step || (count == 4'd12 || count == 4'd13) && collecting || multiplier != '0;
   assign word_enable = count == 4'd12;
   assign bits_enable = arm || (next == 4'd4 && cal) || resolving;
+  assign trial_enable = cal || tp || tn || !started;
   assign phase_enable = count == 4'd2 || count == 4'd3 || (count >= 4'd11 && count <= 4'd14);
 
+  sg13g2_lgcp_1 sync_gate (.CLK(clk), .GATE(sync_enable), .GCLK(sync_clk));
   sg13g2_lgcp_1 calibration_gate (.CLK(clk), .GATE(calibration_enable), .GCLK(calibration_clk));
   sg13g2_lgcp_1 step_gate (.CLK(calibration_clk), .GATE(step_enable), .GCLK(step_clk));
   sg13g2_lgcp_1 remainder_gate (.CLK(calibration_clk), .GATE(remainder_enable), .GCLK(remainder_clk));
   sg13g2_lgcp_1 denominator_gate (.CLK(calibration_clk), .GATE(denominator_enable), .GCLK(denominator_clk));
   sg13g2_lgcp_1 accumulator_gate (.CLK(clk), .GATE(accumulator_enable), .GCLK(accumulator_clk));
-  sg13g2_lgcp_1 word_gate (.CLK(clk), .GATE(word_enable), .GCLK(word_clk));
+  sg13g2_lgcp_1 word_gate (.CLK(phase_clk), .GATE(word_enable), .GCLK(word_clk));
   sg13g2_lgcp_1 bits_gate (.CLK(clk), .GATE(bits_enable), .GCLK(bits_clk));
+  sg13g2_lgcp_1 trial_gate (.CLK(bits_clk), .GATE(trial_enable), .GCLK(trial_clk));
   sg13g2_lgcp_1 phase_gate (.CLK(clk), .GATE(phase_enable), .GCLK(phase_clk));
 
   for (genvar i = 5; i < 8; i++) begin : weight_gates
@@ -164,13 +182,13 @@ module nssar_ctrl (
 
   // Count the frame cycles
   always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) begin
-      count <= 4'd15;
-      ready <= 1'b0;
-    end else begin
-      count <= next;
-      ready <= cal_skip || calibrated || finishing;
-    end
+    if (!reset_n) cycle_gray <= 4'b1000;
+    else cycle_gray <= next ^ (next >> 1);
+  end
+
+  always_ff @(posedge sync_clk or negedge reset_n) begin
+    if (!reset_n) ready <= 1'b0;
+    else ready <= ready_next;
   end
 
   // Sequence the frame
@@ -256,37 +274,55 @@ module nssar_ctrl (
   always_ff @(posedge bits_clk or negedge reset_n) begin
     if (!reset_n) begin
       dp <= MSB_TRIAL;
-      tp <= 1'b0;
-      tn <= 1'b0;
     end else if (!started) begin
       dp <= !next_cal ? MSB_TRIAL
           : next_window_index[0] ? (8'd1 << next_top) - 8'd1
           : 8'd1 << next_top;
-      tp <= next_cal && next_window_index[0];
-      tn <= next_cal && !next_window_index[0];
     end else if (arm) begin
       dp <= !cal ? MSB_TRIAL : window_b ? (8'd1 << top) - 8'd1 : 8'd1 << top;
-      tp <= cal && window_b;
-      tn <= cal && !window_b;
     end else if (next == 4'd4 && cal) begin
       dp <= 8'd1 << top;
-      tp <= 1'b0;
-      tn <= 1'b0;
     end else if (resolving) begin
       dp[bit_index] <= cmp;
       if (bit_index != 3'd0) dp[bit_index - 3'd1] <= 1'b1;
     end
   end
 
+  // Drive the trial capacitors
+  // They move only in calibration frames, so their gate stops once both are low after the calibration.
+  always_ff @(posedge trial_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      tp <= 1'b0;
+      tn <= 1'b0;
+    end else if (!started) begin
+      tp <= next_cal && next_window_index[0];
+      tn <= next_cal && !next_window_index[0];
+    end else if (arm) begin
+      tp <= cal && window_b;
+      tn <= cal && !window_b;
+    end else if (next == 4'd4 && cal) begin
+      tp <= 1'b0;
+      tn <= 1'b0;
+    end
+  end
+
   assign dn = ~dp;
 
   // Select the weight to add
-  // A decided bit is added one cycle after its decision, so cycles 5 to 12 take bits 7 to 0, and
-  // cycles 14 and 15 take W_5 and W_6 into the lower-bit sum of a calibration frame.
-  assign word_step = count >= 4'd5 && count <= 4'd12;
+  // A decided bit is added one cycle after its decision, so cycles 5 to 7 take the measured bits 7 to 5,
+  // and cycles 14 and 15 take W_5 and W_6 into the lower-bit sum of a calibration frame. Only the
+  // measured weights pass through the adder one at a time: bits 4 to 0 keep weights of exact powers of
+  // two, so their signed sum is the wired term below, added once in cycle 12. The accumulator is then
+  // clocked in four cycles of a normal frame rather than eight.
+  assign word_step = count >= 4'd5 && count <= 4'd7;
   assign word_bit = 3'(4'd12 - count);
-  assign addend_index = count == 4'd14 ? 3'd5 : count == 4'd15 ? 3'd6 : word_bit;
+  assign addend_index = count == 4'd5 ? 3'd7 : count == 4'd6 || count == 4'd15 ? 3'd6 : 3'd5;
   assign selected = weight[addend_index];
+
+  // Signed sum of bits 4 to 0
+  // Each adds +2^i UNIT when high and -2^i UNIT when low, so the sum is (2 dp[4:0] - 31) UNIT, whose
+  // two's complement is the odd six-bit number {~dp[4], dp[3:0], 1} extended by its sign.
+  assign lower_sum = {{(ACCUMULATOR_WIDTH - FRACTION - 6){~dp[4]}}, ~dp[4], dp[3:0], 1'b1, {FRACTION{1'b0}}};
 
   // Offset of a window frame
   // The bits above k are low and bit k still has its preset weight, so the word less these terms
@@ -321,9 +357,11 @@ module nssar_ctrl (
   end
 
   // Add one term
-  // The word of cycle 5 starts from the rounding half, so the word needs no adder of its own. In a
+  // The word of cycle 5 starts from the rounding half, so the word needs no adder of its own, and
+  // cycle 12 adds the lower bits' sum, so that the word is whole at the adder's output there. In a
   // window frame, cycle 13 forms the level from the word and puts the match of bit k into bit 0,
-  // which is free because the level is even.
+  // which is free because the level is even. The terms of a window frame enter only in the cycles
+  // where the accumulator takes them, so that the adder stays still in the rest of a normal frame.
   always_comb begin
     augend = accumulator;
     addend = '0;
@@ -332,11 +370,13 @@ module nssar_ctrl (
       augend = count == 4'd5 ? ACCUMULATOR_WIDTH'(HALF) : accumulator;
       addend = dp[word_bit] ? ACCUMULATOR_WIDTH'(selected) : ~ACCUMULATOR_WIDTH'(selected);
       carry = !dp[word_bit];
-    end else if (count == 4'd13) begin
+    end else if (count == 4'd12) begin
+      addend = lower_sum;
+    end else if (count == 4'd13 && collecting) begin
       augend = window_b ? ~accumulator : accumulator;
       addend = offset | ACCUMULATOR_WIDTH'(matched);
       carry = window_b;
-    end else if (count == 4'd14 && target >= 3'd6 || count == 4'd15 && target == 3'd7) begin
+    end else if (multiplier != '0 && (count == 4'd14 && target >= 3'd6 || count == 4'd15 && target == 3'd7)) begin
       addend = ACCUMULATOR_WIDTH'(selected);
     end
   end

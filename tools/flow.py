@@ -135,8 +135,8 @@ def untimed_models(text):
     return re.sub(r"\bdelayed_(\w+)", r"\1", text)
 
 
-def record_activity(work, netlist, platform, log_dir):
-    """Simulate the routed netlist in Icarus and dump one VCD of each window."""
+def simulate_netlist(work, bench, netlist, platform, log_dir, runs, name="activity"):
+    """Build a testbench with the routed netlist in Icarus, and run it once for each list of plusargs."""
     models = os.path.join(platform, "verilog", "sg13g2_stdcell.v")
     for path in (netlist, models):
         if not os.path.isfile(path):
@@ -144,13 +144,10 @@ def record_activity(work, netlist, platform, log_dir):
     cells = os.path.join(log_dir, "cells_untimed.v")
     with open(models) as source, open(cells, "w") as target:
         target.write(untimed_models(source.read()))
-    image = os.path.join(log_dir, "activity.vvp")
-    commands = [["iverilog", "-g2012", "-o", image, ACTIVITY_BENCH, netlist, cells]]
-    vcds = {}
-    for window in WINDOWS:
-        vcds[window] = os.path.join(work, f"activity_{window}.vcd")
-        commands.append(["vvp", "-n", image, f"+window={window}", f"+vcd={vcds[window]}"])
-    with open(os.path.join(log_dir, "activity.log"), "w") as log:
+    image = os.path.join(log_dir, f"{name}.vvp")
+    commands = [["iverilog", "-g2012", "-o", image, bench, netlist, cells]]
+    commands += [["vvp", "-n", image] + arguments for arguments in runs]
+    with open(os.path.join(log_dir, f"{name}.log"), "w") as log:
         for command in commands:
             print(f"flow: {os.path.basename(command[0])} {' '.join(command[-2:])}", flush=True)
             try:
@@ -159,6 +156,13 @@ def record_activity(work, netlist, platform, log_dir):
                 raise FlowError(f"{command[0]}: {error}") from error
             if result.returncode != 0:
                 raise FlowError(f"{command[0]} exited with {result.returncode}, see {log.name}")
+
+
+def record_activity(work, netlist, platform, log_dir):
+    """Simulate the routed netlist in Icarus and dump one VCD of each window."""
+    vcds = {window: os.path.join(work, f"activity_{window}.vcd") for window in WINDOWS}
+    simulate_netlist(work, ACTIVITY_BENCH, netlist, platform, log_dir,
+                     [[f"+window={window}", f"+vcd={vcd}"] for window, vcd in vcds.items()])
     return vcds
 
 
@@ -178,14 +182,15 @@ def run_stages(work, environment, log_dir):
         print(f"flow: {stage} done in {time.time() - started:.0f} s", flush=True)
 
 
-def run_report(corner, paths, environment, log_dir, power=False, vcd="", name=None):
+def run_report(corner, paths, environment, log_dir, power=False, vcd="", name=None, scope=ACTIVITY_SCOPE):
     """Time the routed design with one library loaded, and return the report text.
 
-    With a VCD the power report takes its activity from it, and otherwise from the default toggle rates.
+    With a VCD the power report takes its activity from it, with the controller under scope, and
+    otherwise from the default toggle rates.
     """
     environment = dict(environment, FLOW_CORNER=corner, FLOW_LIBERTY=paths["liberty"][corner],
                        FLOW_ODB=paths["odb"], FLOW_SPEF=paths["spef"], FLOW_SDC=paths["sdc"],
-                       FLOW_POWER="1" if power else "0", FLOW_VCD=vcd, FLOW_VCD_SCOPE=ACTIVITY_SCOPE)
+                       FLOW_POWER="1" if power else "0", FLOW_VCD=vcd, FLOW_VCD_SCOPE=scope)
     name = name or corner
     command = ["openroad", "-no_init", "-no_splash", "-threads", "2", "-exit",
                os.path.join(ROOT, "flow", "corner_report.tcl")]
@@ -233,50 +238,63 @@ def figure_lines(figures):
             for name, value in figures.items()]
 
 
+def build(out, rtl):
+    """Run the stock flow on the controller in an empty run folder, and return what its reports need.
+
+    Returns the run folder, the flow's environment, the folder of this script's logs, and the paths of
+    the routed design, its extraction, the constraints, the cell libraries and the platform.
+    """
+    # Check the tools
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+    flow_home = os.environ.get("FLOW_HOME", "")
+    if missing or not os.path.isfile(os.path.join(flow_home, "Makefile")):
+        raise FlowError(f"missing {', '.join(missing) or 'FLOW_HOME'}")
+
+    # Start an empty run folder
+    # The folder is emptied first, so one that holds the project is refused.
+    work = os.path.abspath(out)
+    if os.path.commonpath([work, ROOT]) == work:
+        raise FlowError(f"{work} holds the project and cannot be the run folder")
+    shutil.rmtree(work, ignore_errors=True)
+    log_dir = os.path.join(work, "nssar")
+    os.makedirs(log_dir)
+    sources = " ".join([os.path.abspath(rtl)] + MODELS)
+    environment = dict(os.environ, FLOW_HOME=flow_home, NSSAR_ROOT=ROOT, WORK_HOME=work, NSSAR_RTL=sources,
+                       DESIGN_CONFIG=os.path.join(ROOT, "flow", "config.mk"),
+                       OPENROAD_EXE=shutil.which("openroad"), YOSYS_EXE=shutil.which("yosys"))
+    print(f"flow: {os.path.relpath(rtl, ROOT)} in {os.path.relpath(work, ROOT)}", flush=True)
+    run_stages(work, environment, log_dir)
+    results = os.path.join(work, "results", PLATFORM, DESIGN, "base")
+    platform = os.path.join(flow_home, "platforms", PLATFORM)
+    paths = {
+        "odb": os.path.join(results, "6_final.odb"),
+        "spef": os.path.join(results, "6_final.spef"),
+        "netlist": os.path.join(results, "6_final.v"),
+        "sdc": os.path.join(ROOT, "flow", f"{DESIGN}.sdc"),
+        "liberty": {corner: os.path.join(platform, "lib", name) for corner, name in LIBRARIES.items()},
+        "platform": platform,
+        "results": results,
+    }
+    return work, environment, log_dir, paths
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "flow"), help="run folder")
     parser.add_argument("--rtl", default=os.path.join(ROOT, "rtl", f"{DESIGN}.sv"), help="controller source")
     arguments = parser.parse_args()
 
-    # Check the tools
-    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
-    flow_home = os.environ.get("FLOW_HOME", "")
-    if missing or not os.path.isfile(os.path.join(flow_home, "Makefile")):
-        print(f"flow: missing {', '.join(missing) or 'FLOW_HOME'}", flush=True)
-        return 1
-
-    # Start an empty run folder
-    # The folder is emptied first, so one that holds the project is refused.
-    work = os.path.abspath(arguments.out)
-    if os.path.commonpath([work, ROOT]) == work:
-        print(f"flow: {work} holds the project and cannot be the run folder", flush=True)
-        return 1
-    shutil.rmtree(work, ignore_errors=True)
-    log_dir = os.path.join(work, "nssar")
-    os.makedirs(log_dir)
-    sources = " ".join([os.path.abspath(arguments.rtl)] + MODELS)
-    environment = dict(os.environ, FLOW_HOME=flow_home, NSSAR_ROOT=ROOT, WORK_HOME=work, NSSAR_RTL=sources,
-                       DESIGN_CONFIG=os.path.join(ROOT, "flow", "config.mk"),
-                       OPENROAD_EXE=shutil.which("openroad"), YOSYS_EXE=shutil.which("yosys"))
-    print(f"flow: {os.path.relpath(arguments.rtl, ROOT)} in {os.path.relpath(work, ROOT)}", flush=True)
     started = time.time()
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # Run the flow and the reports
     try:
-        run_stages(work, environment, log_dir)
+        work, environment, log_dir, paths = build(arguments.out, arguments.rtl)
     except FlowError as error:
         print(f"flow: {error}", flush=True)
         return 1
-    results = os.path.join(work, "results", PLATFORM, DESIGN, "base")
-    platform = os.path.join(flow_home, "platforms", PLATFORM)
-    paths = {
-        "odb": os.path.join(results, "6_final.odb"),
-        "spef": os.path.join(results, "6_final.spef"),
-        "sdc": os.path.join(ROOT, "flow", f"{DESIGN}.sdc"),
-        "liberty": {corner: os.path.join(platform, "lib", name) for corner, name in LIBRARIES.items()},
-    }
+    platform = paths["platform"]
+    results = paths["results"]
     reports = [run_report(corner, paths, environment, log_dir) for corner in ("slow", "fast")]
     typical = run_report("typical", paths, environment, log_dir, power=True)
 

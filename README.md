@@ -59,10 +59,10 @@ From the run of commit `903e77c` that ended 2026-12-22 06:03 UTC.
 | flow_hold | at least 0 ns | 0.0901 |  |  | RTL and flow | met |
 <!-- end performance -->
 
-The power row holds the whole macro, but its figure, sine.power_uw, still adds only the analog pins:
-82.1 uW in that run. With the controller's 157.1 uW in normal operation at typical (the flow bench of
-the same run) the macro draws about 239 uW against 150 uW, so the table shows the row as missed, and
-`power_controller_share` in the pending list records it.
+The power row holds the whole macro: the sine bench adds the controller's power, from the routed
+netlist at the kit's typical cell library with the run's own words replayed through it, to the analog
+pins, and prints both shares. The row is missed, and `nssar:spec:power` in the pending list records it
+with the controller's attempts.
 
 The rows and parts that are not met or not built yet stand in [signoff/pending](signoff/pending)
 with their reasons, and the design failures and the attempts behind them in
