@@ -34,7 +34,7 @@ worst of their nine 8-word windows. At typ and ff CI judges the first 8 words af
 
 .. begin performance
 
-From the run of commit ``903e77c`` that ended 2026-12-22 06:03 UTC.
+From the run of commit ``8308a86`` that ended 2026-12-22 21:14 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +118,7 @@ From the run of commit ``903e77c`` that ended 2026-12-22 06:03 UTC.
      - met
    * - power
      - at most 150 uW
-     - 82.06 (analog pins only)
+     - 175.5
      - 
      - 
      - extracted cores
@@ -174,14 +174,14 @@ From the run of commit ``903e77c`` that ended 2026-12-22 06:03 UTC.
      - met
    * - flow_setup
      - at least 0 ns
-     - 2.837
+     - 2.909
      - 
      - 
      - RTL and flow
      - met
    * - flow_hold
      - at least 0 ns
-     - 0.0901
+     - 0.1108
      - 
      - 
      - RTL and flow
@@ -231,8 +231,7 @@ Power
 The analog blocks draw their supply charge from separate pins in the whole-circuit benches, so the
 sine bench splits the power row by block. The analog figures below are averages over the counted
 frames of its four segments at typ_1p20V_27C (both BF cores extracted, -1 dBFS at 62.5 kHz), from the
-clean-clone CI run of commit ``903e77c``; the controller has changed since and the analog cells have
-not. The followers run in cycles 12 to 14, and BF1 draws 103 uA from its pin while ``bf_en`` is
+clean-clone CI run of commit ``8308a86``. The followers run in cycles 12 to 14, and BF1 draws 103 uA from its pin while ``bf_en`` is
 high: two followers of 40 uA and their share of the plates' and switches' charge.
 
 The power row holds the whole macro, and the sine bench adds the controller to the analog pins
@@ -281,13 +280,15 @@ zero-delay simulation does not make. A failed flow or replay leaves the row with
    * - analog pins
      - 82.1
      - 87
-   * - controller at 32 MHz with the words of the sine run (``signoff sim`` of the sine bench with
-       3 words at typ_1p20V_27C on the working tree after commit ``07bda31``)
-     - 103.9
+   * - controller at 32 MHz with the words of the same run (91.2 to 94.4 uW in the four segments)
+     - 93.4
      - 50
-   * - whole macro, the power row (limit 150), same run, whose analog pins drew 81.6 uW
-     - 185.5
+   * - whole macro, the power row (limit 150)
+     - 175.5
      - 137
+
+The controller draws less with the sine run's words than with the flow bench's 64 frames (97.0 uW),
+whose pseudo-random comparator input moves in every cycle.
 
 The bias tree is over its budget by the hold follower (10 uA, 12 uW), which R22 added.
 
@@ -825,8 +826,9 @@ Controller implementation
 -------------------------
 
 The controller adds the measured bits one a cycle. A decided bit is added one cycle after its
-decision, so cycles 5 to 7 add (2 b_i - 1) W_i for bits 7 to 5 into a 25-bit accumulator through one
-adder. Weights 0 to 4 are the constants 2^i, so bits 4 to 0 add (2 b - 31) 2^10 with b their 5-bit
+decision, so cycles 5 and 6 add (2 b_i - 1) W_i for bits 7 and 6 into a 25-bit accumulator through
+one adder. Bit 5's term stands at the adder from cycle 7 to 11, and the accumulator takes it at the
+end of cycle 11, so the adder moves once between cycle 7 and cycle 12. Weights 0 to 4 are the constants 2^i, so bits 4 to 0 add (2 b - 31) 2^10 with b their 5-bit
 value, whose two's complement is the wired pattern {~b_4, b_3..b_0, 1} extended by its sign; cycle 12
 adds it, and ``dout`` takes the rounded and clipped adder output at the end of that cycle. The
 accumulator starts from the rounding half (16), so rounding needs no adder of its own, and the weight
@@ -871,9 +873,6 @@ stops as well and nothing in the calibration datapath toggles.
    * - none
      - cycle count (4)
      - every edge
-   * - sync
-     - reset synchroniser, ``ready`` (3)
-     - until the release has passed both stages, and where ``ready`` changes
    * - phase
      - ``sample``, ``conv``, ``bias_en``, ``bf_en``, ``fast``, ``pp``, ``chop``, ``clr``, ``dvalid`` (9)
      - 2, 3 and 11 to 14
@@ -888,10 +887,13 @@ stops as well and nothing in the calibration datapath toggles.
      - the bit drivers' edges while ``cal``, ``tp`` or ``tn`` is high, and before the first frame
    * - accumulator
      - accumulator (25)
-     - 5 to 7, and 12 to 4 around a window frame
+     - 5, 6 and 11, and 12 to 4 around a window frame
    * - calibration
      - triangle weight, k, divider phase, calibrated flag (11), and the clocks of the gates below
-     - from the first edge until the last weight is written
+     - from the first edge until the last weight is written, and where the sync gate passes
+   * - sync (behind calibration)
+     - reset synchroniser, ``ready`` (3)
+     - until the release has passed both stages, and where ``ready`` changes
    * - step (behind calibration)
      - frame position, window, ``cal``, started flag (11)
      - first edge, then 14 in calibration frames
@@ -952,8 +954,8 @@ The clock is 32 MHz (31.25 ns) on ``clk``. The other ports are constrained as fo
      - switch drivers and DAC bits settle within 5 ns of the edge, so the DAC has settled before the
        comparator evaluates
 
-Routed controller (``tools/flow.py`` on the working tree after commit ``07bda31``, the controller of
-this datasheet, routed layout with the flow's extraction):
+Routed controller (the ``flow`` bench of the clean-clone CI run of commit ``8308a86``, routed layout
+with the flow's extraction):
 
 .. list-table::
    :header-rows: 1
@@ -995,8 +997,8 @@ The design has 1576 cells with 181 registers, 13 clock gates, 58 clock buffers, 
 buffers and the logic. They take 21455 um^2 at 38% core utilization after routing (the floorplan is set for 35% before the repair buffers), against
 about 15000 um^2 planned, in a die of 273.3 x 273.3 um that includes the flow's 17.5 um margin for
 the supply rings. The registers alone take 8867 um^2, because the kit has no flip-flop smaller than
-``sg13g2_dfrbpq_1`` (49 um^2). The flow took 185 s of wall time and 281 s of CPU in that run, on
-a machine that other runs shared.
+``sg13g2_dfrbpq_1`` (49 um^2). The flow took 291 s of wall time and 367 s of CPU in that CI run, on
+the machine that the other benches shared.
 
 The power comes from OpenROAD's ``report_power`` at the typical library (1.2 V, 25 C) on the routed
 design with its extraction. For the two simulated figures, ``tools/flow.py`` simulates the routed
@@ -1010,8 +1012,8 @@ so it bounds the power from above.
 
 The table below splits the normal-operation power by group: OpenSTA's report by instance with the
 normal-operation activity, each logic cell counted with the registers that it feeds
-(``tools/flow.py`` on the working tree after commit ``07bda31``, 97.0 uW in all, the controller of
-this datasheet).
+(``tools/flow.py`` on the source of the commit that follows ``8308a86``, run before that commit,
+93.9 uW in all).
 
 .. list-table::
    :header-rows: 1
@@ -1020,29 +1022,29 @@ this datasheet).
      - Registers (uW)
      - Logic before them (uW)
      - Clock tree and gates (uW)
-   * - accumulator: 25 registers in cycles 5 to 7 and 12
+   * - accumulator: 25 registers in cycles 5, 6 and 11
      - 11.9
-     - 20.5 (adder, weight multiplexer, rounding)
-     - 2.0
+     - 18.1 (adder, weight multiplexer, rounding)
+     - 2.3
    * - bit drivers ``dp``: 8 registers in cycles 15 and 4 to 11
      - 9.6
-     - 4.2
-     - 2.7
+     - 4.0
+     - 2.9
    * - cycle count: 4 registers in every cycle, Gray code
-     - 9.1
-     - 6.8 (decoding shared by every group)
+     - 7.3
+     - 6.3 (decoding shared by every group)
      -
    * - phases: 9 registers at the edges ending cycles 2, 3 and 11 to 14
      - 7.2
      -
-     - 2.1
+     - 2.3
    * - word ``dout``: 14 registers in cycle 12
      - 2.6
      -
      - 0.3
    * - calibration, synchroniser, ``ready``, trial drivers
      - 0.2
-     - 0.7
+     - 0.9
      -
    * - output ports (``dp``, ``dn``, ``dout`` and the phases into 30 and 50 fF)
      -
@@ -1051,15 +1053,15 @@ this datasheet).
    * - root clock tree and the clock gates
      -
      -
-     - 11.7
-   * - other cells (clock loads, and logic cells that OpenSTA counts outside the groups above)
+     - 10.3
+   * - clock loads, and cells that this split does not place in a group
      -
-     - 1.6
+     - 3.3
      - 0.5
 
 A register of the kit's smallest flip-flop costs about 1 uW at 32 MHz for its clock pin alone, and
 the four registers of the cycle count also drive the decoding of every group. The controller is
-therefore about twice its budget of 50 uW in normal operation, and the power row, which holds the
+therefore almost twice its budget of 50 uW in normal operation, and the power row, which holds the
 whole macro, is missed (``controller_power`` and the power row in ``signoff/pending``; attempts in
 the design failures).
 
@@ -2019,6 +2021,11 @@ three faults. Wall and CPU times below are as ``.ci/run`` printed them.
      - 351.3 min
      - about 6.0 ms
      - SIGNOFF OPEN, every failure pending, every row of the specification met
+   * - ``8308a86``
+     - 47.1 min
+     - 323.6 min
+     - about 5.5 ms
+     - SIGNOFF OPEN, every failure pending; the power row, with the controller now counted, missed
 
 Without a cap each bench and corner starts its simulations at once, and in the stopped run on
 ``a0d8b6b`` some twenty shared the 8 cores. An iteration of the whole circuit then cost seven
@@ -2044,4 +2051,7 @@ In the run on ``903e77c`` every dc point ran through at the benches' tolerances,
 included. Its whole-circuit benches took 12,919 s of analysis (215 CPU-minutes) for 2.14 million
 Newton iterations, about 6.0 ms an iteration: dc with its block runs and the two 16-word records at
 ss 7,495 s, sine 3,008 s, flip at ff 1,740 s and cal_window 676 s. A frame cost 10,508 to 11,796
-iterations in the dc points and 10,878 to 10,923 in the sine segments.
+iterations in the dc points and 10,878 to 10,923 in the sine segments. In the run on ``8308a86``
+they took 11,692 s (195 CPU-minutes) for 2.14 million iterations, about 5.5 ms an iteration: dc
+6,941 s, sine 2,761 s, flip at ff 1,404 s and cal_window 586 s, with the same iterations a frame. The
+sine bench also ran the controller's flow beside its segments.

@@ -168,7 +168,8 @@ means the clean-clone CI run whose figures the README's results table holds.
        controller's power from the kit's typical cell library on the routed netlist, with the words of
        the same run replayed through it as its activity, and prints both shares. The controller's word
        takes the lower bits as one term, its adder moves only when a register takes its output, and its
-       cycle count is in Gray code: 97.0 uW in the flow bench's normal operation, from 157.1 uW.
+       cycle count is in Gray code: 93.9 uW in the flow's normal operation, from 157.1 uW (design
+       failures).
      - ``power`` with both shares (``power_analog_uw``, ``power_controller_uw``),
        ``tests/test_sine_power.py`` for the sum and the replay, and the flow's power by group in the
        datasheet. The row is still missed: ``nssar:spec:power`` and ``controller_power`` in

@@ -794,34 +794,39 @@ Controller power over its budget (open)
    report by instance with the same activity, its cells grouped by the registers that they feed, put
    24.8 uW in the accumulator's 25 registers and about 40 uW in the adder, weight multiplexer and
    rounding before them, which took the eight bits one a cycle, 10.9 uW in the cycle count and 6 uW
-   in the reset synchroniser and ``ready``, clocked in every cycle. Three attempts, each kept, each
+   in the reset synchroniser and ``ready``, clocked in every cycle. Four attempts, each kept, each
    with the logic bench, the reset test and the baseline comparison passing bit for bit (figures from
    ``tools/flow.py`` on the working tree):
 
    1. The word takes the three measured weights in cycles 5 to 7 and the signed sum of bits 4 to 0,
       whose weights are exact powers of two, as one wired term in cycle 12, so the accumulator is
-      clocked in four cycles of a normal frame rather than eight. The adder's terms enter only in the
-      cycles where a register takes them, and the synchroniser and ``ready`` have a gate that runs
-      until the release has passed and in a cycle where ``ready`` changes: 104.1 uW.
+      clocked in three cycles of a normal frame rather than seven. The adder's terms enter only in
+      the cycles where a register takes them, and the synchroniser and ``ready`` have a gate that
+      runs until the release has passed and in a cycle where ``ready`` changes: 104.1 uW.
    2. The trial drivers got a gate of their own behind the bit drivers' gate, the word's gate moved
       behind the phases' gate, and the cycle count is held in Gray code: 101.9 uW. The two gate moves
       gave nothing measurable alone (104.1 uW); the Gray count gave 2.2 uW.
-   3. The clock tree takes the 2x buffer alone: 97.0 uW, and 200.1 uW in calibration.
+   3. The clock tree takes the 2x buffer alone: 97.0 uW, and 200.1 uW in calibration (also the flow
+      bench of the clean-clone CI run of commit ``8308a86``).
+   4. Bit 5's term stands at the adder from cycle 7 to 11 and the accumulator takes it at the end of
+      cycle 11, so the adder no longer moves back in cycle 8, and the synchroniser's gate moved behind
+      the calibration gate, whose enable now holds its own: 93.9 uW, and 198.4 uW in calibration.
 
    Tried and left out: the tree built on the root clock alone (``-clk_nets clk``) left the gated nets
    unbuffered, 98.3 uW at the second step but 11 slew, capacitance and fanout violations; the stock
    Kogge-Stone adders in place of ripple carries, 100.2 uW at the third step; a gate for the cycle
    count, enabled after the release, to give it the gated registers' clock delay, 106.1 uW at the
-   second step, because the tree builder gave its four registers three buffers of their own. Of the
-   97.0 uW the
-   registers take 40.6 uW (accumulator 11.9, bit drivers 9.6, cycle count 9.1, phases 7.2, word 2.6),
-   the logic 37.2 uW (word path 20.5, the cycle count's decoding 6.8, bit drivers 4.2, port drivers
-   3.4) and the clock tree and gates 19.3 uW (root 7.1). A register of the kit's smallest flip-flop
-   costs about 1 uW at 32 MHz for its clock pin alone, so the four of the cycle count and the
-   accumulator's 25 in four cycles of sixteen take about 10 uW before any data moves. The sine bench
-   now adds the controller to the power row with the decisions of its own words: 185.5 uW in all,
-   103.9 uW of it controller, in a 3-word run (``signoff sim`` of the sine bench at typical). Open in
-   ``controller_power`` and in the power row.
+   second step, because the tree builder gave its four registers three buffers of their own.
+
+   Of the 93.9 uW the registers take 38.7 uW (accumulator 11.9, bit drivers 9.6, cycle count 7.3,
+   phases 7.2, word 2.6), the logic before them 33.2 uW (word path 18.1, the cycle count's decoding
+   6.3, bit drivers 4.0, port drivers 3.4) and the clock tree and gates 18.7 uW (root tree 6.1, gates
+   4.2). A register of the kit's smallest flip-flop costs about 1 uW at 32 MHz for its clock pin
+   alone, so the four of the cycle count and the accumulator's 25 in three cycles of sixteen take
+   about 9 uW before any data moves. The sine bench now adds the controller to the power row with the
+   decisions of its own words: 175.5 uW in all, 82.1 uW of analog pins and 93.4 uW of controller
+   after the third attempt (clean-clone CI run of commit ``8308a86``). Open in ``controller_power``
+   and in the power row.
 
 Flow stopped in synthesis
    The controller before the calibration did not elaborate in yosys: yosys-slang refused an

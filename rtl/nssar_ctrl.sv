@@ -94,7 +94,6 @@ module nssar_ctrl (
   logic [4:0] triangle;
 
   logic word_step;
-  logic [2:0] word_bit;
   logic [2:0] addend_index;
   logic [ACCUMULATOR_WIDTH-1:0] lower_sum;
   logic [WEIGHT_WIDTH-1:0] selected;
@@ -145,21 +144,22 @@ module nssar_ctrl (
   // check against clk. Each group of registers has its own gate whose enable is the group's update
   // condition, so that only the trial drivers, which share the bit drivers' cycles, need a hold
   // multiplexer. The calibration groups sit behind one more gate, which stops their gates' clock as
-  // well after ready, the trial drivers' gate sits behind the bit drivers' one, and the word's behind
-  // the phases' one, so that the root clock drives fewer gates.
+  // well after ready, the trial drivers' gate sits behind the bit drivers' one, the word's behind the
+  // phases' one and the synchroniser's behind the calibration one, whose enable holds its own, so
+  // that the root clock drives fewer gates.
   assign ready_next = cal_skip || calibrated || finishing;
   assign sync_enable = !reset_n || ready != ready_next;
-  assign calibration_enable = !started || cal || division != IDLE;
+  assign calibration_enable = !started || cal || division != IDLE || sync_enable;
   assign step_enable = load && (cal || !started);
   assign remainder_enable = adding || dividing || writing;
   assign denominator_enable = count == 4'd13 && collecting || writing;
-  assign accumulator_enable = word_step || (count == 4'd12 || count == 4'd13) && collecting || multiplier != '0;
+  assign accumulator_enable = count == 4'd5 || count == 4'd6 || count == 4'd11 || (count == 4'd12 || count == 4'd13) && collecting || multiplier != '0;
   assign word_enable = count == 4'd12;
   assign bits_enable = arm || (next == 4'd4 && cal) || resolving;
   assign trial_enable = cal || tp || tn || !started;
   assign phase_enable = count == 4'd2 || count == 4'd3 || (count >= 4'd11 && count <= 4'd14);
 
-  sg13g2_lgcp_1 sync_gate (.CLK(clk), .GATE(sync_enable), .GCLK(sync_clk));
+  sg13g2_lgcp_1 sync_gate (.CLK(calibration_clk), .GATE(sync_enable), .GCLK(sync_clk));
   sg13g2_lgcp_1 calibration_gate (.CLK(clk), .GATE(calibration_enable), .GCLK(calibration_clk));
   sg13g2_lgcp_1 step_gate (.CLK(calibration_clk), .GATE(step_enable), .GCLK(step_clk));
   sg13g2_lgcp_1 remainder_gate (.CLK(calibration_clk), .GATE(remainder_enable), .GCLK(remainder_clk));
@@ -309,13 +309,14 @@ module nssar_ctrl (
   assign dn = ~dp;
 
   // Select the weight to add
-  // A decided bit is added one cycle after its decision, so cycles 5 to 7 take the measured bits 7 to 5,
-  // and cycles 14 and 15 take W_5 and W_6 into the lower-bit sum of a calibration frame. Only the
-  // measured weights pass through the adder one at a time: bits 4 to 0 keep weights of exact powers of
-  // two, so their signed sum is the wired term below, added once in cycle 12. The accumulator is then
-  // clocked in four cycles of a normal frame rather than eight.
-  assign word_step = count >= 4'd5 && count <= 4'd7;
-  assign word_bit = 3'(4'd12 - count);
+  // A decided bit is added one cycle after its decision, so cycles 5 and 6 take the measured bits 7
+  // and 6, and cycles 14 and 15 take W_5 and W_6 into the lower-bit sum of a calibration frame. Only
+  // the measured weights pass through the adder one at a time: bits 4 to 0 keep weights of exact powers
+  // of two, so their signed sum is the wired term below, added once in cycle 12. Bit 5's term stands at
+  // the adder from cycle 7 to 11 and the accumulator takes it at the end of cycle 11, so the adder
+  // moves once between cycle 7 and cycle 12, and the accumulator is clocked in three cycles of a normal
+  // frame rather than seven.
+  assign word_step = count >= 4'd5 && count <= 4'd11;
   assign addend_index = count == 4'd5 ? 3'd7 : count == 4'd6 || count == 4'd15 ? 3'd6 : 3'd5;
   assign selected = weight[addend_index];
 
@@ -368,8 +369,8 @@ module nssar_ctrl (
     carry = 1'b0;
     if (word_step) begin
       augend = count == 4'd5 ? ACCUMULATOR_WIDTH'(HALF) : accumulator;
-      addend = dp[word_bit] ? ACCUMULATOR_WIDTH'(selected) : ~ACCUMULATOR_WIDTH'(selected);
-      carry = !dp[word_bit];
+      addend = dp[addend_index] ? ACCUMULATOR_WIDTH'(selected) : ~ACCUMULATOR_WIDTH'(selected);
+      carry = !dp[addend_index];
     end else if (count == 4'd12) begin
       addend = lower_sum;
     end else if (count == 4'd13 && collecting) begin

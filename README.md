@@ -33,7 +33,7 @@ alone from its layout ("extracted layout"). Model rows take their parameters fro
 same corner.
 
 <!-- begin performance -->
-From the run of commit `903e77c` that ended 2026-12-22 06:03 UTC.
+From the run of commit `8308a86` that ended 2026-12-22 21:14 UTC.
 
 | Row | Limit | typ_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | Source | Status |
 |---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ From the run of commit `903e77c` that ended 2026-12-22 06:03 UTC.
 | dc_gain | at most 0.5 % | 0.0391 | 0.1211 | 0.0312 | extracted cores | met |
 | dc_codes | at most 3 LSB | 0.25 | 0.3843 | 0.1402 | extracted cores | met |
 | sine_typical | at most 3 LSB | 1.736 |  |  | extracted cores | met |
-| power | at most 150 uW | 82.06 (analog pins only) |  |  | extracted cores | missed (pending) |
+| power | at most 150 uW | 175.5 |  |  | extracted cores | missed (pending) |
 | model_gain_agreement | at most 0.3 % | 0.0055 | 0.014 | 0.0047 | model (block runs on the extracted cores) | met |
 | calibrated_weights | at most 0.1 LSB | 0.02435 |  |  | model (block runs on the extracted cores) | met |
 | sndr | at least 72 dB | 76.13 | 77.22 | 75.32 | model (block runs on the extracted cores) | met |
@@ -55,13 +55,14 @@ From the run of commit `903e77c` that ended 2026-12-22 06:03 UTC.
 | logic_bench | at most 0 | 0 |  |  | RTL and flow | met |
 | logic_reset | at most 0 | 0 |  |  | RTL and flow | met |
 | flow_routing | at most 0 | 0 |  |  | RTL and flow | met |
-| flow_setup | at least 0 ns | 2.837 |  |  | RTL and flow | met |
-| flow_hold | at least 0 ns | 0.0901 |  |  | RTL and flow | met |
+| flow_setup | at least 0 ns | 2.909 |  |  | RTL and flow | met |
+| flow_hold | at least 0 ns | 0.1108 |  |  | RTL and flow | met |
 <!-- end performance -->
 
 The power row holds the whole macro: the sine bench adds the controller's power, from the routed
 netlist at the kit's typical cell library with the run's own words replayed through it, to the analog
-pins, and prints both shares. The row is missed, and `nssar:spec:power` in the pending list records it
+pins, and prints both shares. In the run above the macro drew 175.5 uW, 82.1 uW of analog pins and
+93.4 uW of controller, so the row is missed, and `nssar:spec:power` in the pending list records it
 with the controller's attempts.
 
 The rows and parts that are not met or not built yet stand in [signoff/pending](signoff/pending)
@@ -76,7 +77,8 @@ The project needs the tools of this machine kind: ngspice with the IHP SG13G2 PD
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
 Run a typical conversion (the sine bench at typical: reset, 16 words, their errors and the supply
-power by block, about 10 minutes of one core):
+power by block with the controller's share, about 10 minutes of one core, with the controller's flow
+on 2 more cores for about 3 minutes beside it):
 
 ```
 make typical
