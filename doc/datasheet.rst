@@ -34,7 +34,7 @@ worst of their nine 8-word windows. At typ and ff CI judges the first 8 words af
 
 .. begin performance
 
-From the run of commit ``8308a86`` that ended 2026-12-22 21:14 UTC.
+From the run of commit ``b66b0ee`` that ended 2026-12-22 22:13 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +118,7 @@ From the run of commit ``8308a86`` that ended 2026-12-22 21:14 UTC.
      - met
    * - power
      - at most 150 uW
-     - 175.5
+     - 173.4
      - 
      - 
      - extracted cores
@@ -174,14 +174,14 @@ From the run of commit ``8308a86`` that ended 2026-12-22 21:14 UTC.
      - met
    * - flow_setup
      - at least 0 ns
-     - 2.909
+     - 3.036
      - 
      - 
      - RTL and flow
      - met
    * - flow_hold
      - at least 0 ns
-     - 0.1108
+     - 0.1214
      - 
      - 
      - RTL and flow
@@ -231,7 +231,7 @@ Power
 The analog blocks draw their supply charge from separate pins in the whole-circuit benches, so the
 sine bench splits the power row by block. The analog figures below are averages over the counted
 frames of its four segments at typ_1p20V_27C (both BF cores extracted, -1 dBFS at 62.5 kHz), from the
-clean-clone CI run of commit ``8308a86``. The followers run in cycles 12 to 14, and BF1 draws 103 uA from its pin while ``bf_en`` is
+clean-clone CI run of commit ``b66b0ee``. The followers run in cycles 12 to 14, and BF1 draws 103 uA from its pin while ``bf_en`` is
 high: two followers of 40 uA and their share of the plates' and switches' charge.
 
 The power row holds the whole macro, and the sine bench adds the controller to the analog pins
@@ -280,15 +280,17 @@ zero-delay simulation does not make. A failed flow or replay leaves the row with
    * - analog pins
      - 82.1
      - 87
-   * - controller at 32 MHz with the words of the same run (91.2 to 94.4 uW in the four segments)
-     - 93.4
+   * - controller at 32 MHz with the words of the same run (89.0 to 92.8 uW in the four segments)
+     - 91.3
      - 50
    * - whole macro, the power row (limit 150)
-     - 175.5
+     - 173.4
      - 137
 
-The controller draws less with the sine run's words than with the flow bench's 64 frames (97.0 uW),
-whose pseudo-random comparator input moves in every cycle.
+The controller draws less with the sine run's words than with the flow bench's 64 frames (93.9 uW),
+whose pseudo-random comparator input moves in every cycle. In the CI run of commit ``8308a86``, before
+the fourth attempt of the design failures (Controller power over its budget), the controller's share
+was 93.4 uW and the row 175.5 uW.
 
 The bias tree is over its budget by the hold follower (10 uA, 12 uW), which R22 added.
 
@@ -954,7 +956,7 @@ The clock is 32 MHz (31.25 ns) on ``clk``. The other ports are constrained as fo
      - switch drivers and DAC bits settle within 5 ns of the edge, so the DAC has settled before the
        comparator evaluates
 
-Routed controller (the ``flow`` bench of the clean-clone CI run of commit ``8308a86``, routed layout
+Routed controller (the ``flow`` bench of the clean-clone CI run of commit ``b66b0ee``, routed layout
 with the flow's extraction):
 
 .. list-table::
@@ -965,13 +967,13 @@ with the flow's extraction):
      - Fast library
      - Typical library
    * - worst setup slack (row at least 0)
-     - 2.909 ns
-     - 4.123 ns
-     - 3.671 ns
+     - 3.036 ns
+     - 4.181 ns
+     - 3.756 ns
    * - worst hold slack (row at least 0)
-     - 0.246 ns
-     - 0.111 ns
-     - 0.149 ns
+     - 0.288 ns
+     - 0.121 ns
+     - 0.176 ns
    * - slew, capacitance and fanout violations
      - 0
      - 0
@@ -983,21 +985,21 @@ with the flow's extraction):
    * - power at 32 MHz in normal operation, simulated activity (budget 50 uW)
      -
      -
-     - 97.0 uW
+     - 93.9 uW
    * - power at 32 MHz in calibration, simulated activity
      -
      -
-     - 200.1 uW
+     - 198.4 uW
    * - power at 32 MHz, default toggle rates
      -
      -
-     - 492.4 uW
+     - 491.8 uW
 
-The design has 1576 cells with 181 registers, 13 clock gates, 58 clock buffers, the port and repair
-buffers and the logic. They take 21455 um^2 at 38% core utilization after routing (the floorplan is set for 35% before the repair buffers), against
+The design has 1529 cells with 181 registers, 13 clock gates, 43 clock buffers, 19 clock load cells,
+the port and repair buffers and the logic. They take 21101 um^2 at 38% core utilization after routing (the floorplan is set for 35% before the repair buffers), against
 about 15000 um^2 planned, in a die of 273.3 x 273.3 um that includes the flow's 17.5 um margin for
 the supply rings. The registers alone take 8867 um^2, because the kit has no flip-flop smaller than
-``sg13g2_dfrbpq_1`` (49 um^2). The flow took 291 s of wall time and 367 s of CPU in that CI run, on
+``sg13g2_dfrbpq_1`` (49 um^2). The flow took 272 s of wall time and 337 s of CPU in that CI run, on
 the machine that the other benches shared.
 
 The power comes from OpenROAD's ``report_power`` at the typical library (1.2 V, 25 C) on the routed
@@ -1012,8 +1014,8 @@ so it bounds the power from above.
 
 The table below splits the normal-operation power by group: OpenSTA's report by instance with the
 normal-operation activity, each logic cell counted with the registers that it feeds
-(``tools/flow.py`` on the source of the commit that follows ``8308a86``, run before that commit,
-93.9 uW in all).
+(``tools/flow.py`` on the source of commit ``b66b0ee``, run before that commit, 93.9 uW in all, the
+figure that the CI run's flow bench gave as well).
 
 .. list-table::
    :header-rows: 1
@@ -1576,7 +1578,9 @@ reported beside them.
 The table comes from ``make crossings`` on the working tree after commit 7fb43dc, with both BF cores
 extracted as ``signoff/nssar.toml`` simulates them, the buffers writing in cycles 13 and 14 and the
 bias bench loading VCM with both DAC top plates. It took 21.7 minutes of wall time while other
-simulations shared the machine. Every row of the specification held at every crossing. BF1's supply
+simulations shared the machine. ``make crossings`` on the working tree after commit ``8308a86``, with
+the same cells and block benches, wrote the same table again (14.3 minutes; a CI run started beside it in
+its last minutes). Every row of the specification held at every crossing. BF1's supply
 step stays within 0.040% to 0.073%, where the design before the write release dummies gave 0.40%
 with fast devices at 1.32 V and worst-case passives. BF1 settles in 34.6 to 48.8 ns, slowest at the
 locked slow corner, and the bias tree in 0.74 to 1.50 us. BF1's feedback, input and tail margins are
@@ -2026,6 +2030,11 @@ three faults. Wall and CPU times below are as ``.ci/run`` printed them.
      - 323.6 min
      - about 5.5 ms
      - SIGNOFF OPEN, every failure pending; the power row, with the controller now counted, missed
+   * - ``b66b0ee``
+     - 48.5 min
+     - 327.0 min
+     - about 5.6 ms
+     - SIGNOFF OPEN, every failure pending; ``make crossings`` shared the machine for its first minutes
 
 Without a cap each bench and corner starts its simulations at once, and in the stopped run on
 ``a0d8b6b`` some twenty shared the 8 cores. An iteration of the whole circuit then cost seven
@@ -2054,4 +2063,6 @@ ss 7,495 s, sine 3,008 s, flip at ff 1,740 s and cal_window 676 s. A frame cost 
 iterations in the dc points and 10,878 to 10,923 in the sine segments. In the run on ``8308a86``
 they took 11,692 s (195 CPU-minutes) for 2.14 million iterations, about 5.5 ms an iteration: dc
 6,941 s, sine 2,761 s, flip at ff 1,404 s and cal_window 586 s, with the same iterations a frame. The
-sine bench also ran the controller's flow beside its segments.
+sine bench also ran the controller's flow beside its segments. In the run on ``b66b0ee`` they took
+12,040 s (201 CPU-minutes) for the same 2.14 million iterations, about 5.6 ms an iteration: dc
+7,109 s, sine 2,834 s, flip at ff 1,495 s and cal_window 602 s.

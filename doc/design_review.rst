@@ -169,7 +169,7 @@ means the clean-clone CI run whose figures the README's results table holds.
        the same run replayed through it as its activity, and prints both shares. The controller's word
        takes the lower bits as one term, its adder moves only when a register takes its output, and its
        cycle count is in Gray code: 93.9 uW in the flow's normal operation, from 157.1 uW (design
-       failures).
+       failures), and the power row 173.4 uW (CI run).
      - ``power`` with both shares (``power_analog_uw``, ``power_controller_uw``),
        ``tests/test_sine_power.py`` for the sum and the replay, and the flow's power by group in the
        datasheet. The row is still missed: ``nssar:spec:power`` and ``controller_power`` in

@@ -824,9 +824,10 @@ Controller power over its budget (open)
    4.2). A register of the kit's smallest flip-flop costs about 1 uW at 32 MHz for its clock pin
    alone, so the four of the cycle count and the accumulator's 25 in three cycles of sixteen take
    about 9 uW before any data moves. The sine bench now adds the controller to the power row with the
-   decisions of its own words: 175.5 uW in all, 82.1 uW of analog pins and 93.4 uW of controller
-   after the third attempt (clean-clone CI run of commit ``8308a86``). Open in ``controller_power``
-   and in the power row.
+   decisions of its own words: 173.4 uW in all, 82.1 uW of analog pins and 91.3 uW of controller
+   (clean-clone CI run of commit ``b66b0ee``; 175.5 uW and 93.4 uW after the third attempt, on commit
+   ``8308a86``). The flow bench of the same run gave 93.9 uW, as ``tools/flow.py`` had. Open in
+   ``controller_power`` and in the power row.
 
 Flow stopped in synthesis
    The controller before the calibration did not elaborate in yosys: yosys-slang refused an

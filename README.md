@@ -33,7 +33,7 @@ alone from its layout ("extracted layout"). Model rows take their parameters fro
 same corner.
 
 <!-- begin performance -->
-From the run of commit `8308a86` that ended 2026-12-22 21:14 UTC.
+From the run of commit `b66b0ee` that ended 2026-12-22 22:13 UTC.
 
 | Row | Limit | typ_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | Source | Status |
 |---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ From the run of commit `8308a86` that ended 2026-12-22 21:14 UTC.
 | dc_gain | at most 0.5 % | 0.0391 | 0.1211 | 0.0312 | extracted cores | met |
 | dc_codes | at most 3 LSB | 0.25 | 0.3843 | 0.1402 | extracted cores | met |
 | sine_typical | at most 3 LSB | 1.736 |  |  | extracted cores | met |
-| power | at most 150 uW | 175.5 |  |  | extracted cores | missed (pending) |
+| power | at most 150 uW | 173.4 |  |  | extracted cores | missed (pending) |
 | model_gain_agreement | at most 0.3 % | 0.0055 | 0.014 | 0.0047 | model (block runs on the extracted cores) | met |
 | calibrated_weights | at most 0.1 LSB | 0.02435 |  |  | model (block runs on the extracted cores) | met |
 | sndr | at least 72 dB | 76.13 | 77.22 | 75.32 | model (block runs on the extracted cores) | met |
@@ -55,14 +55,14 @@ From the run of commit `8308a86` that ended 2026-12-22 21:14 UTC.
 | logic_bench | at most 0 | 0 |  |  | RTL and flow | met |
 | logic_reset | at most 0 | 0 |  |  | RTL and flow | met |
 | flow_routing | at most 0 | 0 |  |  | RTL and flow | met |
-| flow_setup | at least 0 ns | 2.909 |  |  | RTL and flow | met |
-| flow_hold | at least 0 ns | 0.1108 |  |  | RTL and flow | met |
+| flow_setup | at least 0 ns | 3.036 |  |  | RTL and flow | met |
+| flow_hold | at least 0 ns | 0.1214 |  |  | RTL and flow | met |
 <!-- end performance -->
 
 The power row holds the whole macro: the sine bench adds the controller's power, from the routed
 netlist at the kit's typical cell library with the run's own words replayed through it, to the analog
-pins, and prints both shares. In the run above the macro drew 175.5 uW, 82.1 uW of analog pins and
-93.4 uW of controller, so the row is missed, and `nssar:spec:power` in the pending list records it
+pins, and prints both shares. In the run above the macro drew 173.4 uW, 82.1 uW of analog pins and
+91.3 uW of controller, so the row is missed, and `nssar:spec:power` in the pending list records it
 with the controller's attempts.
 
 The rows and parts that are not met or not built yet stand in [signoff/pending](signoff/pending)
