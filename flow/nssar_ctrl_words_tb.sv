@@ -95,8 +95,10 @@ module nssar_ctrl_words_tb;
     $dumpvars(0, dut);
     #(stop_time - start_time);
     $dumpoff;
-    if (checked != expected) $fatal(1, "words: %0d words checked by %.3f ns, the run has %0d", checked, stop_time, expected);
-    $display("words: %0d words as the run converted them, activity from %.3f to %.3f ns", checked, start_time, stop_time);
+    if (checked != expected)
+      $fatal(1, "words: %0d words checked by %.3f ns, the run has %0d", checked, stop_time, expected);
+    $display("words: %0d words as the run converted them, activity from %.3f to %.3f ns",
+             checked, start_time, stop_time);
     $finish;
   end
 

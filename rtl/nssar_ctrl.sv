@@ -153,7 +153,8 @@ module nssar_ctrl (
   assign step_enable = load && (cal || !started);
   assign remainder_enable = adding || dividing || writing;
   assign denominator_enable = count == 4'd13 && collecting || writing;
-  assign accumulator_enable = count == 4'd5 || count == 4'd6 || count == 4'd11 || (count == 4'd12 || count == 4'd13) && collecting || multiplier != '0;
+  assign accumulator_enable = count == 4'd5 || count == 4'd6 || count == 4'd11
+                            || (count == 4'd12 || count == 4'd13) && collecting || multiplier != '0;
   assign word_enable = count == 4'd12;
   assign bits_enable = arm || (next == 4'd4 && cal) || resolving;
   assign trial_enable = cal || tp || tn || !started;

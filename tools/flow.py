@@ -273,7 +273,6 @@ def build(out, rtl):
         "sdc": os.path.join(ROOT, "flow", f"{DESIGN}.sdc"),
         "liberty": {corner: os.path.join(platform, "lib", name) for corner, name in LIBRARIES.items()},
         "platform": platform,
-        "results": results,
     }
     return work, environment, log_dir, paths
 
@@ -294,14 +293,13 @@ def main():
         print(f"flow: {error}", flush=True)
         return 1
     platform = paths["platform"]
-    results = paths["results"]
     reports = [run_report(corner, paths, environment, log_dir) for corner in ("slow", "fast")]
     typical = run_report("typical", paths, environment, log_dir, power=True)
 
     # Report the power of each window from the routed netlist's own activity
     windows = {}
     try:
-        vcds = record_activity(work, os.path.join(results, "6_final.v"), platform, log_dir)
+        vcds = record_activity(work, paths["netlist"], platform, log_dir)
     except FlowError as error:
         print(f"flow: activity: {error}", flush=True)
         vcds = {}
